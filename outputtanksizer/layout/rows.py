@@ -24,7 +24,7 @@ class Slot:
     nets: dict = field(default_factory=dict)
     dummy: bool = False
     gap_before: int = 0
-    well_ring: bool = False
+    well: str = ""      # net of the n-well and n+ ring around this slot's group
 
 
 @dataclass
@@ -64,6 +64,7 @@ class Row:
         up_y = {net: y0 + finger + 750 + TRACK_PITCH * index for index, net in enumerate(self.up)}
         down_y = {net: y0 - POLY_BAR - POLY_END - 600 - TRACK_PITCH * index for index, net in enumerate(self.down)}
         stubs, gates, x = [], [], x0
+        wells = {}
         for slot in self.slots:
             x += slot.gap_before
             device = canvas.pcell(slot.kind, w=draw.microns(slot.w), l=draw.microns(slot.l), ng=slot.ng)
@@ -77,9 +78,12 @@ class Row:
                        if box.height() > body.height()]
             gates += [(finger_box.center().x, slot.dummy) for finger_box in fingers]
             stubs += self._terminals(canvas, slot, strips, fingers, y0)
-            if slot.well_ring:
-                stubs.append(self._well_ring(canvas, body.moved(shift), slot.nets["b"]))
+            if slot.well:
+                placed = body.moved(shift)
+                wells[slot.well] = wells[slot.well] + placed if slot.well in wells else placed
             x += body.width() + UNIT_GAP
+        for net, box in wells.items():
+            stubs.append(self._well_ring(canvas, box, net))
         right = x - UNIT_GAP
         tracks = {}
         for stub in stubs:
@@ -118,7 +122,7 @@ class Row:
             for strip in strips:
                 canvas.box(draw.METAL[1], strip.left, low, strip.right, strip.bottom)
             canvas.box(draw.METAL[1], strips[0].left, low, strips[-1].right, contact_y + half + 20)
-            stubs.append(Stub(self.substrate, contact_x, low, False))
+            stubs.append(Stub(slot.nets.get("tie", self.substrate), contact_x, low, False))
             return stubs
         stubs.append(Stub(slot.nets["g"], contact_x, contact_y - half - 20, False))
         for index, strip in enumerate(strips):
@@ -129,7 +133,9 @@ class Row:
         return stubs
 
     def _well_ring(self, canvas, body, net):
-        """N-well with an n+ ring around a PMOS; its left side goes down to the well net's track."""
+        """N-well with an n+ ring around PMOS devices; its left side goes down to the well net's track."""
+        # one p+ implant over the group closes the notches between the PCells' own
+        canvas.box(draw.PSD, body.left - 180, body.bottom - 300, body.right + 180, body.top + 300)
         inner = db.Box(body.left - 900, body.bottom - POLY_BAR - POLY_END - 500, body.right + 900, body.top + 900)
         outer = canvas.ring(inner, 400, well=400, metal_sides=("left", "right"))
         return Stub(net, (outer.left + inner.left) // 2, inner.bottom + 200, False)

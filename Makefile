@@ -1,0 +1,34 @@
+# outputtanksizer
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+
+.PHONY: all install build netlist layout handcalc gm test signoff clean
+
+all: build
+
+install:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
+
+build: install
+	$(PYTHON) -m outputtanksizer build
+
+netlist:
+	$(PYTHON) -m outputtanksizer netlist
+
+layout:
+	$(PYTHON) -m outputtanksizer layout
+
+handcalc:
+	$(PYTHON) -m outputtanksizer handcalc
+
+gm:
+	$(PYTHON) -m outputtanksizer gm
+
+test: build
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	signoff run signoff/bpamp.toml
+
+clean:
+	rm -rf build

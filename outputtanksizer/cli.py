@@ -1,0 +1,98 @@
+# outputtanksizer command line
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import kit, netlist, spice, units
+
+BUILD = netlist.BUILD
+
+
+def cmd_handcalc(args):
+    design = units.handcalc(BUILD / "handcalc", output=Path(args.output))
+    print(report_handcalc(design))
+    print(f"wrote {args.output}")
+
+
+def report_handcalc(design):
+    points, prediction, sizes = design["characterization"], design["prediction"], design["sizes"]["gm_unit"]
+    lines = ["reference operating points at tt (per two-finger unit)"]
+    for name, point in points.items():
+        lines.append(f"  {name:7s} " + " ".join(f"{key}={point[key]:.4g}" for key in
+                                                 ("vgate", "ids", "gm", "gmb", "gds", "cgg")))
+    lines.append("sizes")
+    for device in ("pair", "degeneration", "tail"):
+        size = sizes[device]
+        lines.append(f"  {device:12s} w={size['w'] * 1e6:.1f}u l={size['l'] * 1e6:.2f}u ng={size['ng']}")
+    lines.append("prediction")
+    for key in ("gm_target_s", "gm1_needed_s", "gm1_s", "g3_s", "gds5_s", "degeneration", "gm_s",
+                "drain_current_a", "gm_id_pair", "coupling_gain", "coupling_corner_hz"):
+        lines.append(f"  {key:20s} {prediction[key]:.4g}")
+    return "\n".join(lines)
+
+
+def cmd_netlist(args):
+    design = netlist.load_design()
+    for path in netlist.write_cells(design) + netlist.write_benches(design):
+        print(f"wrote {path.relative_to(netlist.ROOT)}")
+
+
+def cmd_layout(args):
+    from .layout import build
+    design = netlist.load_design()
+    for path in build.write_all(design):
+        print(f"wrote {path.relative_to(netlist.ROOT)}")
+
+
+def cmd_build(args):
+    cmd_netlist(args)
+    cmd_layout(args)
+
+
+def cmd_gm(args):
+    design = netlist.load_design()
+    jobs = []
+    for name in args.corner or kit.spec_corners():
+        corner = kit.corner(name)
+        deck = "* gm_unit bench at " + name + "\n" + kit.header(corner) + netlist.cell_netlist("gm_unit", design)
+        deck += "".join(netlist.bench_deck("gm_unit", design).splitlines(True)[1:])
+        jobs.append((name, deck, ("gm_ms", "gm_err_pct", "itail_ma")))
+    results = spice.run_many(jobs, BUILD / "gm")
+    print(f"{'corner':8s} {'G_m mS':>8s} {'vs hand %':>10s} {'I_D mA':>8s}")
+    for name, figures in results.items():
+        print(f"{name:8s} {figures['gm_ms']:8.3f} {figures['gm_err_pct']:10.2f} {figures['itail_ma']:8.3f}")
+
+
+def cmd_steptime(args):
+    from . import steptime
+    result = steptime.measure(Path(args.netlist), BUILD / "steptime", cycles=args.cycles)
+    print(json.dumps(result, indent=2))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="outputtanksizer", description="Sizes and draws the bpamp blocks on SG13G2.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    handcalc = commands.add_parser("handcalc", help="size the unit cells from operating points at tt")
+    handcalc.add_argument("--output", default=str(netlist.DESIGN))
+    handcalc.set_defaults(run=cmd_handcalc)
+    commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=cmd_netlist)
+    commands.add_parser("layout", help="draw the GDS of every cell").set_defaults(run=cmd_layout)
+    commands.add_parser("build", help="netlists and layouts of every cell").set_defaults(run=cmd_build)
+    gm = commands.add_parser("gm", help="simulate the unit transconductor bench")
+    gm.add_argument("--corner", action="append")
+    gm.set_defaults(run=cmd_gm)
+    steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted ai_unit")
+    steptime.add_argument("--netlist", default="build/extracted/ai_unit.spice")
+    steptime.add_argument("--cycles", type=int, default=20)
+    steptime.set_defaults(run=cmd_steptime)
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        args.run(args)
+    except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError) as error:
+        print(f"outputtanksizer: {error}", file=sys.stderr)
+        return 1
+    print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return 0
