@@ -1,0 +1,56 @@
+# outputtanksizer
+
+outputtanksizer sizes gyrator-C active-inductor bandpass amplifiers on IHP SG13G2 and builds every view of their cells. The first block is the switched bandpass amplifier `bpamp`: a differential common-gate input, an R_L load and three switchable active-inductor cells of 1, 2 and 4 units, which place the centre frequency at n x 125 MHz for n = 1 to 7. The second block, `ai2t`, is a two-transistor active inductor that checks the tool's equations.
+
+The tool uses the kit's `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim` devices at 1.2 V, ngspice 45 through spicelib, Jinja2 for the netlists and klayout.db with the kit's SG13_dev PCells for the layout.
+
+## Set-up
+
+On a machine with the tools below, two commands do all the set-up from a fresh clone:
+
+```
+make build    # installs the package and builds every netlist and layout from design/units.json
+make test     # installs, builds and runs the tests
+```
+
+The main job writes `build/netlist/`, `build/benches/` and `build/gds/`. Nothing under build/ is committed.
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation, with the kit's `.spiceinit` and `PDK=ihp-sg13g2` |
+| KLayout 0.30 (the Python module `klayout`) | layout generation with the SG13_dev PCells, the own layout check |
+| Magic 8.3, Netgen, the kit's KLayout decks | extraction, LVS and DRC, run by `signoff` |
+| `signoff` | the project's sign-off command |
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`. The specification is in `signoff/bpamp.limits.toml` and `signoff/ai2t.limits.toml`, copied from the locked specification, and the project's part is in `signoff/bpamp.toml` and `signoff/ai2t.toml`:
+
+```
+make build
+signoff run signoff/bpamp.toml
+```
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names every row, cell, view and fault that is not built or not met yet, with its reason.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `outputtanksizer handcalc` | sizes the unit cells from ngspice operating points at tt and writes `design/units.json` |
+| `outputtanksizer netlist` | renders the cell netlists and benches from `design/units.json` |
+| `outputtanksizer layout` | draws the GDS of every cell |
+| `outputtanksizer build` | both of the above |
+| `outputtanksizer gm` | simulates the unit transconductor bench at every corner of the specification |
+| `outputtanksizer steptime` | times transient steps on the extracted unit active-inductor cell |
+
+`python3 tests/layout/layout_check.py build/gds/*.gds` finds the guard rings, dummy fingers and port labels in the drawn cells.
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/unit_cells.rst | the unit transconductor and active-inductor cell, with the hand calculation and the runs that check it |
+| doc/design_review.rst | the findings of the plan's reviews, with the test or run that covers each one |
