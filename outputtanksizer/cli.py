@@ -58,11 +58,12 @@ def cmd_gm(args):
         corner = kit.corner(name)
         deck = "* gm_unit bench at " + name + "\n" + kit.header(corner) + netlist.cell_netlist("gm_unit", design)
         deck += "".join(netlist.bench_deck("gm_unit", design).splitlines(True)[1:])
-        jobs.append((name, deck, ("gm_ms", "gm_err_pct", "itail_ma")))
+        jobs.append((name, deck, ("gm_ms", "gm_err_pct", "itail_ma", "gout_ms", "a0")))
     results = spice.run_many(jobs, BUILD / "gm")
-    print(f"{'corner':8s} {'G_m mS':>8s} {'vs hand %':>10s} {'I_D mA':>8s}")
+    print(f"{'corner':8s} {'G_m mS':>8s} {'vs hand %':>10s} {'I_D mA':>8s} {'g_out mS':>9s} {'A0':>6s}")
     for name, figures in results.items():
-        print(f"{name:8s} {figures['gm_ms']:8.3f} {figures['gm_err_pct']:10.2f} {figures['itail_ma']:8.3f}")
+        print(f"{name:8s} {figures['gm_ms']:8.3f} {figures['gm_err_pct']:10.2f} {figures['itail_ma']:8.3f} "
+              f"{figures['gout_ms']:9.3f} {figures['a0']:6.1f}")
 
 
 def cmd_steptime(args):

@@ -64,7 +64,7 @@ def write_cells(design, folder=BUILD / "netlist"):
     return paths
 
 
-BENCHES = {"gm_unit": ("gm_bench.sp.j2", {"f_measure": "1e6"})}
+BENCHES = {"gm_unit": ("gm_bench.sp.j2", {"f_measure": "1e6"}), "gm_offset": ("offset_bench.sp.j2", {})}
 
 
 def bench_deck(name, design):

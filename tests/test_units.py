@@ -83,15 +83,32 @@ def test_simulated_gm_matches_the_hand_calculation(tmp_path, design):
     assert figures["itail_ma"] == pytest.approx(design["prediction"]["drain_current_a"] * 1e3, rel=0.15)
 
 
-def test_bench_gm_against_the_cell_operating_point(tmp_path, design):
-    """Second method: the degenerated-pair formula with the simulated cell's own operating point."""
+def test_bench_figures_against_the_cell_operating_point(tmp_path, design):
+    """Second method: the degenerated-pair formulas with the simulated cell's own operating point."""
     names = {"gm1": "xm1", "gmb1": "xm1", "gds1": "xm1", "g3": "xm3", "gds5": "xm5"}
     params = {"gm1": "gm", "gmb1": "gmb", "gds1": "gds", "g3": "gds", "gds5": "gds"}
     lines = ["\nop"]
     for key, device in names.items():
         lines += [f"let {key} = @n.xdut.{device}.nsg13_lv_nmos[{params[key]}]", f'echo "{key} = $&{key}"']
-    lines += ["ac lin 1 1e6 1e6", "let g = real(i(von) - i(vop))", 'echo "gm_bench = $&g"', ".endc", ".end", ""]
-    figures = spice.run(gm_deck(design, extra="\n".join(lines)), tmp_path, ["gm1", "g3", "gm_bench"])
+    bench = netlist.bench_deck("gm_unit", design).split(".control", 1)[1]
+    figures = spice.run(gm_deck(design, extra="\n".join(lines) + bench.replace("op\n", "", 1)), tmp_path,
+                        ["gm1", "g3", "gm_ms", "gout_ms", "a0"])
     g_source = figures["g3"] + figures["gds5"]
-    formula = figures["gm1"] * g_source / (figures["gm1"] + figures["gmb1"] + figures["gds1"] + g_source)
-    assert figures["gm_bench"] == pytest.approx(formula, rel=0.03)
+    gm_formula = figures["gm1"] * g_source / (figures["gm1"] + figures["gmb1"] + figures["gds1"] + g_source)
+    assert figures["gm_ms"] == pytest.approx(gm_formula * 1e3, rel=0.03)
+    # drain resistance raised by the source degeneration; the midpoint of the triode pair is at rest
+    r_ds, r_source = 1 / figures["gds1"], 1 / g_source
+    r_out = r_ds + r_source + (figures["gm1"] + figures["gmb1"]) * r_ds * r_source
+    assert figures["gout_ms"] == pytest.approx(1e3 / r_out, rel=0.10)
+    assert figures["a0"] == pytest.approx(figures["gm_ms"] / figures["gout_ms"], rel=1e-3)
+
+
+@pytest.mark.parametrize("planted_mv", [2.0, -3.0])
+def test_offset_bench_reads_a_planted_input_offset(tmp_path, design, planted_mv):
+    """A known DC step on one input must read back as the opposite input offset, in mV."""
+    bench = netlist.bench_deck("gm_offset", design)
+    assert "Vip inp cm dc 0 ac 0.5" in bench
+    bench = bench.replace("Vip inp cm dc 0 ac 0.5", f"Vip inp cm dc {planted_mv}m ac 0.5")
+    deck = "* offset\n" + kit.header(kit.corner("tt")) + netlist.cell_netlist("gm_unit", design) + bench.split("\n", 1)[1]
+    figures = spice.run(deck, tmp_path, ["vos_mv", "ioff_ua"])
+    assert figures["vos_mv"] == pytest.approx(-planted_mv, rel=0.05)
