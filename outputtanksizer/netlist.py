@@ -64,7 +64,8 @@ def write_cells(design, folder=BUILD / "netlist"):
     return paths
 
 
-BENCHES = {"gm_unit": ("gm_bench.sp.j2", {"f_measure": "1e6"}), "gm_offset": ("offset_bench.sp.j2", {})}
+BENCHES = {"gm_unit": ("gm_bench.sp.j2", {"f_measure": "1e6"}), "gm_offset": ("offset_bench.sp.j2", {}),
+           "ai_tank": ("tank_bench.sp.j2", {"c_node": "5.4p", "f_low": "40e6", "f_high": "400e6"})}
 
 
 def bench_deck(name, design):

@@ -112,3 +112,16 @@ def test_offset_bench_reads_a_planted_input_offset(tmp_path, design, planted_mv)
     deck = "* offset\n" + kit.header(kit.corner("tt")) + netlist.cell_netlist("gm_unit", design) + bench.split("\n", 1)[1]
     figures = spice.run(deck, tmp_path, ["vos_mv", "ioff_ua"])
     assert figures["vos_mv"] == pytest.approx(-planted_mv, rel=0.05)
+
+
+def test_tank_resonance_against_the_hand_calculation(tmp_path, design):
+    """f0 = k G_m / (2 pi C) of the gyrator, within 25 %: catches a factor of 2 in G_m, C or the divider."""
+    deck = "* tank\n" + kit.header(kit.corner("tt")) + netlist.cell_netlist("ai_unit", design)
+    deck += netlist.bench_deck("ai_tank", design).split("\n", 1)[1]
+    figures = spice.run(deck, tmp_path, ["f0_mhz", "rp_ohm", "k1", "k2"])
+    prediction = design["prediction"]
+    for ratio in ("k1", "k2"):
+        assert figures[ratio] == pytest.approx(prediction["coupling_gain"], rel=0.10)
+    hand = prediction["coupling_gain"] * prediction["gm_s"] / (2 * math.pi * 5.4e-12) / 1e6
+    assert figures["f0_mhz"] == pytest.approx(hand, rel=0.25)
+    assert 40 < figures["f0_mhz"] < 400
