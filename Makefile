@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all install build netlist layout handcalc gm test signoff clean
+.PHONY: all install build netlist layout handcalc test signoff clean
 
 all: build
 
@@ -21,8 +21,6 @@ layout:
 handcalc:
 	$(PYTHON) -m outputtanksizer handcalc
 
-gm:
-	$(PYTHON) -m outputtanksizer gm
 
 test: build
 	$(PYTHON) -m pytest -q

@@ -125,9 +125,9 @@ Check by simulation
 The bench ``build/benches/gm_unit.sp`` biases the unit as the amplifier will: the tail line comes from one tail unit
 fed with I_D/6, the gates sit at 0.829 V and the outputs are held at 0.68 V. It drives the inputs differentially at
 1 MHz and reads the differential output current, then drives the outputs in antiphase with the inputs at rest for the
-output conductance. ``outputtanksizer gm`` ran it on the schematic:
+output conductance. ``outputtanksizer bench gm_unit`` ran it on the schematic:
 
-.. list-table:: ``outputtanksizer gm``, schematic, bench bias fixed at the tt design values
+.. list-table:: ``outputtanksizer bench gm_unit``, schematic, bench bias fixed at the tt design values
    :header-rows: 1
 
    * - corner
@@ -186,7 +186,7 @@ between 40 and 400 MHz. It also reads the gate-to-node ratio of both coupling ne
      - peak impedance
      - coupling ratio, G_m1 and G_m2
    * - schematic
-     - ``tests/test_units.py``, the same deck through ``outputtanksizer.spice``
+     - ``outputtanksizer bench ai_tank``
      - 100.6 MHz
      - 1.75 kohm
      - 0.844 and 0.858

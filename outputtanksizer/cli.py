@@ -51,19 +51,20 @@ def cmd_build(args):
     cmd_layout(args)
 
 
-def cmd_gm(args):
+def cmd_bench(args):
     design = netlist.load_design()
+    cell, expected = netlist.BENCH_FIGURES[args.name]
     jobs = []
     for name in args.corner or kit.spec_corners():
         corner = kit.corner(name)
-        deck = "* gm_unit bench at " + name + "\n" + kit.header(corner) + netlist.cell_netlist("gm_unit", design)
-        deck += "".join(netlist.bench_deck("gm_unit", design).splitlines(True)[1:])
-        jobs.append((name, deck, ("gm_ms", "gm_err_pct", "itail_ma", "gout_ms", "a0")))
-    results = spice.run_many(jobs, BUILD / "gm")
-    print(f"{'corner':8s} {'G_m mS':>8s} {'vs hand %':>10s} {'I_D mA':>8s} {'g_out mS':>9s} {'A0':>6s}")
+        deck = f"* {args.name} at {name}\n" + kit.header(corner) + netlist.cell_netlist(cell, design)
+        deck += netlist.bench_deck(args.name, design).split("\n", 1)[1]
+        jobs.append((name, deck, expected))
+    results = spice.run_many(jobs, BUILD / "bench" / args.name)
+    print(f"{args.name} on the schematic of {cell}")
+    print(f"{'corner':8s}" + "".join(f"{figure:>12s}" for figure in expected))
     for name, figures in results.items():
-        print(f"{name:8s} {figures['gm_ms']:8.3f} {figures['gm_err_pct']:10.2f} {figures['itail_ma']:8.3f} "
-              f"{figures['gout_ms']:9.3f} {figures['a0']:6.1f}")
+        print(f"{name:8s}" + "".join(f"{figures[figure]:12.4g}" for figure in expected))
 
 
 def cmd_steptime(args):
@@ -81,9 +82,10 @@ def main(argv=None):
     commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=cmd_netlist)
     commands.add_parser("layout", help="draw the GDS of every cell").set_defaults(run=cmd_layout)
     commands.add_parser("build", help="netlists and layouts of every cell").set_defaults(run=cmd_build)
-    gm = commands.add_parser("gm", help="simulate the unit transconductor bench")
-    gm.add_argument("--corner", action="append")
-    gm.set_defaults(run=cmd_gm)
+    bench = commands.add_parser("bench", help="run one bench on the schematic at every corner")
+    bench.add_argument("name", choices=sorted(netlist.BENCH_FIGURES))
+    bench.add_argument("--corner", action="append")
+    bench.set_defaults(run=cmd_bench)
     steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted ai_unit")
     steptime.add_argument("--netlist", default="build/extracted/ai_unit.spice")
     steptime.add_argument("--cycles", type=int, default=20)

@@ -68,6 +68,14 @@ BENCHES = {"gm_unit": ("gm_bench.sp.j2", {"f_measure": "1e6"}), "gm_offset": ("o
            "ai_tank": ("tank_bench.sp.j2", {"c_node": "5.4p", "f_low": "40e6", "f_high": "400e6"})}
 
 
+# cell under test and printed figures of each bench
+BENCH_FIGURES = {
+    "gm_unit": ("gm_unit", ("gm_ms", "gm_err_pct", "itail_ma", "gout_ms", "a0")),
+    "gm_offset": ("gm_unit", ("vos_mv", "ioff_ua")),
+    "ai_tank": ("ai_unit", ("f0_mhz", "rp_ohm", "k1", "k2")),
+}
+
+
 def bench_deck(name, design):
     template, values = BENCHES[name]
     return render(template, sizes=design["sizes"], bias=design["bias"], prediction=design["prediction"], **values)

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan of ``bpamp`` was reviewed twice by reading and hand calculation. The table below keeps each finding with the
+fix that the design carries and the test or run that covers it. Where no test exists yet, the row of
+``signoff/pending`` that holds the finding is named. Figures name the run that made them; the unit-cell runs are
+described in the unit-cell guide (``doc/unit_cells.rst``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR1
+     - A 15 MHz coupling corner puts about 4 pi f_hp C_A = 1.1 mS on node A, so the gain falls to 11.6 dB and band 1
+       lands 10 % high; the coupling sections also make a low-frequency peak.
+     - high
+     - The unit biases each gate through a 120 kohm rppd with a 1.02 pF cap_cmim: 1.18 MHz at tt and 1.44 MHz with
+       both 10 % low, by the hand calculation. The tank bench looks for f_BP only between 40 and 400 MHz. The loss
+       term of the model comes with the sizing model.
+     - ``tests/test_units.py`` (the bias resistor simulated at 120 kohm within 2 %); the model term against .ac and
+       the rows gain, bandwidth, fbp_error and predicted_bandwidth are pending under ``bpamp:spec:*`` and
+       ``outputtanksizer:flow:sizing``.
+   * - DR2
+     - The output conductance of n units, with A0 about 20, adds 2 f_BP/A0 to the bandwidth, so band 7 reaches
+       212 MHz and 8.9 dB.
+     - high
+     - Per-band losses in the model and a negative-gm pair in each unit. The drawn unit has A0 = 12.1 to 14.9
+       (``outputtanksizer bench gm_unit``, signoff row ``unit_a0``), below the plan's 20, so the loss is larger than
+       the plan assumed. The negative-gm pairs are not drawn yet.
+     - Rows bandwidth and gain and the ring-down bench, pending under ``bpamp:spec:bandwidth``,
+       ``bpamp:spec:gain`` and ``outputtanksizer:bench:ringdown``.
+   * - DR3
+     - At 50 mV rms in band 7 the inductor current is 5 mA peak a side, so a class-A G_m2 needs a 12 to 15 mA tail,
+       and a design that passes at ff_cold takes about 32 mA at ss_hot.
+     - high
+     - The sizing search over all three corners, with a class-AB transconductor tried before layout, or the row
+       recorded out of reach after three attempts. The second review's case 2 below adds G_m1's drive.
+     - The tran bench and the rows input_compression and supply_current, pending under
+       ``bpamp:spec:input_compression``, ``bpamp:spec:supply_current`` and
+       ``outputtanksizer:miss:class_a_current_budget``.
+   * - DR4
+     - A self-biased centre-tap load puts A at 0.55 V at ss_hot, which leaves the pairs in triode on the signal peaks.
+     - high
+     - Loads with common-mode feedback hold A and B near 0.68 V. The unit is designed for its drains at 0.68 V and
+       its sources at 0.30 V, with the tails at V_DS = 0.30 V against a V_dsat of 0.20 V at tt
+       (``outputtanksizer handcalc``). The loads and the headroom check at ss_hot are not built yet.
+     - Pending under ``bpamp:spec:input_compression`` and ``outputtanksizer:flow:sizing``.
+   * - DR5
+     - 0.70 to 1.40 in 31 linear steps gives 3.2 to 4.8 % steps at the low end, and ff_cold lands near code 4 with
+       band 1 at -5.6 %.
+     - medium
+     - A window budget in place of the step rule, K chosen away from the coarsest codes, an optional per-band code
+       offset, and the untrimmed runs at the design code.
+     - Rows fbp_error, fbp_error_mismatch, trim_convergence and dac_monotonic, and the calibration tests, pending
+       under ``bpamp:spec:*`` and ``outputtanksizer:flow:calibration``.
+   * - DR6
+     - An off unit loses 20 to 60 fF of gate capacitance, which moves band 7 by 1.7 to 4 % against band 4 at
+       C_B = C_A/4.
+     - medium
+     - The coupling capacitors sit inside each unit, so every cell has them in proportion to its units, and the unit
+       runs at C_B/C_A = 1. The on and off capacitance of a unit comes from the gm/ID tables of the next issue.
+     - Rows fbp_error and predicted_fbp, pending under ``bpamp:spec:fbp_error``, ``bpamp:spec:predicted_fbp`` and
+       ``outputtanksizer:flow:gmid_tables``.
+   * - DR7
+     - Every bench starts from .op, which finds the conducting state of a constant-gm loop without its start-up
+       branch, and band 0 left 4.5 mA and a low-pass path on.
+     - medium
+     - A power-up bench from a supply ramp with uic at every corner, the fault startup_removed and a real pd pin.
+       The second review's case 3 below adds a restart from pd with the supply held up.
+     - Pending under ``outputtanksizer:bench:powerup`` and ``outputtanksizer:fault:startup_removed``.
+   * - DR8
+     - With 8 degrees of net loop lag in band 7 the tank oscillates, and .ac shows the same magnitude for poles
+       mirrored into the right half-plane.
+     - medium
+     - A ring-down bench in bands 1 and 7 at every corner.
+     - Pending under ``outputtanksizer:bench:ringdown``.
+   * - DR9
+     - Noise currents at B reach A multiplied by (C_A/C_B)^2, about 19.7 dB in band 7 at C_B = C_A/4.
+     - medium, stretch
+     - C_B/C_A is searched against noise and current together. The unit runs at C_B/C_A = 1, the plan's lower-noise
+       end, at the cost of current (case 2 below).
+     - The stretch row noise_figure, printed but not measured until the noise bench exists.
+   * - DR10
+     - The tran bench makes 120,000 to 245,000 time steps, which fits in 60 minutes on two cores only below 20 to
+       40 ms a step on the extracted netlist.
+     - medium
+     - One step on the extracted ``ai_unit`` costs 2.8 ms in one ngspice thread (``outputtanksizer steptime``, 808
+       points in 2.29 s). A band-7 core has about ten times the devices, so about 30 ms a step is expected: the tran
+       bench must search the amplitude and count periods by the settling of the tank.
+     - ``outputtanksizer steptime`` and its tests; the CI time printed by ``.ci/run``; the tran bench is pending
+       under ``bpamp:spec:input_compression``.
+
+Second review
+-------------
+
+All three cases held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - case
+     - failing case
+     - run and result
+     - state
+   * - 1
+     - Node B has no differential DC path once the gyrator is AC-coupled, so a pair's offset reaches B with a DC gain
+       of about 60 and uses up the 70 mV of headroom.
+     - The signoff stretch row ``unit_offset`` (``build/benches/gm_offset.sp``, 10 mismatch samples at tt) gives a
+       standard deviation of 2.60 mV for the unit's input offset. With the plan's gain of 60 that is 78 mV a side at
+       one sigma, more than the headroom.
+     - Still open. The loads at B are not built. Rule for them: node B gets a differential DC restoring path, B's
+       offset enters the headroom check at ss_hot, and an own row for band-7 compression with mismatch comes with the
+       tran bench. Listed as ``outputtanksizer:miss:node_b_offset``.
+   * - 2
+     - The class-A budget leaves out the current with which G_m1 drives C_B, so band 7 needs about 27 mA at tt.
+     - ``outputtanksizer bench gm_unit`` gives 0.947 mA a side at tt, 1.89 mA a transconductor. Band 7 has seven
+       units of two transconductors, 26.5 mA at tt before the common-gate stage, the negative-gm pairs and the bias.
+       The unit runs at C_B/C_A = 1, so G_m1 equals G_m2 here and the case is worse than the plan's 0.5 ratio.
+     - Still open. The large-signal study, with G_m1's drive in the budget and the class-AB transconductor, comes
+       with the sizing search. Listed as ``outputtanksizer:miss:class_a_current_budget``.
+   * - 3
+     - Nothing tests pd with the supply already up: an edge-triggered start-up branch stays dead after pd, and a
+       level-sensing one keeps drawing current with pd high.
+     - No run: the reference and its start-up branch are not built.
+     - Not built yet. Rule for them: the start-up branch is gated by pd, and the power-up bench, after settling at
+       every corner, raises pd and bounds the supply current, then lowers pd with vdd held and requires the normal
+       operating point. Added to the row ``outputtanksizer:bench:powerup``.
+
+Found while building the unit
+-----------------------------
+
+The extracted unit with 5.4 pF on each node resonates at 93.6 MHz at tt (signoff row ``unit_f0``), not at the
+125 MHz of band 1. The hand calculation aimed the transconductor at G_m = 2 pi 125 MHz x 5.4 pF and left out the
+coupling ratio, 0.80 after extraction (row ``unit_coupling``), and the capacitance that the cell adds to each node. The
+sizing model of the next issue takes both from simulation. Listed as ``outputtanksizer:miss:unit_band1_frequency``.

@@ -43,8 +43,8 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer netlist` | renders the cell netlists and benches from `design/units.json` |
 | `outputtanksizer layout` | draws the GDS of every cell |
 | `outputtanksizer build` | both of the above |
-| `outputtanksizer gm` | simulates the unit transconductor bench at every corner of the specification |
-| `outputtanksizer steptime` | times transient steps on the extracted unit active-inductor cell |
+| `outputtanksizer bench NAME` | runs one bench (`gm_unit`, `gm_offset` or `ai_tank`) on the schematic at every corner of the specification |
+| `outputtanksizer steptime` | times transient steps on the extracted unit active-inductor cell (`signoff extract signoff/bpamp.toml ai_unit` first) |
 
 `python3 tests/layout/layout_check.py build/gds/*.gds` finds the guard rings, dummy fingers and port labels in the drawn cells.
 
