@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``bpamp`` was reviewed twice by reading and hand calculation. The table below keeps each finding with the
+Two readings of the plan of ``bpamp``, with hand calculations, found the cases below. The table keeps each finding with the
 fix that the design carries and the test or run that covers it. Where no test exists yet, the row of
 ``signoff/pending`` that holds the finding is named. Figures name the run that made them; the unit-cell runs are
 described in the unit-cell guide (``doc/unit_cells.rst``).

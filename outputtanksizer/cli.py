@@ -53,7 +53,7 @@ def cmd_build(args):
 
 def cmd_bench(args):
     design = netlist.load_design()
-    cell, expected = netlist.BENCH_FIGURES[args.name]
+    cell, expected = netlist.BENCHES[args.name][2:]
     jobs = []
     for name in args.corner or kit.spec_corners():
         corner = kit.corner(name)
@@ -83,7 +83,7 @@ def main(argv=None):
     commands.add_parser("layout", help="draw the GDS of every cell").set_defaults(run=cmd_layout)
     commands.add_parser("build", help="netlists and layouts of every cell").set_defaults(run=cmd_build)
     bench = commands.add_parser("bench", help="run one bench on the schematic at every corner")
-    bench.add_argument("name", choices=sorted(netlist.BENCH_FIGURES))
+    bench.add_argument("name", choices=sorted(netlist.BENCHES))
     bench.add_argument("--corner", action="append")
     bench.set_defaults(run=cmd_bench)
     steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted ai_unit")

@@ -54,39 +54,33 @@ def cell_netlist(cell, design):
 
 
 def write_cells(design, folder=BUILD / "netlist"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for cell in CELLS:
-        path = folder / f"{cell}.spice"
-        path.write_text(cell_netlist(cell, design))
-        paths.append(path)
-    return paths
+    return _write(folder, {f"{cell}.spice": cell_netlist(cell, design) for cell in CELLS})
 
 
-BENCHES = {"gm_unit": ("gm_bench.sp.j2", {"f_measure": "1e6"}), "gm_offset": ("offset_bench.sp.j2", {}),
-           "ai_tank": ("tank_bench.sp.j2", {"c_node": "5.4p", "f_low": "40e6", "f_high": "400e6"})}
-
-
-# cell under test and printed figures of each bench
-BENCH_FIGURES = {
-    "gm_unit": ("gm_unit", ("gm_ms", "gm_err_pct", "itail_ma", "gout_ms", "a0")),
-    "gm_offset": ("gm_unit", ("vos_mv", "ioff_ua")),
-    "ai_tank": ("ai_unit", ("f0_mhz", "rp_ohm", "k1", "k2")),
+# template, values, cell under test and printed figures of each bench
+BENCHES = {
+    "gm_unit": ("gm_bench.sp.j2", {"f_measure": "1e6"}, "gm_unit", ("gm_ms", "gm_err_pct", "itail_ma", "gout_ms", "a0")),
+    "gm_offset": ("offset_bench.sp.j2", {}, "gm_unit", ("vos_mv", "ioff_ua")),
+    "ai_tank": ("tank_bench.sp.j2", {"c_node": "5.4p", "f_low": "40e6", "f_high": "400e6"}, "ai_unit",
+                ("f0_mhz", "rp_ohm", "k1", "k2")),
 }
 
 
 def bench_deck(name, design):
-    template, values = BENCHES[name]
+    template, values = BENCHES[name][:2]
     return render(template, sizes=design["sizes"], bias=design["bias"], prediction=design["prediction"], **values)
 
 
 def write_benches(design, folder=BUILD / "benches"):
+    return _write(folder, {f"{name}.sp": bench_deck(name, design) for name in BENCHES})
+
+
+def _write(folder, texts):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name in BENCHES:
-        path = folder / f"{name}.sp"
-        path.write_text(bench_deck(name, design))
+    for name, text in texts.items():
+        path = folder / name
+        path.write_text(text)
         paths.append(path)
     return paths
