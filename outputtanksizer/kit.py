@@ -34,14 +34,6 @@ def pdk_root():
     return kit
 
 
-def environment():
-    """The process environment for the kit's tools."""
-    env = dict(os.environ)
-    env["PDK"] = KIT
-    pdk_root()
-    return env
-
-
 def spiceinit_text():
     path = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():

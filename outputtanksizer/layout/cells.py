@@ -72,14 +72,14 @@ def gm_unit(layout, sizes, name="gm_unit"):
     probe = draw.Canvas(draw.new_layout(), "probe")
     far = {net: 10 ** 7 for net in GM_NETS}
     widths = [row.draw(probe, 0, 0, far).right for row in rows]
-    positions = trunks(canvas, GM_NETS, max(widths) + 2000, 0, 0)
+    positions = trunks(GM_NETS, max(widths) + 2000)
     results, y = [], 0
     for row in rows:
         finger = max(round(slot.w / slot.ng * 1e9) for slot in row.slots)
         y += row.depth_below()
         results.append(row.draw(canvas, 0, y, positions))
         y += row.height_above(finger) + ROW_GAP
-    draw_trunks(canvas, positions, {}, results)
+    draw_trunks(canvas, positions, results)
 
     # substrate ring, tied to the vss trunk
     inner = canvas.cell.bbox().enlarged(RING_MARGIN, RING_MARGIN)

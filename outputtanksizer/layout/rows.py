@@ -37,10 +37,7 @@ class Stub:
 
 @dataclass
 class RowResult:
-    bottom: int
-    top: int
-    tracks: dict        # net -> y of its Metal2 track, one per net and side
-    gates: list         # (x centre, dummy) of every finger, left to right
+    tracks: dict        # net -> y of its Metal2 tracks, one per side
     right: int
 
 
@@ -63,7 +60,7 @@ class Row:
         finger = max(round(slot.w / slot.ng * 1e9) for slot in self.slots)
         up_y = {net: y0 + finger + 750 + TRACK_PITCH * index for index, net in enumerate(self.up)}
         down_y = {net: y0 - POLY_BAR - POLY_END - 600 - TRACK_PITCH * index for index, net in enumerate(self.down)}
-        stubs, gates, x = [], [], x0
+        stubs, x = [], x0
         wells = {}
         for slot in self.slots:
             x += slot.gap_before
@@ -76,7 +73,6 @@ class Row:
                       if box.height() >= body.height() - 10]
             fingers = [box.moved(shift) for box in draw.shapes_of(device, canvas.layout, draw.GATPOLY)
                        if box.height() > body.height()]
-            gates += [(finger_box.center().x, slot.dummy) for finger_box in fingers]
             stubs += self._terminals(canvas, slot, strips, fingers, y0)
             if slot.well:
                 placed = body.moved(shift)
@@ -95,9 +91,7 @@ class Row:
             left = min(xs + [track_right[net] - MIN_WIRE]) - PAD
             canvas.box(draw.METAL[2], left, y - draw.TRACK // 2, track_right[net] + PAD, y + draw.TRACK // 2)
             tracks.setdefault(net, []).append(y)
-        bottom = min(down_y.values()) - draw.TRACK // 2 if down_y else y0 - POLY_BAR - POLY_END
-        top = max(up_y.values()) + draw.TRACK // 2 if up_y else y0 + finger
-        return RowResult(bottom, top, tracks, gates, right)
+        return RowResult(tracks, right)
 
     def _terminals(self, canvas, slot, strips, fingers, y0):
         """Gate strap and contact below the fingers, and a stub for each terminal."""
@@ -141,15 +135,15 @@ class Row:
         return Stub(net, (outer.left + inner.left) // 2, inner.bottom + 200, False)
 
 
-def trunks(canvas, nets, x0, bottom, top):
-    """Vertical Metal3 trunks, one a net, from x0 to the right."""
+def trunks(nets, x0):
+    """x of the vertical Metal3 trunks, one a net, from x0 to the right."""
     return {net: x0 + TRUNK_PITCH * index for index, net in enumerate(nets)}
 
 
-def draw_trunks(canvas, positions, spans, results):
+def draw_trunks(canvas, positions, results):
     """Metal3 trunks over the span of each net's tracks, with a Via2 on every track."""
     for net, x in positions.items():
-        ys = [y for result in results for y in result.tracks.get(net, [])] + list(spans.get(net, []))
+        ys = [y for result in results for y in result.tracks.get(net, [])]
         if not ys:
             continue
         low, high = min(ys) - PAD, max(max(ys) + PAD, min(ys) - PAD + MIN_WIRE)
