@@ -104,3 +104,15 @@ def test_each_run_has_its_own_folder_and_one_thread(tmp_path):
     assert results["one"]["vb"] == pytest.approx(0.75)
     assert (tmp_path / "one" / "one.log").is_file() and (tmp_path / "two" / "two.log").is_file()
     assert "set num_threads=1" in (tmp_path / "one" / ".spiceinit").read_text()
+
+
+def test_hung_ngspice_fails(monkeypatch, tmp_path):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nsleep 5\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setattr(spice.KitNgspice, "spice_exe", [str(fake)])
+    monkeypatch.setattr(spice, "RUN_TIMEOUT_S", 0.5)
+    with pytest.raises(spice.SimulationError, match="did not finish"):
+        spice.run("* empty\n.end\n", tmp_path / "run", ["x"])

@@ -136,3 +136,23 @@ def test_command_line_fails_without_a_netlist(built, tmp_path, capsys):
     code = layout_check.main([str(built / "gds" / "gm_unit.gds"), "--netlists", str(tmp_path)])
     assert code == 1
     assert "no netlist" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("gap, rows", [(layout_check.ROW_JOIN - 10, 1), (layout_check.ROW_JOIN + 10, 2)])
+def test_fingers_join_a_row_up_to_the_limit(tmp_path, gap, rows):
+    """Bare fingers, none of them tied: every row reports both of its ends."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("fingers")
+    activ, poly = layout.layer(1, 0), layout.layer(5, 0)
+    x = 0
+    for index in range(4):
+        if index == 2:
+            x += gap - 500
+        top.shapes(activ).insert(db.Box(x, 0, x + 1000, 2000))
+        top.shapes(poly).insert(db.Box(x + 400, -200, x + 600, 2200))
+        x += 1500
+    path = tmp_path / "fingers.gds"
+    layout.write(str(path))
+    faults = [fault for fault in layout_check.check(path) if "dummy" in fault]
+    assert len(faults) == 2 * rows
