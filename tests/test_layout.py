@@ -148,7 +148,7 @@ def test_fingers_join_a_row_up_to_the_limit(tmp_path, gap, rows):
     x = 0
     for index in range(4):
         if index == 2:
-            x += gap - 500
+            x += gap - 1300  # gate-to-gate gap between the two groups
         top.shapes(activ).insert(db.Box(x, 0, x + 1000, 2000))
         top.shapes(poly).insert(db.Box(x + 400, -200, x + 600, 2200))
         x += 1500
