@@ -86,11 +86,12 @@ class Row:
             y = up_y[stub.net] if stub.up else down_y[stub.net]
             canvas.box(draw.METAL[1], stub.x - draw.M1_WIDTH // 2, stub.y, stub.x + draw.M1_WIDTH // 2, y)
             canvas.via(1, stub.x, y)
-        for net, y in list(up_y.items()) + list(down_y.items()):
-            xs = [stub.x for stub in stubs if stub.net == net and (y in (up_y.get(net), down_y.get(net)))]
-            left = min(xs + [track_right[net] - MIN_WIRE]) - PAD
-            canvas.box(draw.METAL[2], left, y - draw.TRACK // 2, track_right[net] + PAD, y + draw.TRACK // 2)
-            tracks.setdefault(net, []).append(y)
+        for up, side in ((True, up_y), (False, down_y)):
+            for net, y in side.items():
+                xs = [stub.x for stub in stubs if stub.net == net and stub.up == up]
+                left = min(xs + [track_right[net] - MIN_WIRE]) - PAD
+                canvas.box(draw.METAL[2], left, y - draw.TRACK // 2, track_right[net] + PAD, y + draw.TRACK // 2)
+                tracks.setdefault(net, []).append(y)
         return RowResult(tracks, right)
 
     def _terminals(self, canvas, slot, strips, fingers, y0):
