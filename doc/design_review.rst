@@ -92,8 +92,8 @@ First review
      - The tran bench makes 120,000 to 245,000 time steps, which fits in 60 minutes on two cores only below 20 to
        40 ms a step on the extracted netlist.
      - medium
-     - One step on the extracted ``ai_unit`` costs 2.8 ms in one ngspice thread (``outputtanksizer steptime``, 808
-       points in 2.29 s). A band-7 core has about ten times the devices, so about 30 ms a step is expected: the tran
+     - One step on the extracted ``ai_unit`` costs 2.8 to 3.5 ms in one ngspice thread (``outputtanksizer steptime``,
+       808 points in 2.28 to 2.84 s over three runs). A band-7 core has about ten times the devices, so about 30 ms a step is expected: the tran
        bench must search the amplitude and count periods by the settling of the tank.
      - ``outputtanksizer steptime`` and its tests; the CI time printed by ``.ci/run``; the tran bench is pending
        under ``bpamp:spec:input_compression``.

@@ -249,7 +249,8 @@ Transient cost
 
 ``outputtanksizer steptime`` runs the extracted ``ai_unit`` (``signoff extract signoff/bpamp.toml ai_unit``, wiring
 capacitance only) in the tank above, driven at 125 MHz for 20 periods with a step limit of a fortieth of a period, in
-one ngspice thread. It made 808 time points in 2.29 s, so one step costs 2.8 ms on this machine. The unit holds 38
+one ngspice thread. Three runs made 808 time points each in 2.28 to 2.84 s, so one step costs 2.8 to 3.5 ms on this
+machine. The unit holds 38
 transistors. A band-7 core of seven units, the common-gate stage, the loads and the bias has about ten times as many,
 so a step of the whole core is expected near 30 ms, at the top of the 20 to 40 ms that the transient bench can afford.
 The tran bench must therefore search the amplitude rather than step through eight, and count periods by the settling
