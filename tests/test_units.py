@@ -125,3 +125,11 @@ def test_tank_resonance_against_the_hand_calculation(tmp_path, design):
     hand = prediction["coupling_gain"] * prediction["gm_s"] / (2 * math.pi * 5.4e-12) / 1e6
     assert figures["f0_mhz"] == pytest.approx(hand, rel=0.25)
     assert 40 < figures["f0_mhz"] < 400
+
+
+def test_enable_low_turns_the_tails_off(tmp_path, design):
+    deck = gm_deck(design)
+    assert "Ven en 0 {vdd}" in deck
+    figures = spice.run(deck.replace("Ven en 0 {vdd}", "Ven en 0 0"), tmp_path, ["gm_ms", "itail_ma"])
+    assert abs(figures["itail_ma"]) < 1e-3
+    assert abs(figures["gm_ms"]) < 1e-3 * design["prediction"]["gm_s"] * 1e3
