@@ -65,13 +65,17 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
         spice.run("* empty\n.end\n", tmp_path / "run")
 
 
-def test_ngspice_that_crashes_fails(monkeypatch, tmp_path):
+def fake_ngspice(monkeypatch, tmp_path, script):
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\nexit 3\n")
+    fake.write_text(f"#!/bin/sh\n{script}\n")
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
     monkeypatch.setattr(spice.KitNgspice, "spice_exe", [str(fake)])
+
+
+def test_ngspice_that_crashes_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, "exit 3")
     with pytest.raises(spice.SimulationError, match="no log|exited with 3"):
         spice.run("* empty\n.end\n", tmp_path / "run", ["x"])
 
@@ -107,12 +111,7 @@ def test_each_run_has_its_own_folder_and_one_thread(tmp_path):
 
 
 def test_hung_ngspice_fails(monkeypatch, tmp_path):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\nsleep 5\n")
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
-    monkeypatch.setattr(spice.KitNgspice, "spice_exe", [str(fake)])
+    fake_ngspice(monkeypatch, tmp_path, "sleep 5")
     monkeypatch.setattr(spice, "RUN_TIMEOUT_S", 0.5)
     with pytest.raises(spice.SimulationError, match="did not finish"):
         spice.run("* empty\n.end\n", tmp_path / "run", ["x"])
