@@ -119,8 +119,8 @@ class Canvas:
         self.box(METAL[6], x - edge, y - edge, x + edge, y + edge)
 
     def contacts(self, box, pitch=CONT_SIZE + CONT_SPACE + 20):
-        # centres on a 10 nm grid keep the 160 nm contacts on the 5 nm drawing grid
         """A row or column of contacts along the long side of a box."""
+        # centres on a 10 nm grid keep the 160 nm contacts on the 5 nm drawing grid
         half = CONT_SIZE // 2
         if box.width() >= box.height():
             count = max(1, (box.width() - 2 * CONT_IN_ACTIV - CONT_SIZE) // pitch + 1)
