@@ -56,10 +56,7 @@ def cmd_bench(args):
     cell, expected = netlist.BENCHES[args.name][2:]
     jobs = []
     for name in args.corner or kit.spec_corners():
-        corner = kit.corner(name)
-        deck = f"* {args.name} at {name}\n" + kit.header(corner) + netlist.cell_netlist(cell, design)
-        deck += netlist.bench_deck(args.name, design).split("\n", 1)[1]
-        jobs.append((name, deck, expected))
+        jobs.append((name, netlist.bench_simulation(args.name, design, kit.corner(name)), expected))
     results = spice.run_many(jobs, BUILD / "bench" / args.name)
     print(f"{args.name} on the schematic of {cell}")
     print(f"{'corner':8s}" + "".join(f"{figure:>12s}" for figure in expected))

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import jinja2
 
+from . import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 DESIGN = ROOT / "design" / "units.json"
@@ -69,6 +71,17 @@ BENCHES = {
 def bench_deck(name, design):
     template, values = BENCHES[name][:2]
     return render(template, sizes=design["sizes"], bias=design["bias"], prediction=design["prediction"], **values)
+
+
+def simulation_deck(title, corner, circuit, bench):
+    """A runnable deck: models of one corner, the circuit under test and a bench without its title line."""
+    return f"* {title}\n" + kit.header(corner) + circuit + bench.split("\n", 1)[1]
+
+
+def bench_simulation(name, design, corner):
+    """One bench on the schematic of its cell, at one corner."""
+    cell = BENCHES[name][2]
+    return simulation_deck(f"{name} at {corner.name}", corner, cell_netlist(cell, design), bench_deck(name, design))
 
 
 def write_benches(design, folder=BUILD / "benches"):

@@ -15,13 +15,13 @@ POINTS_PER_PERIOD = 40
 
 def deck(extracted, design, cycles):
     period = 1 / FREQUENCY
-    bench = netlist.render("steptime.sp.j2", sizes=design["sizes"], bias=design["bias"], c_node="5.4p", r_load=225,
-                           r_b="5k", i_drive="0.2m", frequency=f"{FREQUENCY:g}",
+    bench = netlist.render("steptime.sp.j2", sizes=design["sizes"], bias=design["bias"], c_node="5.4p",
+                           loads={"a": 225, "b": "5k"}, i_drive="0.2m", frequency=f"{FREQUENCY:g}",
                            step=f"{period / POINTS_PER_PERIOD:.4g}", stop=f"{cycles * period:.4g}")
     text = Path(extracted).read_text()
     if ".subckt ai_unit" not in text.lower():
         raise spice.SimulationError(f"{extracted} holds no subcircuit ai_unit")
-    return "* ai_unit step cost\n" + kit.header(kit.corner("tt")) + text + bench.split("\n", 1)[1]
+    return netlist.simulation_deck("ai_unit step cost", kit.corner("tt"), text, bench)
 
 
 def statistics(log):

@@ -66,12 +66,11 @@ def test_bias_resistor_length_against_the_kit_model(tmp_path, design):
     assert resistance == pytest.approx(units.read_inputs()["coupling"]["r_bias"], rel=0.02)
 
 
-def gm_deck(design, corner="tt", extra=""):
-    bench = netlist.bench_deck("gm_unit", design)
-    body, control = bench.split(".control", 1)
-    deck = "* gm bench\n" + kit.header(kit.corner(corner)) + netlist.cell_netlist("gm_unit", design)
-    deck += body.split("\n", 1)[1] + ".control" + (extra or control)
-    return deck
+def gm_deck(design, extra=""):
+    """The gm_unit bench at tt, with its control block replaced when extra is given."""
+    deck = netlist.bench_simulation("gm_unit", design, kit.corner("tt"))
+    body, control = deck.split(".control", 1)
+    return body + ".control" + (extra or control)
 
 
 def test_simulated_gm_matches_the_hand_calculation(tmp_path, design):
@@ -109,15 +108,14 @@ def test_offset_bench_reads_a_planted_input_offset(tmp_path, design, planted_mv)
     bench = netlist.bench_deck("gm_offset", design)
     assert "Vip inp cm dc 0 ac 0.5" in bench
     bench = bench.replace("Vip inp cm dc 0 ac 0.5", f"Vip inp cm dc {planted_mv}m ac 0.5")
-    deck = "* offset\n" + kit.header(kit.corner("tt")) + netlist.cell_netlist("gm_unit", design) + bench.split("\n", 1)[1]
+    deck = netlist.simulation_deck("offset", kit.corner("tt"), netlist.cell_netlist("gm_unit", design), bench)
     figures = spice.run(deck, tmp_path, ["vos_mv", "ioff_ua"])
     assert figures["vos_mv"] == pytest.approx(-planted_mv, rel=0.05)
 
 
 def test_tank_resonance_against_the_hand_calculation(tmp_path, design):
     """f0 = k G_m / (2 pi C) of the gyrator, within 25 %: catches a factor of 2 in G_m, C or the divider."""
-    deck = "* tank\n" + kit.header(kit.corner("tt")) + netlist.cell_netlist("ai_unit", design)
-    deck += netlist.bench_deck("ai_tank", design).split("\n", 1)[1]
+    deck = netlist.bench_simulation("ai_tank", design, kit.corner("tt"))
     figures = spice.run(deck, tmp_path, ["f0_mhz", "rp_ohm", "k1", "k2"])
     prediction = design["prediction"]
     for ratio in ("k1", "k2"):

@@ -118,7 +118,6 @@ class Channel:
         self.y = {net: bottom + BUS_PITCH * index for index, net in enumerate(nets)}
         self.taps = {net: [] for net in nets}
         self.top = bottom + BUS_PITCH * (len(nets) - 1) + draw.TRACK // 2
-        self.bottom = bottom - draw.TRACK // 2
 
     def strap(self, canvas, metal, net, x, y_from):
         """A vertical strap on Metal3 or Metal5 from y_from to the net's bus."""
@@ -198,9 +197,7 @@ def ai_unit(layout, sizes, name="ai_unit"):
 
     for net in AI_PORTS:
         canvas.label(4, net, min(channel.taps[net]), channel.y[net])
-    drawn = Drawn(canvas, {}, {}, outer, [])
-    drawn.channel = channel
-    return drawn
+    return Drawn(canvas, ring=outer)
 
 
 def _clear_of(x, pins, used, keep=1200):
