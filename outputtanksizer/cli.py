@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from . import kit, netlist, spice, units
+from .layout.draw import LayoutError
 
 BUILD = netlist.BUILD
 
@@ -91,7 +92,7 @@ def main(argv=None):
     start = time.monotonic()
     try:
         args.run(args)
-    except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError) as error:
+    except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError, LayoutError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

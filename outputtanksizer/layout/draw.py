@@ -1,5 +1,7 @@
 # Drawing primitives on SG13G2 with the SG13_dev PCells
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -45,7 +47,18 @@ def load_pcells():
     for path in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit writes each preprocessed PCell module under a fixed name in the temp folder and
+    # deletes it after the import, so parallel builds must each import from a folder of their own.
+    shared = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="sg13_dev_")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    except (ImportError, SystemExit) as error:
+        raise LayoutError(f"the kit's SG13_dev PCell library failed to load ({error!r})") from None
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name("SG13_dev") is None:
         raise LayoutError("the kit's SG13_dev PCell library did not register")
 
