@@ -1,3 +1,5 @@
+# Loading the kit's PCell library
+
 import os
 import subprocess
 import sys
