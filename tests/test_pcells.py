@@ -18,8 +18,8 @@ LOAD = (
 )
 
 
-def start(temp):
-    env = dict(os.environ, TMPDIR=str(temp))
+def start(temp, **settings):
+    env = dict(os.environ, TMPDIR=str(temp), **settings)
     return subprocess.Popen([sys.executable, "-c", LOAD], cwd=ROOT, env=env, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
@@ -52,8 +52,7 @@ def test_kit_library_that_exits_fails_and_leaves_no_folder(tmp_path):
     (library / "__init__.py").write_text("import sys\nsys.exit(1)\n")
     temp = tmp_path / "temp"
     temp.mkdir()
-    process = subprocess.run([sys.executable, "-c", LOAD], cwd=ROOT, text=True, capture_output=True,
-                             env=dict(os.environ, TMPDIR=str(temp), PDK_ROOT=str(tmp_path / "kit")))
-    assert process.returncode != 0
-    assert "LayoutError: the kit's SG13_dev PCell library failed to load" in process.stderr
+    code, output = finish(start(temp, PDK_ROOT=str(tmp_path / "kit")))
+    assert code != 0
+    assert "LayoutError: the kit's SG13_dev PCell library failed to load" in output
     assert list(temp.iterdir()) == []
