@@ -2,14 +2,17 @@
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all install build netlist layout handcalc test signoff clean
+.PHONY: all install tables build netlist layout handcalc test signoff clean
 
 all: build
 
 install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
 
-build: install
+tables: install
+	$(PYTHON) -m outputtanksizer tables
+
+build: tables
 	$(PYTHON) -m outputtanksizer build
 
 netlist:

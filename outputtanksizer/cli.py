@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, netlist, spice, units
+from . import gmid, kit, netlist, spice, units
 from .layout.draw import LayoutError
 
 BUILD = netlist.BUILD
@@ -65,6 +65,20 @@ def cmd_bench(args):
         print(f"{name:8s}" + "".join(f"{figures[figure]:12.4g}" for figure in expected))
 
 
+def cmd_tables(args):
+    summary = gmid.build(workers=args.workers)
+    line = f"{summary['tables']} tables: {summary['runs']} swept, {summary['skipped']} up to date"
+    if summary["runs"]:
+        line += f", {summary['seconds']:.1f} s on {summary['workers']} workers"
+    print(line)
+    if args.plot:
+        gmid.plot()
+    if args.accuracy:
+        corners = list(kit.spec_corners().values())
+        rows = gmid.accuracy(corners, args.accuracy, BUILD / "gmid" / "accuracy")
+        print(gmid.accuracy_report(rows))
+
+
 def cmd_steptime(args):
     from . import steptime
     result = steptime.measure(Path(args.netlist), BUILD / "steptime", cycles=args.cycles)
@@ -84,6 +98,12 @@ def main(argv=None):
     bench.add_argument("name", choices=sorted(netlist.BENCHES))
     bench.add_argument("--corner", action="append")
     bench.set_defaults(run=cmd_bench)
+    tables = commands.add_parser("tables", help="gm/ID tables of both devices at every corner of cornerMOSlv")
+    tables.add_argument("--plot", action="store_true", help="also write the gm/ID design charts")
+    tables.add_argument("--accuracy", type=int, default=0, metavar="N",
+                        help="compare the lookup with ngspice at N off-grid points per device and corner")
+    tables.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
+    tables.set_defaults(run=cmd_tables)
     steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted ai_unit")
     steptime.add_argument("--netlist", default="build/extracted/ai_unit.spice")
     steptime.add_argument("--cycles", type=int, default=20)
@@ -92,7 +112,8 @@ def main(argv=None):
     start = time.monotonic()
     try:
         args.run(args)
-    except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError, LayoutError) as error:
+    except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError, LayoutError,
+            gmid.TableError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

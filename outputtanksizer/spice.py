@@ -7,6 +7,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
@@ -96,3 +97,36 @@ def run_many(jobs, root, workers=None):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(pool.map(one, jobs))
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file that holds one real plot, by name."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise SimulationError(f"{path} is not a binary raw file")
+    fields, names = {}, []
+    lines = head.decode("ascii", errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1] for entry in lines[number + 1:] if entry.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path} does not give its number of vectors and points") from None
+    if fields.get("Flags") != "real" or len(names) != count:
+        raise SimulationError(f"{path} is not one real plot of {count} vectors")
+    size = count * points * 8
+    if len(body) != size:
+        raise SimulationError(f"{path} holds {len(body)} bytes of data, not {size}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    # ngspice wraps a device value in i() or v() after its type
+    plain = [name[2:-1] if name[:3] in ("i(@", "v(@") and name.endswith(")") else name for name in names]
+    return {name: values[:, index].copy() for index, name in enumerate(plain)}

@@ -9,11 +9,11 @@ The tool uses the kit's `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim` de
 On a machine with the tools below, two commands do all the set-up from a fresh clone:
 
 ```
-make build    # installs the package and builds every netlist and layout from design/units.json
+make build    # installs the package, sweeps the gm/ID tables and builds every netlist and layout
 make test     # installs, builds and runs the tests
 ```
 
-The main job writes `build/netlist/`, `build/benches/` and `build/gds/`. Nothing under build/ is committed.
+The main job writes `build/gmid/`, `build/netlist/`, `build/benches/` and `build/gds/`. Nothing under build/ is committed. A first build sweeps the gm/ID tables in 30 ngspice runs, which took 113 s with the build held to 2 cores (run of 2026-12-22 in doc/gmid_tables.rst). Later builds skip the tables that are up to date.
 
 | tool | used for |
 |---|---|
@@ -39,6 +39,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | command | what it does |
 |---|---|
+| `outputtanksizer tables` | sweeps the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every section of cornerMOSlv at -40, 27 and 85 C into `build/gmid/`; `--plot` writes the design charts, `--accuracy N` compares the lookup with ngspice at N points |
 | `outputtanksizer handcalc` | sizes the unit cells from ngspice operating points at tt and writes `design/units.json` |
 | `outputtanksizer netlist` | renders the cell netlists and benches from `design/units.json` |
 | `outputtanksizer layout` | draws the GDS of every cell |
@@ -52,5 +53,6 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | document | contents |
 |---|---|
+| doc/gmid_tables.rst | the gm/ID tables, their lookup and its accuracy |
 | doc/unit_cells.rst | the unit transconductor and active-inductor cell, with the hand calculation and the runs that check it |
 | doc/design_review.rst | the findings of the plan's reviews, with the test or run that covers each one |
