@@ -214,6 +214,27 @@ def _read_raw(path, prefix, device, grid, names, inner, outer_points):
     return values
 
 
+def gate_capacitances(op):
+    """C_gg, C_gs and C_gd from PSP values, which keep the overlap capacitances apart from the intrinsic ones."""
+    return {"cgg": op["cgg"] + op["cgsol"] + op["cgdol"], "cgs": op["cgs"] + op["cgsol"], "cgd": op["cgd"] + op["cgdol"]}
+
+
+def extensive(op):
+    """The quantities that grow with the device, from PSP values; C_dd adds the overlap and the junction."""
+    values = {"id": op["ids"], "gm": op["gm"], "gds": op["gds"], "gmb": op["gmb"],
+              "cdd": op["cdd"] + op["cgdol"] + op["cjd"], "sid": op["sid"]}
+    values.update(gate_capacitances(op))
+    return values
+
+
+def with_ratios(values):
+    """f_T, gm/ID and the intrinsic gain; a device that carries no current leaves them undefined."""
+    values["ft"] = values["gm"] / (2 * math.pi * values["cgg"])
+    values["gm_id"] = values["gm"] / values["id"] if values["id"] else math.nan
+    values["gm_gds"] = values["gm"] / values["gds"] if values["gds"] else math.nan
+    return values
+
+
 def _split(values, grid):
     """Per-metre and per-device parts of a quantity swept at two widths of the same finger."""
     (narrow, _), (wide, _) = grid.widths()
@@ -228,19 +249,11 @@ def collect(folder, device, grid=GRID):
              for index in range(len(grid.vds))]
     # op values as [size, length, vgs, vds, vsb]
     op = {name: np.stack([part[name] for part in parts], axis=3) for name in MAIN_VALUES}
-    # PSP keeps the overlap and junction capacitances apart from its intrinsic ones
-    totals = {
-        "id": op["ids"], "gm": op["gm"], "gds": op["gds"], "gmb": op["gmb"],
-        "cgg": op["cgg"] + op["cgsol"] + op["cgdol"], "cgs": op["cgs"] + op["cgsol"],
-        "cgd": op["cgd"] + op["cgdol"], "cdd": op["cdd"] + op["cgdol"] + op["cjd"], "sid": op["sid"],
-    }
     arrays = {"vth": op["vth"][0], "vdsat": op["vdss"][0]}
-    for name, value in totals.items():
+    for name, value in extensive(op).items():
         arrays[f"{name}_per_width"], arrays[f"{name}_per_device"] = _split(value, grid)
     off_op = _read_raw(folder / "off.raw", "xo", device, grid, OFF_VALUES, grid.off_gate(), grid.off_channel_points)
-    off = {"cgg": off_op["cgg"] + off_op["cgsol"] + off_op["cgdol"], "cgs": off_op["cgs"] + off_op["cgsol"],
-           "cgd": off_op["cgd"] + off_op["cgdol"]}
-    for name, value in off.items():
+    for name, value in gate_capacitances(off_op).items():
         arrays[f"off_{name}_per_width"], arrays[f"off_{name}_per_device"] = _split(value, grid)
     for name, array in arrays.items():
         if not np.all(np.isfinite(array)):
@@ -522,11 +535,8 @@ def _check_width(w, loaded):
 def _sized(parts, w):
     """Every quantity of a device of total width w from the per-metre and per-device parts."""
     values = {name: parts[f"{name}_per_width"] * w + parts[f"{name}_per_device"] for name in EXTENSIVE}
-    values["vth"], values["vdsat"], values["vgs"] = parts["vth"], parts["vdsat"], parts["vgs"]
-    values["ft"] = values["gm"] / (2 * math.pi * values["cgg"])
-    values["gm_id"] = values["gm"] / values["id"]
-    values["gm_gds"] = values["gm"] / values["gds"]
-    return values
+    values.update(vth=parts["vth"], vdsat=parts["vdsat"], vgs=parts["vgs"])
+    return with_ratios(values)
 
 
 def device_point(device, process, temp, l, w, vds, vsb=0.0, vgs=None, gm_id=None, folder=TABLES):
@@ -548,10 +558,7 @@ def density(device, process, temp, l, vds, vsb=0.0, vgs=None, gm_id=None, folder
     parts = table(device, process, temp, folder).point(l, vds, vsb, vgs=vgs, gm_id=gm_id)
     values = {name: parts[f"{name}_per_width"] for name in EXTENSIVE}
     values.update(vth=parts["vth"], vdsat=parts["vdsat"], vgs=parts["vgs"])
-    values["ft"] = values["gm"] / (2 * math.pi * values["cgg"])
-    values["gm_id"] = values["gm"] / values["id"]
-    values["gm_gds"] = values["gm"] / values["gds"]
-    return values
+    return with_ratios(values)
 
 
 def lookup_off(device, process, temp, quantity, l, w, vg, vs, folder=TABLES):
@@ -585,16 +592,7 @@ def operating_point(device, process, temp, l, w, ng, vgs, vds, vsb, folder, extr
                           models=mos_models(process, temp, table_name(device, process, temp)), w=w, l=l, ng=ng,
                           values=MAIN_VALUES + tuple(extra), **terminal_voltages(device, vgs, vds, vsb))
     op = spice.run(deck, folder, MAIN_VALUES + tuple(extra), "point")
-    point = {
-        "id": op["ids"], "gm": op["gm"], "gds": op["gds"], "gmb": op["gmb"],
-        "cgg": op["cgg"] + op["cgsol"] + op["cgdol"], "cgs": op["cgs"] + op["cgsol"],
-        "cgd": op["cgd"] + op["cgdol"], "cdd": op["cdd"] + op["cgdol"] + op["cjd"],
-        "vth": op["vth"], "vdsat": op["vdss"], "sid": op["sid"], "vgs": vgs,
-    }
-    # a device with drain and source tied carries no current, so its ratios stay undefined
-    point["ft"] = point["gm"] / (2 * math.pi * point["cgg"])
-    point["gm_id"] = point["gm"] / point["id"] if point["id"] else math.nan
-    point["gm_gds"] = point["gm"] / point["gds"] if point["gds"] else math.nan
+    point = with_ratios(dict(extensive(op), vth=op["vth"], vdsat=op["vdss"], vgs=vgs))
     point.update({name: op[name.lower()] for name in extra})
     return point
 
