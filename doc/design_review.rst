@@ -66,9 +66,10 @@ First review
        C_B = C_A/4.
      - medium
      - The coupling capacitors sit inside each unit, so every cell has them in proportion to its units, and the unit
-       runs at C_B/C_A = 1. The on and off capacitance of a unit comes from the gm/ID tables of the next issue.
-     - Rows fbp_error and predicted_fbp, pending under ``bpamp:spec:fbp_error``, ``bpamp:spec:predicted_fbp`` and
-       ``outputtanksizer:flow:gmid_tables``.
+       runs at C_B/C_A = 1. The on and off gate capacitance of every device comes from the gm/ID tables
+       (doc/gmid_tables.rst), whose off-state lookup is compared with a direct operating point in tests/test_gmid.py.
+     - Rows fbp_error and predicted_fbp, pending under ``bpamp:spec:fbp_error`` and ``bpamp:spec:predicted_fbp``,
+       and the model that sums the unit's capacitance, pending under ``outputtanksizer:flow:sizing``.
    * - DR7
      - Every bench starts from .op, which finds the conducting state of a constant-gm loop without its start-up
        branch, and band 0 left 4.5 mA and a low-pass path on.

@@ -52,8 +52,8 @@ What a table holds
 ------------------
 
 The values come from the operating-point output of the PSP model. PSP reports its overlap and junction capacitances
-apart from the intrinsic ones, so the tables add them up. The sum C_gg was checked against the gate current of an .ac
-analysis and agrees within 0.1 % (``tests/test_gmid.py``).
+apart from the intrinsic ones, so the tables add them up. In the test run of 2026-12-22 (``tests/test_gmid.py``) the
+looked-up C_gg agreed with the gate current of an .ac analysis within 0.1 % for both devices.
 
 .. list-table:: Stored quantities
    :header-rows: 1
