@@ -554,7 +554,7 @@ def lookup(device, process, temp, quantity, l, w, vds, vsb=0.0, vgs=None, gm_id=
 
 
 def density(device, process, temp, l, vds, vsb=0.0, vgs=None, gm_id=None, folder=TABLES):
-    """Per-metre values of a wide device (current density, f_T and the ratios), for the design charts."""
+    """Per-metre values of a wide device, for a search over continuous widths."""
     parts = table(device, process, temp, folder).point(l, vds, vsb, vgs=vgs, gm_id=gm_id)
     values = {name: parts[f"{name}_per_width"] for name in EXTENSIVE}
     values.update(vth=parts["vth"], vdsat=parts["vdsat"], vgs=parts["vgs"])
