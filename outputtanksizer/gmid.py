@@ -314,7 +314,7 @@ def build(folder=TABLES, devices=DEVICES, processes=kit.PROCESSES, temperatures=
     report(f"{len(wanted)} tables in {folder}: {len(wanted) - len(jobs)} up to date, {len(jobs)} to sweep "
            f"({grid.points()} device points a run, {record['ngspice']})")
     start = time.monotonic()
-    workers = workers or max(1, min(len(jobs), len(os.sched_getaffinity(0))))
+    workers = workers or max(1, min(len(jobs), spice.cores()))
     if jobs:
         with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = {pool.submit(build_one, *job, folder, record, grid): job for job in jobs}
@@ -584,17 +584,26 @@ def terminal_voltages(device, vgs, vds, vsb):
     return {"vg": f"{vg:.6g}", "vd": f"{vd:.6g}", "vs": f"{vs:.6g}", "vb": f"{vb:.6g}"}
 
 
-def operating_point(device, process, temp, l, w, ng, vgs, vds, vsb, folder, extra=()):
-    """Quantities of one drawn device from its own ngspice operating point, in the tables' terms."""
+def point_deck(device, process, temp, l, w, ng, vgs, vds, vsb, extra=()):
+    """A deck that prints the PSP values of one drawn device at one bias."""
     check_device(device)
     check_process(process)
-    deck = netlist.render("gmid_point.sp.j2", device=device, process=process, temp=f"{temp:g}",
+    return netlist.render("gmid_point.sp.j2", device=device, process=process, temp=f"{temp:g}",
                           models=mos_models(process, temp, table_name(device, process, temp)), w=w, l=l, ng=ng,
                           values=MAIN_VALUES + tuple(extra), **terminal_voltages(device, vgs, vds, vsb))
-    op = spice.run(deck, folder, MAIN_VALUES + tuple(extra), "point")
+
+
+def point_values(op, vgs, extra=()):
+    """The tables' quantities from the printed PSP values of one device."""
     point = with_ratios(dict(extensive(op), vth=op["vth"], vdsat=op["vdss"], vgs=vgs))
     point.update({name: op[name.lower()] for name in extra})
     return point
+
+
+def operating_point(device, process, temp, l, w, ng, vgs, vds, vsb, folder, extra=()):
+    """Quantities of one drawn device from its own ngspice operating point, in the tables' terms."""
+    deck = point_deck(device, process, temp, l, w, ng, vgs, vds, vsb, extra)
+    return point_values(spice.run(deck, folder, MAIN_VALUES + tuple(extra), "point"), vgs, extra)
 
 
 # design charts
@@ -694,23 +703,22 @@ def accuracy_points(count, seed=1, grid=GRID):
 
 def accuracy(corners, count, work, folder=TABLES, seed=1, workers=None):
     """Relative errors of the lookup against ngspice at count points per device and corner."""
-    jobs = [(corner, device, index, point) for corner in corners for device in DEVICES
-            for index, point in enumerate(accuracy_points(count, seed))]
-
-    def one(job):
-        corner, device, index, point = job
+    cases = [(corner, device, f"{corner.name}_{device}_{index}", point) for corner in corners for device in DEVICES
+             for index, point in enumerate(accuracy_points(count, seed))]
+    looked, jobs = {}, []
+    for corner, device, name, point in cases:
         width = point["fingers"] * GRID.finger
-        looked = device_point(device, corner.process, corner.temp, point["l"], width, point["vds"], point["vsb"],
-                              vgs=point["vgs"], folder=folder)
-        simulated = operating_point(device, corner.process, corner.temp, point["l"], width, point["fingers"],
-                                    point["vgs"], point["vds"], point["vsb"],
-                                    Path(work) / f"{corner.name}_{device}_{index}")
-        errors = {name: looked[name] / simulated[name] - 1 for name in ACCURACY_QUANTITIES}
-        return {"corner": corner.name, "device": device, "point": point, "errors": errors}
-
-    workers = workers or max(1, min(len(jobs), len(os.sched_getaffinity(0))))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, jobs))
+        looked[name] = device_point(device, corner.process, corner.temp, point["l"], width, point["vds"],
+                                    point["vsb"], vgs=point["vgs"], folder=folder)
+        jobs.append((name, point_deck(device, corner.process, corner.temp, point["l"], width, point["fingers"],
+                                      point["vgs"], point["vds"], point["vsb"]), MAIN_VALUES))
+    printed = spice.run_many(jobs, work, workers)
+    rows = []
+    for corner, device, name, point in cases:
+        simulated = point_values(printed[name], point["vgs"])
+        errors = {quantity: looked[name][quantity] / simulated[quantity] - 1 for quantity in ACCURACY_QUANTITIES}
+        rows.append({"corner": corner.name, "device": device, "point": point, "errors": errors})
+    return rows
 
 
 def accuracy_report(rows):

@@ -86,9 +86,14 @@ def run(deck, folder, expected=(), name="run"):
     return parse_log(text, expected)
 
 
+def cores():
+    """The cores that this process may run on, which a taskset or cpuset can limit."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_many(jobs, root, workers=None):
     """Run (name, deck, expected) jobs, one folder and one thread each."""
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(jobs), cores()))
     root = Path(root)
 
     def one(job):
