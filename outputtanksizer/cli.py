@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import gmid, kit, netlist, spice, units
+from . import gmid, kit, netlist, spice, study, units
 from .layout.draw import LayoutError
 
 BUILD = netlist.BUILD
@@ -36,7 +36,8 @@ def report_handcalc(design):
 
 def cmd_netlist(args):
     design = netlist.load_design()
-    for path in netlist.write_cells(design) + netlist.write_benches(design):
+    paths = netlist.write_cells(design) + netlist.write_benches(design) + study.write_views(study.chosen())
+    for path in paths:
         print(f"wrote {path.relative_to(netlist.ROOT)}")
 
 
@@ -79,6 +80,26 @@ def cmd_tables(args):
         print(gmid.accuracy_report(rows))
 
 
+def cmd_study(args):
+    if args.choose and not args.candidate:
+        results = json.loads((study.WORK / "results.json").read_text())
+    else:
+        results = study.run(args.candidate, workers=args.workers, samples=args.samples)
+        print(f"wrote {(study.WORK / 'results.json').relative_to(netlist.ROOT)}")
+    print(study.report(results["summary"], results["candidates"]))
+    if args.choose:
+        print(f"wrote {study.write_choice(results, args.choose).relative_to(netlist.ROOT)}")
+
+
+def cmd_post(args):
+    import os
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise study.StudyError("SIGNOFF_DIR is not set; the post step runs under signoff")
+    for name, value in study.post(args.bench, folder).items():
+        print(f"{name} = {value:.6g}")
+
+
 def cmd_steptime(args):
     from . import steptime
     result = steptime.measure(Path(args.netlist), BUILD / "steptime", cycles=args.cycles)
@@ -104,6 +125,15 @@ def main(argv=None):
                         help="compare the lookup with ngspice at N off-grid points per device and corner")
     tables.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     tables.set_defaults(run=cmd_tables)
+    large = commands.add_parser("study", help="large-signal study of the unit candidates at tt, ss_hot and ff_cold")
+    large.add_argument("--candidate", action="append", help="a candidate of design/study.toml (default: all)")
+    large.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
+    large.add_argument("--samples", type=int, default=study.SAMPLES, help="mismatch samples of the node-B offset")
+    large.add_argument("--choose", metavar="NAME", help="record NAME as the chosen unit in design/study.json")
+    large.set_defaults(run=cmd_study)
+    post = commands.add_parser("post", help="figures of a study run under signoff, from $SIGNOFF_DIR")
+    post.add_argument("bench", choices=["tank"])
+    post.set_defaults(run=cmd_post)
     steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted ai_unit")
     steptime.add_argument("--netlist", default="build/extracted/ai_unit.spice")
     steptime.add_argument("--cycles", type=int, default=20)
@@ -113,7 +143,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError, LayoutError,
-            gmid.TableError) as error:
+            gmid.TableError, study.StudyError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

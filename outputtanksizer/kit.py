@@ -75,9 +75,10 @@ def check(corner):
         raise KitError(f"corner {corner.name}: vdd {corner.vdd} V is outside the low-voltage devices' range")
 
 
-def model_lines(corner):
+def model_lines(corner, mismatch=False):
     """The .lib cards that load the transistors, resistors and capacitors of one corner."""
     check(corner)
+    suffix = "_mismatch" if mismatch else ""
     folder = pdk_root() / "libs.tech" / "ngspice" / "models"
     sections = {"MOSlv": f"mos_{corner.process}", "RES": f"res_{corner.res}", "CAP": f"cap_{corner.cap}"}
     lines = []
@@ -85,10 +86,13 @@ def model_lines(corner):
         path = folder / f"corner{name}.lib"
         if not path.is_file():
             raise KitError(f"the kit has no {path.name}")
-        lines.append(f".lib {path} {section}")
+        lines.append(f".lib {path} {section}{suffix}")
     return lines
 
 
-def header(corner):
-    """Models, temperature and supply of one corner, as the first cards of a deck."""
-    return "\n".join(model_lines(corner) + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]) + "\n"
+def header(corner, seed=None):
+    """Models, temperature and supply of one corner, as the first cards of a deck; a seed adds mismatch."""
+    lines = model_lines(corner, mismatch=seed is not None)
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    return "\n".join(lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]) + "\n"

@@ -73,9 +73,9 @@ def bench_deck(name, design):
     return render(template, sizes=design["sizes"], bias=design["bias"], prediction=design["prediction"], **values)
 
 
-def simulation_deck(title, corner, circuit, bench):
+def simulation_deck(title, corner, circuit, bench, header=None):
     """A runnable deck: models of one corner, the circuit under test and a bench without its title line."""
-    return f"* {title}\n" + kit.header(corner) + circuit + bench.split("\n", 1)[1]
+    return f"* {title}\n" + (header or kit.header(corner)) + circuit + bench.split("\n", 1)[1]
 
 
 def bench_simulation(name, design, corner):

@@ -1,0 +1,634 @@
+# Large-signal study of the unit transconductor
+import json
+import math
+import tomllib
+from pathlib import Path
+
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import gmid, kit, netlist, spice, units
+
+ROOT = netlist.ROOT
+INPUTS = ROOT / "design" / "study.toml"
+WORK = netlist.BUILD / "study"
+KINDS = ("a", "ab", "mixed")
+BANDS = (1, 7)
+TRIM_BAND = 4
+CORNERS = ("tt", "ss_hot", "ff_cold")
+SAMPLES = 10
+FINGER = 5e-6
+
+# differential input amplitudes of the tank's compression run, mV rms
+TANK_AMPLITUDES = (10, 25, 40, 55, 70, 85, 100, 120)
+# differential peak amplitudes of the quasi-static transfer, V
+LINEARITY_AMPLITUDES = (0.002, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6)
+# the G_m deviation that detunes f_BP by the budget at the compression swing
+GM_LIMIT = 0.035
+COMPRESSION_DB = 1.0
+
+
+class StudyError(Exception):
+    pass
+
+
+def read_inputs(path=INPUTS):
+    try:
+        inputs = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    for section in ("tank", "coupling", "class_ab", "mixed", "candidate"):
+        if section not in inputs:
+            raise StudyError(f"{path} has no [{section}] section")
+    for name, candidate in inputs["candidate"].items():
+        if candidate.get("kind") not in KINDS:
+            raise StudyError(f"candidate {name}: kind must be one of {', '.join(KINDS)}")
+        ratio = candidate.get("ratio")
+        if not isinstance(ratio, (int, float)) or not 0 < ratio <= 1:
+            raise StudyError(f"candidate {name}: ratio C_B/C_A must lie in (0, 1]")
+    return inputs
+
+
+# sizes
+
+def fingers(width):
+    """Finger count for fingers of at most 5 um, even above one finger."""
+    count = math.ceil(width / FINGER - 1e-9)
+    return max(1, count if count == 1 else count + count % 2)
+
+
+def device(width, length):
+    width = round(width / 0.05e-6) * 0.05e-6
+    return {"w": width, "l": length, "ng": fingers(width)}
+
+
+def balanced_pmos(process, temp, length, vds, current_per_metre):
+    """PMOS VSG whose current per metre matches a given one, from the tables."""
+    low, high = 0.2, 1.3
+    for _ in range(50):
+        middle = (low + high) / 2
+        current = gmid.density("sg13_lv_pmos", process, temp, length, vds, vgs=middle)["id"]
+        low, high = (middle, high) if current < current_per_metre else (low, middle)
+    return gmid.density("sg13_lv_pmos", process, temp, length, vds, vgs=(low + high) / 2)
+
+
+def inverter_density(ab, v_node, process="tt", temp=27.0):
+    """gm_n + gm_p and current per metre of NMOS width of a balanced complementary half."""
+    length = ab["l"]
+    nmos = gmid.density("sg13_lv_nmos", process, temp, length, v_node, vgs=ab["v_gate_n"])
+    pmos = balanced_pmos(process, temp, length, v_node, nmos["id"] / ab["p_ratio"])
+    return {"g": nmos["gm"] + ab["p_ratio"] * pmos["gm"], "id": nmos["id"],
+            "vgs_n": ab["v_gate_n"], "vsg_p": pmos["vgs"],
+            "cgg_n": nmos["cgg"], "cgg_p": pmos["cgg"] * ab["p_ratio"]}
+
+
+def coupling(inputs):
+    c = inputs["coupling"]
+    return {"w": c["side"], "l": c["side"],
+            "r": {"w": c["r_width"], "l": units.rppd_length(c["r_bias"], c["r_width"], c["r_bends"]),
+                  "b": c["r_bends"]}}
+
+
+def switch(ab):
+    return {"n": device(ab["switch_w"], ab["switch_l"]), "p": device(2 * ab["switch_w"], ab["switch_l"])}
+
+
+def mim_side(capacitance):
+    """Side of a square cap_cmim: 1.5 fF/um2 of area and 40 aF/um of edge."""
+    a, b = 1.5e-15, 4 * 40e-18
+    return (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a) * 1e-6
+
+
+def rppd(resistance, width, bends=0):
+    return {"w": width, "l": units.rppd_length(resistance, width, bends), "b": bends}
+
+
+def transconductor(g_raw, ab, density):
+    wn = g_raw / density["g"]
+    n, p = device(wn, ab["l"]), device(ab["p_ratio"] * wn, ab["l"])
+    return {"n": n, "p": p, "neutral_n": device(n["w"] / 2, ab["l"]), "neutral_p": device(p["w"] / 2, ab["l"])}
+
+
+def size_ab(inputs, ratio, omega):
+    """Sizes of the complementary unit for C_B/C_A = ratio."""
+    ab, tank = inputs["class_ab"], inputs["tank"]
+    density = inverter_density(ab, tank["v_node"])
+    g = omega * tank["c_a"] * math.sqrt(ratio)
+    gm = transconductor(g / ab["coupling_gain"], ab, density)
+    load_total = ab["load_cm"] * g / ab["coupling_gain"] / density["g"]
+    diode, cross = ab["load_diode_share"] * load_total, (1 - ab["load_diode_share"]) * load_total
+    load = {"diode_n": device(diode, ab["l"]), "diode_p": device(ab["p_ratio"] * diode, ab["l"]),
+            "cross_n": device(cross, ab["l"]), "cross_p": device(ab["p_ratio"] * cross, ab["l"])}
+    area = ab["dummy_area"]
+    dummy = {"on_n": device(area * (gm["n"]["w"] + load["diode_n"]["w"] + load["cross_n"]["w"]), ab["l"]),
+             "on_p": device(area * gm["p"]["w"], ab["l"]),
+             "on_load_p": device(area * (load["diode_p"]["w"] + load["cross_p"]["w"]), ab["l"])}
+    sizes = {"gm": gm, "load": load, "dummy": dummy, "coupling": coupling(inputs), "switch": switch(ab)}
+    current = density["id"] * (2 * gm["n"]["w"] + 2 * (load["diode_n"]["w"] + load["cross_n"]["w"]))
+    bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
+            "vbp": tank["v_node"] * 0 + 1.2 - density["vsg_p"], "g_target": g / ab["coupling_gain"],
+            "unit_current": 2 * current}
+    return sizes, bias
+
+
+def size_mixed(inputs, ratio, omega):
+    """Sizes of the mixed unit: a tailed G_m1 and a complementary G_m2."""
+    ab, mixed, tank = inputs["class_ab"], inputs["mixed"], inputs["tank"]
+    beta = mixed["beta"]
+    g1 = omega * tank["c_a"] * ratio / beta
+    g2 = beta * omega * tank["c_a"]
+    density = inverter_density(ab, tank["v_node"])
+    gm = transconductor(g2 / ab["coupling_gain"], ab, density)
+
+    # G_m1: gm = N G_1 at the tail current, R between the sources makes up N
+    tail = mixed["tail_current"]
+    gm_pair = mixed["degeneration"] * g1 / ab["coupling_gain"]
+    pair_vds = 0.6 - mixed["v_source"]
+    low, high = 0.3, 1.2
+    for _ in range(50):
+        vgs = (low + high) / 2
+        point = gmid.density("sg13_lv_nmos", "tt", 27.0, mixed["l_pair"], pair_vds, mixed["v_source"], vgs=vgs)
+        low, high = (vgs, high) if point["gm_id"] > gm_pair / tail else (low, vgs)
+    pair = device(tail / point["id"], mixed["l_pair"])
+    r_degeneration = 2 * (mixed["degeneration"] - 1) / gm_pair
+    tail_point = gmid.density("sg13_lv_nmos", "tt", 27.0, mixed["l_tail"], mixed["v_source"], gm_id=8.0)
+    tail_device = device(tail / tail_point["id"], mixed["l_tail"])
+    source_point = gmid.density("sg13_lv_pmos", "tt", 27.0, ab["l"], 0.55, vgs=0.55)
+    source = device(tail / source_point["id"], ab["l"])
+    area = ab["dummy_area"]
+    sizes = {
+        "gm": gm,
+        "gm1": {"pair": pair, "tail": tail_device, "degeneration": rppd(r_degeneration, 1e-6)},
+        "source": source,
+        "sense": rppd(mixed["r_sense"], 0.5e-6, 3),
+        "dummy": {"on_n": device(area * gm["n"]["w"], ab["l"]), "on_p": device(area * gm["p"]["w"], ab["l"]),
+                  "on_pair": device(area * pair["w"] * mixed["l_pair"] / ab["l"], ab["l"])},
+        "coupling": coupling(inputs), "switch": switch(ab),
+    }
+    bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
+            "vbp": 1.2 - density["vsg_p"], "g_target": g2 / ab["coupling_gain"],
+            "g1_target": g1 / ab["coupling_gain"], "iref_tail": tail, "tail_reference": tail_device,
+            "vg1": mixed["v_source"] + vgs, "unit_current": 2 * density["id"] * gm["n"]["w"] * 2 + 2 * tail}
+    return sizes, bias
+
+
+def candidate(name, inputs=None, design=None, unit_cap=(0.0, 0.0), load_cm=None):
+    """Kind, ratio, sizes, bias and tank of one candidate.
+
+    unit_cap holds one unit's capacitance a side at A and at B, which the tank's capacitors leave room for.
+    """
+    inputs = inputs or read_inputs()
+    if load_cm is not None:
+        inputs = {**inputs, "class_ab": {**inputs["class_ab"], "load_cm": load_cm}}
+    if name not in inputs["candidate"]:
+        raise StudyError(f"unknown candidate {name!r}; design/study.toml has {', '.join(inputs['candidate'])}")
+    entry = inputs["candidate"][name]
+    tank = inputs["tank"]
+    omega = 2 * math.pi * tank["f_bp1"]
+    kind, ratio = entry["kind"], float(entry["ratio"])
+    if kind == "ab":
+        sizes, bias = size_ab(inputs, ratio, omega)
+    elif kind == "mixed":
+        sizes, bias = size_mixed(inputs, ratio, omega)
+    else:
+        design = design or netlist.load_design()
+        sizes = design["sizes"]
+        bias = {"iref": design["bias"]["i_reference"], "reference": sizes["gm_unit"]["reference"],
+                "vgate": design["bias"]["v_gate"], "g_target": design["prediction"]["gm_target_s"]
+                / design["prediction"]["coupling_gain"]}
+    v_node = 0.68 if kind == "a" else tank["v_node"]
+    c_a = tank["c_a"]
+    c_a_external, c_b_external = c_a - 7 * unit_cap[0], c_a * ratio - 7 * unit_cap[1]
+    if c_b_external < 0.1e-12:
+        raise StudyError(f"candidate {name}: seven units bring {7 * unit_cap[1] * 1e12:.2f} pF to B, "
+                         f"more than C_B = {c_a * ratio * 1e12:.2f} pF")
+    tank_values = {"c_a": mim_side(c_a_external), "c_b": mim_side(c_b_external), "unit_cap": unit_cap, "r_load": rppd(2 * tank["r_load"], 4e-6),
+                   "r_in": tank["r_in"], "v_node": v_node, "f_bp1": tank["f_bp1"]}
+    return {"name": name, "kind": kind, "ratio": ratio, "sizes": sizes, "bias": bias, "tank": tank_values}
+
+
+# netlists and decks
+
+def unit_netlist(cand):
+    kind = cand["kind"]
+    if kind == "a":
+        sizes = cand["sizes"]
+        return netlist.render("gm_unit.spice.j2", sizes=sizes) + "\n" + netlist.render("ai_unit.spice.j2", sizes=sizes)
+    return netlist.render(f"study/unit_{kind}.spice.j2", sizes=cand["sizes"])
+
+
+def bench_deck(bench, cand, band=TRIM_BAND, detail=False, stage="g2", trim=True, amplitudes=TANK_AMPLITUDES):
+    """A study bench without models: signoff or the study adds them."""
+    values = dict(cand=cand, band=band, stage=stage, trim=trim, trim_band=TRIM_BAND, detail=detail, amplitudes=amplitudes,
+                  linearity_amplitudes=LINEARITY_AMPLITUDES, units=unit_instances(cand))
+    return netlist.render(f"study/{bench}.sp.j2", **values)
+
+
+def unit_instances(cand):
+    """Instance lines of the seven units, grouped as the cells of 1, 2 and 4."""
+    ports = {"ab": "ap an bp bn vbn vbpa vbpb {en} pd vdd vss unit_ab",
+             "mixed": "ap an bp bn vbn vbpa vbt vg1 {en} pd vdd vss unit_mixed",
+             "a": "ap an bp bn vg vg vbn {en} vdd vss ai_unit"}[cand["kind"]]
+    lines = []
+    for number in range(1, 8):
+        enable = "en1" if number == 1 else "en2" if number < 4 else "en4"
+        lines.append(f"Xu{number} " + ports.format(en=enable))
+    return lines
+
+
+def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, stage="g2", trim=True, amplitudes=TANK_AMPLITUDES):
+    """A runnable study deck: models of one corner, the unit and the bench."""
+    header = kit.header(corner, seed=seed)
+    if bench == "linearity":
+        cells = transconductor_netlist(cand)
+    elif bench == "capacitance":
+        cells = unit_netlist(cand)
+        title = f"unit of {cand['name']} at {corner.name}"
+        return netlist.simulation_deck(title, corner, cells, bench_deck(bench, cand), header=header)
+    else:
+        cells = unit_netlist(cand)
+    title = f"{bench} of {cand['name']} at {corner.name}, band {band}"
+    return netlist.simulation_deck(title, corner, cells, bench_deck(bench, cand, band, detail=True, stage=stage, trim=trim,
+                                                                       amplitudes=amplitudes),
+                                   header=header)
+
+
+def transconductor_netlist(cand):
+    if cand["kind"] == "a":
+        return netlist.render("gm_unit.spice.j2", sizes=cand["sizes"])
+    text = netlist.render("study/cells.spice.j2", sizes=cand["sizes"], kind=cand["kind"])
+    return text
+
+
+# measurement
+
+def describing_gm(voltage, current, amplitudes, points=720):
+    """Fundamental G_m of a quasi-static odd transfer i(v) for sine inputs of the given peaks."""
+    voltage, current = np.asarray(voltage, float), np.asarray(current, float)
+    if voltage.ndim != 1 or voltage.shape != current.shape or voltage.size < 3:
+        raise StudyError("the transfer needs matching voltage and current vectors of three points or more")
+    if not np.all(np.isfinite(voltage)) or not np.all(np.isfinite(current)):
+        raise StudyError("the transfer holds a value that is not a number")
+    if np.any(np.diff(voltage) <= 0):
+        raise StudyError("the transfer's voltages must rise")
+    theta = (np.arange(points) + 0.5) * 2 * np.pi / points
+    result = []
+    for amplitude in amplitudes:
+        if amplitude <= 0 or amplitude > max(-voltage[0], voltage[-1]) + 1e-12 or -amplitude < voltage[0] - 1e-12:
+            raise StudyError(f"amplitude {amplitude} V lies outside the transfer")
+        samples = np.interp(amplitude * np.sin(theta), voltage, current)
+        result.append(2 * np.mean(samples * np.sin(theta)) / amplitude)
+    return np.array(result)
+
+
+def deviation_point(amplitudes, gm, limit=GM_LIMIT):
+    """First amplitude at which G_m leaves its small-signal value by the limit, and the sense.
+
+    G_m is taken as its first value; the crossing is interpolated linearly. None when the curve stays inside.
+    """
+    amplitudes, gm = _curve(amplitudes, gm, "G_m")
+    change = gm / gm[0] - 1
+    for index in range(1, len(change)):
+        if abs(change[index]) >= limit:
+            sense = "drop" if change[index] < 0 else "rise"
+            previous = abs(change[index - 1])
+            fraction = (limit - previous) / (abs(change[index]) - previous)
+            return amplitudes[index - 1] + fraction * (amplitudes[index] - amplitudes[index - 1]), sense
+    return None, None
+
+
+def compression_point(amplitudes, gain_db, step=COMPRESSION_DB):
+    """Input amplitude at which the gain has fallen by step dB from its value at the smallest amplitude.
+
+    Interpolated linearly in the logarithm of the amplitude; None when the gain never falls that far.
+    """
+    amplitudes, gain_db = _curve(amplitudes, gain_db, "gain")
+    drop = gain_db[0] - gain_db
+    for index in range(1, len(drop)):
+        if drop[index] >= step:
+            low, high = math.log(amplitudes[index - 1]), math.log(amplitudes[index])
+            fraction = (step - drop[index - 1]) / (drop[index] - drop[index - 1])
+            return math.exp(low + fraction * (high - low))
+    return None
+
+
+def _curve(amplitudes, values, what):
+    amplitudes, values = np.asarray(amplitudes, float), np.asarray(values, float)
+    if amplitudes.ndim != 1 or amplitudes.shape != values.shape or amplitudes.size < 2:
+        raise StudyError(f"the {what} curve needs matching vectors of two points or more")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(values))):
+        raise StudyError(f"the {what} curve holds a value that is not a number")
+    if amplitudes[0] <= 0 or np.any(np.diff(amplitudes) <= 0):
+        raise StudyError(f"the {what} curve's amplitudes must be positive and rise")
+    if what == "G_m" and values[0] <= 0:
+        raise StudyError("the small-signal G_m must be positive")
+    return amplitudes, values
+
+
+def decay(time, value, start, windows=4, decaying=0.5, growing=1.5):
+    """Classify the response after a kick from the peak deviation of equal windows after start.
+
+    The deviation is taken from the last value before start. The ratio is the last window's peak over the
+    first's: below decaying the response decays, above growing it grows, between it is sustained.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 8 * windows:
+        raise StudyError("the kick response needs matching time and value vectors of enough points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise StudyError("the kick response holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise StudyError("the kick response's time must rise")
+    before = time < start
+    if not before.any() or start >= time[-1]:
+        raise StudyError("the kick response must start before the kick and run past it")
+    deviation = np.abs(value - value[before][-1])
+    edges = np.linspace(start, time[-1], windows + 1)
+    peaks = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (time >= low) & (time <= high)
+        if not inside.any():
+            raise StudyError("a window of the kick response holds no point")
+        peaks.append(float(deviation[inside].max()))
+    if peaks[0] <= 0:
+        raise StudyError("the kick moved nothing")
+    ratio = peaks[-1] / peaks[0]
+    verdict = "decays" if ratio < decaying else "grows" if ratio > growing else "sustained"
+    return {"ratio": ratio, "peaks": peaks, "verdict": verdict}
+
+
+# runs
+
+FIGURES = {
+    "capacitance": ("ca_on", "cb_on", "ca_off", "cb_off", "cm_ratio", "gcm_a_ms", "gcm_b_ms", "g1cm_ms", "g2cm_ms"),
+    "linearity": ("idd_ma",) + tuple(f"gm_ms_{index}" for index in range(1, len(LINEARITY_AMPLITUDES) + 1)),
+    "tank": ("iref_ua", "idd_ma", "fbp_mhz", "gain_db", "bw_mhz")
+            + tuple(f"gain_db_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1)),
+    "kick": ("cm_decay", "dm_decay"),
+    "offset_b": ("vb_offset_mv", "va_offset_mv"),
+}
+
+
+def stages(cand):
+    return ("g1", "g2") if cand["kind"] == "mixed" else ("g2",)
+
+
+def unit_caps(names, work, workers=None, inputs=None, variants=()):
+    """One unit's capacitance at A and B and its common-mode loop, at tt; variants are (name, load_cm)."""
+    corner = kit.corner("tt")
+    entries = [(name, name, None) for name in names] + [(f"{name}_load{load:g}", name, load) for name, load in variants]
+    jobs = [(key, study_deck("capacitance", candidate(name, inputs, load_cm=load), corner), FIGURES["capacitance"])
+            for key, name, load in entries]
+    return spice.run_many(jobs, Path(work) / "capacitance", workers)
+
+
+def jobs_for(cand, corners=CORNERS, samples=SAMPLES):
+    name = cand["name"]
+    jobs = []
+    for corner_name in corners:
+        corner = kit.corner(corner_name)
+        for stage in stages(cand):
+            jobs.append(("linearity", f"{name}_{corner_name}_{stage}",
+                         study_deck("linearity", cand, corner, stage=stage), FIGURES["linearity"]))
+        for band in BANDS:
+            for bench in ("tank", "kick"):
+                jobs.append((bench, f"{name}_{corner_name}_b{band}", study_deck(bench, cand, corner, band),
+                             FIGURES[bench]))
+    tt = kit.corner("tt")
+    for band in BANDS:
+        for seed in range(1, samples + 1):
+            jobs.append(("offset_b", f"{name}_tt_b{band}_s{seed}", study_deck("offset_b", cand, tt, band, seed=seed),
+                         FIGURES["offset_b"]))
+    return jobs
+
+
+def run(names=None, work=WORK, workers=None, corners=CORNERS, samples=SAMPLES, check_loads=(0.85, 1.05),
+        report=print):
+    """The whole study: unit capacitance first, then every bench of every candidate, then the kick check."""
+    inputs = read_inputs()
+    names = list(names or inputs["candidate"])
+    work = Path(work)
+    variants = [("ab_050", load) for load in check_loads] if "ab_050" in names else []
+    report(f"unit capacitance and common-mode loop of {len(names) + len(variants)} units at tt")
+    caps = unit_caps(names, work, workers, inputs, variants)
+    results = {"capacitance": caps, "candidates": {}, "inputs": inputs}
+    jobs, owners = [], {}
+    for name in names:
+        figures = caps[name]
+        try:
+            cand = candidate(name, inputs, unit_cap=(figures["ca_on"] * 1e-15, figures["cb_on"] * 1e-15))
+        except StudyError as error:
+            results["candidates"][name] = {"infeasible": str(error)}
+            report(f"{name}: {error}")
+            continue
+        results["candidates"][name] = {"tank": cand["tank"], "bias": _plain(cand["bias"]), "sizes": cand["sizes"]}
+        for bench, key, deck, expected in jobs_for(cand, corners, samples):
+            jobs.append((f"{bench}/{key}", deck, expected))
+            owners[f"{bench}/{key}"] = (name, bench, key)
+    for name, load in variants:
+        key = f"{name}_load{load:g}"
+        figures = caps[key]
+        cand = candidate(name, inputs, unit_cap=(figures["ca_on"] * 1e-15, figures["cb_on"] * 1e-15), load_cm=load)
+        cand["name"] = key
+        jobs.append((f"kick/{key}_tt_b7", study_deck("kick", cand, kit.corner("tt"), 7), FIGURES["kick"]))
+        owners[f"kick/{key}_tt_b7"] = (key, "kick", f"{key}_tt_b7")
+    report(f"{len(jobs)} study runs on {workers or spice.cores()} workers")
+    flat = [(key.replace("/", "__"), deck, expected) for key, deck, expected in jobs]
+    figures = run_all(flat, work / "runs", workers, report)
+    for key, (name, bench, run_key) in owners.items():
+        entry = results["candidates"].setdefault(name, {})
+        entry.setdefault(bench, {})[run_key] = figures[key.replace("/", "__")]
+    results["summary"] = summarize(results)
+    (work / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True, default=str) + "\n")
+    return results
+
+
+def run_all(jobs, root, workers=None, report=print):
+    """Every job to its end; a failed run is kept as its error, because a latch or a lost tank is a finding."""
+    workers = workers or max(1, min(len(jobs), spice.cores()))
+
+    def one(job):
+        name, deck, expected = job
+        try:
+            return name, spice.run(deck, Path(root) / name, expected, name)
+        except spice.SimulationError as error:
+            report(f"{name}: {error}")
+            return name, {"error": str(error)}
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(one, jobs))
+
+
+def _plain(values):
+    return {key: value for key, value in values.items() if not isinstance(value, dict)}
+
+
+def summarize(results, corners=CORNERS):
+    """Per candidate and corner: the figures of the study's table; a failed run leaves its error."""
+    summary = {}
+    for name, entry in results["candidates"].items():
+        if "infeasible" in entry or "linearity" not in entry:
+            continue
+        rows = {}
+        for corner_name in corners:
+            row = {}
+            for stage in ("g1", "g2"):
+                figures = entry["linearity"].get(f"{name}_{corner_name}_{stage}")
+                if figures is None:
+                    continue
+                if "error" in figures:
+                    row[stage] = {"error": figures["error"]}
+                    continue
+                gm = [figures[f"gm_ms_{index}"] for index in range(1, len(LINEARITY_AMPLITUDES) + 1)]
+                swing, sense = deviation_point(LINEARITY_AMPLITUDES, gm)
+                row[stage] = {"gm_ms": gm[0], "gm_per_ma": gm[0] / figures["idd_ma"],
+                              "swing_mv": None if swing is None else swing * 1e3, "sense": sense,
+                              "change_400mv_pct": (gm[LINEARITY_AMPLITUDES.index(0.4)] / gm[0] - 1) * 100}
+            for band in BANDS:
+                tank = entry["tank"][f"{name}_{corner_name}_b{band}"]
+                kick = entry["kick"][f"{name}_{corner_name}_b{band}"]
+                cell = {}
+                if "error" in tank:
+                    cell["error"] = tank["error"]
+                else:
+                    gains = [tank[f"gain_db_{index}"] for index in range(1, len(TANK_AMPLITUDES) + 1)]
+                    cell.update(p1db_mv=compression_point(TANK_AMPLITUDES, gains), idd_ma=tank["idd_ma"],
+                                iload_ma=tank.get("iload_ma"), fbp_mhz=tank["fbp_mhz"], gain_db=tank["gain_db"],
+                                bw_mhz=tank["bw_mhz"], gains=gains)
+                if "error" in kick:
+                    cell["kick_error"] = kick["error"]
+                else:
+                    cell.update(cm_decay=kick["cm_decay"], dm_decay=kick["dm_decay"])
+                row[f"b{band}"] = cell
+            if "fbp_mhz" in row["b1"] and "fbp_mhz" in row["b7"]:
+                row["band_ratio"] = row["b7"]["fbp_mhz"] / row["b1"]["fbp_mhz"]
+            rows[corner_name] = row
+        offsets = {}
+        for band in BANDS:
+            values = [figures["vb_offset_mv"] for key, figures in entry.get("offset_b", {}).items()
+                      if key.startswith(f"{name}_tt_b{band}_") and "error" not in figures]
+            if len(values) > 1:
+                offsets[f"b{band}"] = {"sigma_mv": float(np.std(values, ddof=1)), "mean_mv": float(np.mean(values)),
+                                       "samples": len(values)}
+        summary[name] = {"corners": rows, "offset_b": offsets}
+    checks = {}
+    for name, entry in results["candidates"].items():
+        if "_load" in name and "kick" in entry:
+            kick = entry["kick"][f"{name}_tt_b7"]
+            checks[name] = {"cm_ratio": results["capacitance"][name]["cm_ratio"], **kick}
+    summary["load_check"] = checks
+    return summary
+
+
+def _number(value, digits=1, missing="-"):
+    return missing if value is None else f"{value:.{digits}f}"
+
+
+def report(summary, candidates=None):
+    """The study's table as text, a line per candidate and corner."""
+    lines = [f"{'candidate':14s} {'corner':8s} {'G/mA':>6s} {'3.5%':>8s} {'p1dB b7':>8s} {'p1dB b1':>8s} "
+             f"{'I b7':>6s} {'I load':>6s} {'cm b7':>8s} {'dm b7':>8s} {'cm b1':>8s} {'f7/f1':>6s} "
+             f"{'gain b1/b7':>11s} {'bw b1/b7':>9s}"]
+    for name, entry in summary.items():
+        if name == "load_check":
+            continue
+        for corner_name, row in entry["corners"].items():
+            stages = [row[stage] for stage in ("g1", "g2") if stage in row]
+            if any("error" in stage for stage in stages):
+                lines.append(f"{name:14s} {corner_name:8s} linearity run failed")
+                continue
+            swings = [stage["swing_mv"] for stage in stages if stage["swing_mv"] is not None]
+            weakest = min(stages, key=lambda stage: stage["swing_mv"] if stage["swing_mv"] is not None else 1e9)
+            swing = "none" if not swings else f"{weakest['swing_mv']:.0f} {weakest['sense'][0]}"
+            per_ma = min(stage["gm_per_ma"] for stage in stages)
+            b1, b7 = row["b1"], row["b7"]
+            text = [f"{name:14s} {corner_name:8s} {per_ma:6.2f} {swing:>8s}"]
+            for cell in (b7, b1):
+                text.append(f"{_number(cell.get('p1db_mv'), 1, '>120' if 'gains' in cell else 'fail'):>8s}")
+            text.append(f"{_number(b7.get('idd_ma'), 2):>6s} {_number(b7.get('iload_ma'), 2):>6s}")
+            for cell, key in ((b7, "cm_decay"), (b7, "dm_decay"), (b1, "cm_decay")):
+                text.append(f"{cell[key]:8.2g}" if key in cell else f"{'fail':>8s}")
+            text.append(f"{_number(row.get('band_ratio'), 3):>6s}")
+            text.append(f"{_number(b1.get('gain_db'), 1):>5s}/{_number(b7.get('gain_db'), 1):<5s}")
+            text.append(f"{_number(b1.get('bw_mhz'), 0):>4s}/{_number(b7.get('bw_mhz'), 0):<4s}")
+            lines.append(" ".join(text))
+        for band, offset in entry["offset_b"].items():
+            lines.append(f"{name:14s} tt       node-B offset {band}: sigma {offset['sigma_mv']:.1f} mV, "
+                         f"mean {offset['mean_mv']:.1f} mV over {offset['samples']} samples")
+    for name, check in summary.get("load_check", {}).items():
+        lines.append(f"{name:14s} kick check: cm_ratio {check['cm_ratio']:.2f}, "
+                     + (f"cm_decay {check['cm_decay']:.3g}" if "cm_decay" in check else f"failed: {check['error']}"))
+    for name, entry in (candidates or {}).items():
+        if "infeasible" in entry:
+            lines.append(f"{name:14s} infeasible: {entry['infeasible']}")
+    return "\n".join(lines)
+
+
+# views of the chosen unit
+
+CHOICE = ROOT / "design" / "study.json"
+SIGNOFF_BENCHES = {"study_linearity": ("linearity", TRIM_BAND), "study_tank_b1": ("tank", 1),
+                   "study_tank_b7": ("tank", 7), "study_kick_b1": ("kick", 1), "study_kick_b7": ("kick", 7),
+                   "study_offset_b1": ("offset_b", 1), "study_offset_b7": ("offset_b", 7)}
+
+
+def chosen(path=CHOICE):
+    """The chosen candidate with the unit capacitance that its study run measured."""
+    try:
+        record = json.loads(Path(path).read_text())
+        name, caps = record["chosen"], record["unit_cap_f"]
+    except FileNotFoundError:
+        raise StudyError(f"no chosen unit at {path}; run 'outputtanksizer study --choose NAME'") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise StudyError(f"{path} does not name a chosen unit and its capacitance: {error}") from None
+    return candidate(name, unit_cap=(caps["a"], caps["b"]))
+
+
+def write_choice(results, name, path=CHOICE):
+    caps = results["capacitance"].get(name)
+    if caps is None or name not in results["summary"]:
+        raise StudyError(f"the study run holds no figures of {name}")
+    record = {"generator": "outputtanksizer study --choose (design/study.toml, unit capacitance at tt)",
+              "chosen": name, "unit_cap_f": {"a": caps["ca_on"] * 1e-15, "b": caps["cb_on"] * 1e-15}}
+    Path(path).write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
+    return path
+
+
+def unit_cell_name(cand):
+    return {"ab": "unit_ab", "mixed": "unit_mixed", "a": "ai_unit"}[cand["kind"]]
+
+
+def write_views(cand, cells=netlist.BUILD / "netlist", benches=netlist.BUILD / "benches"):
+    """The chosen unit's netlist and the study benches that signoff runs on it."""
+    paths = []
+    Path(cells).mkdir(parents=True, exist_ok=True)
+    for name, text in ((unit_cell_name(cand), unit_netlist(cand)), ("gm_ab", transconductor_netlist(cand))):
+        path = Path(cells) / f"{name}.spice"
+        path.write_text(text)
+        paths.append(path)
+    Path(benches).mkdir(parents=True, exist_ok=True)
+    for name, (bench, band) in SIGNOFF_BENCHES.items():
+        path = Path(benches) / f"{name}.sp"
+        path.write_text(bench_deck(bench, cand, band))
+        paths.append(path)
+    return paths
+
+
+def post(bench, folder):
+    """Figures that signoff's post step adds to a study run, from the run's log."""
+    log = Path(folder) / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise StudyError(f"cannot read {log}: {error}") from None
+    figures = spice.parse_log(text)
+    if bench != "tank":
+        raise StudyError(f"no post step for bench {bench!r}")
+    names = [f"gain_db_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise StudyError(f"{log} has no {', '.join(missing)}")
+    point = compression_point(TANK_AMPLITUDES, [figures[name] for name in names])
+    if point is None:
+        raise StudyError(f"the gain does not fall by 1 dB up to {TANK_AMPLITUDES[-1]} mV rms")
+    return {"p1db_mv": point}

@@ -1,0 +1,251 @@
+# Large-signal study: measurement code and one-point checks of its benches
+import math
+
+import numpy as np
+import pytest
+from scipy import integrate
+
+from outputtanksizer import kit, netlist, spice, study
+
+
+# describing function
+
+def tanh_transfer(limit=0.4, points=4001):
+    voltage = np.linspace(-1.0, 1.0, points)
+    return voltage, 1e-3 * np.tanh(voltage / limit)
+
+
+def test_describing_gm_of_a_cubic_is_exact():
+    # i = g1 v - g3 v^3 has the fundamental g1 - 3/4 g3 V^2
+    g1, g3 = 4e-3, 2e-3
+    voltage = np.linspace(-1.0, 1.0, 20001)
+    gm = study.describing_gm(voltage, g1 * voltage - g3 * voltage ** 3, [0.1, 0.5])
+    assert gm == pytest.approx([g1 - 0.75 * g3 * 0.01, g1 - 0.75 * g3 * 0.25], rel=1e-5, abs=0)
+
+
+def test_cubic_deviation_point_in_closed_form():
+    g1, g3 = 4e-3, 2e-3
+    voltage = np.linspace(-1.0, 1.0, 20001)
+    amplitudes = np.linspace(0.01, 1.0, 400)
+    gm = study.describing_gm(voltage, g1 * voltage - g3 * voltage ** 3, amplitudes)
+    swing, sense = study.deviation_point(amplitudes, gm)
+    assert sense == "drop"
+    assert swing == pytest.approx(math.sqrt(4 * study.GM_LIMIT * g1 / (3 * g3)), rel=2e-3, abs=0)
+
+
+def test_tanh_deviation_point_against_quadrature():
+    limit = 0.4
+    voltage, current = tanh_transfer(limit)
+    amplitudes = np.linspace(0.01, 0.9, 300)
+    swing, sense = study.describing_gm(voltage, current, amplitudes), None
+    swing, sense = study.deviation_point(amplitudes, study.describing_gm(voltage, current, amplitudes))
+
+    # the same fundamental by quadrature of the closed-form transfer
+    def fundamental(amplitude):
+        value, _ = integrate.quad(lambda theta: 1e-3 * math.tanh(amplitude * math.sin(theta) / limit)
+                                  * math.sin(theta), 0, 2 * math.pi, limit=200)
+        return value / (math.pi * amplitude)
+
+    small = 1e-3 / limit
+    assert sense == "drop"
+    assert fundamental(swing) / small - 1 == pytest.approx(-study.GM_LIMIT, abs=5e-4)
+    # and the small-signal series V = 2 V0 sqrt(limit) within its own error
+    assert swing == pytest.approx(2 * limit * math.sqrt(study.GM_LIMIT), rel=0.05, abs=0)
+
+
+def test_deviation_point_finds_a_rise_and_a_curve_that_stays_inside():
+    amplitudes = [0.1, 0.2, 0.3, 0.4]
+    assert study.deviation_point(amplitudes, [1.0, 1.01, 1.03, 1.05]) == (pytest.approx(0.325), "rise")
+    assert study.deviation_point(amplitudes, [1.0, 0.99, 0.975, 0.966]) == (None, None)
+
+
+def test_deviation_point_just_past_and_just_short_of_the_limit():
+    past = study.deviation_point([0.1, 0.2], [1.0, 1 - study.GM_LIMIT - 1e-6])
+    short = study.deviation_point([0.1, 0.2], [1.0, 1 - study.GM_LIMIT + 1e-6])
+    assert past[0] == pytest.approx(0.2, abs=1e-3) and short == (None, None)
+
+
+@pytest.mark.parametrize("voltage, current", [
+    ([0.0, 0.1], [0.0, 1.0]),
+    ([0.0, 0.2, 0.1], [0.0, 1.0, 2.0]),
+    ([0.0, 0.1, 0.2], [0.0, float("nan"), 2.0]),
+    ([0.0, 0.1, 0.2], [0.0, 1.0]),
+])
+def test_describing_gm_refuses_a_garbled_transfer(voltage, current):
+    with pytest.raises(study.StudyError):
+        study.describing_gm(voltage, current, [0.05])
+
+
+def test_describing_gm_refuses_an_amplitude_outside_the_transfer():
+    voltage, current = tanh_transfer()
+    with pytest.raises(study.StudyError, match="outside"):
+        study.describing_gm(voltage, current, [1.2])
+
+
+# compression
+
+def soft_gain(amplitudes, corner=60.0, gain=15.0):
+    amplitudes = np.asarray(amplitudes, float)
+    return gain - 10 * np.log10(1 + (amplitudes / corner) ** 2)
+
+
+def test_compression_point_of_a_known_curve():
+    # 10 log10(1 + (A/A0)^2) = 1 dB at A = A0 sqrt(10^0.1 - 1)
+    amplitudes = np.geomspace(1, 200, 200)
+    known = 60.0 * math.sqrt(10 ** 0.1 - 1)
+    assert study.compression_point(amplitudes, soft_gain(amplitudes)) == pytest.approx(known, rel=2e-3, abs=0)
+
+
+def test_compression_point_on_the_bench_grid():
+    amplitudes = study.TANK_AMPLITUDES
+    found = study.compression_point(amplitudes, soft_gain(amplitudes))
+    assert found == pytest.approx(60.0 * math.sqrt(10 ** 0.1 - 1), rel=0.03, abs=0)
+
+
+def test_compression_point_just_short_and_just_past_one_db():
+    assert study.compression_point([10, 20], [12.0, 11.0 + 1e-6]) is None
+    assert study.compression_point([10, 20], [12.0, 11.0 - 1e-6]) == pytest.approx(20, rel=1e-4)
+
+
+def test_compression_point_ignores_expansion_and_refuses_garbled_curves():
+    assert study.compression_point([10, 20, 40], [12.0, 13.0, 14.0]) is None
+    for amplitudes, gains in (([10], [12.0]), ([20, 10], [12.0, 11.0]), ([0, 10], [12.0, 11.0]),
+                              ([10, 20], [12.0, float("inf")]), ([10, 20, 30], [12.0, 11.0])):
+        with pytest.raises(study.StudyError):
+            study.compression_point(amplitudes, gains)
+
+
+# kick response
+
+def ringing(rate, frequency=125e6, stop=80e-9, start=2e-9):
+    time = np.linspace(0, stop, 8001)
+    after = np.clip(time - start, 0, None)
+    value = 0.6 + np.where(time >= start, 0.05 * np.exp(rate * after) * np.sin(2 * np.pi * frequency * after), 0)
+    return time, value
+
+
+def test_decay_classifier_on_a_decaying_and_a_growing_sinusoid():
+    decaying = study.decay(*ringing(-2e8), start=2e-9)
+    growing = study.decay(*ringing(+0.5e8), start=2e-9)
+    sustained = study.decay(*ringing(0.0), start=2e-9)
+    assert decaying["verdict"] == "decays" and decaying["ratio"] < 1e-3
+    assert growing["verdict"] == "grows" and growing["ratio"] > 10
+    assert sustained["verdict"] == "sustained"
+
+
+def test_decay_classifier_ratio_follows_the_rate():
+    # four windows of 19.5 ns: the last over the first is about exp(rate * 58.5 ns)
+    result = study.decay(*ringing(-2e7), start=2e-9)
+    assert result["ratio"] == pytest.approx(math.exp(-2e7 * 58.5e-9), rel=0.1, abs=0)
+
+
+def test_decay_classifier_refuses_garbled_records():
+    time, value = ringing(-2e8)
+    for args in ((time[:10], value[:10]), (time, value[:-1]), (time[::-1], value),
+                 (time, np.where(time > 4e-8, np.nan, value))):
+        with pytest.raises(study.StudyError):
+            study.decay(*args, start=2e-9)
+    with pytest.raises(study.StudyError, match="before the kick"):
+        study.decay(time, value, start=0.0)
+    with pytest.raises(study.StudyError, match="moved nothing"):
+        study.decay(time, np.full_like(time, 0.6), start=2e-9)
+
+
+# inputs
+
+def test_inputs_refuse_a_wrong_kind_and_ratio(tmp_path):
+    text = study.INPUTS.read_text()
+    wrong = tmp_path / "kind.toml"
+    wrong.write_text(text.replace('kind = "mixed"', 'kind = "nokit"'))
+    with pytest.raises(study.StudyError, match="kind"):
+        study.read_inputs(wrong)
+    wrong.write_text(text.replace("ratio = 0.35", "ratio = 1.5"))
+    with pytest.raises(study.StudyError, match="ratio"):
+        study.read_inputs(wrong)
+    with pytest.raises(study.StudyError, match="cannot read"):
+        study.read_inputs(tmp_path / "missing.toml")
+
+
+def test_a_candidate_whose_units_outweigh_c_b_is_refused():
+    with pytest.raises(study.StudyError, match="more than C_B"):
+        study.candidate("ab_050", unit_cap=(0.2e-12, 0.4e-12))
+
+
+# one-point checks against ngspice
+
+def test_class_ab_quasi_static_gm_against_its_operating_point(tmp_path):
+    cand = study.candidate("ab_050")
+    figures = spice.run(study.study_deck("linearity", cand, kit.corner("tt")), tmp_path, ("gm_ms_1", "gm_op_ms"))
+    assert figures["gm_ms_1"] == pytest.approx(figures["gm_op_ms"], rel=0.01)
+    assert figures["gm_ms_1"] == pytest.approx(cand["bias"]["g_target"] * 1e3, rel=0.01)
+
+
+def unit_figures(cand, folder):
+    deck = study.study_deck("capacitance", cand, kit.corner("tt"))
+    return spice.run(deck, folder, study.FIGURES["capacitance"] + ("y1_on_ms", "y2_on_ms"))
+
+
+def test_tank_resonance_against_the_gyrator_equation(tmp_path):
+    # one unit on at its design bias: f = sqrt(G1 G2 / (C_A C_B)) / 2 pi with G the unit's measured
+    # transadmittance (G_m times the coupling ratio) and C the tank's capacitors plus seven units
+    cand = study.candidate("ab_050")
+    unit = unit_figures(cand, tmp_path / "unit")
+    cand = study.candidate("ab_050", unit_cap=(unit["ca_on"] * 1e-15, unit["cb_on"] * 1e-15))
+    deck = study.study_deck("tank", cand, kit.corner("tt"), band=1, trim=False, amplitudes=())
+    tank = spice.run(deck, tmp_path / "tank", ("fbp_mhz",))
+    c_a = 5.4e-12 + 6 * (unit["ca_off"] - unit["ca_on"]) * 1e-15
+    c_b = 2.7e-12 + 6 * (unit["cb_off"] - unit["cb_on"]) * 1e-15
+    predicted = math.sqrt(unit["y1_on_ms"] * unit["y2_on_ms"] * 1e-6 / (c_a * c_b)) / (2 * math.pi) / 1e6
+    print(f"f_BP {tank['fbp_mhz']:.1f} MHz, equation {predicted:.1f} MHz")
+    assert tank["fbp_mhz"] == pytest.approx(predicted, rel=0.04)
+
+
+def test_kick_fails_below_the_common_mode_condition_and_passes_above(tmp_path):
+    jobs, ratios = [], {}
+    for load in (0.85, 1.05):
+        cand = study.candidate("ab_050", load_cm=load)
+        unit = unit_figures(cand, tmp_path / f"unit{load}")
+        ratios[load] = unit["cm_ratio"]
+        cand = study.candidate("ab_050", unit_cap=(unit["ca_on"] * 1e-15, unit["cb_on"] * 1e-15), load_cm=load)
+        jobs.append((f"kick{load}", study.study_deck("kick", cand, kit.corner("tt"), 7), ("cm_decay",)))
+    figures = spice.run_many(jobs, tmp_path)
+    print(f"g_cmA g_cmB / (G1 G2): {ratios}; cm_decay: "
+          f"{ {name: result['cm_decay'] for name, result in figures.items()} }")
+    assert ratios[0.85] < 1 < ratios[1.05]
+    assert figures["kick0.85"]["cm_decay"] > 0.5
+    assert figures["kick1.05"]["cm_decay"] < 0.5
+
+
+# signoff's post step and the chosen unit
+
+def tank_log(folder, gains):
+    lines = [f"gain_db_{index} = {gain}" for index, gain in enumerate(gains, 1)]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_post_gives_the_compression_point_of_a_run(tmp_path):
+    gains = soft_gain(study.TANK_AMPLITUDES)
+    tank_log(tmp_path, gains)
+    assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(study.compression_point(study.TANK_AMPLITUDES, gains))
+
+
+def test_post_fails_on_a_missing_figure_a_flat_curve_or_no_log(tmp_path):
+    tank_log(tmp_path, soft_gain(study.TANK_AMPLITUDES)[:-1])
+    with pytest.raises(study.StudyError, match="gain_db_8"):
+        study.post("tank", tmp_path)
+    tank_log(tmp_path, [12.0] * len(study.TANK_AMPLITUDES))
+    with pytest.raises(study.StudyError, match="does not fall"):
+        study.post("tank", tmp_path)
+    (tmp_path / "run.log").write_text("gain_db_1 = twelve\n")
+    with pytest.raises(spice.SimulationError):
+        study.post("tank", tmp_path)
+    with pytest.raises(study.StudyError, match="cannot read"):
+        study.post("tank", tmp_path / "missing")
+
+
+def test_chosen_unit_needs_its_record(tmp_path):
+    with pytest.raises(study.StudyError, match="no chosen unit"):
+        study.chosen(tmp_path / "study.json")
+    (tmp_path / "study.json").write_text('{"chosen": "ab_050"}')
+    with pytest.raises(study.StudyError, match="capacitance"):
+        study.chosen(tmp_path / "study.json")
