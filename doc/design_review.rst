@@ -118,16 +118,18 @@ All three cases held for the plan.
      - The signoff stretch row ``unit_offset`` (``build/benches/gm_offset.sp``, 10 mismatch samples at tt) gives a
        standard deviation of 2.60 mV for the unit's input offset. With the plan's gain of 60 that is 78 mV a side at
        one sigma, more than the headroom.
-     - Still open. The loads at B are not built. Rule for them: node B gets a differential DC restoring path, B's
-       offset enters the headroom check at ss_hot, and an own row for band-7 compression with mismatch comes with the
-       tran bench. Listed as ``outputtanksizer:miss:node_b_offset``.
+     - Still open. With the class-AB unit and its AC-coupled load cells, B has no differential DC path either: the
+       study's offset bench gives 27.6 mV (band 1) and 14.0 mV (band 7) at one sigma across B for the chosen unit
+       (``doc/large_signal_study.rst``, signoff rows ``study_node_b_offset_b1`` and ``_b7``). Listed as
+       ``outputtanksizer:miss:node_b_offset``.
    * - 2
      - The class-A budget leaves out the current with which G_m1 drives C_B, so band 7 needs about 27 mA at tt.
      - ``outputtanksizer bench gm_unit`` gives 0.947 mA a side at tt, 1.89 mA a transconductor. Band 7 has seven
        units of two transconductors, 26.5 mA at tt before the common-gate stage, the negative-gm pairs and the bias.
        The unit runs at C_B/C_A = 1, so G_m1 equals G_m2 here and the case is worse than the plan's 0.5 ratio.
-     - Still open. The large-signal study, with G_m1's drive in the budget and the class-AB transconductor, comes
-       with the sizing search. Listed as ``outputtanksizer:miss:class_a_current_budget``.
+     - Replaced by the large-signal study, which measured the class-A unit at 33.1 mA in band 7 at tt and 39.7 mA at
+       ss_hot and chose the class-AB unit at 21.0 mA at ss_hot. Its band-7 compression stays open as
+       ``outputtanksizer:miss:unit_band7_compression``.
    * - 3
      - Nothing tests pd with the supply already up: an edge-triggered start-up branch stays dead after pd, and a
        level-sensing one keeps drawing current with pd high.
@@ -135,6 +137,68 @@ All three cases held for the plan.
      - Not built yet. Rule for them: the start-up branch is gated by pd, and the power-up bench, after settling at
        every corner, raises pd and bounds the supply current, then lowers pd with vdd held and requires the normal
        operating point. Added to the row ``outputtanksizer:bench:powerup``.
+
+Second round: the unit after its first runs
+-------------------------------------------
+
+The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR11
+     - The class-A unit loses 7 % of G_m at 100 mV and 15 % at 150 mV differential peak.
+     - high
+     - The study measured it: 3.5 % at 60 to 82 mV peak, 1.9 to 2.7 mS/mA, and 33 to 40 mA for band 7. The class-AB
+       unit holds 3.5 % to 427 mV or more at 5.8 to 9.6 mS/mA and is chosen. Its band-7 compression is 40.0 to
+       43.1 mV, set by the loss of the load cells rather than by the transconductors.
+     - The study's linearity and tank benches, signoff rows ``study_gm_change_400mv``, ``study_compression_b7`` and
+       ``study_current_b7``; the open compression is ``outputtanksizer:miss:unit_band7_compression``.
+   * - DR12
+     - Tail-less transconductors latch in common mode unless g_cmA g_cmB > G_1 G_2.
+     - high
+     - Load cells of 1.5 times G_m give a loop ratio of 2.5 to 2.6 on the unit bench, and every kick decays. With cells
+       of 0.85 times (ratio 0.89) the common-mode kick does not decay (1.31); with 1.05 times (ratio 1.30) it decays.
+     - ``tests/test_study.py`` (the failing and the passing load size), the kick bench, signoff rows
+       ``study_cm_decay_b1`` and ``study_cm_decay_b7``.
+   * - DR13
+     - Two circuits would set the DC level of A and B.
+     - high
+     - The load cells are AC-coupled, so only the PMOS gate lines set the level. The CMFB that drives them is a
+       bench-only integrator in the study.
+     - ``outputtanksizer:review:dr13`` until the CMFB is built.
+   * - DR14
+     - Self-biased load cells lose the common-mode condition at ss_hot.
+     - high
+     - The load cells share the unit's lines, so their gm follows G_m: the loop ratio holds and the kicks decay at
+       all three corners. The lines come from a bench-only reference in the study.
+     - The kick bench at three corners; ``outputtanksizer:review:dr14`` until the bias block exists.
+   * - DR15
+     - Off units' cross-coupled cells latch B in band 1, and pd leaves current on.
+     - high
+     - Every line of ``unit_ab`` is pulled to its rail by en and by pd, and the cross-coupled cells are AC-coupled.
+       The band-1 kicks decay (0.0058 to 0.017) and the node-B offset stays at 27.6 mV across B at one sigma.
+     - The kick and offset benches in band 1; the pd current is ``outputtanksizer:review:dr15`` and the powerup
+       bench.
+   * - DR16
+     - The class-AB gates move f_BP with the band.
+     - high
+     - Each coupled gate node carries a dummy gate of the other type. A unit's capacitance changes by 1.0 to 1.6 %
+       between on and off, where the class-A unit's changes by 18 %, and f_BP7/f_BP1 is 6.85 to 7.00 after the
+       band-4 trim.
+     - The unit and tank benches; the rows ``fbp_error`` and ``predicted_fbp`` under ``bpamp:spec:*``.
+   * - DR17
+     - Gate-drain feed-forward grows as n squared.
+     - high
+     - Each transconductor carries half-width off devices from each gate to the opposite output. Removing them moved
+       the chosen unit's figures as given in the study's attempts table.
+     - ``outputtanksizer:review:dr17`` for the model's residue term and the predict rows.
 
 Found while building the unit
 -----------------------------

@@ -19,6 +19,7 @@ TRIM_BAND = 4
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SAMPLES = 10
 FINGER = 5e-6
+NOMINAL_VDD = 1.2
 
 # differential input amplitudes of the tank's compression run, mV rms
 TANK_AMPLITUDES = (10, 25, 40, 55, 70, 85, 100, 120)
@@ -107,6 +108,8 @@ def rppd(resistance, width, bends=0):
 def transconductor(g_raw, ab, density):
     wn = g_raw / density["g"]
     n, p = device(wn, ab["l"]), device(ab["p_ratio"] * wn, ab["l"])
+    if not ab.get("neutralization", True):
+        return {"n": n, "p": p, "neutral_n": None, "neutral_p": None}
     return {"n": n, "p": p, "neutral_n": device(n["w"] / 2, ab["l"]), "neutral_p": device(p["w"] / 2, ab["l"])}
 
 
@@ -127,7 +130,7 @@ def size_ab(inputs, ratio, omega):
     sizes = {"gm": gm, "load": load, "dummy": dummy, "coupling": coupling(inputs), "switch": switch(ab)}
     current = density["id"] * (2 * gm["n"]["w"] + 2 * (load["diode_n"]["w"] + load["cross_n"]["w"]))
     bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
-            "vbp": tank["v_node"] * 0 + 1.2 - density["vsg_p"], "g_target": g / ab["coupling_gain"],
+            "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g / ab["coupling_gain"],
             "unit_current": 2 * current}
     return sizes, bias
 
@@ -167,7 +170,7 @@ def size_mixed(inputs, ratio, omega):
         "coupling": coupling(inputs), "switch": switch(ab),
     }
     bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
-            "vbp": 1.2 - density["vsg_p"], "g_target": g2 / ab["coupling_gain"],
+            "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g2 / ab["coupling_gain"],
             "g1_target": g1 / ab["coupling_gain"], "iref_tail": tail, "tail_reference": tail_device,
             "vg1": mixed["v_source"] + vgs, "unit_current": 2 * density["id"] * gm["n"]["w"] * 2 + 2 * tail}
     return sizes, bias
@@ -184,6 +187,9 @@ def candidate(name, inputs=None, design=None, unit_cap=(0.0, 0.0), load_cm=None)
     if name not in inputs["candidate"]:
         raise StudyError(f"unknown candidate {name!r}; design/study.toml has {', '.join(inputs['candidate'])}")
     entry = inputs["candidate"][name]
+    shared = {key: value for key, value in entry.items() if key in inputs["class_ab"]}
+    if shared:
+        inputs = {**inputs, "class_ab": {**inputs["class_ab"], **shared}}
     tank = inputs["tank"]
     omega = 2 * math.pi * tank["f_bp1"]
     kind, ratio = entry["kind"], float(entry["ratio"])
@@ -257,8 +263,7 @@ def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, stage="g2", trim=
 def transconductor_netlist(cand):
     if cand["kind"] == "a":
         return netlist.render("gm_unit.spice.j2", sizes=cand["sizes"])
-    text = netlist.render("study/cells.spice.j2", sizes=cand["sizes"], kind=cand["kind"])
-    return text
+    return netlist.render("study/cells.spice.j2", sizes=cand["sizes"], kind=cand["kind"])
 
 
 # measurement
@@ -363,7 +368,8 @@ FIGURES = {
     "capacitance": ("ca_on", "cb_on", "ca_off", "cb_off", "cm_ratio", "gcm_a_ms", "gcm_b_ms", "g1cm_ms", "g2cm_ms"),
     "linearity": ("idd_ma",) + tuple(f"gm_ms_{index}" for index in range(1, len(LINEARITY_AMPLITUDES) + 1)),
     "tank": ("iref_ua", "idd_ma", "fbp_mhz", "gain_db", "bw_mhz")
-            + tuple(f"gain_db_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1)),
+            + tuple(f"gain_db_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1))
+            + tuple(f"phase_deg_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1)),
     "kick": ("cm_decay", "dm_decay"),
     "offset_b": ("vb_offset_mv", "va_offset_mv"),
 }
@@ -492,7 +498,9 @@ def summarize(results, corners=CORNERS):
                     cell["error"] = tank["error"]
                 else:
                     gains = [tank[f"gain_db_{index}"] for index in range(1, len(TANK_AMPLITUDES) + 1)]
+                    phases = [tank[f"phase_deg_{index}"] for index in range(1, len(TANK_AMPLITUDES) + 1)]
                     cell.update(p1db_mv=compression_point(TANK_AMPLITUDES, gains), idd_ma=tank["idd_ma"],
+                                phase_shift_deg=phases[-1] - phases[0],
                                 iload_ma=tank.get("iload_ma"), fbp_mhz=tank["fbp_mhz"], gain_db=tank["gain_db"],
                                 bw_mhz=tank["bw_mhz"], gains=gains)
                 if "error" in kick:
@@ -524,6 +532,15 @@ def _number(value, digits=1, missing="-"):
     return missing if value is None else f"{value:.{digits}f}"
 
 
+def weakest(stages):
+    """The stage that leaves 3.5 % at the smallest swing (None when none does), and the least G_m per mA."""
+    if not stages:
+        raise StudyError("no transconductor figures to compare")
+    leaving = [stage for stage in stages if stage["swing_mv"] is not None]
+    weak = min(leaving, key=lambda stage: stage["swing_mv"]) if leaving else None
+    return weak, min(stage["gm_per_ma"] for stage in stages)
+
+
 def report(summary, candidates=None):
     """The study's table as text, a line per candidate and corner."""
     lines = [f"{'candidate':14s} {'corner':8s} {'G/mA':>6s} {'3.5%':>8s} {'p1dB b7':>8s} {'p1dB b1':>8s} "
@@ -537,10 +554,8 @@ def report(summary, candidates=None):
             if any("error" in stage for stage in stages):
                 lines.append(f"{name:14s} {corner_name:8s} linearity run failed")
                 continue
-            swings = [stage["swing_mv"] for stage in stages if stage["swing_mv"] is not None]
-            weakest = min(stages, key=lambda stage: stage["swing_mv"] if stage["swing_mv"] is not None else 1e9)
-            swing = "none" if not swings else f"{weakest['swing_mv']:.0f} {weakest['sense'][0]}"
-            per_ma = min(stage["gm_per_ma"] for stage in stages)
+            weak, per_ma = weakest(stages)
+            swing = "none" if weak is None else f"{weak['swing_mv']:.0f} {weak['sense'][0]}"
             b1, b7 = row["b1"], row["b7"]
             text = [f"{name:14s} {corner_name:8s} {per_ma:6.2f} {swing:>8s}"]
             for cell in (b7, b1):

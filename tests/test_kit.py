@@ -115,3 +115,11 @@ def test_hung_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "RUN_TIMEOUT_S", 0.5)
     with pytest.raises(spice.SimulationError, match="did not finish"):
         spice.run("* empty\n.end\n", tmp_path / "run", ["x"])
+
+
+def test_header_with_a_seed_loads_the_mismatch_sections():
+    plain = kit.header(kit.corner("ss_hot"))
+    seeded = kit.header(kit.corner("ss_hot"), seed=7)
+    assert "mos_ss_mismatch" in seeded and "res_wcs_mismatch" in seeded and "cap_wcs_mismatch" in seeded
+    assert ".option seed=7" in seeded
+    assert "mismatch" not in plain and "seed" not in plain

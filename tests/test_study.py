@@ -249,3 +249,15 @@ def test_chosen_unit_needs_its_record(tmp_path):
     (tmp_path / "study.json").write_text('{"chosen": "ab_050"}')
     with pytest.raises(study.StudyError, match="capacitance"):
         study.chosen(tmp_path / "study.json")
+
+
+def test_weakest_stage_in_both_orders():
+    first = {"swing_mv": 300.0, "sense": "drop", "gm_per_ma": 1.3}
+    second = {"swing_mv": 500.0, "sense": "rise", "gm_per_ma": 7.5}
+    for stages in ([first, second], [second, first]):
+        assert study.weakest(stages) == (first, 1.3)
+    inside = {"swing_mv": None, "sense": None, "gm_per_ma": 6.0}
+    assert study.weakest([inside, second]) == (second, 6.0)
+    assert study.weakest([inside]) == (None, 6.0)
+    with pytest.raises(study.StudyError):
+        study.weakest([])

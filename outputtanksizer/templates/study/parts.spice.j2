@@ -8,11 +8,13 @@
 {{ device("XMp1", "outp", "gpp", "vdd", "vdd", "sg13_lv_pmos", t.p) }}
 {{ device("XMn2", "outn", "gnn", "vss", "vss", "sg13_lv_nmos", t.n) }}
 {{ device("XMp2", "outn", "gpn", "vdd", "vdd", "sg13_lv_pmos", t.p) }}
+{% if t.neutral_n %}
 * neutralization, the overlap of an off device from each gate to the opposite output
 {{ device("XMn3", "outn", "gnp", "outn", "vss", "sg13_lv_nmos", t.neutral_n) }}
 {{ device("XMn4", "outp", "gnn", "outp", "vss", "sg13_lv_nmos", t.neutral_n) }}
 {{ device("XMp3", "outn", "gpp", "outn", "vdd", "sg13_lv_pmos", t.neutral_p) }}
 {{ device("XMp4", "outp", "gpn", "outp", "vdd", "sg13_lv_pmos", t.neutral_p) }}
+{% endif %}
 .ends {{ name }}
 {% endmacro %}
 {% macro load_ab(name, t) %}

@@ -1,0 +1,587 @@
+Large-signal study of the unit
+==============================
+
+The first unit of ``bpamp`` is a class-A pair, and it cannot hold its G_m at the swing that band 7 reaches at the
+compression point. This study compares it with a complementary class-AB unit with load cells and with a mixed unit, on
+the same schematic-level benches at tt, ss_hot and ff_cold, and chooses the unit that the layout and the core are built
+on. The chosen unit is the class-AB unit at C_B/C_A = 0.5 (candidate ``ab_050_share``). No candidate meets both band-7
+compression (50 mV rms) and the supply current (25 mA in all) at every corner, so the rows that stay open are listed at
+the end.
+
+Every figure below comes from one run of ``outputtanksizer study`` on 2026-12-23: 215 ngspice runs and 9 unit runs on
+8 workers in 790 s. The run writes ``build/study/results.json`` and prints the table that this page reproduces. The
+runs are deterministic, so the same command gives the same figures.
+
+The candidates
+--------------
+
+All candidates place seven units between the node pairs A and B, as band 7 of the core does: a cell of 1, a cell of 2
+and a cell of 4 units on the enables ``en1``, ``en2`` and ``en4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - unit
+     - C_B/C_A
+     - notes
+   * - ``class_a``
+     - the drawn ``ai_unit`` of two ``gm_unit`` (triode-degenerated NMOS pairs)
+     - 1
+     - sized by ``outputtanksizer handcalc``
+   * - ``ab_100``, ``ab_050``
+     - ``unit_ab``, complementary transconductors with load cells
+     - 1, 0.5
+     - load cells with a diode-connected share of 0.47
+   * - ``ab_100_share``, ``ab_050_share``
+     - ``unit_ab``
+     - 1, 0.5
+     - diode-connected share 0.465 and 0.477, set for about 13 dB of band-7 gain at tt
+   * - ``ab_035``
+     - ``unit_ab``
+     - 0.35
+     - not simulated: seven units bring 1.90 pF to B, more than C_B = 1.89 pF
+   * - ``mixed_050``
+     - ``unit_mixed``, a tailed G_m1 and a complementary G_m2, no load cells
+     - 0.5
+     - beta = 2, so G_2 = 2 omega C_A and G_1 = omega C_B / 2
+
+The sizes follow from ``design/study.toml`` and the gm/ID tables at tt. The widths are set for the design G_m
+(2 pi 125 MHz sqrt(C_A C_B) over an expected coupling ratio of 0.93) at an NMOS gate bias of 0.52 V. C_A is 5.4 pF a
+side in every candidate. The tank capacitors are C_A and C_B less the capacitance of seven units, which the unit bench
+measures first.
+
+Class-AB unit
+~~~~~~~~~~~~~
+
+The transconductor ``gm_ab`` is a pseudo-differential inverter pair: an NMOS and a PMOS a side with their sources on the
+rails and their drains on the output, L = 0.28 um and the PMOS twice the NMOS width. Each gate is AC-coupled from its node
+through a 26 um square ``cap_cmim`` and biased through a 120 kohm ``rppd`` from its own line, so the NMOS and PMOS gates
+of one side sit on separate nodes.
+
+The unit ``unit_ab`` holds G_m1 (from A to B, outputs crossed), G_m2 (from B to A) and a load cell at each node pair.
+A load cell is a diode-connected inverter on each side and a cross-coupled pair of inverters, with their gates coupled
+from the node they load. The load NMOS gates share the coupled NMOS gate node of the transconductor that reads the same
+node, and the load PMOS gates have their own coupled node on the PMOS line of the node they drive. The lines are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - feeds
+   * - ``vbn``
+     - every NMOS gate of the unit
+   * - ``vbpa``
+     - the PMOS gates of the devices whose drains are on A (G_m2 and the load cell at A)
+   * - ``vbpb``
+     - the PMOS gates of the devices whose drains are on B (G_m1 and the load cell at B)
+
+The load cells are sized for a common-mode conductance of 1.5 times the driving G_m. Their differential remainder,
+diode-connected minus cross-coupled, is the loss compensation.
+
+Each transconductor carries neutralization devices: for every NMOS and PMOS, a device of half its width with its gate
+on the same gate node and its source and drain on the opposite output, which stays off and couples only its overlap.
+Each coupled gate node also carries a dummy gate of the other type, 0.55 times the gate area of its node: a PMOS on the
+NMOS gate nodes with its source and drain on ``off``, an NMOS on the PMOS gate nodes with its source and drain on ``on``.
+The dummy is inverted when the unit is off and depleted when it is on, so it stands in for the gate capacitance that an
+off unit loses.
+
+The unit is switched at its lines only. ``on`` is ``en`` and not ``pd``, made by an inverter and a NOR gate in the
+unit. When the unit is on, an NMOS switch passes ``vbn`` and PMOS switches pass ``vbpa`` and ``vbpb`` to the unit's
+own lines. When it is off, the NMOS line is pulled to vss and the PMOS lines to vdd. No switch sits in the signal path.
+
+Mixed unit
+~~~~~~~~~~
+
+``unit_mixed`` has a complementary G_m2 sized for beta omega C_A and a G_m1 that is an NMOS pair with a tail sink a side
+and an ``rppd`` between the sources (N = 4, 0.45 mA a side). PMOS sources feed B, with their gates on the midpoint of
+two 20 kohm ``rppd`` resistors across B, so that they act as a diode for the common mode of B and as current sources
+for the differential signal. It has no load cells.
+
+Bench-only elements
+-------------------
+
+The bias lines and the common-mode feedback of A and B are not designed yet. In this study they come from the benches:
+
+- ``vbn`` is the gate of a replica of the main NMOS fed by an ideal current. The trim sets that current (and for the
+  mixed unit the G_m1 tail current in proportion).
+- ``vbpa`` and ``vbpb`` are the outputs of ideal integrators of the node pair's common mode against 0.6 V (1 mS into
+  10 nF), so they set the DC level and are frozen over the transients.
+- The class-A unit has no PMOS sources in its cell. Ideal current sources controlled by the same integrators feed A and
+  B, and an ideal common-mode conductance of 50 mS a side holds its common mode, because its tailed pairs latch without
+  a fast loop (common-mode loop ratio 0.043 on the unit bench).
+- The mixed unit's G_m1 gate line is a fixed source at the pair's gate voltage.
+- The drive is a differential current i_in = v_in / R_IN with R_IN = 95 ohm, which stands for the common-gate stage.
+- R_L is one 454 ohm ``rppd`` across A, so it adds no common-mode conductance, and C_A and C_B are ``cap_cmim``.
+
+The benches
+-----------
+
+Every bench is a Jinja2 template under ``outputtanksizer/templates/study`` and runs with the kit's ``.spiceinit``, one
+thread a run. Grids and amplitudes are fixed by count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it does
+   * - unit
+     - one unit at its design bias with A and B held by voltage sources. At 125 MHz it gives the capacitance of the
+       unit at A and at B, on and off, and its transadmittances. At 20 MHz it gives the common-mode conductances g_cmA and
+       g_cmB and the common-mode transadmittances, and prints the ratio g_cmA g_cmB / (G_1cm G_2cm), which must exceed 1.
+   * - linearity
+     - one transconductor with its gates driven directly at the bias that gives the design G_m (the PMOS gate balanced
+       so that the outputs draw no DC current). An angle is swept over 256 points of a period at 11 amplitudes from 2 to
+       600 mV differential peak, and G_m is the fundamental of the output current over the input peak.
+   * - tank
+     - the seven units with the tank. The reference current is first set by bisection so that band 4 lies at
+       500 MHz, which stands for the trim. In the band under test, .op gives the supply current of the units, .ac gives
+       f_BP (zero phase of the differential impedance), the gain Z(f_BP) / R_IN and the -3 dB bandwidth, and .tran at
+       f_BP gives the gain of the fundamental over whole periods after 30 ns, at 8 input amplitudes from 10 to
+       120 mV rms. The 1 dB compression point is interpolated in the logarithm of the amplitude.
+   * - kick
+     - after the same trim, 1 mA for 0.3 ns into both sides of A (common mode) and then into A+ and out of A-
+       (differential). The decay figure is the largest deviation of A from 58 to 78 ns after the kick over the largest
+       in its first 20 ns. A figure of 0.5 or more is a growing or sustained response and fails.
+   * - offset_b
+     - after the same trim, the differential DC at B in band 1 and band 7 with the kit's mismatch models, seeds 1 to 10,
+       at tt.
+
+Results
+-------
+
+G_m/mA is the small-signal G_m of one transconductor over its supply current, at the design G_m. The 3.5 % column is
+the differential peak at which G_m leaves its small-signal value by 3.5 %, with d for a drop and r for a rise. "none"
+means that it stays within 3.5 % up to 600 mV. For the mixed unit the weaker of G_m1 and G_m2 is shown. Compression is
+the 1 dB point of the tank as the equivalent differential input in mV rms; ">120" means that the gain falls by less than
+1 dB up to 120 mV. The band-7 current is that of the seven units with their load cells, and "load" is the load cells'
+part of it. Decay figures are common mode (cm) and differential (dm) in the band shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - corner
+     - G_m/mA (mS/mA)
+     - 3.5 % point (mV)
+     - P1dB band 7 (mV)
+     - P1dB band 1 (mV)
+     - I band 7 (mA)
+     - load (mA)
+     - cm decay b7
+     - dm decay b7
+     - cm decay b1
+     - f_BP7/f_BP1
+     - gain b1/b7 (dB)
+     - bandwidth b1/b7 (MHz)
+   * - class_a
+     - tt
+     - 2.14
+     - 70 d
+     - 103.7
+     - >120
+     - 33.12
+     - \-
+     - 3.1e-05
+     - 0.00074
+     - 7.9e-06
+     - 6.698
+     - 11.2 / 4.3
+     - 179 / 377
+   * - class_a
+     - ss_hot
+     - 1.87
+     - 82 d
+     - 117.6
+     - >120
+     - 39.72
+     - \-
+     - 0.00054
+     - 0.00057
+     - 6.3e-06
+     - 6.704
+     - 11.8 / 4.1
+     - 155 / 361
+   * - class_a
+     - ff_cold
+     - 2.65
+     - 60 d
+     - 89.7
+     - >120
+     - 25.07
+     - \-
+     - 3.2e-05
+     - 0.00092
+     - 8.1e-06
+     - 6.668
+     - 10.6 / 4.6
+     - 207 / 390
+   * - ab_100
+     - tt
+     - 7.44
+     - none
+     - 59.6
+     - 111.8
+     - 22.98
+     - 13.83
+     - 0.017
+     - 0.00043
+     - 0.0097
+     - 6.939
+     - 12.3 / 11.4
+     - 151 / 165
+   * - ab_100
+     - ss_hot
+     - 5.82
+     - none
+     - 59.3
+     - 79.4
+     - 32.29
+     - 19.41
+     - 0.0036
+     - 0.00057
+     - 0.0058
+     - 6.854
+     - 12.4 / 8.5
+     - 143 / 220
+   * - ab_100
+     - ff_cold
+     - 9.58
+     - 434 r
+     - 71.1
+     - >120
+     - 16.81
+     - 10.11
+     - 0.0072
+     - 0.00046
+     - 0.013
+     - 6.968
+     - 11.6 / 11.8
+     - 171 / 166
+   * - ab_050
+     - tt
+     - 7.48
+     - none
+     - 26.1
+     - 82.8
+     - 15.15
+     - 9.13
+     - 0.0051
+     - 0.00047
+     - 0.013
+     - 6.945
+     - 12.6 / 15.1
+     - 146 / 108
+   * - ab_050
+     - ss_hot
+     - 5.84
+     - none
+     - 30.8
+     - 60.2
+     - 20.94
+     - 12.62
+     - 0.0033
+     - 0.00065
+     - 0.0081
+     - 6.879
+     - 12.7 / 10.9
+     - 137 / 164
+   * - ab_050
+     - ff_cold
+     - 9.64
+     - 427 r
+     - 26.6
+     - 101.7
+     - 11.18
+     - 6.74
+     - 0.0067
+     - 0.00047
+     - 0.017
+     - 6.969
+     - 11.9 / 16.2
+     - 168 / 102
+   * - ab_100_share
+     - tt
+     - 7.44
+     - none
+     - 45.8
+     - 107.2
+     - 22.98
+     - 13.80
+     - 0.0054
+     - 0.00038
+     - 0.0097
+     - 6.928
+     - 12.6 / 13.0
+     - 147 / 138
+   * - ab_100_share
+     - ss_hot
+     - 5.82
+     - none
+     - 48.6
+     - 75.4
+     - 32.26
+     - 19.38
+     - 0.0036
+     - 0.00052
+     - 0.0058
+     - 6.845
+     - 12.7 / 9.6
+     - 139 / 193
+   * - ab_100_share
+     - ff_cold
+     - 9.58
+     - 434 r
+     - 55.4
+     - >120
+     - 16.82
+     - 10.10
+     - 0.0072
+     - 0.00041
+     - 0.013
+     - 6.957
+     - 11.8 / 13.4
+     - 167 / 139
+   * - ab_050_share (chosen)
+     - tt
+     - 7.48
+     - none
+     - 40.0
+     - 89.0
+     - 15.14
+     - 9.12
+     - 0.0051
+     - 0.00056
+     - 0.013
+     - 6.971
+     - 12.2 / 12.3
+     - 152 / 150
+   * - ab_050_share (chosen)
+     - ss_hot
+     - 5.84
+     - none
+     - 43.1
+     - 66.1
+     - 21.00
+     - 12.66
+     - 0.0033
+     - 0.00074
+     - 0.0081
+     - 6.904
+     - 12.3 / 9.0
+     - 143 / 206
+   * - ab_050_share (chosen)
+     - ff_cold
+     - 9.64
+     - 427 r
+     - 41.1
+     - 106.6
+     - 11.16
+     - 6.73
+     - 0.0067
+     - 0.00057
+     - 0.017
+     - 6.998
+     - 11.6 / 13.2
+     - 174 / 144
+   * - mixed_050
+     - tt
+     - 1.33
+     - none
+     - 39.3
+     - 42.0
+     - 15.55
+     - \-
+     - 1.0
+     - 0.0028
+     - 0.033
+     - 7.288
+     - 10.9 / 8.3
+     - 171 / 238
+   * - mixed_050
+     - ss_hot
+     - 1.32
+     - 567 d
+     - >120
+     - >120
+     - 18.28
+     - \-
+     - 1.4
+     - 0.00019
+     - 1.6
+     - 7.184
+     - 11.2 / 6.9
+     - 153 / 259
+   * - mixed_050
+     - ff_cold
+     - 1.99
+     - 403 d
+     - 12.4
+     - >120
+     - 10.53
+     - \-
+     - 1.2
+     - 0.0025
+     - 0.015
+     - 7.384
+     - 10.4 / 9.2
+     - 199 / 234
+
+The node-B offset, one sigma over 10 mismatch samples at tt, across B (differential):
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - band 1 (mV)
+     - band 7 (mV)
+   * - class_a
+     - 55.3
+     - 19.4
+   * - ab_100, ab_100_share
+     - 22.9
+     - 11.5
+   * - ab_050
+     - 27.7
+     - 14.0
+   * - ab_050_share
+     - 27.6
+     - 14.0
+   * - mixed_050
+     - 9.5
+     - 7.4
+
+The unit bench at tt gives, per unit and side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - C at A on / off (fF)
+     - C at B on / off (fF)
+     - g_cmA g_cmB / (G_1cm G_2cm)
+   * - class_a
+     - 233.0 / 190.3
+     - 233.0 / 190.3
+     - 0.043
+   * - ab_100
+     - 413.4 / 407.0
+     - 413.4 / 407.0
+     - 2.61
+   * - ab_050
+     - 315.0 / 311.8
+     - 315.0 / 311.8
+     - 2.51
+   * - mixed_050
+     - 157.8 / 180.7
+     - 349.0 / 338.7
+     - 1.08
+
+Reading the results
+-------------------
+
+**Class A.** The drawn unit loses 3.5 % of its G_m at 60 to 82 mV differential peak and gives 1.9 to 2.7 mS/mA. Its
+band-7 gain is 4.1 to 4.6 dB with 361 to 390 MHz of bandwidth, because seven units' output conductance is not
+compensated, so its large compression figures only reflect the low gain. It draws 33 mA at tt and 40 mA at ss_hot in
+band 7 before the common-gate stage. Its tailed pairs also make a positive common-mode loop (ratio 0.043) that the real
+design would have to break with a fast CMFB. It is out.
+
+**Class AB.** The complementary transconductor holds its G_m within 3.5 % up to 600 mV differential peak at tt and
+ss_hot, and to 427 to 434 mV at ff_cold, where it rises. It gives 7.4 to 7.5 mS/mA at tt, 5.8 at ss_hot and 9.6 at
+ff_cold. The dummy gates keep a unit's capacitance within 1.6 % between on and off (413.4 against 407.0 fF), and
+f_BP7/f_BP1 lies between 6.85 and 7.00 after the band-4 trim, 0 to 2.2 % below 7. Both kicks decay in every band and
+corner, with a common-mode loop ratio of 2.5 to 2.6. The load cells draw 60 % of the units' current.
+
+The band-7 compression of the class-AB units is set by the band-7 gain, not by the transconductors. At 13 dB of
+band-7 gain, the ``_share`` candidates compress at 40 to 55 mV, while ``ab_050`` at 15.1 to 16.2 dB compresses at 26 to
+31 mV. Setting the diode-connected share from 0.47 to 0.495 took ``ab_050``'s band-7 gain at tt from 15.1 to 7.8 dB and
+its compression from 26 to 85 mV (``/tmp``-free rerun of the tank bench with that share, tt and ff_cold, in the same
+session). The phase of the band-7 response at tt moved by 1.7 degrees between 5 and 25 mV for ``ab_050_share``, a
+0.2 % detuning that costs no measurable gain, so the gain is lost to a conductance that grows with the swing. The load
+cells are the likely source, since their diode-connected and cross-coupled parts are each several times the tank
+conductance in band 7, but this was not isolated.
+
+The band-7 gain does not track over the corners: ``ab_050_share`` has 12.3 dB at tt, 9.0 dB at ss_hot and 13.2 dB at
+ff_cold. One 0.05 um step of a load width moves the share by 0.0036, about 1 dB of band-7 gain.
+
+**Mixed.** The mixed unit's common-mode loop ratio is 1.08, and its common-mode kick does not decay in band 7 (1.0 to
+1.4) or in band 1 at ss_hot (1.6). Its band-7 tank gives 6.9 to 9.2 dB with 234 to 259 MHz, its G_m1 needs 0.85 mA for
+1.14 mS (1.3 mS/mA), and it draws 10.5 to 18.3 mA. Its node-B offset is the lowest, because the common-mode sense
+resistors are a differential DC path at B. It is out.
+
+**C_B/C_A below 0.5.** Each class-AB unit brings its gate capacitance to A and B through the coupling: 315 fF a side
+at C_B/C_A = 0.5, 81 % of C_B over seven units. At 0.35 the seven units alone exceed C_B, so ``ab_035`` cannot be built
+with these devices.
+
+The chosen unit
+---------------
+
+The class-AB unit at C_B/C_A = 0.5 with a diode-connected share of 0.477 (``ab_050_share``) is chosen. Of the two
+class-AB sizings set to the same band-7 gain, it is the one whose units and load cells leave room in the current
+budget: 21.0 mA at ss_hot, against 32.3 mA at C_B/C_A = 1, which is over the 25 mA limit before the common-gate stage.
+C_B/C_A = 1 does not close compression either (45.8 mV at tt). The chosen unit's figures on the principal trade-off are:
+
+- band-7 supply current of the seven units and their load cells: 21.0 mA at ss_hot, the worst corner (12.7 mA of it in
+  the load cells);
+- band-7 compression: 40.0 mV rms at tt, the worst corner, 43.1 at ss_hot and 41.1 at ff_cold, against 50 mV.
+
+The first unit's figures stay in the table above for comparison. ``design/study.json`` records the choice and the
+unit capacitance that the tank benches leave room for; ``outputtanksizer netlist`` renders ``unit_ab`` and
+``gm_ab`` and the study benches from it, and signoff prints their figures as stretch rows.
+
+Attempts on band-7 compression and current
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - band-7 compression, worst corner
+     - band-7 current, ss_hot
+   * - class-A unit (``class_a``)
+     - 89.7 mV at 4.1 to 4.6 dB of gain
+     - 39.7 mA
+   * - class AB at C_B/C_A = 1, share 0.47 and 0.465
+     - 59.3 and 45.8 mV
+     - 32.3 mA
+   * - class AB at C_B/C_A = 0.5, share 0.47 and 0.477
+     - 26.1 and 40.0 mV
+     - 21.0 mA
+   * - class AB at C_B/C_A = 0.5 without the neutralization devices (tt only, one run)
+     - gain 0.77 dB down at 25 mV against 0.90 dB with them
+     - 13.1 mA at tt
+   * - class AB at C_B/C_A = 0.35
+     - not buildable: the units exceed C_B
+     - \-
+   * - mixed unit at C_B/C_A = 0.5, beta = 2
+     - common mode sustained after a kick
+     - 18.3 mA
+
+Checks of the benches
+---------------------
+
+These run in ``tests/test_study.py``:
+
+- The quasi-static G_m of ``gm_ab`` at tt agrees with gm_n + gm_p from its operating point within 1 % (the run of
+  2026-12-23 gave 3.2256 against 3.2247 mS for ``ab_050``).
+- The band-1 tank of ``ab_050`` at its design bias resonates at 124.7 MHz, against 125.6 MHz from
+  sqrt(G_1 G_2 / (C_A C_B)) / 2 pi with G the unit's measured transadmittance (G_m times the coupling ratio) and C the
+  tank capacitors plus the measured unit capacitance. The test allows 4 %.
+- With load cells of 0.85 times the design (common-mode ratio 0.89, below the condition) the band-7 common-mode kick at
+  tt gives 1.31 and fails; with 1.05 times (ratio 1.30) it gives 0.0043 and decays. The failing case stays in the
+  tests as the one that shows that the bench can fail.
+
+The measurement code (describing function, 3.5 % point, 1 dB point, decay classifier and signoff's post step) has its
+own tests on synthetic curves with known answers and on missing or garbled data.
+
+Running the study
+-----------------
+
+::
+
+   outputtanksizer study                       # every candidate of design/study.toml
+   outputtanksizer study --candidate ab_050    # one candidate
+   outputtanksizer study --choose ab_050_share # record the chosen unit from the last run
+
+The study needs the gm/ID tables (``outputtanksizer tables``). It takes about 13 minutes on 8 cores for all
+candidates. Each run keeps its deck and log under ``build/study/runs``.

@@ -13,7 +13,7 @@ make build    # installs the package, sweeps the gm/ID tables and builds every n
 make test     # installs, builds and runs the tests
 ```
 
-The main job writes `build/gmid/`, `build/netlist/`, `build/benches/` and `build/gds/`. Nothing under build/ is committed. A first build sweeps the gm/ID tables in 30 ngspice runs, which took 113 s with the build held to 2 cores (run of 2026-12-22 in doc/gmid_tables.rst). Later builds skip the tables that are up to date.
+The main job writes `build/gmid/`, `build/netlist/`, `build/benches/` and `build/gds/`. The netlist of the chosen class-AB unit and the study's benches are rendered from `design/study.toml` and `design/study.json`. Nothing under build/ is committed. A first build sweeps the gm/ID tables in 30 ngspice runs, which took 113 s with the build held to 2 cores (run of 2026-12-22 in doc/gmid_tables.rst). Later builds skip the tables that are up to date.
 
 | tool | used for |
 |---|---|
@@ -45,6 +45,8 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer layout` | draws the GDS of every cell |
 | `outputtanksizer build` | both of the above |
 | `outputtanksizer bench NAME` | runs one bench (`gm_unit`, `gm_offset` or `ai_tank`) on the schematic at every corner of the specification |
+| `outputtanksizer study` | runs the large-signal study of the unit candidates of `design/study.toml` at tt, ss_hot and ff_cold into `build/study/`; `--choose NAME` records the chosen unit in `design/study.json` |
+| `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step) |
 | `outputtanksizer steptime` | times transient steps on the extracted unit active-inductor cell (`signoff extract signoff/bpamp.toml ai_unit` first) |
 
 `python3 tests/layout/layout_check.py build/gds/*.gds` finds the guard rings, dummy fingers and port labels in the drawn cells.
@@ -55,4 +57,5 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|
 | doc/gmid_tables.rst | the gm/ID tables, their lookup and its accuracy |
 | doc/unit_cells.rst | the unit transconductor and active-inductor cell, with the hand calculation and the runs that check it |
+| doc/large_signal_study.rst | the large-signal study that chose the class-AB unit, with its benches and figures |
 | doc/design_review.rst | the findings of the plan's reviews, with the test or run that covers each one |
