@@ -8,8 +8,8 @@ on. The chosen unit is the class-AB unit at C_B/C_A = 0.5 (candidate ``ab_050_sh
 compression (50 mV rms) and the supply current (25 mA in all) at every corner, so the rows that stay open are listed at
 the end.
 
-Every figure below comes from one run of ``outputtanksizer study`` on 2026-12-23: 215 ngspice runs and 9 unit runs on
-8 workers in 790 s. The run writes ``build/study/results.json`` and prints the table that this page reproduces. The
+Every figure below comes from one run of ``outputtanksizer study`` on 2026-12-23: 285 ngspice runs and 11 unit runs
+on 8 workers in 1104 s. The run writes ``build/study/results.json`` and prints the table that this page reproduces. The
 runs are deterministic, so the same command gives the same figures.
 
 The candidates
@@ -37,6 +37,14 @@ and a cell of 4 units on the enables ``en1``, ``en2`` and ``en4``.
      - ``unit_ab``
      - 1, 0.5
      - diode-connected share 0.465 and 0.477, set for about 13 dB of band-7 gain at tt
+   * - ``ab_050_share495``
+     - ``unit_ab``
+     - 0.5
+     - diode-connected share 0.495, a smaller negative remainder
+   * - ``ab_050_plain``
+     - ``unit_ab`` without the neutralization devices
+     - 0.5
+     - diode-connected share 0.477
    * - ``ab_035``
      - ``unit_ab``
      - 0.35
@@ -384,6 +392,90 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - 6.998
      - 11.6 / 13.2
      - 174 / 144
+   * - ab_050_share495
+     - tt
+     - 7.48
+     - none
+     - 85.1
+     - 106.2
+     - 15.22
+     - 9.17
+     - 0.0051
+     - 0.00081
+     - 0.013
+     - 7.037
+     - 11.4 / 7.8
+     - 167 / 252
+   * - ab_050_share495
+     - ss_hot
+     - 5.84
+     - none
+     - 82.7
+     - 84.7
+     - 21.38
+     - 12.88
+     - 0.0033
+     - 0.001
+     - 0.008
+     - 6.965
+     - 11.4 / 5.4
+     - 159 / 312
+   * - ab_050_share495
+     - ff_cold
+     - 9.64
+     - 427 r
+     - 85.7
+     - >120
+     - 11.18
+     - 6.74
+     - 0.0067
+     - 0.00086
+     - 0.017
+     - 7.070
+     - 10.9 / 8.6
+     - 189 / 246
+   * - ab_050_plain
+     - tt
+     - 7.48
+     - none
+     - 43.3
+     - 90.5
+     - 14.94
+     - 9.01
+     - 0.005
+     - 0.00058
+     - 0.013
+     - 6.998
+     - 12.1 / 11.7
+     - 154 / 160
+   * - ab_050_plain
+     - ss_hot
+     - 5.84
+     - none
+     - 45.5
+     - 67.0
+     - 20.95
+     - 12.63
+     - 0.0033
+     - 0.00077
+     - 0.0081
+     - 6.930
+     - 12.2 / 8.6
+     - 144 / 215
+   * - ab_050_plain
+     - ff_cold
+     - 9.64
+     - 427 r
+     - 44.6
+     - 107.4
+     - 10.89
+     - 6.56
+     - 0.0066
+     - 0.00061
+     - 0.017
+     - 7.034
+     - 11.5 / 12.5
+     - 176 / 156
    * - mixed_050
      - tt
      - 1.33
@@ -447,6 +539,12 @@ The node-B offset, one sigma over 10 mismatch samples at tt, across B (different
    * - ab_050_share
      - 27.6
      - 14.0
+   * - ab_050_share495
+     - 27.5
+     - 13.9
+   * - ab_050_plain
+     - 41.2
+     - 12.5
    * - mixed_050
      - 9.5
      - 7.4
@@ -492,14 +590,15 @@ ff_cold. The dummy gates keep a unit's capacitance within 1.6 % between on and o
 f_BP7/f_BP1 lies between 6.85 and 7.00 after the band-4 trim, 0 to 2.2 % below 7. Both kicks decay in every band and
 corner, with a common-mode loop ratio of 2.5 to 2.6. The load cells draw 60 % of the units' current.
 
-The band-7 compression of the class-AB units is set by the band-7 gain, not by the transconductors. At 13 dB of
-band-7 gain, the ``_share`` candidates compress at 40 to 55 mV, while ``ab_050`` at 15.1 to 16.2 dB compresses at 26 to
-31 mV. Setting the diode-connected share from 0.47 to 0.495 took ``ab_050``'s band-7 gain at tt from 15.1 to 7.8 dB and
-its compression from 26 to 85 mV (``/tmp``-free rerun of the tank bench with that share, tt and ff_cold, in the same
-session). The phase of the band-7 response at tt moved by 1.7 degrees between 5 and 25 mV for ``ab_050_share``, a
-0.2 % detuning that costs no measurable gain, so the gain is lost to a conductance that grows with the swing. The load
-cells are the likely source, since their diode-connected and cross-coupled parts are each several times the tank
-conductance in band 7, but this was not isolated.
+The band-7 compression of the class-AB units follows the band-7 gain, not the transconductors. At about 13 dB of
+band-7 gain at tt, the ``_share`` candidates compress at 40 to 55 mV, while ``ab_050`` at 15.1 to 16.2 dB compresses at
+26 to 31 mV and ``ab_050_share495`` at 5.4 to 8.6 dB at 83 to 86 mV. The phase of the band-7 response of
+``ab_050_share`` against its drive moves by 9.1 degrees at tt between 10 and 120 mV. At a Q of 5.8 that is a 1.4 %
+detuning, which costs about 0.1 dB of the 4.6 dB that the gain loses over that range, so the gain is lost to a
+conductance that grows with the swing. The load cells are the likely source, because their diode-connected and
+cross-coupled parts are each several times the tank conductance in band 7, but the study did not isolate them.
+Without the neutralization devices (``ab_050_plain``) the band-7 gain falls by 0.4 to 0.7 dB and compression rises by
+2.4 to 3.5 mV, about what the lower gain accounts for, and the band-1 node-B offset grows from 27.6 to 41.2 mV.
 
 The band-7 gain does not track over the corners: ``ab_050_share`` has 12.3 dB at tt, 9.0 dB at ss_hot and 13.2 dB at
 ff_cold. One 0.05 um step of a load width moves the share by 0.0036, about 1 dB of band-7 gain.
@@ -547,9 +646,12 @@ Attempts on band-7 compression and current
    * - class AB at C_B/C_A = 0.5, share 0.47 and 0.477
      - 26.1 and 40.0 mV
      - 21.0 mA
-   * - class AB at C_B/C_A = 0.5 without the neutralization devices (tt only, one run)
-     - gain 0.77 dB down at 25 mV against 0.90 dB with them
-     - 13.1 mA at tt
+   * - class AB at C_B/C_A = 0.5, share 0.495
+     - 82.7 mV at 5.4 to 8.6 dB of band-7 gain
+     - 21.4 mA
+   * - class AB at C_B/C_A = 0.5, share 0.477, without the neutralization devices
+     - 43.3 mV at 8.6 to 12.5 dB of band-7 gain
+     - 21.0 mA
    * - class AB at C_B/C_A = 0.35
      - not buildable: the units exceed C_B
      - \-
@@ -583,5 +685,5 @@ Running the study
    outputtanksizer study --candidate ab_050    # one candidate
    outputtanksizer study --choose ab_050_share # record the chosen unit from the last run
 
-The study needs the gm/ID tables (``outputtanksizer tables``). It takes about 13 minutes on 8 cores for all
+The study needs the gm/ID tables (``outputtanksizer tables``). It took 1104 s on 8 cores for all
 candidates. Each run keeps its deck and log under ``build/study/runs``.
