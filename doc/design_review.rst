@@ -172,20 +172,19 @@ The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
      - high
      - The load cells are AC-coupled, so only the PMOS gate lines set the level. The CMFB that drives them is a
        bench-only integrator in the study.
-     - ``outputtanksizer:review:dr13`` until the CMFB is built.
+     - The headroom check of the sizing tool, pending under ``outputtanksizer:flow:sizing``.
    * - DR14
      - Self-biased load cells lose the common-mode condition at ss_hot.
      - high
      - The load cells share the unit's lines, so their gm follows G_m: the loop ratio holds and the kicks decay at
        all three corners. The lines come from a bench-only reference in the study.
-     - The kick bench at three corners; ``outputtanksizer:review:dr14`` until the bias block exists.
+     - The kick bench at three corners; the bias lines are pending under ``outputtanksizer:flow:calibration``.
    * - DR15
      - Off units' cross-coupled cells latch B in band 1, and pd leaves current on.
      - high
      - Every line of ``unit_ab`` is pulled to its rail by en and by pd, and the cross-coupled cells are AC-coupled.
        The band-1 kicks decay (0.0058 to 0.017) and the node-B offset stays at 27.6 mV across B at one sigma.
-     - The kick and offset benches in band 1; the pd current is ``outputtanksizer:review:dr15`` and the powerup
-       bench.
+     - The kick and offset benches in band 1; the pd current is pending under ``outputtanksizer:bench:powerup``.
    * - DR16
      - The class-AB gates move f_BP with the band.
      - high
@@ -196,9 +195,10 @@ The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
    * - DR17
      - Gate-drain feed-forward grows as n squared.
      - high
-     - Each transconductor carries half-width off devices from each gate to the opposite output. Removing them moved
-       the chosen unit's figures as given in the study's attempts table.
-     - ``outputtanksizer:review:dr17`` for the model's residue term and the predict rows.
+     - Each transconductor carries half-width off devices from each gate to the opposite output. Without them
+       (candidate ``ab_050_plain``) the band-7 gain is 0.4 to 0.7 dB lower and f_BP7/f_BP1 0.4 to 0.5 % higher than
+       with them.
+     - The model's residue term under ``outputtanksizer:flow:sizing`` and the predict rows under ``bpamp:spec:*``.
 
 Found while building the unit
 -----------------------------

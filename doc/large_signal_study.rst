@@ -9,7 +9,8 @@ compression (50 mV rms) and the supply current (25 mA in all) at every corner, s
 the end.
 
 Every figure below comes from one run of ``outputtanksizer study`` on 2026-12-23: 285 ngspice runs and 11 unit runs
-on 8 workers in 1104 s. The run writes ``build/study/results.json`` and prints the table that this page reproduces. The
+on 8 workers in 1104 s. The kick decay figures were then taken from that run's waveforms by the kick post step
+(``outputtanksizer post kick``), which later runs of the study apply to each kick run themselves. The run writes ``build/study/results.json`` and prints the table that this page reproduces. The
 runs are deterministic, so the same command gives the same figures.
 
 The candidates
@@ -149,8 +150,9 @@ thread a run. Grids and amplitudes are fixed by count.
        120 mV rms. The 1 dB compression point is interpolated in the logarithm of the amplitude.
    * - kick
      - after the same trim, 1 mA for 0.3 ns into both sides of A (common mode) and then into A+ and out of A-
-       (differential). The decay figure is the largest deviation of A from 58 to 78 ns after the kick over the largest
-       in its first 20 ns. A figure of 0.5 or more is a growing or sustained response and fails.
+       (differential), 80 ns each. The time from 2.5 to 80 ns is split into four equal windows, and the decay figure is
+       the largest deviation of A from its value before the kick in the last window over that in the first. A figure
+       of 0.5 or more is a sustained response and above 1.5 a growing one. Both fail.
    * - offset_b
      - after the same trim, the differential DC at B in band 1 and band 7 with the kit's mismatch models, seeds 1 to 10,
        at tt.
@@ -192,7 +194,7 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - \-
      - 3.1e-05
      - 0.00074
-     - 7.9e-06
+     - 8.0e-06
      - 6.698
      - 11.2 / 4.3
      - 179 / 377
@@ -204,9 +206,9 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - >120
      - 39.72
      - \-
-     - 0.00054
+     - 0.00053
      - 0.00057
-     - 6.3e-06
+     - 6.2e-06
      - 6.704
      - 11.8 / 4.1
      - 155 / 361
@@ -232,7 +234,7 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - 111.8
      - 22.98
      - 13.83
-     - 0.017
+     - 0.0083
      - 0.00043
      - 0.0097
      - 6.939
@@ -374,7 +376,7 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - 12.66
      - 0.0033
      - 0.00074
-     - 0.0081
+     - 0.0080
      - 6.904
      - 12.3 / 9.0
      - 143 / 206

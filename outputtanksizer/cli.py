@@ -132,7 +132,7 @@ def main(argv=None):
     large.add_argument("--choose", metavar="NAME", help="record NAME as the chosen unit in design/study.json")
     large.set_defaults(run=cmd_study)
     post = commands.add_parser("post", help="figures of a study run under signoff, from $SIGNOFF_DIR")
-    post.add_argument("bench", choices=["tank"])
+    post.add_argument("bench", choices=["tank", "kick"])
     post.set_defaults(run=cmd_post)
     steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted ai_unit")
     steptime.add_argument("--netlist", default="build/extracted/ai_unit.spice")

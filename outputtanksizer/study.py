@@ -28,6 +28,9 @@ LINEARITY_AMPLITUDES = (0.002, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 
 # the G_m deviation that detunes f_BP by the budget at the compression swing
 GM_LIMIT = 0.035
 COMPRESSION_DB = 1.0
+# the kick bench's pulses start at 2 ns and end by 2.34 ns
+KICK_START = 2e-9
+KICK_END = 2.5e-9
 
 
 class StudyError(Exception):
@@ -331,11 +334,12 @@ def _curve(amplitudes, values, what):
     return amplitudes, values
 
 
-def decay(time, value, start, windows=4, decaying=0.5, growing=1.5):
+def decay(time, value, start, kick=None, windows=4, decaying=0.5, growing=1.5):
     """Classify the response after a kick from the peak deviation of equal windows after start.
 
-    The deviation is taken from the last value before start. The ratio is the last window's peak over the
-    first's: below decaying the response decays, above growing it grows, between it is sustained.
+    The deviation is taken from the last value before the kick, which defaults to start. The ratio is the last
+    window's peak over the first's: below decaying the response decays, above growing it grows, between it is
+    sustained.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 8 * windows:
@@ -344,7 +348,7 @@ def decay(time, value, start, windows=4, decaying=0.5, growing=1.5):
         raise StudyError("the kick response holds a value that is not a number")
     if np.any(np.diff(time) <= 0):
         raise StudyError("the kick response's time must rise")
-    before = time < start
+    before = time < (start if kick is None else kick)
     if not before.any() or start >= time[-1]:
         raise StudyError("the kick response must start before the kick and run past it")
     deviation = np.abs(value - value[before][-1])
@@ -370,7 +374,7 @@ FIGURES = {
     "tank": ("iref_ua", "idd_ma", "fbp_mhz", "gain_db", "bw_mhz")
             + tuple(f"gain_db_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1))
             + tuple(f"phase_deg_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1)),
-    "kick": ("cm_decay", "dm_decay"),
+    "kick": (),
     "offset_b": ("vb_offset_mv", "va_offset_mv"),
 }
 
@@ -456,8 +460,11 @@ def run_all(jobs, root, workers=None, report=print):
     def one(job):
         name, deck, expected = job
         try:
-            return name, spice.run(deck, Path(root) / name, expected, name)
-        except spice.SimulationError as error:
+            figures = spice.run(deck, Path(root) / name, expected, name)
+            if name.startswith("kick__"):
+                figures.update(kick_figures(Path(root) / name))
+            return name, figures
+        except (spice.SimulationError, StudyError) as error:
             report(f"{name}: {error}")
             return name, {"error": str(error)}
 
@@ -629,8 +636,25 @@ def write_views(cand, cells=netlist.BUILD / "netlist", benches=netlist.BUILD / "
     return paths
 
 
+def kick_figures(folder):
+    """Decay of the common-mode and differential kicks on A from the waveforms that the kick bench wrote."""
+    figures = {}
+    for mode in ("cm", "dm"):
+        path = Path(folder) / f"kick_{mode}.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise StudyError(f"cannot read the kick response {path}: {error}") from None
+        if data.shape[1] != 4:
+            raise StudyError(f"{path} holds {data.shape[1]} columns, not time and the responses of A and B")
+        figures[f"{mode}_decay"] = decay(data[:, 0], data[:, 1], start=KICK_END, kick=KICK_START)["ratio"]
+    return figures
+
+
 def post(bench, folder):
-    """Figures that signoff's post step adds to a study run, from the run's log."""
+    """Figures that signoff's post step adds to a study run, from the run's log or waveforms."""
+    if bench == "kick":
+        return kick_figures(folder)
     log = Path(folder) / "run.log"
     try:
         text = log.read_text(errors="replace")

@@ -207,8 +207,9 @@ def test_kick_fails_below_the_common_mode_condition_and_passes_above(tmp_path):
         unit = unit_figures(cand, tmp_path / f"unit{load}")
         ratios[load] = unit["cm_ratio"]
         cand = study.candidate("ab_050", unit_cap=(unit["ca_on"] * 1e-15, unit["cb_on"] * 1e-15), load_cm=load)
-        jobs.append((f"kick{load}", study.study_deck("kick", cand, kit.corner("tt"), 7), ("cm_decay",)))
-    figures = spice.run_many(jobs, tmp_path)
+        jobs.append((f"kick{load}", study.study_deck("kick", cand, kit.corner("tt"), 7), ()))
+    spice.run_many(jobs, tmp_path)
+    figures = {name: study.kick_figures(tmp_path / name) for name, _, _ in jobs}
     print(f"g_cmA g_cmB / (G1 G2): {ratios}; cm_decay: "
           f"{ {name: result['cm_decay'] for name, result in figures.items()} }")
     assert ratios[0.85] < 1 < ratios[1.05]
@@ -241,6 +242,32 @@ def test_post_fails_on_a_missing_figure_a_flat_curve_or_no_log(tmp_path):
         study.post("tank", tmp_path)
     with pytest.raises(study.StudyError, match="cannot read"):
         study.post("tank", tmp_path / "missing")
+
+
+def kick_files(folder, rate):
+    time, value = ringing(rate, start=study.KICK_START)
+    for mode in ("cm", "dm"):
+        np.savetxt(folder / f"kick_{mode}.txt", np.column_stack([time, value, time, value]))
+
+
+def test_kick_post_step_judges_both_waveforms(tmp_path):
+    kick_files(tmp_path, -2e8)
+    figures = study.post("kick", tmp_path)
+    assert set(figures) == {"cm_decay", "dm_decay"} and figures["cm_decay"] < 1e-3
+    kick_files(tmp_path, 0.5e8)
+    assert study.post("kick", tmp_path)["dm_decay"] > 10
+
+
+def test_kick_post_step_fails_on_missing_or_garbled_waveforms(tmp_path):
+    with pytest.raises(study.StudyError, match="cannot read"):
+        study.post("kick", tmp_path)
+    kick_files(tmp_path, -2e8)
+    (tmp_path / "kick_dm.txt").write_text("0 0.6\n1e-9 0.6\n")
+    with pytest.raises(study.StudyError, match="columns"):
+        study.post("kick", tmp_path)
+    (tmp_path / "kick_dm.txt").write_text("0 0.6 0 x\n")
+    with pytest.raises(study.StudyError, match="cannot read"):
+        study.post("kick", tmp_path)
 
 
 def test_chosen_unit_needs_its_record(tmp_path):
