@@ -83,8 +83,7 @@ def inverter_density(ab, v_node, process="tt", temp=27.0):
     nmos = gmid.density("sg13_lv_nmos", process, temp, length, v_node, vgs=ab["v_gate_n"])
     pmos = balanced_pmos(process, temp, length, v_node, nmos["id"] / ab["p_ratio"])
     return {"g": nmos["gm"] + ab["p_ratio"] * pmos["gm"], "id": nmos["id"],
-            "vgs_n": ab["v_gate_n"], "vsg_p": pmos["vgs"],
-            "cgg_n": nmos["cgg"], "cgg_p": pmos["cgg"] * ab["p_ratio"]}
+            "vgs_n": ab["v_gate_n"], "vsg_p": pmos["vgs"]}
 
 
 def coupling(inputs):
@@ -99,8 +98,8 @@ def switch(ab):
 
 
 def mim_side(capacitance):
-    """Side of a square cap_cmim: 1.5 fF/um2 of area and 40 aF/um of edge."""
-    a, b = 1.5e-15, 4 * 40e-18
+    """Side of a square cap_cmim, the inverse of units.mim_capacitance."""
+    a, b = units.MIM_AREA, 4 * units.MIM_EDGE
     return (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a) * 1e-6
 
 
@@ -131,10 +130,8 @@ def size_ab(inputs, ratio, omega):
              "on_p": device(area * gm["p"]["w"], ab["l"]),
              "on_load_p": device(area * (load["diode_p"]["w"] + load["cross_p"]["w"]), ab["l"])}
     sizes = {"gm": gm, "load": load, "dummy": dummy, "coupling": coupling(inputs), "switch": switch(ab)}
-    current = density["id"] * (2 * gm["n"]["w"] + 2 * (load["diode_n"]["w"] + load["cross_n"]["w"]))
     bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
-            "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g / ab["coupling_gain"],
-            "unit_current": 2 * current}
+            "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g / ab["coupling_gain"]}
     return sizes, bias
 
 
@@ -175,7 +172,7 @@ def size_mixed(inputs, ratio, omega):
     bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
             "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g2 / ab["coupling_gain"],
             "g1_target": g1 / ab["coupling_gain"], "iref_tail": tail, "tail_reference": tail_device,
-            "vg1": mixed["v_source"] + vgs, "unit_current": 2 * density["id"] * gm["n"]["w"] * 2 + 2 * tail}
+            "vg1": mixed["v_source"] + vgs}
     return sizes, bias
 
 

@@ -14,6 +14,8 @@ RPPD_POLY_SPACE = 0.18e-6  # ps of the rppd PCell
 RPPD_HEAD = 35e-6          # ohm m, contact resistance rzspec of rppd
 RPPD_SHEET = 260.0         # ohm/sq, rsh_rppd at res_typ
 RPPD_DELTA_W = 0.006e-6
+MIM_AREA = 1.5e-15         # F/um2 of cap_cmim
+MIM_EDGE = 40e-18          # F/um of its perimeter
 
 
 class HandCalcError(Exception):
@@ -69,6 +71,11 @@ def rppd_length(resistance, width, bends):
     return round(length / 0.01e-6) * 0.01e-6
 
 
+def mim_capacitance(side):
+    """Capacitance of a square cap_cmim of the given side in metres."""
+    return MIM_AREA * (side * 1e6) ** 2 + MIM_EDGE * 4 * side * 1e6
+
+
 def size(inputs, points):
     """Sizes and predicted small-signal figures from the reference operating points."""
     target, bias = inputs["target"], inputs["bias"]
@@ -112,7 +119,7 @@ def size(inputs, points):
     coupling = inputs["coupling"]
     r_length = rppd_length(coupling["r_bias"], coupling["r_width"], coupling["r_bends"])
     gate_cap = pair["cgg"] * scale + triode["cgg"] * deg_w / deg_ref
-    c_coupling = 1.5e-15 * (coupling["side"] * 1e6) ** 2 + 40e-18 * 4 * coupling["side"] * 1e6
+    c_coupling = mim_capacitance(coupling["side"])
 
     sizes = {
         "gm_unit": {

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from outputtanksizer import kit, netlist, spice, study
+from outputtanksizer import kit, spice, study, units
 
 
 # describing function
@@ -37,7 +37,6 @@ def test_tanh_deviation_point_against_quadrature():
     limit = 0.4
     voltage, current = tanh_transfer(limit)
     amplitudes = np.linspace(0.01, 0.9, 300)
-    swing, sense = study.describing_gm(voltage, current, amplitudes), None
     swing, sense = study.deviation_point(amplitudes, study.describing_gm(voltage, current, amplitudes))
 
     # the same fundamental by quadrature of the closed-form transfer
@@ -288,3 +287,8 @@ def test_weakest_stage_in_both_orders():
     assert study.weakest([inside]) == (None, 6.0)
     with pytest.raises(study.StudyError):
         study.weakest([])
+
+
+def test_mim_side_inverts_the_capacitance():
+    for capacitance in (0.5e-12, 5.4e-12):
+        assert units.mim_capacitance(study.mim_side(capacitance)) == pytest.approx(capacitance, rel=1e-9, abs=0)
