@@ -1,6 +1,7 @@
 # outputtanksizer command line
 import argparse
 import json
+import os
 import sys
 import time
 from pathlib import Path
@@ -92,7 +93,6 @@ def cmd_study(args):
 
 
 def cmd_post(args):
-    import os
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise study.StudyError("SIGNOFF_DIR is not set; the post step runs under signoff")

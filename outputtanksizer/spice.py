@@ -91,14 +91,22 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def run_many(jobs, root, workers=None):
-    """Run (name, deck, expected) jobs, one folder and one thread each."""
+def run_many(jobs, root, workers=None, keep_errors=False):
+    """Run (name, deck, expected) jobs, one folder and one thread each.
+
+    With keep_errors a failed run gives {"error": message} in place of its figures and the others go on.
+    """
     workers = workers or max(1, min(len(jobs), cores()))
     root = Path(root)
 
     def one(job):
         name, deck, expected = job
-        return name, run(deck, root / name, expected, name)
+        try:
+            return name, run(deck, root / name, expected, name)
+        except SimulationError as error:
+            if not keep_errors:
+                raise
+            return name, {"error": str(error)}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(pool.map(one, jobs))

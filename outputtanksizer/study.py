@@ -4,8 +4,6 @@ import math
 import tomllib
 from pathlib import Path
 
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from . import gmid, kit, netlist, spice, units
@@ -441,32 +439,22 @@ def run(names=None, work=WORK, workers=None, corners=CORNERS, samples=SAMPLES, c
         owners[f"kick/{key}_tt_b7"] = (key, "kick", f"{key}_tt_b7")
     report(f"{len(jobs)} study runs on {workers or spice.cores()} workers")
     flat = [(key.replace("/", "__"), deck, expected) for key, deck, expected in jobs]
-    figures = run_all(flat, work / "runs", workers, report)
+    figures = spice.run_many(flat, work / "runs", workers, keep_errors=True)
     for key, (name, bench, run_key) in owners.items():
+        folder = key.replace("/", "__")
+        result = figures[folder]
+        if "error" not in result and bench == "kick":
+            try:
+                result.update(kick_figures(work / "runs" / folder))
+            except StudyError as error:
+                result = {"error": str(error)}
+        if "error" in result:
+            report(f"{folder}: {result['error']}")
         entry = results["candidates"].setdefault(name, {})
-        entry.setdefault(bench, {})[run_key] = figures[key.replace("/", "__")]
-    results["summary"] = summarize(results)
+        entry.setdefault(bench, {})[run_key] = result
+    results["summary"] = summarize(results, corners)
     (work / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True, default=str) + "\n")
     return results
-
-
-def run_all(jobs, root, workers=None, report=print):
-    """Every job to its end; a failed run is kept as its error, because a latch or a lost tank is a finding."""
-    workers = workers or max(1, min(len(jobs), spice.cores()))
-
-    def one(job):
-        name, deck, expected = job
-        try:
-            figures = spice.run(deck, Path(root) / name, expected, name)
-            if name.startswith("kick__"):
-                figures.update(kick_figures(Path(root) / name))
-            return name, figures
-        except (spice.SimulationError, StudyError) as error:
-            report(f"{name}: {error}")
-            return name, {"error": str(error)}
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(pool.map(one, jobs))
 
 
 def _plain(values):

@@ -110,6 +110,17 @@ def test_each_run_has_its_own_folder_and_one_thread(tmp_path):
     assert "set num_threads=1" in (tmp_path / "one" / ".spiceinit").read_text()
 
 
+def test_failed_run_stops_the_batch_unless_errors_are_kept(tmp_path):
+    good = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n"
+    bad = good.replace("echo", "* no figure\n*")
+    jobs = [("good", good, ["vb"]), ("bad", bad, ["vb"])]
+    with pytest.raises(spice.SimulationError, match="no figure vb"):
+        spice.run_many(jobs, tmp_path / "strict", workers=2)
+    results = spice.run_many(jobs, tmp_path / "kept", workers=2, keep_errors=True)
+    assert results["good"]["vb"] == pytest.approx(0.75)
+    assert set(results["bad"]) == {"error"} and "no figure vb" in results["bad"]["error"]
+
+
 def test_hung_ngspice_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path, "sleep 5")
     monkeypatch.setattr(spice, "RUN_TIMEOUT_S", 0.5)
