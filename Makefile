@@ -1,13 +1,22 @@
 # outputtanksizer
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
 .PHONY: all install tables build netlist layout handcalc test signoff clean
 
 all: build
 
-install:
+# Install into a virtual environment of the checkout, because a distribution's
+# Python refuses installs of its own (PEP 668). An environment without pip is
+# made again, and the stamp is renewed when the package's dependencies change.
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m pip --version >/dev/null 2>&1 || $(BASE_PYTHON) -m venv --clear $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
+	touch $@
 
 tables: install
 	$(PYTHON) -m outputtanksizer tables
@@ -15,15 +24,14 @@ tables: install
 build: tables
 	$(PYTHON) -m outputtanksizer build
 
-netlist:
+netlist: install
 	$(PYTHON) -m outputtanksizer netlist
 
-layout:
+layout: install
 	$(PYTHON) -m outputtanksizer layout
 
-handcalc:
+handcalc: install
 	$(PYTHON) -m outputtanksizer handcalc
-
 
 test: build
 	$(PYTHON) -m pytest -q

@@ -13,12 +13,14 @@ make build    # installs the package, sweeps the gm/ID tables and builds every n
 make test     # installs, builds and runs the tests
 ```
 
+`make install`, which both run first, makes a virtual environment `.venv` in the checkout from the `python3` on your PATH and installs the package and its Python dependencies there, KLayout's `klayout` module among them. Nothing is installed into the machine's own Python, so a distribution's Python that refuses such installs (PEP 668) serves as well. Debian and Ubuntu need their `python3-venv` package for it. Every Make target, `.ci/run` and the scripts in `signoff/*.toml` use `.venv/bin/python`. To call the commands below yourself, run `. .venv/bin/activate` first.
+
 The main job writes `build/gmid/`, `build/netlist/`, `build/benches/` and `build/gds/`. The netlist of the chosen class-AB unit and the study's benches are rendered from `design/study.toml` and `design/study.json`. Nothing under build/ is committed. A first build sweeps the gm/ID tables in 30 ngspice runs, which took 113 s with the build held to 2 cores (run of 2026-12-22 in doc/gmid_tables.rst). Later builds skip the tables that are up to date.
 
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, with the kit's `.spiceinit` and `PDK=ihp-sg13g2` |
-| KLayout 0.30 (the Python module `klayout`) | layout generation with the SG13_dev PCells, the own layout check |
+| KLayout 0.30 (the Python module `klayout` from PyPI, in `.venv`) | layout generation with the SG13_dev PCells, the own layout check |
 | Magic 8.3, Netgen, the kit's KLayout decks | extraction, LVS and DRC, run by `signoff` |
 | `signoff` | the project's sign-off command |
 
@@ -49,7 +51,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step) |
 | `outputtanksizer steptime` | times transient steps on the extracted unit active-inductor cell (`signoff extract signoff/bpamp.toml ai_unit` first) |
 
-`python3 tests/layout/layout_check.py build/gds/*.gds` finds the guard rings, dummy fingers and port labels in the drawn cells.
+`.venv/bin/python tests/layout/layout_check.py build/gds/*.gds` finds the guard rings, dummy fingers and port labels in the drawn cells.
 
 ## Documents
 
