@@ -19,7 +19,7 @@ def reduced_path():
 
 def copy_sources(target):
     """What make install reads, from the working tree."""
-    for name in ("Makefile", "pyproject.toml", "README.md"):
+    for name in ("Makefile", "pyproject.toml"):
         shutil.copy2(ROOT / name, target / name)
     shutil.copytree(ROOT / "outputtanksizer", target / "outputtanksizer",
                     ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
