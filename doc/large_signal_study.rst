@@ -8,10 +8,11 @@ on. The chosen unit is the class-AB unit at C_B/C_A = 0.5 (candidate ``ab_050_sh
 compression (50 mV rms) and the supply current (25 mA in all) at every corner, so the rows that stay open are listed at
 the end.
 
-Every figure below comes from one run of ``outputtanksizer study`` on 2026-12-23: 285 ngspice runs and 11 unit runs
-on 8 workers in 1104 s. The kick decay figures were then taken from that run's waveforms by the kick post step
-(``outputtanksizer post kick``), which later runs of the study apply to each kick run themselves. The run writes ``build/study/results.json`` and prints the table that this page reproduces. The
-runs are deterministic, so the same command gives the same figures.
+Every figure below comes from one run of ``outputtanksizer study --workers 4`` on 2026-12-23, with every finger on
+the 5 nm grid: 285 ngspice runs and 11 unit runs on 4 workers in 2027 s. The run judges the kick decay from each kick
+run's waveforms with the same classifier as the kick post step (``outputtanksizer post kick``). It writes
+``build/study/results.json`` and prints the table that this page reproduces. The runs are deterministic, so the same
+command gives the same figures.
 
 The candidates
 --------------
@@ -59,6 +60,10 @@ The sizes follow from ``design/study.toml`` and the gm/ID tables at tt. The widt
 (2 pi 125 MHz sqrt(C_A C_B) over an expected coupling ratio of 0.93) at an NMOS gate bias of 0.52 V. C_A is 5.4 pF a
 side in every candidate. The tank capacitors are C_A and C_B less the capacitance of seven units, which the unit bench
 measures first.
+
+Each width is rounded to 50 nm. Where its fingers would then fall off the kit's 5 nm grid, it is moved to the nearest
+multiple of the finger count times 5 nm (a tie goes up), because the layout places every finger as its own PCell. The
+main PMOS of ``ab_050_share``, for example, moves from 18.35 to 18.36 um in four fingers.
 
 Class-AB unit
 ~~~~~~~~~~~~~
@@ -228,13 +233,13 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - 207 / 390
    * - ab_100
      - tt
-     - 7.44
+     - 7.45
      - none
-     - 59.6
+     - 59.7
      - 111.8
-     - 22.98
-     - 13.83
-     - 0.0083
+     - 22.96
+     - 13.80
+     - 0.0054
      - 0.00043
      - 0.0097
      - 6.939
@@ -244,52 +249,52 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - ss_hot
      - 5.82
      - none
-     - 59.3
-     - 79.4
-     - 32.29
-     - 19.41
+     - 59.4
+     - 79.5
+     - 32.27
+     - 19.39
      - 0.0036
      - 0.00057
      - 0.0058
-     - 6.854
+     - 6.855
      - 12.4 / 8.5
      - 143 / 220
    * - ab_100
      - ff_cold
-     - 9.58
+     - 9.59
      - 434 r
-     - 71.1
+     - 71.2
      - >120
-     - 16.81
-     - 10.11
+     - 16.80
+     - 10.10
      - 0.0072
      - 0.00046
      - 0.013
-     - 6.968
+     - 6.969
      - 11.6 / 11.8
-     - 171 / 166
+     - 171 / 167
    * - ab_050
      - tt
      - 7.48
      - none
-     - 26.1
-     - 82.8
-     - 15.15
+     - 26.2
+     - 82.9
+     - 15.14
      - 9.13
      - 0.0051
      - 0.00047
      - 0.013
      - 6.945
      - 12.6 / 15.1
-     - 146 / 108
+     - 146 / 109
    * - ab_050
      - ss_hot
      - 5.84
      - none
-     - 30.8
+     - 30.9
      - 60.2
-     - 20.94
-     - 12.62
+     - 20.93
+     - 12.61
      - 0.0033
      - 0.00065
      - 0.0081
@@ -300,82 +305,82 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - ff_cold
      - 9.64
      - 427 r
-     - 26.6
+     - 26.7
      - 101.7
      - 11.18
      - 6.74
      - 0.0067
      - 0.00047
      - 0.017
-     - 6.969
-     - 11.9 / 16.2
-     - 168 / 102
+     - 6.970
+     - 11.9 / 16.1
+     - 168 / 103
    * - ab_100_share
      - tt
-     - 7.44
+     - 7.45
      - none
-     - 45.8
-     - 107.2
-     - 22.98
-     - 13.80
-     - 0.0054
-     - 0.00038
+     - 45.9
+     - 107.3
+     - 22.97
+     - 13.81
+     - 0.0083
+     - 0.00039
      - 0.0097
-     - 6.928
+     - 6.931
      - 12.6 / 13.0
-     - 147 / 138
+     - 147 / 139
    * - ab_100_share
      - ss_hot
      - 5.82
      - none
-     - 48.6
-     - 75.4
-     - 32.26
-     - 19.38
+     - 48.7
+     - 75.5
+     - 32.23
+     - 19.36
      - 0.0036
      - 0.00052
      - 0.0058
-     - 6.845
+     - 6.846
      - 12.7 / 9.6
      - 139 / 193
    * - ab_100_share
      - ff_cold
-     - 9.58
+     - 9.59
      - 434 r
-     - 55.4
+     - 55.5
      - >120
-     - 16.82
+     - 16.81
      - 10.10
      - 0.0072
      - 0.00041
      - 0.013
-     - 6.957
-     - 11.8 / 13.4
+     - 6.959
+     - 11.8 / 13.3
      - 167 / 139
    * - ab_050_share (chosen)
      - tt
      - 7.48
      - none
-     - 40.0
+     - 40.1
      - 89.0
-     - 15.14
+     - 15.13
      - 9.12
      - 0.0051
      - 0.00056
      - 0.013
-     - 6.971
+     - 6.972
      - 12.2 / 12.3
      - 152 / 150
    * - ab_050_share (chosen)
      - ss_hot
      - 5.84
      - none
-     - 43.1
-     - 66.1
+     - 43.2
+     - 66.2
      - 21.00
-     - 12.66
+     - 12.65
      - 0.0033
-     - 0.00074
+     - 0.00075
      - 0.0080
      - 6.904
      - 12.3 / 9.0
@@ -384,14 +389,14 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - ff_cold
      - 9.64
      - 427 r
-     - 41.1
-     - 106.6
-     - 11.16
+     - 41.2
+     - 106.7
+     - 11.15
      - 6.73
      - 0.0067
-     - 0.00057
+     - 0.00058
      - 0.017
-     - 6.998
+     - 6.999
      - 11.6 / 13.2
      - 174 / 144
    * - ab_050_share495
@@ -401,7 +406,7 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - 85.1
      - 106.2
      - 15.22
-     - 9.17
+     - 9.16
      - 0.0051
      - 0.00081
      - 0.013
@@ -414,22 +419,22 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - none
      - 82.7
      - 84.7
-     - 21.38
-     - 12.88
+     - 21.37
+     - 12.86
      - 0.0033
      - 0.001
      - 0.008
      - 6.965
      - 11.4 / 5.4
-     - 159 / 312
+     - 159 / 311
    * - ab_050_share495
      - ff_cold
      - 9.64
      - 427 r
      - 85.7
      - >120
-     - 11.18
-     - 6.74
+     - 11.17
+     - 6.73
      - 0.0067
      - 0.00086
      - 0.017
@@ -440,24 +445,24 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - tt
      - 7.48
      - none
-     - 43.3
+     - 43.4
      - 90.5
      - 14.94
-     - 9.01
+     - 9.00
      - 0.005
-     - 0.00058
+     - 0.00059
      - 0.013
-     - 6.998
+     - 6.999
      - 12.1 / 11.7
      - 154 / 160
    * - ab_050_plain
      - ss_hot
      - 5.84
      - none
-     - 45.5
+     - 45.7
      - 67.0
      - 20.95
-     - 12.63
+     - 12.62
      - 0.0033
      - 0.00077
      - 0.0081
@@ -468,21 +473,21 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
      - ff_cold
      - 9.64
      - 427 r
-     - 44.6
+     - 44.7
      - 107.4
-     - 10.89
+     - 10.88
      - 6.56
      - 0.0066
      - 0.00061
      - 0.017
      - 7.034
      - 11.5 / 12.5
-     - 176 / 156
+     - 176 / 157
    * - mixed_050
      - tt
      - 1.33
      - none
-     - 39.3
+     - 39.2
      - 42.0
      - 15.55
      - \-
@@ -509,7 +514,7 @@ part of it. Decay figures are common mode (cm) and differential (dm) in the band
    * - mixed_050
      - ff_cold
      - 1.99
-     - 403 d
+     - 402 d
      - 12.4
      - >120
      - 10.53
@@ -565,16 +570,20 @@ The unit bench at tt gives, per unit and side:
      - 233.0 / 190.3
      - 0.043
    * - ab_100
-     - 413.4 / 407.0
-     - 413.4 / 407.0
-     - 2.61
+     - 413.5 / 407.1
+     - 413.5 / 407.1
+     - 2.60
    * - ab_050
-     - 315.0 / 311.8
-     - 315.0 / 311.8
+     - 315.1 / 311.9
+     - 315.1 / 311.9
+     - 2.51
+   * - ab_050_share
+     - 315.1 / 311.4
+     - 315.1 / 311.4
      - 2.51
    * - mixed_050
      - 157.8 / 180.7
-     - 349.0 / 338.7
+     - 349.1 / 338.8
      - 1.08
 
 Reading the results
@@ -588,14 +597,14 @@ design would have to break with a fast CMFB. It is out.
 
 **Class AB.** The complementary transconductor holds its G_m within 3.5 % up to 600 mV differential peak at tt and
 ss_hot, and to 427 to 434 mV at ff_cold, where it rises. It gives 7.4 to 7.5 mS/mA at tt, 5.8 at ss_hot and 9.6 at
-ff_cold. The dummy gates keep a unit's capacitance within 1.6 % between on and off (413.4 against 407.0 fF), and
-f_BP7/f_BP1 lies between 6.85 and 7.00 after the band-4 trim, 0 to 2.2 % below 7. Both kicks decay in every band and
+ff_cold. The dummy gates keep a unit's capacitance within 1.6 % between on and off (413.5 against 407.1 fF), and
+f_BP7/f_BP1 lies between 6.85 and 7.07 after the band-4 trim, within 2.2 % of 7. Both kicks decay in every band and
 corner, with a common-mode loop ratio of 2.5 to 2.6. The load cells draw 60 % of the units' current.
 
 The band-7 compression of the class-AB units follows the band-7 gain, not the transconductors. At about 13 dB of
-band-7 gain at tt, the ``_share`` candidates compress at 40 to 55 mV, while ``ab_050`` at 15.1 to 16.2 dB compresses at
+band-7 gain at tt, the ``_share`` candidates compress at 40 to 56 mV, while ``ab_050`` at 15.1 to 16.1 dB compresses at
 26 to 31 mV and ``ab_050_share495`` at 5.4 to 8.6 dB at 83 to 86 mV. The phase of the band-7 response of
-``ab_050_share`` against its drive moves by 9.1 degrees at tt between 10 and 120 mV. At a Q of 5.8 that is a 1.4 %
+``ab_050_share`` against its drive moves by 9.0 degrees at tt between 10 and 120 mV. At a Q of 5.8 that is a 1.4 %
 detuning, which costs about 0.1 dB of the 4.6 dB that the gain loses over that range, so the gain is lost to a
 conductance that grows with the swing. The load cells are the likely source, because their diode-connected and
 cross-coupled parts are each several times the tank conductance in band 7, but the study did not isolate them.
@@ -611,7 +620,7 @@ ff_cold. One 0.05 um step of a load width moves the share by 0.0036, about 1 dB 
 resistors are a differential DC path at B. It is out.
 
 **C_B/C_A below 0.5.** Each class-AB unit brings its gate capacitance to A and B through the coupling: 315 fF a side
-at C_B/C_A = 0.5, 81 % of C_B over seven units. At 0.35 the seven units alone exceed C_B, so ``ab_035`` cannot be built
+at C_B/C_A = 0.5, 82 % of C_B over seven units. At 0.35 the seven units alone exceed C_B, so ``ab_035`` cannot be built
 with these devices.
 
 The chosen unit
@@ -619,16 +628,25 @@ The chosen unit
 
 The class-AB unit at C_B/C_A = 0.5 with a diode-connected share of 0.477 (``ab_050_share``) is chosen. Of the two
 class-AB sizings set to the same band-7 gain, it is the one whose units and load cells leave room in the current
-budget: 21.0 mA at ss_hot, against 32.3 mA at C_B/C_A = 1, which is over the 25 mA limit before the common-gate stage.
-C_B/C_A = 1 does not close compression either (45.8 mV at tt). The chosen unit's figures on the principal trade-off are:
+budget: 21.0 mA at ss_hot, against 32.2 mA at C_B/C_A = 1, which is over the 25 mA limit before the common-gate stage.
+C_B/C_A = 1 does not close compression either (45.9 mV at tt). The chosen unit's figures on the principal trade-off are:
 
 - band-7 supply current of the seven units and their load cells: 21.0 mA at ss_hot, the worst corner (12.7 mA of it in
   the load cells);
-- band-7 compression: 40.0 mV rms at tt, the worst corner, 43.1 at ss_hot and 41.1 at ff_cold, against 50 mV.
+- band-7 compression: 40.1 mV rms at tt, the worst corner, 43.2 at ss_hot and 41.2 at ff_cold, against 50 mV.
 
 The first unit's figures stay in the table above for comparison. ``design/study.json`` records the choice and the
 unit capacitance that the tank benches leave room for; ``outputtanksizer netlist`` renders ``unit_ab`` and
 ``gm_ab`` and the study benches from it, and signoff prints their figures as stretch rows.
+
+After extraction
+----------------
+
+The chosen unit is drawn and extracted in "Unit cells", section "Schematic against extracted". Its extracted netlist
+adds 482 fF a side to A and B, against 315 fF on the schematic, so seven units exceed C_B = 2.7 pF. The tank and kick
+benches of this study, run there on seven extracted units with the tank capacitors of this page, need 26.9 mA in band
+7 at tt and lose their band-7 gain at ss_hot. The first class-A unit, whose layout is no longer built, had extracted
+to a band-1 resonance of 93.6 MHz with a coupling ratio of 0.80 in the same kind of tank bench.
 
 Attempts on band-7 compression and current
 ------------------------------------------
@@ -643,17 +661,17 @@ Attempts on band-7 compression and current
      - 89.7 mV at 4.1 to 4.6 dB of gain
      - 39.7 mA
    * - class AB at C_B/C_A = 1, share 0.47 and 0.465
-     - 59.3 and 45.8 mV
-     - 32.3 mA
+     - 59.4 and 45.9 mV
+     - 32.3 and 32.2 mA
    * - class AB at C_B/C_A = 0.5, share 0.47 and 0.477
-     - 26.1 and 40.0 mV
-     - 21.0 mA
+     - 26.2 and 40.1 mV
+     - 20.9 and 21.0 mA
    * - class AB at C_B/C_A = 0.5, share 0.495
      - 82.7 mV at 5.4 to 8.6 dB of band-7 gain
      - 21.4 mA
    * - class AB at C_B/C_A = 0.5, share 0.477, without the neutralization devices
-     - 43.3 mV at 8.6 to 12.5 dB of band-7 gain
-     - 21.0 mA
+     - 43.4 mV at 8.6 to 12.5 dB of band-7 gain
+     - 20.9 mA
    * - class AB at C_B/C_A = 0.35
      - not buildable: the units exceed C_B
      - \-
@@ -666,9 +684,9 @@ Checks of the benches
 
 These run in ``tests/test_study.py``:
 
-- The quasi-static G_m of ``gm_ab`` at tt agrees with gm_n + gm_p from its operating point within 1 % (the run of
-  2026-12-23 gave 3.2256 against 3.2247 mS for ``ab_050``).
-- The band-1 tank of ``ab_050`` at its design bias resonates at 124.7 MHz, against 125.6 MHz from
+- The quasi-static G_m of ``gm_ab`` at tt agrees with gm_n + gm_p from its operating point within 1 % (the test's
+  deck, run on 2026-12-23 with the widths on the 5 nm grid, gave 3.2256 against 3.2247 mS for ``ab_050``).
+- The band-1 tank of ``ab_050`` at its design bias resonates at 124.8 MHz in the same runs, against 125.6 MHz from
   sqrt(G_1 G_2 / (C_A C_B)) / 2 pi with G the unit's measured transadmittance (G_m times the coupling ratio) and C the
   tank capacitors plus the measured unit capacitance. The test allows 4 %.
 - With load cells of 0.85 times the design (common-mode ratio 0.89, below the condition) the band-7 common-mode kick at
@@ -676,7 +694,8 @@ These run in ``tests/test_study.py``:
   tests as the one that shows that the bench can fail.
 
 The measurement code (describing function, 3.5 % point, 1 dB point, decay classifier and signoff's post step) has its
-own tests on synthetic curves with known answers and on missing or garbled data.
+own tests on synthetic curves with known answers and on missing or garbled data. The sizing is tested for whole 5 nm
+fingers in every class-AB and mixed candidate and for the rounding of a tie and of the widths either side of it.
 
 Running the study
 -----------------
@@ -687,5 +706,5 @@ Running the study
    outputtanksizer study --candidate ab_050    # one candidate
    outputtanksizer study --choose ab_050_share # record the chosen unit from the last run
 
-The study needs the gm/ID tables (``outputtanksizer tables``). It took 1104 s on 8 cores for all
-candidates. Each run keeps its deck and log under ``build/study/runs``.
+The study needs the gm/ID tables (``outputtanksizer tables``). It took 2027 s on 4 workers for all candidates.
+Each run keeps its deck and log under ``build/study/runs``.

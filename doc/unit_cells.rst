@@ -1,227 +1,301 @@
-Unit transconductor and active-inductor cell
-============================================
+Unit cells
+==========
 
-The active-inductor cells of ``bpamp`` are built from one unit. The unit transconductor ``gm_unit`` is an NMOS
-differential pair linearized by triode MOS degeneration, after the transconductor of Krummenacher and Joehl cited in
-"Tuned Active Inductor and Switched Bandpass Amplifier in CMOS Technology" (section "Bandpass Amplifier"). The unit
-active-inductor cell ``ai_unit`` connects two of them as a gyrator between the nodes A and B. This page gives the
-circuits, the hand calculation that sized them at tt, the runs that check it, and the layout.
+The active-inductor cells of ``bpamp`` are built from one unit, ``unit_ab``, which the large-signal study chose
+(candidate ``ab_050_share`` of "Large-signal study of the unit", C_B/C_A = 0.5). It holds two complementary
+transconductors ``gm_ab`` (G_m1 from A to B with crossed outputs, G_m2 from B to A), a load cell ``load_ab`` at each
+node pair, the dummy gates that keep an off unit's capacitance, twelve coupling capacitors with their bias resistors,
+and the enable logic that switches the unit at its bias lines. This page gives the cells, the hand calculation, the
+layout, and the figures of the schematic against the extracted netlist.
 
-Unit transconductor
--------------------
+The first class-A unit (``gm_unit``, ``ai_unit``) is retired from the build. ``outputtanksizer handcalc`` still sizes
+it for the study's ``class_a`` candidate, whose figures stay in the study document.
 
-The input pair M1/M2 runs in saturation with its drains on the outputs. The triode devices M3/M4 lie in series between
-the two sources and take their gates from the inputs, so that their conductance follows the pair's overdrive. Each
-source has its own tail sink, M5 and M6. The tail gate ``tg`` is connected to the bias line ``vbn`` through M7 when
-``en`` is high and pulled to ground by M8 when it is low, so that no switch sits in the signal path or in the stack.
-The inverter M9/M10 makes the complement of ``en`` inside the cell.
+Cells
+-----
 
-.. list-table:: Ports of ``gm_unit``
+.. list-table:: Ports of ``gm_ab`` and ``load_ab``
    :header-rows: 1
 
    * - port
-     - function
-   * - inp, inn
-     - gates of the pair and of the triode devices
+     - gm_ab
+     - load_ab
+   * - gnp, gnn
+     - NMOS gates of the two sides
+     - NMOS gates: the diode-connected device of the own side, the cross-coupled device of the other
+   * - gpp, gpn
+     - PMOS gates of the two sides
+     - the same for the PMOS devices
    * - outp, outn
-     - drains of the pair; current into ``outp`` rises with ``inp``
-   * - vbn
-     - tail bias line, the gate voltage of a diode-connected tail unit
-   * - en
-     - high connects the tails to ``vbn``, low turns them off
+     - drains; current into ``outp`` falls as ``gnp`` and ``gpp`` rise
+     - the node pair that the cell loads
    * - vdd, vss
-     - supply of the inverter, ground and substrate
+     - supply, ground and substrate
+     - supply, ground and substrate
 
-In the half circuit the transconductance is
+``gm_ab`` also holds the neutralization devices: an off NMOS of half width from each NMOS gate to the opposite output
+and an off PMOS of half width from each PMOS gate to the opposite output.
 
-.. math::
-
-   G_m = \frac{g_{m1}\,(g_{ds3} + g_{ds5})}{g_{m1} + g_{mb1} + g_{ds1} + g_{ds3} + g_{ds5}} = \frac{g_{m1}}{N}
-
-because the midpoint of M3/M4 is at rest for a differential signal. N is the degeneration factor of the plan's
-headroom table.
-
-Unit active-inductor cell
--------------------------
-
-G_m1 reads A through coupling capacitors and drives B with its outputs crossed, so it does not invert. G_m2 reads B and
-drives A straight, so it inverts. Node A then sees the inductance L = C_B / (G_m1 G_m2). Each transconductor input is
-AC-coupled by a ``cap_cmim`` whose top plate is on the gate and biased through an ``rppd`` resistor from its own gate
-bias line, so the common mode of A and B is free of the pairs' gate-source voltage.
-
-.. list-table:: Ports of ``ai_unit``
+.. list-table:: Ports of ``unit_ab``
    :header-rows: 1
 
    * - port
      - function
    * - ap, an
-     - node A, read by G_m1 and driven by G_m2
+     - node A, read by G_m1 and the load cell at A, driven by G_m2
    * - bp, bn
-     - node B, driven by G_m1 and read by G_m2
-   * - vg1, vg2
-     - gate bias lines of G_m1 and G_m2
-   * - vbn, en
-     - tail bias line and enable of both transconductors
+     - node B, read by G_m2 and the load cell at B, driven by G_m1
+   * - vbn
+     - NMOS bias line of every unit
+   * - vbpa, vbpb
+     - PMOS bias lines of the devices whose drains are on A and on B
+   * - en, pd
+     - the unit is on when ``en`` is high and ``pd`` is low
    * - vdd, vss
      - supply and ground
+
+The devices, at L = 0.28 um, are sized by ``outputtanksizer study`` from ``design/study.toml`` and the gm/ID tables.
+
+.. list-table:: Device sizes of the chosen unit
+   :header-rows: 1
+
+   * - device
+     - NMOS
+     - PMOS
+   * - gm_ab main device
+     - 9.15 um, 2 fingers
+     - 18.36 um, 4 fingers
+   * - gm_ab neutralization device
+     - 4.55 um, 1 finger
+     - 9.2 um, 2 fingers
+   * - load_ab diode-connected device
+     - 6.55 um, 2 fingers
+     - 13.16 um, 4 fingers
+   * - load_ab cross-coupled device
+     - 7.2 um, 2 fingers
+     - 14.4 um, 4 fingers
+   * - dummy gate on an NMOS gate node
+     -
+     - 12.6 um, 4 fingers
+   * - dummy gate on a PMOS gate node of G_m / of the load
+     - 10.1 um / 15.16 um, 4 fingers
+     -
+   * - switches and enable logic
+     - 1 um, L = 0.13 um
+     - 2 um, L = 0.13 um
+
+Each coupling capacitor is a 26 um square ``cap_cmim`` with its top plate on the gate, biased through a 120 kohm
+``rppd`` (0.5 um wide, 7 bends) from its line.
 
 Hand calculation
 ----------------
 
-The unit is sized for band 1 at the plan's nominal point: f_BP1 = 125 MHz with C = 5.4 pF on each node, so
-G_m = 2 pi f_BP1 C = 4.241 mS. Both transconductors are the same unit, which makes C_B/C_A = 1. The bias is the
-plan's: A and B at 0.68 V, the pair's sources at 0.30 V and N = 3.
+The sizing takes the per-metre g_m of the gm/ID tables at tt and 27 C, at V_GS = 0.52 V for the NMOS, at the PMOS V_SG
+whose current per metre balances it (0.6702 V), and at |V_DS| = 0.6 V. For the drawn widths this gives
+G_m = 9.15 um x 199.95 S/m + 18.36 um x 75.79 S/m = 1.8295 + 1.3915 = 3.2211 mS, against the sizing target of
+3.2247 mS before the widths were rounded. The bench deck carries this value in a comment.
 
-``outputtanksizer handcalc`` takes one two-finger reference unit of each device (10 um of input pair, 12 um of tail,
-8 um of triode device) to an ngspice operating point at tt, 27 C and 1.2 V, at the cell's own terminal voltages. The
-pair and tail points are found on a V_GS sweep at gm/ID = 13.5 and 9.0. The triode point has its gate at the pair's
-gate voltage and 1 mV across it. The run of 2026-12-22 gave:
+Benches
+-------
 
-.. list-table:: Reference operating points, per two-finger unit, tt
+``outputtanksizer netlist`` renders the benches from ``design/study.json`` into ``build/benches``, and
+``outputtanksizer bench NAME`` runs one on the schematic at every corner. signoff runs them on the extracted netlists.
+
+.. list-table::
    :header-rows: 1
 
-   * - device
-     - V_G
-     - I_D
-     - g_m
-     - g_mb
-     - g_ds
-   * - pair, L = 0.15 um, 2 x 5 um
-     - 0.829 V
-     - 85.0 uA
-     - 1.147 mS
-     - 0.121 mS
-     - 0.089 mS
-   * - tail, L = 0.5 um, 2 x 6 um
-     - 0.469 V
-     - 152 uA
-     - 1.372 mS
-     - 0.176 mS
-     - 0.080 mS
-   * - triode, L = 0.2 um, 2 x 4 um
-     - 0.829 V
-     - 1.2 uA
-     -
-     -
-     - 1.204 mS
+   * - bench
+     - what it does
+   * - ``gm_ab``
+     - holds both outputs at 0.6 V, sets the NMOS gates to 0.52 V and the PMOS gates to vdd less 0.6702 V, and drives
+       both gates of each side with 0.5 V and -0.5 V at 1 MHz. G_m is the differential output current over the
+       differential input. The outputs are then driven in antiphase for g_out a side.
+   * - ``gm_ab_offset``
+     - the same bias with the inputs at rest; the differential output current over G_m is the input offset
+   * - ``unit_tank``
+     - one unit in the band-1 tank, C_A = 5.4 pF and C_B = 2.7 pF a side, of which the bench's capacitors are these less
+       the unit's 315.1 fF of ``design/study.json``. vbn comes from a replica fed with the design reference current
+       and vbpa and vbpb from bench-only common-mode integrators, as in the study. It gives the resonance of the
+       differential impedance of A (zero phase, 40 to 400 MHz), its peak, and the gate-to-node ratios k1 of
+       ``xa_np``/``xa_nn`` over A and k2 of ``xb_np``/``xb_nn`` over B at 125 MHz.
+   * - ``unit_capacitance``
+     - the study's unit bench: A and B held by sources at 0.6 V. It gives the supply current, the differential
+       capacitance a side that the unit adds to A and B at 125 MHz, on and off, and the common-mode loop ratio at 20 MHz.
 
-The calculation then runs as follows.
+Schematic against extracted
+---------------------------
 
-1. g_m1 = N G_m = 12.72 mS, which is 11.1 pair units. Rounded to an even count for the common-centroid row, this is
-   12 units, W = 120 um, with g_m1 = 13.77 mS and I_D = 1.020 mA a side.
-2. The tail carries I_D at 152 uA a unit, which is 6 units, W = 72 um, with g_ds5 = 0.537 mS.
-3. The source conductance that N asks for is g_m1 (1 + (g_mb1 + g_ds1)/g_m1) / (N - 1) = 7.76 mS. Less g_ds5 this
-   is 7.22 mS of triode conductance, 6 units, W = 48 um.
-4. With the rounded sizes the formula above predicts G_m = 4.443 mS (N = 3.10) at gm/ID = 13.5.
+The schematic figures come from ``signoff sim signoff/bpamp.toml BENCH --schematic``, the extracted ones from
+``signoff run signoff/bpamp.toml`` on the layout drawn by the committed generator, both on 2026-12-23. The offsets are
+the standard deviation of 10 mismatch samples.
 
-The coupling capacitor is 26 um square, 1.02 pF, and the bias resistor is an rppd of 0.5 um width, 7 bends and
-28.52 um segments, 120 kohm at res_typ. Against the 0.109 pF of C_gg of the pair and triode devices this predicts a
-coupling gain of 0.90 and a high-pass corner of 1.18 MHz at tt. The same calculation with the resistor and the
-capacitor both 10 % low, as at ff_cold, gives 1.44 MHz, under the plan's 2 MHz.
+.. list-table:: At tt
+   :header-rows: 1
 
-Check by simulation
--------------------
+   * - figure
+     - schematic
+     - extracted
+   * - G_m of gm_ab (hand calculation 3.2211 mS)
+     - 3.203 mS (-0.55 %)
+     - 3.203 mS (-0.55 %)
+   * - input offset of gm_ab, one sigma
+     - 1.73 mV
+     - 1.26 mV
+   * - resonance of one unit in the band-1 tank
+     - 124.4 MHz
+     - 116.8 MHz
+   * - peak impedance of that tank
+     - 5456 ohm
+     - 5191 ohm
+   * - coupling ratio k1
+     - 0.918
+     - 0.897
+   * - capacitance one unit adds to A, on / off
+     - 315.1 / 311.4 fF
+     - 481.9 / 481.2 fF
+   * - capacitance one unit adds to B, on
+     - 315.1 fF
+     - 483.2 fF
+   * - common-mode loop ratio
+     - 2.51
+     - 2.50
+   * - supply current of one unit
+     - 2.175 mA
+     - 2.175 mA
 
-The bench ``build/benches/gm_unit.sp`` biases the unit as the amplifier will: the tail line comes from one tail unit
-fed with I_D/6, the gates sit at 0.829 V and the outputs are held at 0.68 V. It drives the inputs differentially at
-1 MHz and reads the differential output current, then drives the outputs in antiphase with the inputs at rest for the
-output conductance. ``outputtanksizer bench gm_unit`` ran it on the schematic:
+Over the corners the extracted unit resonates at 102.1 to 134.8 MHz (108.8 to 143.5 MHz on the schematic) with k1 of
+0.885 to 0.907. G_m is 2.378 mS at ss_hot and 4.435 mS at ff_cold on both netlists, because the bench fixes the gate
+bias.
 
-.. list-table:: ``outputtanksizer bench gm_unit``, schematic, bench bias fixed at the tt design values
+The extracted unit adds 167 fF a side to A and B on top of the schematic's 315 fF. Trial runs of the unit bench on
+copies of the extracted netlist with one kind of wiring capacitance deleted split it into 76 fF from the wiring of
+the twelve coupling gates, which the coupling carries to the node almost whole, and 85 fF from the wiring of the
+nodes themselves, the bottom plates of the three coupling capacitors on each node among it. With every wiring
+capacitance deleted the unit adds 319.5 fF, so the drain areas of the single-finger layout add 4 fF.
+
+This breaks the tank budget of the study. Seven units bring 3.37 pF to B, more than C_B = 2.7 pF, so C_B/C_A = 0.5
+cannot be built with this unit even before the tank capacitor. The sizing of the next issue must take the unit's
+capacitance from the extracted netlist and either raise C_B/C_A or shrink the coupling capacitors and their bottom
+plates. It is listed as ``outputtanksizer:miss:unit_extracted_capacitance`` in ``signoff/pending``.
+
+The study's benches on the extracted units
+------------------------------------------
+
+signoff runs the study's tank and kick benches on seven extracted units. Their tank capacitors are sized for the
+schematic unit, so each node carries the extra capacitance of seven units, and the band-4 trim raises the reference
+current to make up for it. The schematic figures are those of the study run in "Large-signal study of the unit", section "Results".
+
+.. list-table:: Band 7 after the band-4 trim
    :header-rows: 1
 
    * - corner
-     - G_m
-     - against the hand calculation
-     - I_D a side
-     - g_out a side
-     - A0 = G_m / g_out
+     - netlist
+     - reference current
+     - current of seven units
+     - f_BP7
+     - gain
+     - bandwidth
+     - 1 dB compression
    * - tt
-     - 4.253 mS
-     - -4.3 %
-     - 0.947 mA
-     - 0.334 mS
-     - 12.7
+     - schematic
+     - 216 uA
+     - 15.1 mA
+     - 871.0 MHz
+     - 12.3 dB
+     - 150 MHz
+     - 40.1 mV
+   * - tt
+     - extracted
+     - 394 uA
+     - 26.9 mA
+     - 870.7 MHz
+     - 9.4 dB
+     - 172 MHz
+     - 54.0 mV
    * - ss_hot
-     - 3.757 mS
-     - -15.4 %
-     - 0.928 mA
-     - 0.312 mS
-     - 12.1
+     - schematic
+     - 309 uA
+     - 21.0 mA
+     - 866.0 MHz
+     - 9.0 dB
+     - 206 MHz
+     - 43.2 mV
+   * - ss_hot
+     - extracted
+     - 859 uA
+     - 52.7 mA
+     - 820.6 MHz
+     - -2.4 dB
+     - 603 MHz
+     - none up to 120 mV
    * - ff_cold
-     - 4.960 mS
-     - +11.6 %
-     - 0.964 mA
-     - 0.333 mS
-     - 14.9
+     - schematic
+     - 154 uA
+     - 11.2 mA
+     - 872.7 MHz
+     - 13.2 dB
+     - 144 MHz
+     - 41.2 mV
+   * - ff_cold
+     - extracted
+     - 272 uA
+     - 19.1 mA
+     - 872.5 MHz
+     - 11.5 dB
+     - 143 MHz
+     - 52.4 mV
 
-The signoff row ``unit_gm`` holds the tt value within 10 % of the hand calculation on the extracted netlist, where it
-reads -4.29 %, and the stretch row ``unit_gm_corners`` prints all three corners. The bias of the bench is fixed, so the
-corner spread is that of the devices alone; the trim of a later issue takes it out. The tail carries 7 % less than the
-hand calculation because the reference unit runs at V_DS = V_GS and the tails at 0.3 V.
+At ss_hot the trim drives the units out of their operating range: the band-7 tank has no gain left and f_BP7 stays 6 %
+low. The reference current of the schematic rows is that of the study's own tank runs. At tt and ff_cold the compression point passes 50 mV only because the band-7 gain fell with the larger
+capacitance. In band 1 the extracted units give 11.8 dB and 88 mV at tt, 8.4 dB at ss_hot and 11.5 dB and 116 mV at
+ff_cold. The compression and band rows of signoff read "not measured" because the post step refuses the ss_hot runs,
+whose gain does not fall by 1 dB up to 120 mV.
 
-The intrinsic gain A0 of 12.7 is below the plan's assumed 20, so the output conductance of the units costs more
-bandwidth than the plan's estimate of 2 f_BP/A0. The sizing model of the next issues takes g_out from this bench.
-
-Mismatch
---------
-
-The bench ``build/benches/gm_offset.sp`` shorts the inputs at their bias and reads the differential output current,
-divided by G_m, as the input offset. The signoff stretch row ``unit_offset`` runs it for 10 mismatch samples at tt and
-gave a standard deviation of 2.60 mV.
-
-The unit as an inductor
------------------------
-
-The bench ``build/benches/ai_tank.sp`` places 5.4 pF on each of A and B, holds their common mode at 0.68 V through
-chokes, drives A with a differential current and finds the resonance where the phase of Z_A falls through zero,
-between 40 and 400 MHz. It also reads the gate-to-node ratio of both coupling networks at 125 MHz.
-
-.. list-table:: Tank bench at tt
-   :header-rows: 1
-
-   * - netlist
-     - run
-     - resonance
-     - peak impedance
-     - coupling ratio, G_m1 and G_m2
-   * - schematic
-     - ``outputtanksizer bench ai_tank``
-     - 100.6 MHz
-     - 1.75 kohm
-     - 0.844 and 0.858
-   * - extracted
-     - ``signoff run signoff/bpamp.toml``, rows ``unit_f0``, ``unit_rp`` and ``unit_coupling``
-     - 93.6 MHz
-     - 1.65 kohm
-     - 0.802 and not printed
-
-Over the corners the extracted unit resonates between 84.7 and 106.0 MHz.
-
-The ideal value for one unit and 5.4 pF is 4.25 mS x 0.90 / (2 pi 5.4 pF) = 113 MHz. The coupling ratio is below the
-0.90 predicted from C_gg alone, and the cell adds capacitance of its own to each node. In the extracted netlist each
-gate node carries another 44 to 54 fF of wiring, which lowers the coupling ratio to 0.80. The sizing model must
-therefore take the input capacitance of the transconductor, the coupling ratio and the node capacitance of the cell
-from simulation, and the next layout should keep the gate nodes short.
+Both kicks still decay on the extracted units. The common-mode decay figure is 0.0037 to 0.0148 in band 1 and 0.0023
+to 0.0064 in band 7, and the differential one 0.00056 to 0.0027 in band 7 (0.5 or more fails). The node-B offset with
+mismatch is 38.3 mV in band 1 and 16.0 mV in band 7 at one sigma, against 27.6 and 14.0 mV on the schematic.
 
 Layout
 ------
 
-``outputtanksizer layout`` draws both cells with klayout.db and the kit's SG13_dev PCells into ``build/gds``.
+``outputtanksizer layout`` draws ``gm_ab``, ``load_ab`` and ``unit_ab`` with klayout.db and the kit's SG13_dev PCells
+into ``build/gds``. Every cell is a set of rows under a p+ substrate ring. Each finger is a PCell of its own, so the
+fingers of the two sides can be interleaved. A row ends in a one-finger dummy at each end whose gate, source and drain
+are tied to the row's bulk net. Every PMOS row sits in an n-well with an n+ ring that is contacted all round, and its
+dummies and the ring are tied to ``vdd``.
 
-The transconductor is drawn in four rows, bottom to top: control, tails, triode devices and input pair. Each pair row is
-a common-centroid array of two-finger units in the order ABBA, with a one-finger dummy at each end whose gate, source
-and drain are tied to ``vss``. The control row follows the same rule, with its PMOS devices and their two dummies,
-tied to ``vdd``, inside an n-well and an n+ ring. Every terminal is brought on Metal1 to a Metal2 track above or below
-its row, and the tracks of one net are joined by a vertical Metal3 trunk at the right of the cell. A p+ substrate ring
-encloses the cell and is tied to the ``vss`` trunk. The ports are labelled on the Metal3 trunks.
+.. list-table:: Finger order of the rows, left to right, without the end dummies
+   :header-rows: 1
 
-The active-inductor cell places two transconductors side by side, with a channel of Metal4 buses above them and the
-four capacitors and four bias resistors above the channel. The transconductor trunks rise on Metal3 to their buses, the
-bottom plates drop on Metal5, and each top plate reaches Metal5 through a TopVia1 landing below its capacitor. The cell
-has its own p+ ring, tied to the ``vss`` bus, and its ports are labelled on the Metal4 buses.
+   * - row
+     - order
+   * - gm_ab NMOS
+     - n3 n1 n2 n2 n1 n4
+   * - gm_ab PMOS
+     - p3 p4 p1 p2 p2 p1 p1 p2 p2 p1 p4 p3
+   * - load_ab NMOS
+     - d1 d3 c1 c3 c3 c1 d3 d1
+   * - load_ab PMOS
+     - d2 d4 c2 c4 c4 c2 d4 d2 d2 d4 c2 c4 c4 c2 d4 d2
 
-.. list-table:: ``signoff run signoff/bpamp.toml``, items of the unit cells
+Every device with more than one finger has its centroid in the middle of its row. The one-finger neutralization
+devices n3 and n4 are mirror images. Gates are strapped below their fingers and contacted under a drain, drains go up
+to Metal2 tracks above the row and gates and sources down to tracks below. The tracks of one net join on a Metal3
+trunk at the right of the cell, where the port is labelled. Trunks of gates of one sign sit side by side, with an
+empty pitch between them and any other net, and the two outputs are a pitch apart.
+
+``unit_ab`` places, from left to right, the load cell at A, G_m1, the enable logic with the line switches
+(``unit_control``), G_m2 and the load cell at B. A channel of horizontal Metal4 lanes runs above them, and the trunks
+rise into it on Metal3. Above the channel lie the bias resistors of each side and the dummy gates of each side
+(``unit_gate_dummies``), whose trunks drop into it. The lanes of the coupled gates of one sign lie side by side next
+to their node's lane, and empty lanes separate the two signs and the two halves of each node pair.
+
+The coupling capacitors sit over the cells in two columns a side, the p halves on the left. The lowest row lies over
+the cells below the channel and the other two over the resistors above it, so no plate covers the lanes. The bottom
+plates of a column are joined on Metal5 along its outer edge and drop onto the node's lane. Each top plate reaches a
+TopVia1 landing in the gap between the columns, and a Metal5 strap drops from it to its gate's lane.
+
+.. list-table:: ``signoff run signoff/bpamp.toml``, 2026-12-23
    :header-rows: 1
 
    * - cell
@@ -229,29 +303,72 @@ has its own p+ ring, tied to the ``vss`` bus, and its ports are labelled on the 
      - DRC
      - LVS
      - extracted wiring capacitance
-   * - gm_unit
-     - 2808 um^2
+   * - gm_ab
+     - 1051 um^2
      - no violation
-     - 10 devices and 8 ports match
-     - 237 fF
-   * - ai_unit
-     - 14363 um^2
+     - matches
+     - 43 fF
+   * - load_ab
+     - 1137 um^2
      - no violation
-     - 28 devices and 10 ports match
-     - 697 fF
+     - matches
+     - 52 fF
+   * - unit_ab
+     - 24558 um^2
+     - no violation
+     - matches
+     - 1071 fF
 
-``tests/layout/layout_check.py`` finds in the GDS a p+ ring around the devices of every drawn cell, a dummy at both
-ends of every row of fingers, and a label on metal for every port of the schematic. The planted faults
-``guard_ring_removed`` and ``dummy_removed`` of ``signoff/bpamp.toml`` patch the generator and are caught by it.
+Four placements of the capacitors and lanes were measured with the unit bench on the extracted netlist at tt:
+
+.. list-table:: Capacitance one unit adds to A
+   :header-rows: 1
+
+   * - layout
+     - capacitance at A
+     - area
+   * - capacitors over the cells, lanes of one sign together
+     - 539.6 fF
+     - 18413 um^2
+   * - capacitors above the resistors, not over the cells
+     - 506.0 fF
+     - 36221 um^2
+   * - over the cells, outputs and gate tracks a pitch apart, empty lanes between the node halves
+     - 503.9 fF
+     - 19033 um^2
+   * - as above, and no capacitor row over the channel (drawn)
+     - 481.9 fF
+     - 24558 um^2
+
+Layout check and planted faults
+-------------------------------
+
+``outputtanksizer check build/gds/*.gds`` finds a p+ ring around the devices of every drawn cell, an n+ ring around
+every n-well with PMOS devices, a dummy at both ends of every row of fingers, and a label on metal for every port of
+the schematic. The faults ``guard_ring_removed`` (every block loses its p+ ring) and ``dummy_removed`` (every row
+loses its left dummy) of ``signoff/bpamp.toml`` patch ``outputtanksizer/layout/cells.py``, and signoff's run shows
+both caught. Its tests are in ``tests/test_layout_check.py`` and, on the drawn cells, in ``tests/test_layout.py``.
 
 Transient cost
 --------------
 
-``outputtanksizer steptime`` runs the extracted ``ai_unit`` (``signoff extract signoff/bpamp.toml ai_unit``, wiring
-capacitance only) in the tank above, driven at 125 MHz for 20 periods with a step limit of a fortieth of a period, in
-one ngspice thread. Three runs made 808 time points each in 2.28 to 2.84 s, so one step costs 2.8 to 3.5 ms on this
-machine. The unit holds 38
-transistors. A band-7 core of seven units, the common-gate stage, the loads and the bias has about ten times as many,
-so a step of the whole core is expected near 30 ms, at the top of the 20 to 40 ms that the transient bench can afford.
-The tran bench must therefore search the amplitude rather than step through eight, and count periods by the settling
-of the tank.
+``outputtanksizer steptime`` runs the extracted ``unit_ab`` (``signoff extract signoff/bpamp.toml unit_ab``) in the
+band-1 tank of ``unit_tank``, driven with 20 uA at 125 MHz for 20 periods with a step limit of a fortieth of a
+period, in one ngspice thread. Three runs made 808 time points each in 2.98 to 4.34 s, so one step costs 3.7 to 5.4 ms.
+The extracted unit holds 174 transistors, the layout dummies and the fingers drawn apart included, against 38 in the
+extracted first unit (2.8 to 3.5 ms a step). A band-7 core of seven units is therefore expected at 30 to 40 ms a step,
+at the top of what the transient bench can afford.
+
+Checks of the benches
+---------------------
+
+These run in ``tests/test_unit_benches.py``, one ngspice thread a run:
+
+- The hand calculation agrees with gm_n + gm_p from the operating point of ``gm_ab`` at tt within 2 % (3.2211 against
+  3.2033 mS). The same calculation with the NMOS or the PMOS width halved or doubled misses it by more than 10 %.
+- g_out agrees with gds_n + gds_p from the operating point within 2 %, and A0 is G_m / g_out.
+- A DC step of 2 mV or -3 mV on both gates of one side reads back as vos_mv of the same value within 5 %.
+- The tank of one unit at tt resonates at 124.4 MHz, against 124.9 MHz from sqrt(G_1 G_2 / (C_A C_B)) / 2 pi with G
+  the unit's transadmittance from the unit bench and C the bench's capacitors plus the capacitance that the same bench
+  measured. The test allows 5 %.
+- The benches refuse a chosen unit that is missing, garbled, not class AB or too large for C_A and C_B.

@@ -6,7 +6,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import gmid, kit, netlist, spice, study, units
+from . import benches, gmid, kit, netlist, spice, study, units
+from .layout import check
+from .layout.check import CheckError
 from .layout.draw import LayoutError
 
 BUILD = netlist.BUILD
@@ -36,17 +38,22 @@ def report_handcalc(design):
 
 
 def cmd_netlist(args):
-    design = netlist.load_design()
-    paths = netlist.write_cells(design) + netlist.write_benches(design) + study.write_views(study.chosen())
+    cand = benches.class_ab(study.chosen())
+    paths = study.write_views(cand) + benches.write(cand)
     for path in paths:
         print(f"wrote {path.relative_to(netlist.ROOT)}")
 
 
 def cmd_layout(args):
     from .layout import build
-    design = netlist.load_design()
-    for path in build.write_all(design):
+    for path in build.write_all(study.chosen()["sizes"]):
         print(f"wrote {path.relative_to(netlist.ROOT)}")
+
+
+def cmd_check(args):
+    failed = check.run(args.gds, args.netlists)
+    if failed:
+        raise CheckError(f"{failed} of {len(args.gds)} GDS files failed the layout check")
 
 
 def cmd_build(args):
@@ -55,13 +62,11 @@ def cmd_build(args):
 
 
 def cmd_bench(args):
-    design = netlist.load_design()
-    cell, expected = netlist.BENCHES[args.name][2:]
-    jobs = []
-    for name in args.corner or kit.spec_corners():
-        jobs.append((name, netlist.bench_simulation(args.name, design, kit.corner(name)), expected))
-    results = spice.run_many(jobs, BUILD / "bench" / args.name)
-    print(f"{args.name} on the schematic of {cell}")
+    bench = benches.BENCHES[args.name]
+    expected = bench.figures
+    corners = [kit.corner(name) for name in args.corner or kit.spec_corners()]
+    results = spice.run_many(benches.simulations(args.name, corners), BUILD / "bench" / args.name)
+    print(f"{args.name} on the schematic of {bench.cell}")
     print(f"{'corner':8s}" + "".join(f"{figure:>12s}" for figure in expected))
     for name, figures in results.items():
         print(f"{name:8s}" + "".join(f"{figures[figure]:12.4g}" for figure in expected))
@@ -115,8 +120,11 @@ def main(argv=None):
     commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=cmd_netlist)
     commands.add_parser("layout", help="draw the GDS of every cell").set_defaults(run=cmd_layout)
     commands.add_parser("build", help="netlists and layouts of every cell").set_defaults(run=cmd_build)
+    layout_check = commands.add_parser("check", help="guard rings, n-well rings, dummies and port labels in GDS files")
+    check.arguments(layout_check)
+    layout_check.set_defaults(run=cmd_check)
     bench = commands.add_parser("bench", help="run one bench on the schematic at every corner")
-    bench.add_argument("name", choices=sorted(netlist.BENCHES))
+    bench.add_argument("name", choices=sorted(benches.BENCHES))
     bench.add_argument("--corner", action="append")
     bench.set_defaults(run=cmd_bench)
     tables = commands.add_parser("tables", help="gm/ID tables of both devices at every corner of cornerMOSlv")
@@ -134,8 +142,8 @@ def main(argv=None):
     post = commands.add_parser("post", help="figures of a study run under signoff, from $SIGNOFF_DIR")
     post.add_argument("bench", choices=["tank", "kick"])
     post.set_defaults(run=cmd_post)
-    steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted ai_unit")
-    steptime.add_argument("--netlist", default="build/extracted/ai_unit.spice")
+    steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted unit_ab")
+    steptime.add_argument("--netlist", default="build/extracted/unit_ab.spice")
     steptime.add_argument("--cycles", type=int, default=20)
     steptime.set_defaults(run=cmd_steptime)
     args = parser.parse_args(argv)
@@ -143,7 +151,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError, LayoutError,
-            gmid.TableError, study.StudyError) as error:
+            gmid.TableError, study.StudyError, CheckError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

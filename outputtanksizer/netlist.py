@@ -9,6 +9,7 @@ from . import kit
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 DESIGN = ROOT / "design" / "units.json"
+# class-A cells of design/units.json, which the build no longer writes
 CELLS = ("gm_unit", "ai_unit")
 
 
@@ -59,33 +60,9 @@ def write_cells(design, folder=BUILD / "netlist"):
     return _write(folder, {f"{cell}.spice": cell_netlist(cell, design) for cell in CELLS})
 
 
-# template, values, cell under test and printed figures of each bench
-BENCHES = {
-    "gm_unit": ("gm_bench.sp.j2", {"f_measure": "1e6"}, "gm_unit", ("gm_ms", "gm_err_pct", "itail_ma", "gout_ms", "a0")),
-    "gm_offset": ("offset_bench.sp.j2", {}, "gm_unit", ("vos_mv", "ioff_ua")),
-    "ai_tank": ("tank_bench.sp.j2", {"c_node": "5.4p", "f_low": "40e6", "f_high": "400e6"}, "ai_unit",
-                ("f0_mhz", "rp_ohm", "k1", "k2")),
-}
-
-
-def bench_deck(name, design):
-    template, values = BENCHES[name][:2]
-    return render(template, sizes=design["sizes"], bias=design["bias"], prediction=design["prediction"], **values)
-
-
 def simulation_deck(title, corner, circuit, bench, header=None):
     """A runnable deck: models of one corner, the circuit under test and a bench without its title line."""
     return f"* {title}\n" + (header or kit.header(corner)) + circuit + bench.split("\n", 1)[1]
-
-
-def bench_simulation(name, design, corner):
-    """One bench on the schematic of its cell, at one corner."""
-    cell = BENCHES[name][2]
-    return simulation_deck(f"{name} at {corner.name}", corner, cell_netlist(cell, design), bench_deck(name, design))
-
-
-def write_benches(design, folder=BUILD / "benches"):
-    return _write(folder, {f"{name}.sp": bench_deck(name, design) for name in BENCHES})
 
 
 def _write(folder, texts):

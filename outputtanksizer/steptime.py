@@ -1,8 +1,8 @@
-# Transient step cost on the extracted unit active-inductor cell
+# Transient step cost on the extracted unit
 import re
 from pathlib import Path
 
-from . import kit, netlist, spice
+from . import benches, kit, netlist, spice, study
 
 STATISTICS = {
     "seconds": re.compile(r"^Transient analysis time\s*=\s*(\S+)", re.M),
@@ -13,15 +13,18 @@ FREQUENCY = 125e6
 POINTS_PER_PERIOD = 40
 
 
-def deck(extracted, design, cycles):
+DRIVE = "20u"          # A peak, about 100 mV across A at the tank's peak impedance
+
+
+def deck(extracted, cand, cycles):
     period = 1 / FREQUENCY
-    bench = netlist.render("steptime.sp.j2", sizes=design["sizes"], bias=design["bias"], c_node="5.4p",
-                           loads={"a": 225, "b": "5k"}, i_drive="0.2m", frequency=f"{FREQUENCY:g}",
-                           step=f"{period / POINTS_PER_PERIOD:.4g}", stop=f"{cycles * period:.4g}")
+    bench = netlist.render("unit/steptime.sp.j2", cand=cand, tank=benches.tank_values(cand), i_drive=DRIVE,
+                           frequency=f"{FREQUENCY:g}", step=f"{period / POINTS_PER_PERIOD:.4g}",
+                           stop=f"{cycles * period:.4g}")
     text = Path(extracted).read_text()
-    if ".subckt ai_unit" not in text.lower():
-        raise spice.SimulationError(f"{extracted} holds no subcircuit ai_unit")
-    return netlist.simulation_deck("ai_unit step cost", kit.corner("tt"), text, bench)
+    if ".subckt unit_ab" not in text.lower():
+        raise spice.SimulationError(f"{extracted} holds no subcircuit unit_ab")
+    return netlist.simulation_deck("unit_ab step cost", kit.corner("tt"), text, bench)
 
 
 def statistics(log):
@@ -42,9 +45,8 @@ def statistics(log):
 def measure(extracted, folder, cycles=20):
     extracted = Path(extracted)
     if not extracted.is_file():
-        raise spice.SimulationError(f"no extracted netlist {extracted}; run 'signoff extract signoff/bpamp.toml ai_unit'")
-    design = netlist.load_design()
-    spice.run(deck(extracted, design, cycles), folder, (), "steptime")
+        raise spice.SimulationError(f"no extracted netlist {extracted}; run 'signoff extract signoff/bpamp.toml unit_ab'")
+    spice.run(deck(extracted, benches.class_ab(study.chosen()), cycles), folder, (), "steptime")
     found = statistics((Path(folder) / "steptime.log").read_text())
     return {
         "netlist": str(extracted),

@@ -61,8 +61,16 @@ def fingers(width):
 
 
 def device(width, length):
+    """A device of width rounded to 50 nm, then to whole fingers on the 5 nm grid."""
     width = round(width / 0.05e-6) * 0.05e-6
-    return {"w": width, "l": length, "ng": fingers(width)}
+    count = fingers(width)
+
+    # move to the nearest multiple of count x 5 nm, ties up; integers keep float noise out of the choice
+    nanometres, step = round(width * 1e9), 5 * count
+    if nanometres % step:
+        nanometres = (2 * nanometres + step) // (2 * step) * step
+        width = nanometres * 1e-9
+    return {"w": width, "l": length, "ng": count}
 
 
 def balanced_pmos(process, temp, length, vds, current_per_metre):
@@ -262,6 +270,10 @@ def transconductor_netlist(cand):
     if cand["kind"] == "a":
         return netlist.render("gm_unit.spice.j2", sizes=cand["sizes"])
     return netlist.render("study/cells.spice.j2", sizes=cand["sizes"], kind=cand["kind"])
+
+
+def load_netlist(cand):
+    return netlist.render("study/load_ab.spice.j2", sizes=cand["sizes"])
 
 
 # measurement
@@ -576,19 +588,25 @@ def report(summary, candidates=None):
 CHOICE = ROOT / "design" / "study.json"
 SIGNOFF_BENCHES = {"study_linearity": ("linearity", TRIM_BAND), "study_tank_b1": ("tank", 1),
                    "study_tank_b7": ("tank", 7), "study_kick_b1": ("kick", 1), "study_kick_b7": ("kick", 7),
-                   "study_offset_b1": ("offset_b", 1), "study_offset_b7": ("offset_b", 7)}
+                   "study_offset_b1": ("offset_b", 1), "study_offset_b7": ("offset_b", 7),
+                   "unit_capacitance": ("capacitance", TRIM_BAND)}
 
 
 def chosen(path=CHOICE):
     """The chosen candidate with the unit capacitance that its study run measured."""
     try:
         record = json.loads(Path(path).read_text())
-        name, caps = record["chosen"], record["unit_cap_f"]
+        name, caps = record["chosen"], (record["unit_cap_f"]["a"], record["unit_cap_f"]["b"])
     except FileNotFoundError:
         raise StudyError(f"no chosen unit at {path}; run 'outputtanksizer study --choose NAME'") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise StudyError(f"{path} does not name a chosen unit and its capacitance: {error}") from None
-    return candidate(name, unit_cap=(caps["a"], caps["b"]))
+    if not isinstance(name, str):
+        raise StudyError(f"{path} names no candidate: {name!r}")
+    for cap in caps:
+        if isinstance(cap, bool) or not isinstance(cap, (int, float)) or not (math.isfinite(cap) and cap >= 0):
+            raise StudyError(f"{path}: a unit capacitance must be a number of farads, not {cap!r}")
+    return candidate(name, unit_cap=caps)
 
 
 def write_choice(results, name, path=CHOICE):
@@ -609,7 +627,10 @@ def write_views(cand, cells=netlist.BUILD / "netlist", benches=netlist.BUILD / "
     """The chosen unit's netlist and the study benches that signoff runs on it."""
     paths = []
     Path(cells).mkdir(parents=True, exist_ok=True)
-    for name, text in ((unit_cell_name(cand), unit_netlist(cand)), ("gm_ab", transconductor_netlist(cand))):
+    views = [(unit_cell_name(cand), unit_netlist(cand)), ("gm_ab", transconductor_netlist(cand))]
+    if cand["kind"] == "ab":
+        views.append(("load_ab", load_netlist(cand)))
+    for name, text in views:
         path = Path(cells) / f"{name}.spice"
         path.write_text(text)
         paths.append(path)

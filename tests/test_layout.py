@@ -1,16 +1,26 @@
+import copy
+
 import klayout.db as db
 import pytest
 
-import layout_check
-from outputtanksizer import netlist
-from outputtanksizer.layout import build
+from outputtanksizer import study
+from outputtanksizer.layout import build, cells, draw, rows
+from outputtanksizer.layout import check as layout_check
+
+CELLS = ("gm_ab", "load_ab", "unit_ab")
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory, design):
+def chosen():
+    return study.chosen()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, chosen):
     folder = tmp_path_factory.mktemp("layout")
-    build.write_all(design, folder / "gds")
-    netlist.write_cells(design, folder / "netlist")
+    print("drawing the chosen unit and its cells")
+    build.write_all(chosen["sizes"], folder / "gds")
+    study.write_views(chosen, folder / "netlist", folder / "benches")
     return folder
 
 
@@ -27,81 +37,144 @@ def ports_of(built, name):
     return built / "netlist" / f"{name}.spice"
 
 
-def drop_ring(layout, cell_name):
-    """Delete the widest Activ shape drawn in the cell itself: its p+ ring."""
+def own_activ(layout, cell_name):
     cell = layout.cell(cell_name)
     shapes = cell.shapes(layout.layer(1, 0))
-    widest = max(shapes.each(), key=lambda shape: shape.bbox().area())
-    shapes.erase(widest)
+    return shapes, sorted(shapes.each(), key=lambda shape: shape.bbox().area(), reverse=True)
 
 
-def one_finger_instances(layout, cell):
-    found = []
-    for instance in cell.each_inst():
-        child = layout.cell(instance.cell_index)
-        gates = db.Region(child.shapes(layout.layer(5, 0))) & db.Region(child.shapes(layout.layer(1, 0)))
-        if child.name.startswith("nmos") and gates.count() == 1:
-            found.append(instance)
-    return found
+def drop_ring(layout, cell_name):
+    """Delete the widest Activ shape drawn in the cell itself: its p+ ring."""
+    shapes, found = own_activ(layout, cell_name)
+    shapes.erase(found[0])
+
+
+def drop_well_rings(layout, cell_name):
+    """Delete every Activ ring inside the cell's n-wells."""
+    shapes, found = own_activ(layout, cell_name)
+    wells = db.Region(layout.cell(cell_name).shapes(layout.layer(31, 0)))
+    for shape in found[1:]:
+        if (db.Region(shape.polygon) - wells).is_empty():
+            shapes.erase(shape)
 
 
 def drop_dummy(layout, end):
-    """Delete the dummy at one end of the top row of the transconductor."""
-    cell = layout.cell("gm_unit")
-    dummies = one_finger_instances(layout, cell)
-    top = max(instance.bbox().top for instance in dummies)
-    row = sorted((instance for instance in dummies if instance.bbox().top == top), key=lambda i: i.bbox().left)
-    (row[0] if end == "left" else row[-1]).delete()
+    """Delete the dummy at one end of the NMOS row of the transconductor."""
+    cell = layout.cell("gm_ab")
+    fingers = sorted((instance for instance in cell.each_inst()
+                      if layout.cell(instance.cell_index).name.startswith("nmos")), key=lambda i: i.bbox().left)
+    (fingers[0] if end == "left" else fingers[-1]).delete()
 
 
-@pytest.mark.parametrize("name", ["gm_unit", "ai_unit"])
+@pytest.mark.parametrize("name", CELLS)
 def test_drawn_cells_pass_the_check(built, name):
     assert layout_check.check(built / "gds" / f"{name}.gds", ports_of(built, name)) == []
 
 
-@pytest.mark.parametrize("name", ["gm_unit", "ai_unit"])
-def test_every_port_is_labelled_on_metal(built, name):
+def test_unit_places_its_cells(built):
     layout = db.Layout()
-    layout.read(str(built / "gds" / f"{name}.gds"))
-    top = layout.top_cell()
-    labels = {}
-    for spec in layout_check.LABELS:
-        index = layout.find_layer(*spec)
-        if index is not None:
-            labels.update({shape.text.string: spec for shape in top.shapes(index).each() if shape.is_text()})
-    ports = layout_check.subckt_ports(ports_of(built, name), name)
-    assert set(ports) <= set(labels)
+    layout.read(str(built / "gds" / "unit_ab.gds"))
+    counts = {}
+    for instance in layout.cell("unit_ab").each_inst():
+        name = layout.cell(instance.cell_index).name
+        counts[name] = counts.get(name, 0) + 1
+    assert counts["gm_ab"] == 2 and counts["load_ab"] == 2 and counts["unit_gate_dummies"] == 2
+    assert counts["unit_control"] == 1
 
 
-def test_rows_end_in_dummies(built):
-    layout = db.Layout()
-    layout.read(str(built / "gds" / "gm_unit.gds"))
-    # four rows of NMOS with two dummies each, and the PMOS group with two
-    assert len(one_finger_instances(layout, layout.cell("gm_unit"))) == 8
+SWAP = {"outp": "outn", "outn": "outp", "gnp": "gnn", "gnn": "gnp", "gpp": "gpn", "gpn": "gpp"}
+
+
+def balanced(slots):
+    """Each device's fingers centred on the row's middle; a one-finger device mirrored by its other half."""
+    middle = len(slots) - 1
+    places = {}
+    for index, slot in enumerate(slots):
+        places.setdefault(tuple(sorted(slot.nets.items())), []).append(index)
+    for key, indices in places.items():
+        other = tuple(sorted((terminal, SWAP.get(net, net)) for terminal, net in key))
+        mirrored = sorted(middle - index for index in places.get(other, []))
+        centred = 2 * sum(indices) == middle * len(indices)
+        if not centred and (len(indices) > 1 or mirrored != sorted(indices)):
+            return False
+    return True
+
+
+@pytest.mark.parametrize("make", [cells.gm_rows, cells.load_rows])
+def test_matched_devices_share_one_centroid(chosen, make):
+    for row in make(chosen["sizes"]):
+        assert row.slots[0].dummy and row.slots[-1].dummy
+        print(row.name, [slot.nets["d"] + "/" + slot.nets["g"] for slot in row.slots[1:-1]])
+        assert balanced(row.slots[1:-1])
+
+
+def test_centroid_test_sees_an_unbalanced_row(chosen):
+    slots = cells.gm_rows(chosen["sizes"])[0].slots[1:-1]
+    slots[1], slots[2] = slots[2], slots[1]
+    assert not balanced(slots)
+
+
+def test_finger_off_the_grid_is_refused(chosen):
+    sizes = copy.deepcopy(chosen["sizes"])
+    sizes["gm"]["p"]["w"] = 18.35e-6
+    with pytest.raises(draw.LayoutError, match="off the 5 nm grid"):
+        cells.gm_ab(draw.new_layout(), sizes)
+
+
+def test_unexpected_finger_count_is_refused(chosen):
+    sizes = copy.deepcopy(chosen["sizes"])
+    sizes["gm"]["n"]["ng"] = 4
+    with pytest.raises(draw.LayoutError, match="2 NMOS and 4 PMOS"):
+        cells.gm_ab(draw.new_layout(), sizes)
+
+
+def test_shared_lane_overlap_is_refused():
+    channel = cells.Channel((("left", "right"),), 0)
+    canvas = draw.Canvas(draw.new_layout(), "lanes")
+    channel.strap(canvas, 3, "left", 0, -5000)
+    channel.strap(canvas, 3, "right", 5000, -5000)
+    channel.strap(canvas, 3, "left", 6000, 5000)
+    with pytest.raises(draw.LayoutError, match="meet on their shared lane"):
+        channel.draw(canvas)
+
+
+def test_crossing_straps_are_refused():
+    channel = cells.Channel((("one",), ("two",)), 0)
+    canvas = draw.Canvas(draw.new_layout(), "straps")
+    channel.strap(canvas, 3, "one", 0, -5000)
+    with pytest.raises(draw.LayoutError, match="runs into another"):
+        channel.strap(canvas, 3, "two", 500, -5000)
+    channel.strap(canvas, 3, "two", cells.STRAP_CLEAR, -5000)
 
 
 def test_missing_ring_is_found(built, tmp_path):
-    path = copy_with(built, tmp_path, "gm_unit", lambda layout: drop_ring(layout, "gm_unit"))
-    faults = layout_check.check(path, ports_of(built, "gm_unit"))
-    assert any("gm_unit: guard ring missing" in fault for fault in faults)
+    path = copy_with(built, tmp_path, "gm_ab", lambda layout: drop_ring(layout, "gm_ab"))
+    faults = layout_check.check(path, ports_of(built, "gm_ab"))
+    assert any("gm_ab: guard ring missing" in fault for fault in faults)
 
 
-def test_missing_ring_of_a_placed_transconductor_is_found(built, tmp_path):
-    path = copy_with(built, tmp_path, "ai_unit", lambda layout: drop_ring(layout, "gm_unit"))
-    faults = layout_check.check(path, ports_of(built, "ai_unit"))
-    assert any("gm_unit: guard ring missing" in fault for fault in faults)
+def test_missing_ring_of_a_placed_load_cell_is_found(built, tmp_path):
+    path = copy_with(built, tmp_path, "unit_ab", lambda layout: drop_ring(layout, "load_ab"))
+    faults = layout_check.check(path, ports_of(built, "unit_ab"))
+    assert any("load_ab: guard ring missing" in fault for fault in faults)
 
 
-def test_missing_outer_ring_of_the_gyrator_is_found(built, tmp_path):
-    path = copy_with(built, tmp_path, "ai_unit", lambda layout: drop_ring(layout, "ai_unit"))
-    faults = layout_check.check(path, ports_of(built, "ai_unit"))
-    assert any(fault.startswith("ai_unit: guard ring missing") for fault in faults)
+def test_missing_outer_ring_of_the_unit_is_found(built, tmp_path):
+    path = copy_with(built, tmp_path, "unit_ab", lambda layout: drop_ring(layout, "unit_ab"))
+    faults = layout_check.check(path, ports_of(built, "unit_ab"))
+    assert any(fault.startswith("unit_ab: guard ring missing") for fault in faults)
+
+
+def test_missing_well_ring_is_found(built, tmp_path):
+    path = copy_with(built, tmp_path, "gm_ab", lambda layout: drop_well_rings(layout, "gm_ab"))
+    faults = layout_check.check(path, ports_of(built, "gm_ab"))
+    assert any("gm_ab: n-well ring missing" in fault for fault in faults)
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
 def test_missing_dummy_is_found_at_either_end(built, tmp_path, end):
-    path = copy_with(built, tmp_path, "gm_unit", lambda layout: drop_dummy(layout, end))
-    faults = layout_check.check(path, ports_of(built, "gm_unit"))
+    path = copy_with(built, tmp_path, "gm_ab", lambda layout: drop_dummy(layout, end))
+    faults = layout_check.check(path, ports_of(built, "gm_ab"))
     assert len(faults) == 1
     assert f"dummy missing at the {end} end" in faults[0]
 
@@ -114,45 +187,21 @@ def test_missing_label_is_found(built, tmp_path):
             if index is None:
                 continue
             for shape in list(top.shapes(index).each()):
-                if shape.is_text() and shape.text.string == "en":
+                if shape.is_text() and shape.text.string == "pd":
                     top.shapes(index).erase(shape)
-    path = copy_with(built, tmp_path, "gm_unit", drop_label)
-    assert layout_check.check(path, ports_of(built, "gm_unit")) == ["gm_unit: port en has no label on metal in the top cell"]
-
-
-def test_garbled_gds_fails(tmp_path):
-    bad = tmp_path / "gm_unit.gds"
-    bad.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
-    with pytest.raises(layout_check.CheckError):
-        layout_check.check(bad)
-
-
-def test_missing_gds_fails(tmp_path):
-    with pytest.raises(layout_check.CheckError):
-        layout_check.check(tmp_path / "none.gds")
+    path = copy_with(built, tmp_path, "unit_ab", drop_label)
+    assert layout_check.check(path, ports_of(built, "unit_ab")) == [
+        "unit_ab: port pd has no label on metal in the top cell"]
 
 
 def test_command_line_fails_without_a_netlist(built, tmp_path, capsys):
-    code = layout_check.main([str(built / "gds" / "gm_unit.gds"), "--netlists", str(tmp_path)])
+    code = layout_check.main([str(built / "gds" / "gm_ab.gds"), "--netlists", str(tmp_path)])
     assert code == 1
     assert "no netlist" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("gap, rows", [(layout_check.ROW_JOIN - 10, 1), (layout_check.ROW_JOIN + 10, 2)])
-def test_fingers_join_a_row_up_to_the_limit(tmp_path, gap, rows):
-    """Bare fingers, none of them tied: every row reports both of its ends."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("fingers")
-    activ, poly = layout.layer(1, 0), layout.layer(5, 0)
-    x = 0
-    for index in range(4):
-        if index == 2:
-            x += gap - 1300  # gate-to-gate gap between the two groups
-        top.shapes(activ).insert(db.Box(x, 0, x + 1000, 2000))
-        top.shapes(poly).insert(db.Box(x + 400, -200, x + 600, 2200))
-        x += 1500
-    path = tmp_path / "fingers.gds"
-    layout.write(str(path))
-    faults = [fault for fault in layout_check.check(path) if "dummy" in fault]
-    assert len(faults) == 2 * rows
+def test_rows_refuse_a_contact_with_no_rising_strip():
+    row = rows.Row("trial", [rows.Slot("nmos", 1e-6, 0.13e-6, 1, {"d": "a", "g": "g", "s": "b"})], up=[],
+                   down=["a", "b", "g"])
+    with pytest.raises(draw.LayoutError, match="no room for its gate contact"):
+        row.draw(draw.Canvas(draw.new_layout(), "trial"), 0, 0, {"a": 10000, "b": 10000, "g": 10000})

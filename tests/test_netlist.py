@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from outputtanksizer import netlist
+from outputtanksizer import benches, netlist
 
 
 def devices(text):
@@ -90,9 +90,9 @@ def test_design_without_sizes_fails(tmp_path):
         netlist.load_design(bad)
 
 
-def test_bench_feeds_from_vdd_and_prints_its_figures(design):
-    deck = netlist.bench_deck("gm_unit", design)
+def test_class_a_bench_feeds_from_vdd_and_prints_its_figures(design):
+    deck = benches.deck("gm_unit", design)
     assert deck.startswith("* ")
     assert "Vdd vdd 0 {vdd}" in deck
-    for figure in ("gm_ms", "gm_err_pct", "itail_ma"):
+    for figure in benches.BENCHES["gm_unit"].figures:
         assert f'echo "{figure} = ' in deck

@@ -1,6 +1,6 @@
 import pytest
 
-from outputtanksizer import spice, steptime
+from outputtanksizer import spice, steptime, study
 
 LOG = """Initial Transient Solution
 Transient analysis time = 2.5
@@ -26,21 +26,21 @@ def test_garbled_statistics_fail(log, message):
 
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="signoff extract"):
-        steptime.measure(tmp_path / "ai_unit.spice", tmp_path / "run")
+        steptime.measure(tmp_path / "unit_ab.spice", tmp_path / "run")
 
 
-def test_netlist_without_the_cell_fails(tmp_path, design):
+def test_netlist_without_the_cell_fails(tmp_path):
     other = tmp_path / "other.spice"
-    other.write_text(".subckt gm_unit a b\n.ends\n")
-    with pytest.raises(spice.SimulationError, match="no subcircuit ai_unit"):
-        steptime.deck(other, design, 2)
+    other.write_text(".subckt gm_ab a b\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="no subcircuit unit_ab"):
+        steptime.deck(other, study.chosen(), 2)
 
 
-def test_step_cost_on_the_schematic(tmp_path, design):
+def test_step_cost_on_the_schematic(tmp_path):
     """A short run on the schematic netlist: 40 points a period, and the cost is seconds over points."""
-    from outputtanksizer import netlist
-    schematic = tmp_path / "ai_unit.spice"
-    schematic.write_text(netlist.cell_netlist("ai_unit", design))
+    schematic = tmp_path / "unit_ab.spice"
+    schematic.write_text(study.unit_netlist(study.chosen()))
     result = steptime.measure(schematic, tmp_path / "run", cycles=2)
+    print(result)
     assert result["points_per_period"] == pytest.approx(steptime.POINTS_PER_PERIOD, rel=0.2)
     assert result["ms_per_step"] == pytest.approx(1000 * result["seconds"] / result["points"])

@@ -170,6 +170,56 @@ def test_a_candidate_whose_units_outweigh_c_b_is_refused():
         study.candidate("ab_050", unit_cap=(0.2e-12, 0.4e-12))
 
 
+# device sizes
+
+def nanometres(size):
+    return round(size["w"] * 1e9)
+
+
+def sized_devices(node):
+    if isinstance(node, dict):
+        if "ng" in node:
+            yield node
+            return
+        for value in node.values():
+            yield from sized_devices(value)
+
+
+def test_every_finger_of_the_ab_and_mixed_candidates_is_on_the_grid():
+    inputs = study.read_inputs()
+    for name, entry in inputs["candidate"].items():
+        if entry["kind"] == "a":
+            continue
+        devices = list(sized_devices(study.candidate(name, inputs)["sizes"]))
+        print(f"{name}: {len(devices)} devices")
+        for size in devices:
+            assert size["w"] * 1e9 == pytest.approx(nanometres(size), abs=1e-6)
+            assert nanometres(size) % (5 * size["ng"]) == 0, (name, size)
+            assert nanometres(size) <= size["ng"] * 5000
+
+
+def test_a_width_on_the_grid_is_kept():
+    # 18.30 um in four fingers of 4.575 um, 12 um in four of 3 um
+    for width in (18.30e-6, 12e-6):
+        size = study.device(width, 0.28e-6)
+        assert size["ng"] == 4 and nanometres(size) == round(width * 1e9)
+
+
+def test_a_tie_rounds_up_whatever_the_float_noise():
+    # 18.35 um lies halfway between 18.34 and 18.36 um, the multiples of four fingers of 5 nm
+    for width in (18.35e-6, 18.35e-6 * (1 - 1e-12), 18.35e-6 * (1 + 1e-12)):
+        size = study.device(width, 0.28e-6)
+        assert (size["ng"], nanometres(size)) == (4, 18360)
+
+
+def test_widths_either_side_of_a_tie_go_to_the_nearer_multiple():
+    # eight fingers: the multiples of 40 nm round 36.10 um up as a tie, 36.05 um down and 36.15 um up
+    expected = {36.05e-6: 36040, 36.10e-6: 36120, 36.15e-6: 36160}
+    for width, result in expected.items():
+        size = study.device(width, 0.28e-6)
+        assert (size["ng"], nanometres(size)) == (8, result)
+
+
 # one-point checks against ngspice
 
 def test_class_ab_quasi_static_gm_against_its_operating_point(tmp_path):

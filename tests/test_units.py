@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from outputtanksizer import kit, netlist, spice, units
+from outputtanksizer import benches, kit, netlist, spice, units
 
 
 def synthetic_points():
@@ -68,7 +68,7 @@ def test_bias_resistor_length_against_the_kit_model(tmp_path, design):
 
 def gm_deck(design, extra=""):
     """The gm_unit bench at tt, with its control block replaced when extra is given."""
-    deck = netlist.bench_simulation("gm_unit", design, kit.corner("tt"))
+    deck = benches.simulations("gm_unit", [kit.corner("tt")], design)[0][1]
     body, control = deck.split(".control", 1)
     return body + ".control" + (extra or control)
 
@@ -89,7 +89,7 @@ def test_bench_figures_against_the_cell_operating_point(tmp_path, design):
     lines = ["\nop"]
     for key, device in names.items():
         lines += [f"let {key} = @n.xdut.{device}.nsg13_lv_nmos[{params[key]}]", f'echo "{key} = $&{key}"']
-    bench = netlist.bench_deck("gm_unit", design).split(".control", 1)[1]
+    bench = benches.deck("gm_unit", design).split(".control", 1)[1]
     figures = spice.run(gm_deck(design, extra="\n".join(lines) + bench.replace("op\n", "", 1)), tmp_path,
                         ["gm1", "g3", "gm_ms", "gout_ms", "a0"])
     g_source = figures["g3"] + figures["gds5"]
@@ -105,7 +105,7 @@ def test_bench_figures_against_the_cell_operating_point(tmp_path, design):
 @pytest.mark.parametrize("planted_mv", [2.0, -3.0])
 def test_offset_bench_reads_a_planted_input_offset(tmp_path, design, planted_mv):
     """A known DC step on one input must read back as the opposite input offset, in mV."""
-    bench = netlist.bench_deck("gm_offset", design)
+    bench = benches.deck("gm_offset", design)
     assert "Vip inp cm dc 0 ac 0.5" in bench
     bench = bench.replace("Vip inp cm dc 0 ac 0.5", f"Vip inp cm dc {planted_mv}m ac 0.5")
     deck = netlist.simulation_deck("offset", kit.corner("tt"), netlist.cell_netlist("gm_unit", design), bench)
@@ -115,7 +115,7 @@ def test_offset_bench_reads_a_planted_input_offset(tmp_path, design, planted_mv)
 
 def test_tank_resonance_against_the_hand_calculation(tmp_path, design):
     """f0 = k G_m / (2 pi C) of the gyrator, within 25 %: catches a factor of 2 in G_m, C or the divider."""
-    deck = netlist.bench_simulation("ai_tank", design, kit.corner("tt"))
+    deck = benches.simulations("ai_tank", [kit.corner("tt")], design)[0][1]
     figures = spice.run(deck, tmp_path, ["f0_mhz", "rp_ohm", "k1", "k2"])
     prediction = design["prediction"]
     for ratio in ("k1", "k2"):

@@ -1,207 +1,390 @@
-# Layout of the unit transconductor and the unit active-inductor cell
+# Layout of the class-AB unit, its transconductor and its load cell
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from . import draw
-from .rows import PAD, Row, Slot, draw_trunks, trunks
+from .rows import PAD, Row, draw_trunks, dummy, finger, trunks, whole
 
 RING_WIDTH = 600
 RING_MARGIN = 1200
 ROW_GAP = 800
-GM_PORTS = ("inp", "inn", "outp", "outn", "vbn", "en", "vdd", "vss")
-GM_NETS = ("outp", "outn", "inp", "inn", "sp", "sn", "sm", "tg", "vbn", "en", "enb", "vdd", "vss")
+TRUNK_OFFSET = 2000
+# trunks of one sign side by side, an empty pitch between the gates and any other net
+CELL_PORTS = ("gnp", "gpp", "vdd", "gpn", "gnn", "vss", "outp", "outn")
+CELL_TRUNKS = ("gnp", "gpp", None, "vdd", None, "gpn", "gnn", None, "vss", "outp", None, "outn")
 
 
 @dataclass
 class Drawn:
     canvas: draw.Canvas
-    trunks: dict = field(default_factory=dict)      # net -> x of its trunk
-    trunk_top: dict = field(default_factory=dict)   # net -> y of its trunk's top end
+    trunks: dict = field(default_factory=dict)   # net -> x of its Metal3 trunk
+    spans: dict = field(default_factory=dict)    # net -> lowest and highest y of that trunk
     ring: db.Box = None
-    rows: list = field(default_factory=list)
 
 
-def centroid_pattern(count):
-    """A and B units in ABBA order, so both sides share one centroid."""
-    if count % 2:
-        raise draw.LayoutError(f"a common-centroid row needs an even unit count, not {count}")
-    return ["a" if index % 4 in (0, 3) else "b" for index in range(2 * count)]
-
-
-def pair_row(name, device, nets_a, nets_b, up, down):
-    """Both halves of a pair in one row, with a dummy finger at each end."""
-    finger = device["w"] / device["ng"]
-    unit_w = 2 * finger
-    slots = [Slot("nmos", finger, device["l"], 1, dummy=True)]
-    for side in centroid_pattern(device["units"]):
-        slots.append(Slot("nmos", unit_w, device["l"], 2, dict(nets_a if side == "a" else nets_b)))
-    slots.append(Slot("nmos", finger, device["l"], 1, dummy=True))
-    return Row(name, slots, up, down)
-
-
-def gm_rows(sizes):
-    unit = sizes["gm_unit"]
-    switch, inverter = unit["switch"], unit["inverter"]
-    finger_n = min(switch["w"], inverter["wn"]) / 2
-    finger_p = inverter["wp"] / 2
-    control = Row("control", [
-        Slot("nmos", finger_n, switch["l"], 1, dummy=True),
-        Slot("nmos", switch["w"], switch["l"], 2, {"d": "tg", "g": "en", "s": "vbn"}),
-        Slot("nmos", switch["w"], switch["l"], 2, {"d": "tg", "g": "enb", "s": "vss"}),
-        Slot("nmos", inverter["wn"], inverter["l"], 2, {"d": "enb", "g": "en", "s": "vss"}),
-        Slot("nmos", finger_n, switch["l"], 1, dummy=True),
-        Slot("pmos", finger_p, inverter["l"], 1, {"tie": "vdd"}, dummy=True, gap_before=3500, well="vdd"),
-        Slot("pmos", inverter["wp"], inverter["l"], 2, {"d": "enb", "g": "en", "s": "vdd"}, well="vdd"),
-        Slot("pmos", finger_p, inverter["l"], 1, {"tie": "vdd"}, dummy=True, well="vdd"),
-    ], up=["tg", "enb"], down=["en", "enb", "vbn", "vss", "vdd"])
-    tail = pair_row("tail", unit["tail"], {"d": "sp", "g": "tg", "s": "vss"}, {"d": "sn", "g": "tg", "s": "vss"},
-                    up=["sp", "sn"], down=["tg", "vss"])
-    degeneration = pair_row("degeneration", unit["degeneration"], {"d": "sp", "g": "inp", "s": "sm"},
-                            {"d": "sn", "g": "inn", "s": "sm"}, up=["sp", "sn"], down=["inp", "inn", "sm", "vss"])
-    pair = pair_row("pair", unit["pair"], {"d": "outp", "g": "inp", "s": "sp"}, {"d": "outn", "g": "inn", "s": "sn"},
-                    up=["outp", "outn"], down=["inp", "inn", "sp", "sn", "vss"])
-    return [control, tail, degeneration, pair]
-
-
-def gm_unit(layout, sizes, name="gm_unit"):
+def block(layout, name, rows, nets, ports):
+    """Rows bottom to top, one Metal3 trunk a net at their right, a p+ ring and the port labels on the trunks."""
     canvas = draw.Canvas(layout, name)
-    rows = gm_rows(sizes)
-
-    # rows bottom to top, trunks to the right of the widest row
+    extents = [row.extent() for row in rows]
     probe = draw.Canvas(draw.new_layout(), "probe")
-    far = {net: 10 ** 7 for net in GM_NETS}
-    widths = [row.draw(probe, 0, 0, far).right for row in rows]
-    positions = trunks(GM_NETS, max(widths) + 2000)
+    far = {net: 10 ** 8 for net in nets if net is not None}
+    right = max(row.draw(probe, 0, 0, far).right for row in rows)
+    positions = trunks(nets, right + TRUNK_OFFSET)
+
+    # rows bottom to top
     results, y = [], 0
-    for row in rows:
-        finger = max(round(slot.w / slot.ng * 1e9) for slot in row.slots)
-        y += row.depth_below()
+    for row, (below, above) in zip(rows, extents):
+        y += below
         results.append(row.draw(canvas, 0, y, positions))
-        y += row.height_above(finger) + ROW_GAP
-    draw_trunks(canvas, positions, results)
+        y += above + ROW_GAP
+    spans = draw_trunks(canvas, positions, results)
 
     # substrate ring, tied to the vss trunk
     inner = canvas.cell.bbox().enlarged(RING_MARGIN, RING_MARGIN)
     outer = canvas.ring(inner, RING_WIDTH, implant=draw.PSD)
     ring_y = (outer.bottom + inner.bottom) // 2
     vss_x = positions["vss"]
-    lowest = min(y for result in results for y in result.tracks.get("vss", []))
-    canvas.box(draw.METAL[3], vss_x - draw.TRACK // 2, ring_y - PAD, vss_x + draw.TRACK // 2, lowest)
+    canvas.box(draw.METAL[3], vss_x - draw.TRACK // 2, ring_y - PAD, vss_x + draw.TRACK // 2, spans["vss"][0])
     canvas.via_stack(1, 3, vss_x, ring_y)
+    spans["vss"] = (ring_y - PAD, spans["vss"][1])
 
-    # port labels at the top of each trunk
-    drawn = Drawn(canvas, positions, {}, outer, results)
-    for net in GM_NETS:
-        ys = [y for result in results for y in result.tracks.get(net, [])]
-        drawn.trunk_top[net] = max(ys) + PAD
-        if net in GM_PORTS:
-            canvas.label(3, net, positions[net], max(ys))
-    return drawn
+    for port in ports:
+        if port not in spans:
+            raise draw.LayoutError(f"{name}: port {port} has no track")
+        canvas.label(3, port, positions[port], spans[port][1] - PAD)
+    return Drawn(canvas, {net: positions[net] for net in spans}, spans, outer)
 
 
-AI_PORTS = ("ap", "an", "bp", "bn", "vg1", "vg2", "vbn", "en", "vdd", "vss")
-AI_BUSES = ("ap", "an", "bp", "bn", "g1p", "g1n", "g2p", "g2n", "vg1", "vg2", "vbn", "en", "vdd", "vss")
-# G_m1 reads A and drives B crossed; G_m2 reads B and drives A straight
-GM1_NETS = {"inp": "g1p", "inn": "g1n", "outp": "bn", "outn": "bp", "vbn": "vbn", "en": "en", "vdd": "vdd", "vss": "vss"}
-GM2_NETS = {"inp": "g2p", "inn": "g2n", "outp": "ap", "outn": "an", "vbn": "vbn", "en": "en", "vdd": "vdd", "vss": "vss"}
-BUS_PITCH = 800
-GM_GAP = 3000
-CAP_GAP = 3000
-TOP_PLATE_DROP = 2500
+def end_dummies(kind, slots, tie):
+    """A dummy finger at each end of a row, as wide as its neighbour."""
+    left = slots[0].w / slots[0].ng
+    right = slots[-1].w / slots[-1].ng
+    return [dummy(kind, left, slots[0].l, tie)] + slots + [dummy(kind, right, slots[-1].l, tie)]
+
+
+def gm_rows(sizes):
+    gm = sizes["gm"]
+    n1 = finger("nmos", gm["n"], {"d": "outp", "g": "gnp", "s": "vss"})
+    n2 = finger("nmos", gm["n"], {"d": "outn", "g": "gnn", "s": "vss"})
+    p1 = finger("pmos", gm["p"], {"d": "outp", "g": "gpp", "s": "vdd"})
+    p2 = finger("pmos", gm["p"], {"d": "outn", "g": "gpn", "s": "vdd"})
+    if gm["n"]["ng"] != 2 or gm["p"]["ng"] != 4:
+        raise draw.LayoutError(f"gm_ab is drawn for 2 NMOS and 4 PMOS fingers a side, not {gm['n']['ng']} and "
+                               f"{gm['p']['ng']}")
+
+    # pairs in common centroid, neutralization devices at the ends
+    nmos = [n1, n2, n2, n1]
+    pmos = [p1, p2, p2, p1, p1, p2, p2, p1]
+    if gm["neutral_n"]:
+        if gm["neutral_n"]["ng"] != 1 or gm["neutral_p"]["ng"] != 2:
+            raise draw.LayoutError("gm_ab is drawn for neutralization devices of 1 NMOS and 2 PMOS fingers")
+        n3 = finger("nmos", gm["neutral_n"], {"d": "outn", "g": "gnp", "s": "outn"})
+        n4 = finger("nmos", gm["neutral_n"], {"d": "outp", "g": "gnn", "s": "outp"})
+        p3 = finger("pmos", gm["neutral_p"], {"d": "outn", "g": "gpp", "s": "outn"})
+        p4 = finger("pmos", gm["neutral_p"], {"d": "outp", "g": "gpn", "s": "outp"})
+        nmos = [n3] + nmos + [n4]
+        pmos = [p3, p4] + pmos + [p4, p3]
+    return [Row("nmos", end_dummies("nmos", nmos, "vss"), up=["outp", None, "outn"], down=["gnp", None, "vss", None, "gnn"]),
+            Row("pmos", end_dummies("pmos", pmos, "vdd"), up=["outp", None, "outn"], down=["gpp", None, "vdd", None, "gpn"], well="vdd")]
+
+
+def load_rows(sizes):
+    load = sizes["load"]
+    d1 = finger("nmos", load["diode_n"], {"d": "outp", "g": "gnp", "s": "vss"})
+    d3 = finger("nmos", load["diode_n"], {"d": "outn", "g": "gnn", "s": "vss"})
+    c1 = finger("nmos", load["cross_n"], {"d": "outn", "g": "gnp", "s": "vss"})
+    c3 = finger("nmos", load["cross_n"], {"d": "outp", "g": "gnn", "s": "vss"})
+    d2 = finger("pmos", load["diode_p"], {"d": "outp", "g": "gpp", "s": "vdd"})
+    d4 = finger("pmos", load["diode_p"], {"d": "outn", "g": "gpn", "s": "vdd"})
+    c2 = finger("pmos", load["cross_p"], {"d": "outn", "g": "gpp", "s": "vdd"})
+    c4 = finger("pmos", load["cross_p"], {"d": "outp", "g": "gpn", "s": "vdd"})
+    counts = {load[key]["ng"] for key in ("diode_n", "cross_n")}, {load[key]["ng"] for key in ("diode_p", "cross_p")}
+    if counts != ({2}, {4}):
+        raise draw.LayoutError("load_ab is drawn for 2 NMOS and 4 PMOS fingers a device")
+
+    # each group mirrored about the row's middle, so all four devices share one centroid
+    nmos = [d1, d3, c1, c3, c3, c1, d3, d1]
+    pmos = [d2, d4, c2, c4, c4, c2, d4, d2] * 2
+    return [Row("nmos", end_dummies("nmos", nmos, "vss"), up=["outp", None, "outn"], down=["gnp", None, "vss", None, "gnn"]),
+            Row("pmos", end_dummies("pmos", pmos, "vdd"), up=["outp", None, "outn"], down=["gpp", None, "vdd", None, "gpn"], well="vdd")]
+
+
+def gm_ab(layout, sizes, name="gm_ab"):
+    return block(layout, name, gm_rows(sizes), CELL_TRUNKS, CELL_PORTS)
+
+
+def load_ab(layout, sizes, name="load_ab"):
+    return block(layout, name, load_rows(sizes), CELL_TRUNKS, CELL_PORTS)
+
+
+GATE_PORTS = ("gnp", "gpp", "glp", "vdd", "gln", "gpn", "gnn", "vss", "on", "off")
+GATE_TRUNKS = ("gnp", "gpp", "glp", None, "vdd", None, "gln", "gpn", "gnn", None, "vss", "on", "off")
+
+
+def gate_dummies(layout, sizes, name="unit_gate_dummies"):
+    """The gate capacitance that stands in for an off unit's, on the six coupled gates of one node pair."""
+    dummy_sizes = sizes["dummy"]
+    z1 = whole("nmos", dummy_sizes["on_p"], {"d": "on", "g": "gpp", "s": "on"})
+    z2 = whole("nmos", dummy_sizes["on_p"], {"d": "on", "g": "gpn", "s": "on"})
+    w1 = whole("nmos", dummy_sizes["on_load_p"], {"d": "on", "g": "glp", "s": "on"})
+    w2 = whole("nmos", dummy_sizes["on_load_p"], {"d": "on", "g": "gln", "s": "on"})
+    y1 = whole("pmos", dummy_sizes["on_n"], {"d": "off", "g": "gnp", "s": "off"})
+    y2 = whole("pmos", dummy_sizes["on_n"], {"d": "off", "g": "gnn", "s": "off"})
+    rows = [Row("nmos", end_dummies("nmos", [w1, z1, z2, w2], "vss"), up=["on"],
+                down=["gpp", "glp", "vss", "gln", "gpn"]),
+            Row("pmos", end_dummies("pmos", [y1, y2], "vdd"), up=["off"], down=["gnp", "vdd", "gnn"], well="vdd")]
+    return block(layout, name, rows, GATE_TRUNKS, GATE_PORTS)
+
+
+CONTROL_PORTS = ("en", "pd", "vbn", "vbpa", "vbpb", "ln", "lpa", "lpb", "on", "off", "vdd", "vss")
+
+
+def control(layout, sizes, name="unit_control"):
+    """on = en and not pd, and the switches of the unit's own bias lines."""
+    switch = sizes["switch"]
+    n, p = switch["n"], switch["p"]
+
+    def nmos(d, g, s):
+        return whole("nmos", n, {"d": d, "g": g, "s": s})
+
+    def pmos(d, g, s):
+        return whole("pmos", p, {"d": d, "g": g, "s": s})
+
+    lower = [nmos("enb", "en", "vss"), nmos("on", "enb", "vss"), nmos("on", "pd", "vss"), nmos("off", "on", "vss"),
+             nmos("ln", "on", "vbn"), nmos("ln", "off", "vss")]
+    upper = [pmos("enb", "en", "vdd"), pmos("on", "enb", "nor"), pmos("nor", "pd", "vdd"), pmos("off", "on", "vdd"),
+             pmos("lpa", "off", "vbpa"), pmos("lpa", "on", "vdd"), pmos("lpb", "off", "vbpb"), pmos("lpb", "on", "vdd")]
+    rows = [Row("nmos", end_dummies("nmos", lower, "vss"), up=["enb", "on", "off", "ln"],
+                down=["en", "enb", "pd", "on", "off", "vbn", "vss"]),
+            Row("pmos", end_dummies("pmos", upper, "vdd"), up=["enb", "on", "nor", "off", "lpa", "lpb"],
+                down=["en", "enb", "pd", "on", "off", "nor", "vbpa", "vbpb", "vdd"], well="vdd")]
+    nets = ("en", "enb", "pd", "nor", "on", "off", "vbn", "vbpa", "vbpb", "ln", "lpa", "lpb", "vdd", "vss")
+    return block(layout, name, rows, nets, CONTROL_PORTS)
+
+
+# unit: cells below a channel of Metal4 lanes, gate dummies and bias resistors above it, capacitors on top
+UNIT_PORTS = ("ap", "an", "bp", "bn", "vbn", "vbpa", "vbpb", "en", "pd", "vdd", "vss")
+# each side's coupled gates in lanes of their own, next to lanes of the same sign or left empty
+LANES = (("vbn",), ("vbpa",), ("vbpb",), ("en",), ("pd",), ("ln",), ("lpa",), ("lpb",), ("on",), ("off",), ("vdd",), (),
+         ("xa_np",), ("xa_pp",), ("xa_lp",), ("ap",), (), ("an",), ("xa_ln",), ("xa_pn",), ("xa_nn",), (), ("vss",), (),
+         ("xb_nn",), ("xb_pn",), ("xb_ln",), ("bn",), (), ("bp",), ("xb_lp",), ("xb_pp",), ("xb_np",))
+LANE_PITCH = 800
+CELL_GAP = 2500
+RESISTOR_GAP = 1200
+TIER_GAP = 2500
+STRAP_CLEAR = 800
+CAP_ROW_GAP = 3000
+SIGN_GAP = 1500        # between the top-plate straps of the two signs
+CAP_GAP = 9900 + SIGN_GAP
+TOP_STRAP_PITCH = 1500
+PLATE_STRAP = 2000
 
 
 class Channel:
-    """Horizontal Metal4 buses that vertical straps from above and below drop onto."""
+    """Horizontal Metal4 lanes that vertical straps from above and below land on; two nets may share a lane."""
 
-    def __init__(self, nets, bottom):
-        self.y = {net: bottom + BUS_PITCH * index for index, net in enumerate(nets)}
-        self.taps = {net: [] for net in nets}
-        self.top = bottom + BUS_PITCH * (len(nets) - 1) + draw.TRACK // 2
+    def __init__(self, lanes, bottom):
+        self.y = {net: bottom + LANE_PITCH * index for index, nets in enumerate(lanes) for net in nets}
+        self.lane = {net: index for index, nets in enumerate(lanes) for net in nets}
+        self.taps = {net: [] for net in self.y}
+        self.straps = []
+        self.bottom = bottom - draw.TRACK // 2
+        self.top = bottom + LANE_PITCH * (len(lanes) - 1) + draw.TRACK // 2
 
-    def strap(self, canvas, metal, net, x, y_from):
-        """A vertical strap on Metal3 or Metal5 from y_from to the net's bus."""
-        y = self.y[net]
-        canvas.box(draw.METAL[metal], x - draw.TRACK // 2, min(y, y_from) - PAD, x + draw.TRACK // 2,
-                   max(y, y_from) + PAD)
-        canvas.via(3 if metal == 3 else 4, x, y)
+    def land(self, canvas, metal, net, x):
+        # a strap beside another of its net shares that one's via, since two vias so close break the via rules
+        if not any(abs(x - other) < draw.VIA_SIZE + draw.VIA_SPACE for other in self.taps[net]):
+            canvas.via(3 if metal == 3 else 4, x, self.y[net])
         self.taps[net].append(x)
 
+    def strap(self, canvas, metal, net, x, y_from):
+        """A vertical strap on Metal3 or Metal5 from y_from to the net's lane."""
+        if not self.clear(metal, net, x, y_from):
+            raise draw.LayoutError(f"unit_ab: the Metal{metal} strap of {net} at x={x} runs into another")
+        y = self.y[net]
+        low, high = min(y, y_from) - PAD, max(y, y_from) + PAD
+        for other in self.straps:
+            # join a strap of the same net that runs too close for the spacing rule
+            if other[0] == metal and other[1] == net and 0 < abs(other[2] - x) < draw.TRACK + 300:
+                bottom, top = max(low, other[3]), min(high, other[4])
+                if top > bottom:
+                    canvas.box(draw.METAL[metal], min(x, other[2]), bottom, max(x, other[2]), top)
+        self.straps.append((metal, net, x, low, high))
+        canvas.box(draw.METAL[metal], x - draw.TRACK // 2, low, x + draw.TRACK // 2, high)
+        self.land(canvas, metal, net, x)
+
+    def clear(self, metal, net, x, y_from):
+        """True where a strap of net from y_from keeps its distance from every strap of another net beside it."""
+        y = self.y[net]
+        low, high = min(y, y_from) - PAD, max(y, y_from) + PAD
+        return not any(other[0] == metal and other[1] != net and abs(other[2] - x) < STRAP_CLEAR
+                       and other[3] < high + STRAP_CLEAR and low - STRAP_CLEAR < other[4] for other in self.straps)
+
     def draw(self, canvas, extend_left=None):
-        for net, y in self.y.items():
-            if not self.taps[net]:
+        by_lane = {}
+        for net, xs in self.taps.items():
+            if not xs:
                 continue
-            left = min(self.taps[net]) if extend_left is None or net != "vss" else extend_left
-            right = max(max(self.taps[net]), left + 600)
-            canvas.box(draw.METAL[4], left - PAD, y - draw.TRACK // 2, right + PAD, y + draw.TRACK // 2)
+            left = min(xs) if extend_left is None or net != "vss" else extend_left
+            right = max(max(xs), left + 600)
+            canvas.box(draw.METAL[4], left - PAD, self.y[net] - draw.TRACK // 2, right + PAD,
+                       self.y[net] + draw.TRACK // 2)
+            by_lane.setdefault(self.lane[net], []).append((left - PAD, right + PAD, net))
+        for spans in by_lane.values():
+            spans.sort()
+            for (_, first_right, first), (second_left, _, second) in zip(spans, spans[1:]):
+                if second_left - first_right < 1000:
+                    raise draw.LayoutError(f"unit_ab: {first} and {second} meet on their shared lane")
 
 
-def cap_straps(canvas, channel, cap, x, y, side, plus, minus):
-    """Place one cap_cmim; its bottom plate drops on Metal5, its top plate through a TopVia1 landing."""
-    canvas.place(cap, x, y)
-    plate_bottom = y - 600
-    channel.strap(canvas, 5, minus, x + 1500, plate_bottom)
-    landing_x = x + side - 1800
-    landing_y = plate_bottom - TOP_PLATE_DROP
-    canvas.box(draw.METAL[6], landing_x - draw.TM1_WIDTH // 2, landing_y, landing_x + draw.TM1_WIDTH // 2, y + 1000)
-    canvas.top_via(landing_x, landing_y)
-    channel.strap(canvas, 5, plus, landing_x, landing_y)
+def side_nets(side):
+    """Nets of one node pair's reading side: G_m1 and the load at A, or G_m2 and the load at B."""
+    prefix = f"x{side}_"
+    gate = {"gnp": prefix + "np", "gnn": prefix + "nn"}
+    if side == "a":
+        gm = {**gate, "gpp": "xa_pp", "gpn": "xa_pn", "outp": "bn", "outn": "bp"}
+        load = {**gate, "gpp": "xa_lp", "gpn": "xa_ln", "outp": "ap", "outn": "an"}
+    else:
+        gm = {**gate, "gpp": "xb_pp", "gpn": "xb_pn", "outp": "ap", "outn": "an"}
+        load = {**gate, "gpp": "xb_lp", "gpn": "xb_ln", "outp": "bp", "outn": "bn"}
+    supplies = {"vdd": "vdd", "vss": "vss"}
+    gates = {**gate, "gpp": prefix + "pp", "gpn": prefix + "pn", "glp": prefix + "lp", "gln": prefix + "ln",
+             "on": "on", "off": "off", **supplies}
+    return {**gm, **supplies}, {**load, **supplies}, gates
 
 
-def ai_unit(layout, sizes, name="ai_unit"):
+# resistors and their lines; the capacitor plates of each gate, p halves in the left column
+LINES = {"a": {"np": "ln", "nn": "ln", "pp": "lpb", "pn": "lpb", "lp": "lpa", "ln": "lpa"},
+         "b": {"np": "ln", "nn": "ln", "pp": "lpa", "pn": "lpa", "lp": "lpb", "ln": "lpb"}}
+CAP_ROWS = (("lp", "ln"), ("pp", "pn"), ("np", "nn"))
+
+
+def place(canvas, drawn, x, y):
+    """Place a block with its bounding box at (x, y); the offset of its own coordinates."""
+    box = drawn.canvas.cell.bbox()
+    dx, dy = x - box.left, y - box.bottom
+    canvas.place(drawn.canvas.cell, dx, dy)
+    return dx, dy
+
+
+def unit_ab(layout, sizes, name="unit_ab"):
     canvas = draw.Canvas(layout, name)
-    gm = gm_unit(layout, sizes)
-    gm_box = gm.canvas.cell.bbox()
-    offsets = [(-gm_box.left, -gm_box.bottom), (-gm_box.left + gm_box.width() + GM_GAP, -gm_box.bottom)]
-    for dx, dy in offsets:
-        canvas.place(gm.canvas.cell, dx, dy)
-    channel = Channel(AI_BUSES, gm_box.height() + 1500)
+    gm, load = gm_ab(layout, sizes), load_ab(layout, sizes)
+    gates, switches = gate_dummies(layout, sizes), control(layout, sizes)
+    nets = {side: side_nets(side) for side in "ab"}
 
-    # transconductor ports up to the channel
-    used = set()
-    for (dx, dy), nets in zip(offsets, (GM1_NETS, GM2_NETS)):
-        for port, net in nets.items():
-            x = gm.trunks[port] + dx
-            channel.strap(canvas, 3, net, x, gm.trunk_top[port] + dy)
-            used.add(x)
+    # cells below the channel: load and G_m of side A, the control, G_m and load of side B
+    lower = [(load, nets["a"][1]), (gm, nets["a"][0]), (switches, {port: port for port in CONTROL_PORTS}),
+             (gm, nets["b"][0]), (load, nets["b"][1])]
+    x, placed = 0, []
+    for drawn, mapping in lower:
+        offset = place(canvas, drawn, x, 0)
+        placed.append((drawn, mapping, offset))
+        x += drawn.canvas.cell.bbox().width() + CELL_GAP
+    side_a = (0, placed[1][2][0] + gm.canvas.cell.bbox().right)
+    side_b = (placed[3][2][0] + gm.canvas.cell.bbox().left, x - CELL_GAP)
+    tier_top = max(drawn.canvas.cell.bbox().height() for drawn, _, _ in placed)
+    channel = Channel(LANES, tier_top + TIER_GAP + draw.TRACK // 2)
+    for drawn, mapping, (dx, dy) in placed:
+        for port, net in mapping.items():
+            channel.strap(canvas, 3, net, drawn.trunks[port] + dx, drawn.spans[port][1] + dy)
 
-    # coupling caps and bias resistors above the channel
-    coupling, resistor = sizes["ai_unit"]["coupling"], sizes["ai_unit"]["bias_resistor"]
-    side = round(coupling["w"] * 1e9)
-    cap = canvas.pcell("cmim", w=draw.microns(coupling["w"]), l=draw.microns(coupling["l"]))
+    # bias resistors and gate dummies above the channel
+    coupling = sizes["coupling"]
+    resistor = coupling["r"]
     bias = canvas.pcell("rppd", w=draw.microns(resistor["w"]), l=draw.microns(resistor["l"]), b=resistor["b"])
-    pins = draw.shapes_of(bias, layout, draw.METAL[1])
-    cap_y = channel.top + 1500 + draw.TM1_WIDTH // 2 + TOP_PLATE_DROP + 600
-    x = 1200
-    groups = (("g1p", "ap", "g1n", "an", "vg1"), ("g2p", "bp", "g2n", "bn", "vg2"))
-    for plus_p, minus_p, plus_n, minus_n, line in groups:
-        for plus, minus in ((plus_p, minus_p), (plus_n, minus_n)):
-            cap_straps(canvas, channel, cap, x, cap_y, side, plus, minus)
-            x += side + CAP_GAP
-        for gate in (plus_p, plus_n):
-            x = _clear_of(x, pins, used)
-            y = channel.top + 2500
-            canvas.place(bias, x, y)
-            for pin, net in zip(pins, (gate, line)):
-                px, py = x + pin.center().x, y + pin.center().y
+    pins = sorted(draw.shapes_of(bias, layout, draw.METAL[1]), key=lambda box: box.left)
+    if len(pins) != 2:
+        raise draw.LayoutError(f"the rppd PCell gave {len(pins)} Metal1 pins")
+    bias_box = bias.bbox()
+    tier = channel.top + TIER_GAP
+    resistor_y = tier - bias_box.bottom
+    # gate dummies on both sides of the middle, the resistors of each side outward from them
+    middle = (side_a[1] + side_b[0]) // 2
+    width = gates.canvas.cell.bbox().width()
+    gate_boxes = []
+    for side, (left, right) in (("a", side_a), ("b", side_b)):
+        step = -1 if side == "a" else 1
+        gate_x = middle - CELL_GAP // 2 - width if side == "a" else middle + CELL_GAP // 2
+        dx, dy = place(canvas, gates, _clear_block(channel, gates, nets[side][2], gate_x, tier, step), tier)
+        for port, net in nets[side][2].items():
+            channel.strap(canvas, 3, net, gates.trunks[port] + dx, gates.spans[port][0] + dy)
+        gate_box = gates.canvas.cell.bbox().moved(db.Vector(dx, dy))
+        gate_boxes.append(gate_box)
+        x = gate_box.left - CELL_GAP - bias_box.width() if side == "a" else gate_box.right + CELL_GAP
+        for half in ("np", "nn", "pp", "pn", "lp", "ln"):
+            while not all(channel.clear(3, net, x - bias_box.left + pin.center().x, resistor_y + pin.center().y)
+                          for pin, net in zip(pins, (f"x{side}_{half}", LINES[side][half]))):
+                x += 100 * step
+            if x < left or x + bias_box.width() > right:
+                raise draw.LayoutError(f"unit_ab: the bias resistors of side {side} run past its cells")
+            canvas.place(bias, x - bias_box.left, resistor_y)
+            for pin, net in zip(pins, (f"x{side}_{half}", LINES[side][half])):
+                px, py = x - bias_box.left + pin.center().x, resistor_y + pin.center().y
                 canvas.via_stack(1, 3, px, py)
                 channel.strap(canvas, 3, net, px, py)
-            x += bias.bbox().width() + CAP_GAP
+            x += (bias_box.width() + RESISTOR_GAP) * step
+    if gate_boxes[1].left - gate_boxes[0].right < CELL_GAP:
+        raise draw.LayoutError("unit_ab: the gate dummies of the two sides overlap")
 
-    # substrate ring, tied to the vss bus on its left side
+    # coupling capacitors over the cells, two columns a side, the top-plate straps in the gap between them
+    cap_side = round(coupling["w"] * 1e9)
+    cap = canvas.pcell("cmim", w=draw.microns(coupling["w"]), l=draw.microns(coupling["l"]))
+    # the lowest row over the cells below the channel, the others above it, so that no plate covers the lanes
+    pitch = cap_side + 1200 + CAP_ROW_GAP
+    upper = max(channel.top + CAP_ROW_GAP + 600, 600 + pitch)
+    rows_y = [600] + [upper + pitch * index for index in range(len(CAP_ROWS) - 1)]
+    if rows_y[0] + cap_side + 600 + CAP_ROW_GAP > channel.bottom:
+        raise draw.LayoutError("unit_ab: the lowest capacitor row runs into the channel")
+    cap_bottom = rows_y[0]
+    for side, (left, right) in (("a", side_a), ("b", side_b)):
+        columns = (left + 600, right - 600 - cap_side)
+        gap_left = columns[0] + cap_side + 600
+        if columns[1] - 600 - gap_left < CAP_GAP:
+            raise draw.LayoutError(f"unit_ab: side {side} is too narrow for the capacitor columns and their straps")
+        plus, minus = ("ap", "an") if side == "a" else ("bp", "bn")
+        top = rows_y[-1] + cap_side + 600
+        if not cap_bottom - 600 <= channel.y[plus] <= top:
+            raise draw.LayoutError("unit_ab: the channel lies outside the capacitor columns")
+
+        # bottom plates joined along the outer edge and dropped onto the lanes below
+        for column, plate in zip(columns, (plus, minus)):
+            strap_x = column - 600 + PLATE_STRAP // 2 if plate == plus else column + cap_side + 600 - PLATE_STRAP // 2
+            canvas.box(draw.METAL[5], strap_x - PLATE_STRAP // 2, cap_bottom - 600, strap_x + PLATE_STRAP // 2, top)
+            channel.land(canvas, 5, plate, strap_x - 400)
+            channel.land(canvas, 5, plate, strap_x + 400)
+        for row, halves in enumerate(CAP_ROWS):
+            y = rows_y[row]
+            for index, (column, half) in enumerate(zip(columns, halves)):
+                canvas.place(cap, column, y)
+                slot = 2 - row if index == 0 else 3 + row
+                strap_x = gap_left + 1200 + TOP_STRAP_PITCH * slot + (SIGN_GAP if slot > 2 else 0)
+                band = y + (17000 if index == 0 else 8000)
+                plate_edge = column + cap_side - 1000 if index == 0 else column + 1000
+                canvas.box(draw.METAL[6], min(plate_edge, strap_x - draw.TM1_WIDTH // 2), band,
+                           max(plate_edge, strap_x + draw.TM1_WIDTH // 2), band + draw.TM1_WIDTH)
+                landing = band + draw.TM1_WIDTH // 2
+                canvas.top_via(strap_x, landing)
+                channel.strap(canvas, 5, f"x{side}_{half}", strap_x, landing)
+
+    # substrate ring, tied to the vss lane on its left side
     inner = canvas.cell.bbox().enlarged(RING_MARGIN, RING_MARGIN)
     outer = canvas.ring(inner, RING_WIDTH, implant=draw.PSD)
     ring_x = (outer.left + inner.left) // 2
     channel.draw(canvas, extend_left=ring_x)
     canvas.via_stack(1, 4, ring_x, channel.y["vss"])
 
-    for net in AI_PORTS:
+    for net in UNIT_PORTS:
         canvas.label(4, net, min(channel.taps[net]), channel.y[net])
     return Drawn(canvas, ring=outer)
 
 
-def _clear_of(x, pins, used, keep=1200):
-    """Move a resistor right until none of its pin straps lands near a transconductor strap."""
-    while any(abs(x + pin.center().x - other) < keep for pin in pins for other in used):
-        x += 200
-    return x
+def _clear_block(channel, drawn, nets, x, y_from, step):
+    """Move a block along x, first in the direction of step, until none of its trunks lands near a strap below."""
+    for move in range(400):
+        shift = (move + 1) // 2 * 100 * (step if move % 2 else -step)
+        if all(channel.clear(3, nets[port], x + shift + drawn.trunks[port] - drawn.canvas.cell.bbox().left,
+                             y_from + drawn.spans[port][0] - drawn.canvas.cell.bbox().bottom) for port in nets):
+            return x + shift
+    raise draw.LayoutError(f"no place for {drawn.canvas.cell.name} clear of the straps below it")

@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-# Guard rings, dummy fingers and port labels in a GDS
+# Guard rings, n-well rings, dummy fingers and port labels in a GDS
 import argparse
 import re
 import sys
@@ -14,6 +13,7 @@ VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
 LABELS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (8, 2), (10, 2), (30, 2), (50, 2)}
 DEVICE_LAYERS = [GATPOLY, (36, 0), (128, 0)]   # gates, MIM, poly resistors
 ROW_JOIN = 3000                                # fingers closer than this in x share a row
+DEVICE_CELL = re.compile(r"(nmos|pmos|cmim|rppd|via_stack)\b")
 
 
 class CheckError(Exception):
@@ -42,6 +42,20 @@ def deep_region(layout, cell, spec):
     return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
 
 
+def device_cell(cell):
+    return cell.is_pcell_variant() or cell.is_library_cell() or bool(DEVICE_CELL.match(cell.name))
+
+
+def local_region(layout, cell, spec):
+    """Shapes of the cell itself and of the device cells it places, without its checked subcells."""
+    index = layout.find_layer(*spec)
+    if index is None:
+        return db.Region()
+    iterator = cell.begin_shapes_rec(index)
+    iterator.unselect_cells([child for child in cell.each_child_cell() if not device_cell(layout.cell(child))])
+    return db.Region(iterator)
+
+
 def ring_faults(layout, cell):
     """A cell with devices needs its own p+ Activ ring whose hole holds every device."""
     devices = db.Region()
@@ -54,10 +68,43 @@ def ring_faults(layout, cell):
         if polygon.holes() == 0:
             continue
         for hole in range(polygon.holes()):
-            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (devices - inside).is_empty():
+            if (devices - hole_region(polygon, hole)).is_empty():
                 return []
     return [f"{cell.name}: guard ring missing (no p+ ring around all {devices.count()} device shapes)"]
+
+
+def well_ring_faults(layout, cell):
+    """Every n-well with PMOS gates of this cell needs a contacted n+ ring whose hole holds all of them."""
+    wells = local_region(layout, cell, NWELL).merged()
+    activ = local_region(layout, cell, ACTIV)
+    implant = local_region(layout, cell, PSD)
+    gates = (activ & local_region(layout, cell, GATPOLY) & implant & wells).merged()
+    if gates.is_empty():
+        return []
+    taps = (activ - implant).merged()
+    contacts = local_region(layout, cell, CONT) & local_region(layout, cell, METALS[0])
+    faults = []
+    for well in wells.each():
+        inside_well = db.Region(well)
+        held = gates.interacting(inside_well)
+        if held.is_empty():
+            continue
+        box = well.bbox()
+        where = (f"({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f}) to "
+                 f"({box.right * layout.dbu:.2f}, {box.top * layout.dbu:.2f})")
+        rings = [ring for ring in taps.inside(inside_well).each()
+                 if any((held - hole_region(ring, hole)).is_empty() for hole in range(ring.holes()))]
+        if not rings:
+            faults.append(f"{cell.name}: n-well ring missing (no n+ ring around all {held.count()} PMOS gates "
+                          f"of the n-well at {where})")
+        elif all((contacts & db.Region(ring)).is_empty() for ring in rings):
+            faults.append(f"{cell.name}: n-well ring missing (the n+ ring of the n-well at {where} "
+                          "has no contact to Metal1)")
+    return faults
+
+
+def hole_region(polygon, hole):
+    return db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
 
 
 def cells_with_devices(layout, top):
@@ -65,8 +112,7 @@ def cells_with_devices(layout, top):
     found = [top]
     for index in top.each_child_cell():
         child = layout.cell(index)
-        if child.is_pcell_variant() or child.is_library_cell() or re.match(r"(nmos|pmos|cmim|rppd|via_stack)\b",
-                                                                            child.name):
+        if device_cell(child):
             continue
         found.append(child)
     return found
@@ -104,6 +150,27 @@ def connectivity(layout, cell):
     return l2n, diffusion, poly
 
 
+def finger_rows(fingers, wells):
+    """Fingers grouped into rows: same well, and gate spans that overlap in y, so fingers of unequal width share a row."""
+    groups = defaultdict(list)
+    for finger in fingers.each():
+        box = finger.bbox()
+        groups[not (db.Region(box) & wells).is_empty()].append(box)
+    rows = []
+    for in_well, boxes in groups.items():
+        boxes.sort(key=lambda box: (box.bottom, box.top))
+        row, top = [boxes[0]], boxes[0].top
+        for box in boxes[1:]:
+            if box.bottom < top:
+                row.append(box)
+                top = max(top, box.top)
+            else:
+                rows.append((in_well, row))
+                row, top = [box], box.top
+        rows.append((in_well, row))
+    return rows
+
+
 def dummy_faults(layout, cell):
     """Every row of fingers must end in a dummy whose gate, source and drain share its bulk tap's net."""
     l2n, diffusion, poly = connectivity(layout, cell)
@@ -116,7 +183,8 @@ def dummy_faults(layout, cell):
 
     def net_at(layer, point):
         net = l2n.probe_net(layer, db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
-        return net.cluster_id if net is not None else None
+        # cluster ids repeat between circuits, so a net is named by its circuit too
+        return (net.circuit().name, net.cluster_id) if net is not None else None
 
     def tap_nets(taps):
         nets = set()
@@ -127,13 +195,8 @@ def dummy_faults(layout, cell):
         return nets - {None}
 
     bulk_p, bulk_n = tap_nets(taps_p), tap_nets(taps_n)
-    rows = defaultdict(list)
-    for finger in fingers.each():
-        box = finger.bbox()
-        in_well = not (db.Region(box) & wells).is_empty()
-        rows[(in_well, box.bottom, box.top)].append(box)
     faults = []
-    for (in_well, bottom, top), boxes in rows.items():
+    for in_well, boxes in finger_rows(fingers, wells):
         boxes.sort(key=lambda box: box.left)
         runs, run = [], [boxes[0]]
         for box in boxes[1:]:
@@ -185,34 +248,46 @@ def check(gds, netlist=None):
     faults = []
     for cell in cells_with_devices(layout, top):
         faults += ring_faults(layout, cell)
+        faults += well_ring_faults(layout, cell)
     faults += dummy_faults(layout, top)
     if netlist:
         faults += label_faults(layout, top, subckt_ports(netlist, top.name))
     return faults
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Finds guard rings, dummy fingers and port labels in GDS files.")
-    parser.add_argument("gds", nargs="+")
-    parser.add_argument("--netlists", default="build/netlist", help="folder of CELL.spice for the port list")
-    args = parser.parse_args(argv)
-    failed = False
-    for gds in args.gds:
+def arguments(parser):
+    parser.add_argument("gds", nargs="+", metavar="GDS", help="GDS files, each named after its top cell")
+    parser.add_argument("--netlists", default="build/netlist", metavar="FOLDER",
+                        help="folder of CELL.spice for the port list (default: build/netlist)")
+
+
+def run(paths, netlists):
+    """Print a line for every fault and one for every file, and return the count of files that failed."""
+    failed = 0
+    for gds in paths:
         name = Path(gds).stem
-        netlist = Path(args.netlists) / f"{name}.spice"
+        netlist = Path(netlists) / f"{name}.spice"
         try:
             if not netlist.is_file():
                 raise CheckError(f"no netlist {netlist} to take the ports of {name} from")
             faults = check(gds, netlist)
         except CheckError as error:
             print(f"ERROR {error}")
-            failed = True
+            failed += 1
             continue
         for fault in faults:
             print(f"FAIL  {fault}")
         print(f"{'FAIL' if faults else 'PASS'}  {gds}: {len(faults)} layout faults")
-        failed |= bool(faults)
-    return 1 if failed else 0
+        failed += bool(faults)
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Finds guard rings, n-well rings, dummy fingers and port labels "
+                                                 "in GDS files.")
+    arguments(parser)
+    args = parser.parse_args(argv)
+    return 1 if run(args.gds, args.netlists) else 0
 
 
 if __name__ == "__main__":

@@ -42,22 +42,23 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | command | what it does |
 |---|---|
 | `outputtanksizer tables` | sweeps the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every section of cornerMOSlv at -40, 27 and 85 C into `build/gmid/`; `--plot` writes the design charts, `--accuracy N` compares the lookup with ngspice at N points |
-| `outputtanksizer handcalc` | sizes the unit cells from ngspice operating points at tt and writes `design/units.json` |
-| `outputtanksizer netlist` | renders the cell netlists and benches from `design/units.json` |
-| `outputtanksizer layout` | draws the GDS of every cell |
+| `outputtanksizer handcalc` | sizes the first class-A unit from ngspice operating points at tt and writes `design/units.json`, which the study's `class_a` candidate uses |
+| `outputtanksizer netlist` | renders the netlists of the chosen unit (`unit_ab`, `gm_ab`, `load_ab`), its benches and the study benches from `design/study.json` |
+| `outputtanksizer layout` | draws the GDS of `gm_ab`, `load_ab` and `unit_ab` |
 | `outputtanksizer build` | both of the above |
-| `outputtanksizer bench NAME` | runs one bench (`gm_unit`, `gm_offset` or `ai_tank`) on the schematic at every corner of the specification |
+| `outputtanksizer check GDS...` | finds in each GDS the p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
+| `outputtanksizer bench NAME` | runs one bench (`gm_ab`, `gm_ab_offset` or `unit_tank`, or the retired class-A unit's `gm_unit`, `gm_offset` and `ai_tank`) on the schematic at every corner of the specification |
 | `outputtanksizer study` | runs the large-signal study of the unit candidates of `design/study.toml` at tt, ss_hot and ff_cold into `build/study/`; `--choose NAME` records the chosen unit in `design/study.json` |
 | `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step) |
-| `outputtanksizer steptime` | times transient steps on the extracted unit active-inductor cell (`signoff extract signoff/bpamp.toml ai_unit` first) |
+| `outputtanksizer steptime` | times transient steps on the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) |
 
-`.venv/bin/python tests/layout/layout_check.py build/gds/*.gds` finds the guard rings, dummy fingers and port labels in the drawn cells.
+`outputtanksizer check build/gds/*.gds` checks every drawn cell. It prints a FAIL line for each fault, then a PASS or FAIL line for each file, or an ERROR line for a file that cannot be checked, such as a GDS that cannot be read or a cell without its netlist. The exit status is non-zero if any file failed or could not be checked. `python -m outputtanksizer.layout.check` takes the same arguments.
 
 ## Documents
 
 | document | contents |
 |---|---|
 | doc/gmid_tables.rst | the gm/ID tables, their lookup and its accuracy |
-| doc/unit_cells.rst | the unit transconductor and active-inductor cell, with the hand calculation and the runs that check it |
+| doc/unit_cells.rst | the chosen class-AB unit, its transconductor and load cell, their layout and their figures before and after extraction |
 | doc/large_signal_study.rst | the large-signal study that chose the class-AB unit, with its benches and figures |
 | doc/design_review.rst | the findings of the plan's reviews, with the test or run that covers each one |
