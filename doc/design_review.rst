@@ -32,9 +32,9 @@ First review
      - The output conductance of n units, with A0 about 20, adds 2 f_BP/A0 to the bandwidth, so band 7 reaches
        212 MHz and 8.9 dB.
      - high
-     - Per-band losses in the model and a negative-gm pair in each unit. The drawn unit has A0 = 12.1 to 14.9
-       (``outputtanksizer bench gm_unit``, signoff row ``unit_a0``), below the plan's 20, so the loss is larger than
-       the plan assumed. The negative-gm pairs are not drawn yet.
+     - Per-band losses in the model and a negative-gm pair in each unit. The first class-A unit had A0 = 12.1 to
+       14.9, below the plan's 20. The chosen class-AB unit has A0 = 23.6 to 29.8 (signoff row ``unit_a0``) and its
+       load cells' cross-coupled pairs are the negative-gm pairs.
      - Rows bandwidth and gain and the ring-down bench, pending under ``bpamp:spec:bandwidth``,
        ``bpamp:spec:gain`` and ``outputtanksizer:bench:ringdown``.
    * - DR3
@@ -93,9 +93,10 @@ First review
      - The tran bench makes 120,000 to 245,000 time steps, which fits in 60 minutes on two cores only below 20 to
        40 ms a step on the extracted netlist.
      - medium
-     - One step on the extracted ``ai_unit`` costs 2.8 to 3.5 ms in one ngspice thread (``outputtanksizer steptime``,
-       808 points in 2.28 to 2.84 s over three runs). A band-7 core has about ten times the devices, so about 30 ms a step is expected: the tran
-       bench must search the amplitude and count periods by the settling of the tank.
+     - One step on the extracted ``unit_ab`` costs 3.7 to 5.4 ms in one ngspice thread (``outputtanksizer steptime``,
+       808 points in 2.98 to 4.34 s over three runs), against 2.8 to 3.5 ms on the first unit. A band-7 core of
+       seven units is expected at 30 to 40 ms a step, so the tran bench must search the amplitude and count periods
+       by the settling of the tank.
      - ``outputtanksizer steptime`` and its tests; the CI time printed by ``.ci/run``; the tran bench is pending
        under ``bpamp:spec:input_compression``.
 
@@ -120,8 +121,8 @@ All three cases held for the plan.
        one sigma, more than the headroom.
      - Still open. With the class-AB unit and its AC-coupled load cells, B has no differential DC path either: the
        study's offset bench gives 27.6 mV (band 1) and 14.0 mV (band 7) at one sigma across B for the chosen unit
-       (``doc/large_signal_study.rst``, signoff rows ``study_node_b_offset_b1`` and ``_b7``). Listed as
-       ``outputtanksizer:miss:node_b_offset``.
+       ("Large-signal study of the unit", signoff rows ``study_node_b_offset_b1`` and ``_b7``), and 38.3 and 16.0 mV
+       on the extracted units ("Unit cells"). Listed as ``outputtanksizer:miss:node_b_offset``.
    * - 2
      - The class-A budget leaves out the current with which G_m1 drives C_B, so band 7 needs about 27 mA at tt.
      - ``outputtanksizer bench gm_unit`` gives 0.947 mA a side at tt, 1.89 mA a transconductor. Band 7 has seven
@@ -129,7 +130,8 @@ All three cases held for the plan.
        The unit runs at C_B/C_A = 1, so G_m1 equals G_m2 here and the case is worse than the plan's 0.5 ratio.
      - Replaced by the large-signal study, which measured the class-A unit at 33.1 mA in band 7 at tt and 39.7 mA at
        ss_hot and chose the class-AB unit at 21.0 mA at ss_hot. Its band-7 compression stays open as
-       ``outputtanksizer:miss:unit_band7_compression``.
+       ``outputtanksizer:miss:unit_band7_compression``. The extracted unit adds 167 fF a side to A and B, so the
+       study's band-7 tank on extracted units needs 26.9 mA at tt (``outputtanksizer:miss:unit_extracted_capacitance``).
    * - 3
      - Nothing tests pd with the supply already up: an edge-triggered start-up branch stays dead after pd, and a
        level-sensing one keeps drawing current with pd high.
@@ -156,8 +158,8 @@ The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
      - The class-A unit loses 7 % of G_m at 100 mV and 15 % at 150 mV differential peak.
      - high
      - The study measured it: 3.5 % at 60 to 82 mV peak, 1.9 to 2.7 mS/mA, and 33 to 40 mA for band 7. The class-AB
-       unit holds 3.5 % to 427 mV or more at 5.8 to 9.6 mS/mA and is chosen. Its band-7 compression is 40.0 to
-       43.1 mV, set by the loss of the load cells rather than by the transconductors.
+       unit holds 3.5 % to 427 mV or more at 5.8 to 9.6 mS/mA and is chosen. Its band-7 compression is 40.1 to
+       43.2 mV on the schematic, set by the loss of the load cells rather than by the transconductors.
      - The study's linearity and tank benches, signoff rows ``study_gm_change_400mv``, ``study_compression_b7`` and
        ``study_current_b7``; the open compression is ``outputtanksizer:miss:unit_band7_compression``.
    * - DR12

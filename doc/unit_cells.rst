@@ -279,8 +279,9 @@ dummies and the ring are tied to ``vdd``.
      - d2 d4 c2 c4 c4 c2 d4 d2 d2 d4 c2 c4 c4 c2 d4 d2
 
 Every device with more than one finger has its centroid in the middle of its row. The one-finger neutralization
-devices n3 and n4 are mirror images. Gates are strapped below their fingers and contacted under a drain, drains go up
-to Metal2 tracks above the row and gates and sources down to tracks below. The tracks of one net join on a Metal3
+devices n3 and n4 are mirror images. Gates are strapped below their fingers and contacted under a strip that is wired
+upward. Outputs and drains go up to Metal2 tracks above the row, and gates, supplies and bias lines down to tracks
+below. The tracks of one net join on a Metal3
 trunk at the right of the cell, where the port is labelled. Trunks of gates of one sign sit side by side, with an
 empty pitch between them and any other net, and the two outputs are a pitch apart.
 
@@ -295,7 +296,7 @@ the cells below the channel and the other two over the resistors above it, so no
 plates of a column are joined on Metal5 along its outer edge and drop onto the node's lane. Each top plate reaches a
 TopVia1 landing in the gap between the columns, and a Metal5 strap drops from it to its gate's lane.
 
-.. list-table:: ``signoff run signoff/bpamp.toml``, 2026-12-23
+.. list-table:: ``signoff run signoff/bpamp.toml`` in ``.ci/run`` on a clean clone, 2026-12-23
    :header-rows: 1
 
    * - cell
@@ -306,17 +307,17 @@ TopVia1 landing in the gap between the columns, and a Metal5 strap drops from it
    * - gm_ab
      - 1051 um^2
      - no violation
-     - matches
+     - 8 devices and 8 ports match
      - 43 fF
    * - load_ab
      - 1137 um^2
      - no violation
-     - matches
+     - 8 devices and 8 ports match
      - 52 fF
    * - unit_ab
      - 24558 um^2
      - no violation
-     - matches
+     - 82 devices and 11 ports match
      - 1071 fF
 
 Four placements of the capacitors and lanes were measured with the unit bench on the extracted netlist at tt:
