@@ -344,7 +344,7 @@ Four placements of the capacitors and lanes were measured with the unit bench on
 Layout check and planted faults
 -------------------------------
 
-``outputtanksizer check build/gds/*.gds`` finds a p+ ring around the devices of every drawn cell, an n+ ring around
+``outputtanksizer check build/gds/*.gds`` finds a contacted p+ ring around the devices of every drawn cell, an n+ ring around
 every n-well with PMOS devices, a dummy at both ends of every row of fingers, and a label on metal for every port of
 the schematic. The faults ``guard_ring_removed`` (every block loses its p+ ring) and ``dummy_removed`` (every row
 loses its left dummy) of ``signoff/bpamp.toml`` patch ``outputtanksizer/layout/cells.py``, and signoff's run shows

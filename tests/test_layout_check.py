@@ -57,8 +57,8 @@ def tie(canvas, x, down_to):
     canvas.box(METAL1, x + 330, down_to, x + 480, -530)
 
 
-def tile(folder, guard=True, guard_gap=0, well_ring=True, well_gap=0, well_contacts=True, stray_pmos=False,
-         drop=None, ports=PORTS, parent=None):
+def tile(folder, guard=True, guard_gap=0, guard_contacts=True, well_ring=True, well_gap=0, well_contacts=True,
+         stray_pmos=False, drop=None, ports=PORTS, parent=None):
     """A row of NMOS and a row of PMOS, each ending in tied dummies, inside their rings; written to folder.
 
     With a parent name the tile is placed in a parent cell of that name with a p+ ring of its own.
@@ -90,7 +90,7 @@ def tile(folder, guard=True, guard_gap=0, well_ring=True, well_gap=0, well_conta
     else:
         canvas.box(check.NWELL, *edges(WELL_RING.enlarged(800, 800)))
     if guard:
-        ring(canvas, GUARD_RING, implant=check.PSD, gap=guard_gap)
+        ring(canvas, GUARD_RING, implant=check.PSD, gap=guard_gap, contacts=guard_contacts)
 
     # place the tile in its parent
     if parent:
@@ -145,6 +145,12 @@ def test_missing_guard_ring_fails(tmp_path):
     assert any(fault.startswith("tile: guard ring missing") for fault in faults)
 
 
+def test_guard_ring_without_contacts_fails(tmp_path):
+    faults = faults_of(tile(tmp_path, guard_contacts=False))
+    print(faults)
+    assert any(fault.startswith("tile: guard ring missing (the p+ ring has no contact to Metal1)") for fault in faults)
+
+
 def test_guard_ring_with_a_gap_fails(tmp_path):
     rings = [fault for fault in faults_of(tile(tmp_path, guard_gap=10)) if "ring" in fault]
     assert len(rings) == 1
@@ -159,6 +165,8 @@ def test_guard_ring_must_hold_every_device(tmp_path, reach, faults):
         hole = db.Box(-1000, -1000, 1130, 1000 - reach)
         canvas.region(check.ACTIV, db.Region(hole.enlarged(400, 400)) - db.Region(hole))
         canvas.region(check.PSD, db.Region(hole.enlarged(400, 400)) - db.Region(hole))
+        canvas.box(check.CONT, -1280, -80, -1120, 80)
+        canvas.box(check.METALS[0], -1330, -130, -1070, 130)
     # a ring over the gate also makes it a finger without dummies, so keep the ring faults only
     found = [fault for fault in check.check(bare(tmp_path, "gate", shapes)) if "ring" in fault]
     print(found)

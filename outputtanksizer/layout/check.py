@@ -64,13 +64,14 @@ def ring_faults(layout, cell):
     if devices.is_empty():
         return []
     taps = (own_region(layout, cell, ACTIV) & own_region(layout, cell, PSD)).merged()
-    for polygon in taps.each():
-        if polygon.holes() == 0:
-            continue
-        for hole in range(polygon.holes()):
-            if (devices - hole_region(polygon, hole)).is_empty():
-                return []
-    return [f"{cell.name}: guard ring missing (no p+ ring around all {devices.count()} device shapes)"]
+    contacts = own_region(layout, cell, CONT) & own_region(layout, cell, METALS[0])
+    rings = [polygon for polygon in taps.each()
+             if any((devices - hole_region(polygon, hole)).is_empty() for hole in range(polygon.holes()))]
+    if not rings:
+        return [f"{cell.name}: guard ring missing (no p+ ring around all {devices.count()} device shapes)"]
+    if all((contacts & db.Region(ring)).is_empty() for ring in rings):
+        return [f"{cell.name}: guard ring missing (the p+ ring has no contact to Metal1)"]
+    return []
 
 
 def well_ring_faults(layout, cell):

@@ -46,7 +46,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer netlist` | renders the netlists of the chosen unit (`unit_ab`, `gm_ab`, `load_ab`), its benches and the study benches from `design/study.json` |
 | `outputtanksizer layout` | draws the GDS of `gm_ab`, `load_ab` and `unit_ab` |
 | `outputtanksizer build` | both of the above |
-| `outputtanksizer check GDS...` | finds in each GDS the p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
+| `outputtanksizer check GDS...` | finds in each GDS the contacted p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
 | `outputtanksizer bench NAME` | runs one bench (`gm_ab`, `gm_ab_offset` or `unit_tank`, or the retired class-A unit's `gm_unit`, `gm_offset` and `ai_tank`) on the schematic at every corner of the specification |
 | `outputtanksizer study` | runs the large-signal study of the unit candidates of `design/study.toml` at tt, ss_hot and ff_cold into `build/study/`; `--choose NAME` records the chosen unit in `design/study.json` |
 | `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step) |
