@@ -128,18 +128,8 @@ def test_unexpected_finger_count_is_refused(chosen):
         cells.gm_ab(draw.new_layout(), sizes)
 
 
-def test_shared_lane_overlap_is_refused():
-    channel = cells.Channel((("left", "right"),), 0)
-    canvas = draw.Canvas(draw.new_layout(), "lanes")
-    channel.strap(canvas, 3, "left", 0, -5000)
-    channel.strap(canvas, 3, "right", 5000, -5000)
-    channel.strap(canvas, 3, "left", 6000, 5000)
-    with pytest.raises(draw.LayoutError, match="meet on their shared lane"):
-        channel.draw(canvas)
-
-
 def test_crossing_straps_are_refused():
-    channel = cells.Channel((("one",), ("two",)), 0)
+    channel = cells.Channel(("one", "two"), 0)
     canvas = draw.Canvas(draw.new_layout(), "straps")
     channel.strap(canvas, 3, "one", 0, -5000)
     with pytest.raises(draw.LayoutError, match="runs into another"):

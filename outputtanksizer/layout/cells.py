@@ -163,30 +163,29 @@ def control(layout, sizes, name="unit_control"):
     return block(layout, name, rows, nets, CONTROL_PORTS)
 
 
-# unit: cells below a channel of Metal4 lanes, gate dummies and bias resistors above it, capacitors on top
+# unit: cells below a channel of Metal4 lanes, gate dummies and bias resistors above it, capacitors over both
 UNIT_PORTS = ("ap", "an", "bp", "bn", "vbn", "vbpa", "vbpb", "en", "pd", "vdd", "vss")
-# each side's coupled gates in lanes of their own, next to lanes of the same sign or left empty
-LANES = (("vbn",), ("vbpa",), ("vbpb",), ("en",), ("pd",), ("ln",), ("lpa",), ("lpb",), ("on",), ("off",), ("vdd",), (),
-         ("xa_np",), ("xa_pp",), ("xa_lp",), ("ap",), (), ("an",), ("xa_ln",), ("xa_pn",), ("xa_nn",), (), ("vss",), (),
-         ("xb_nn",), ("xb_pn",), ("xb_ln",), ("bn",), (), ("bp",), ("xb_lp",), ("xb_pp",), ("xb_np",))
+# each side's coupled gates next to lanes of the same sign; None leaves a lane empty
+LANES = ("vbn", "vbpa", "vbpb", "en", "pd", "ln", "lpa", "lpb", "on", "off", "vdd", None,
+         "xa_np", "xa_pp", "xa_lp", "ap", None, "an", "xa_ln", "xa_pn", "xa_nn", None, "vss", None,
+         "xb_nn", "xb_pn", "xb_ln", "bn", None, "bp", "xb_lp", "xb_pp", "xb_np")
 LANE_PITCH = 800
 CELL_GAP = 2500
 RESISTOR_GAP = 1200
 TIER_GAP = 2500
 STRAP_CLEAR = 800
 CAP_ROW_GAP = 3000
-SIGN_GAP = 1500        # between the top-plate straps of the two signs
-CAP_GAP = 9900 + SIGN_GAP
 TOP_STRAP_PITCH = 1500
+SIGN_GAP = 1500        # between the top-plate straps of the two signs
+CAP_GAP = 2 * 1200 + 5 * TOP_STRAP_PITCH + SIGN_GAP
 PLATE_STRAP = 2000
 
 
 class Channel:
-    """Horizontal Metal4 lanes that vertical straps from above and below land on; two nets may share a lane."""
+    """Horizontal Metal4 lanes, one a net, that vertical straps from above and below land on."""
 
     def __init__(self, lanes, bottom):
-        self.y = {net: bottom + LANE_PITCH * index for index, nets in enumerate(lanes) for net in nets}
-        self.lane = {net: index for index, nets in enumerate(lanes) for net in nets}
+        self.y = {net: bottom + LANE_PITCH * index for index, net in enumerate(lanes) if net}
         self.taps = {net: [] for net in self.y}
         self.straps = []
         self.bottom = bottom - draw.TRACK // 2
@@ -222,7 +221,6 @@ class Channel:
                        and other[3] < high + STRAP_CLEAR and low - STRAP_CLEAR < other[4] for other in self.straps)
 
     def draw(self, canvas, extend_left=None):
-        by_lane = {}
         for net, xs in self.taps.items():
             if not xs:
                 continue
@@ -230,12 +228,6 @@ class Channel:
             right = max(max(xs), left + 600)
             canvas.box(draw.METAL[4], left - PAD, self.y[net] - draw.TRACK // 2, right + PAD,
                        self.y[net] + draw.TRACK // 2)
-            by_lane.setdefault(self.lane[net], []).append((left - PAD, right + PAD, net))
-        for spans in by_lane.values():
-            spans.sort()
-            for (_, first_right, first), (second_left, _, second) in zip(spans, spans[1:]):
-                if second_left - first_right < 1000:
-                    raise draw.LayoutError(f"unit_ab: {first} and {second} meet on their shared lane")
 
 
 def side_nets(side):
@@ -337,7 +329,6 @@ def unit_ab(layout, sizes, name="unit_ab"):
     rows_y = [600] + [upper + pitch * index for index in range(len(CAP_ROWS) - 1)]
     if rows_y[0] + cap_side + 600 + CAP_ROW_GAP > channel.bottom:
         raise draw.LayoutError("unit_ab: the lowest capacitor row runs into the channel")
-    cap_bottom = rows_y[0]
     for side, (left, right) in (("a", side_a), ("b", side_b)):
         columns = (left + 600, right - 600 - cap_side)
         gap_left = columns[0] + cap_side + 600
@@ -345,13 +336,11 @@ def unit_ab(layout, sizes, name="unit_ab"):
             raise draw.LayoutError(f"unit_ab: side {side} is too narrow for the capacitor columns and their straps")
         plus, minus = ("ap", "an") if side == "a" else ("bp", "bn")
         top = rows_y[-1] + cap_side + 600
-        if not cap_bottom - 600 <= channel.y[plus] <= top:
-            raise draw.LayoutError("unit_ab: the channel lies outside the capacitor columns")
 
         # bottom plates joined along the outer edge and dropped onto the lanes below
         for column, plate in zip(columns, (plus, minus)):
             strap_x = column - 600 + PLATE_STRAP // 2 if plate == plus else column + cap_side + 600 - PLATE_STRAP // 2
-            canvas.box(draw.METAL[5], strap_x - PLATE_STRAP // 2, cap_bottom - 600, strap_x + PLATE_STRAP // 2, top)
+            canvas.box(draw.METAL[5], strap_x - PLATE_STRAP // 2, rows_y[0] - 600, strap_x + PLATE_STRAP // 2, top)
             channel.land(canvas, 5, plate, strap_x - 400)
             channel.land(canvas, 5, plate, strap_x + 400)
         for row, halves in enumerate(CAP_ROWS):
