@@ -11,8 +11,6 @@ STATISTICS = {
 }
 FREQUENCY = 125e6
 POINTS_PER_PERIOD = 40
-
-
 DRIVE = "20u"          # A peak, about 100 mV across A at the tank's peak impedance
 
 
