@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all install tables build netlist layout handcalc test signoff clean
+.PHONY: all install tables size build netlist layout handcalc test signoff clean
 
 all: build
 
@@ -21,7 +21,11 @@ $(VENV)/installed: pyproject.toml
 tables: install
 	$(PYTHON) -m outputtanksizer tables
 
-build: tables
+# size the core for the default target table, then draw and netlist it
+size: tables
+	$(PYTHON) -m outputtanksizer size
+
+build: size
 	$(PYTHON) -m outputtanksizer build
 
 netlist: install

@@ -23,11 +23,13 @@ First review
        lands 10 % high; the coupling sections also make a low-frequency peak.
      - high
      - The unit biases each gate through a 120 kohm rppd with a 1.02 pF cap_cmim: 1.18 MHz at tt and 1.44 MHz with
-       both 10 % low, by the hand calculation. The tank bench looks for f_BP only between 40 and 400 MHz. The loss
-       term of the model comes with the sizing model.
-     - ``tests/test_units.py`` (the bias resistor simulated at 120 kohm within 2 %); the model term against .ac and
-       the rows gain, bandwidth, fbp_error and predicted_bandwidth are pending under ``bpamp:spec:*`` and
-       ``outputtanksizer:flow:sizing``.
+       both 10 % low, by the hand calculation. The ``ac`` bench looks for f_BP only between 0.45 and 1.8 times
+       n x 125 MHz. The model carries the coupling network through the unit's measured admittances and reports its
+       share at A: 0.17 mS in band 1 and 0.51 mS in band 7 at tt (doc/amplifier.rst).
+     - ``tests/test_units.py`` (the bias resistor simulated at 120 kohm within 2 %), ``tests/test_model.py`` (the
+       coupling term against an .ac run at one point within 3 %, and by hand at resonance), the row
+       predicted_bandwidth, met on the schematic at tt; the rows gain, bandwidth and fbp_error are pending under
+       ``bpamp:spec:*``.
    * - DR2
      - The output conductance of n units, with A0 about 20, adds 2 f_BP/A0 to the bandwidth, so band 7 reaches
        212 MHz and 8.9 dB.
@@ -35,8 +37,9 @@ First review
      - Per-band losses in the model and a negative-gm pair in each unit. The first class-A unit had A0 = 12.1 to
        14.9, below the plan's 20. The chosen class-AB unit has A0 = 23.6 to 29.8 (signoff row ``unit_a0``) and its
        load cells' cross-coupled pairs are the negative-gm pairs.
-     - Rows bandwidth and gain and the ring-down bench, pending under ``bpamp:spec:bandwidth``,
-       ``bpamp:spec:gain`` and ``outputtanksizer:bench:ringdown``.
+     - The model's per-band losses, held to ngspice by the rows predicted_gain and predicted_bandwidth on the
+       schematic at tt (within 1.3 % and 0.7 %); rows bandwidth and gain and the ring-down bench, pending under
+       ``bpamp:spec:bandwidth``, ``bpamp:spec:gain`` and ``outputtanksizer:bench:ringdown``.
    * - DR3
      - At 50 mV rms in band 7 the inductor current is 5 mA peak a side, so a class-A G_m2 needs a 12 to 15 mA tail,
        and a design that passes at ff_cold takes about 32 mA at ss_hot.
@@ -51,8 +54,11 @@ First review
      - high
      - Loads with common-mode feedback hold A and B near 0.68 V. The unit is designed for its drains at 0.68 V and
        its sources at 0.30 V, with the tails at V_DS = 0.30 V against a V_dsat of 0.20 V at tt
-       (``outputtanksizer handcalc``). The loads and the headroom check at ss_hot are not built yet.
-     - Pending under ``bpamp:spec:input_compression`` and ``outputtanksizer:flow:sizing``.
+       (``outputtanksizer handcalc``). The core holds A and B at 0.59 to 0.60 V with a transistor-level CMFB
+       amplifier per node pair on the units' PMOS lines. The sizing checks the common-gate stack at ss_hot under the
+       band-7 swing at 50 mV rms input, and its margins are 24 mV for the sink and 23 mV for the common-gate device.
+     - The headroom check of ``outputtanksizer size``; the row input_compression is pending under
+       ``bpamp:spec:input_compression``.
    * - DR5
      - 0.70 to 1.40 in 31 linear steps gives 3.2 to 4.8 % steps at the low end, and ff_cold lands near code 4 with
        band 1 at -5.6 %.
@@ -68,8 +74,8 @@ First review
      - The coupling capacitors sit inside each unit, so every cell has them in proportion to its units, and the unit
        runs at C_B/C_A = 1. The on and off gate capacitance of every device comes from the gm/ID tables
        (doc/gmid_tables.rst), whose off-state lookup is compared with a direct operating point in tests/test_gmid.py.
-     - Rows fbp_error and predicted_fbp, pending under ``bpamp:spec:fbp_error`` and ``bpamp:spec:predicted_fbp``,
-       and the model that sums the unit's capacitance, pending under ``outputtanksizer:flow:sizing``.
+     - The model sums the on and off admittances of every unit (doc/amplifier.rst); row predicted_fbp, met within
+       1.0 % on the schematic at tt; row fbp_error pending under ``bpamp:spec:fbp_error``.
    * - DR7
      - Every bench starts from .op, which finds the conducting state of a constant-gm loop without its start-up
        branch, and band 0 left 4.5 mA and a low-pass path on.
@@ -172,9 +178,10 @@ The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
    * - DR13
      - Two circuits would set the DC level of A and B.
      - high
-     - The load cells are AC-coupled, so only the PMOS gate lines set the level. The CMFB that drives them is a
-       bench-only integrator in the study.
-     - The headroom check of the sizing tool, pending under ``outputtanksizer:flow:sizing``.
+     - The load cells are AC-coupled, so only the PMOS gate lines set the level. The core's CMFB amplifiers drive
+       them against the reference ``vcm``, which the bench feeds at 0.6 V.
+     - The headroom check of ``outputtanksizer size`` for the common-gate stack; the window of the reference at each
+       corner is pending under ``outputtanksizer:flow:sizing``.
    * - DR14
      - Self-biased load cells lose the common-mode condition at ss_hot.
      - high
@@ -193,14 +200,16 @@ The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
      - Each coupled gate node carries a dummy gate of the other type. A unit's capacitance changes by 1.0 to 1.6 %
        between on and off, where the class-A unit's changes by 18 %, and f_BP7/f_BP1 is 6.85 to 7.00 after the
        band-4 trim.
-     - The unit and tank benches; the rows ``fbp_error`` and ``predicted_fbp`` under ``bpamp:spec:*``.
+     - The unit and tank benches; the row ``predicted_fbp`` on the schematic; the row ``fbp_error`` under
+       ``bpamp:spec:fbp_error``.
    * - DR17
      - Gate-drain feed-forward grows as n squared.
      - high
      - Each transconductor carries half-width off devices from each gate to the opposite output. Without them
        (candidate ``ab_050_plain``) the band-7 gain is 0.4 to 0.7 dB lower and f_BP7/f_BP1 0.4 to 0.5 % higher than
        with them.
-     - The model's residue term under ``outputtanksizer:flow:sizing`` and the predict rows under ``bpamp:spec:*``.
+     - The model's loss at A reflected from B, which falls from 0.63 mS in band 4 to 0.05 mS in band 7 at tt as
+       the residue grows as n squared; the predict rows on the schematic.
 
 Found while building the unit
 -----------------------------

@@ -98,7 +98,7 @@ G_m = 9.15 um x 199.95 S/m + 18.36 um x 75.79 S/m = 1.8295 + 1.3915 = 3.2211 mS,
 Benches
 -------
 
-``outputtanksizer netlist`` renders the benches from ``design/study.json`` into ``build/benches``, and
+``outputtanksizer netlist`` renders the benches from ``design/bpamp.json`` into ``build/benches``, and
 ``outputtanksizer bench NAME`` runs one on the schematic at every corner. signoff runs them on the extracted netlists.
 
 .. list-table::
@@ -113,8 +113,8 @@ Benches
    * - ``gm_ab_offset``
      - the same bias with the inputs at rest; the differential output current over G_m is the input offset
    * - ``unit_tank``
-     - one unit in the band-1 tank, C_A = 5.4 pF and C_B = 2.7 pF a side, of which the bench's capacitors are these less
-       the unit's 315.1 fF of ``design/study.json``. vbn comes from a replica fed with the design reference current
+     - one unit in the band-1 tank of its rules, C_A = C_B = 6.50 pF a side for the sized unit, of which the bench's
+       capacitors are these less the 702 fF a side that ``design/bpamp.json`` gives the extracted unit. vbn comes from a replica fed with the design reference current
        and vbpa and vbpb from bench-only common-mode integrators, as in the study. It gives the resonance of the
        differential impedance of A (zero phase, 40 to 400 MHz), its peak, and the gate-to-node ratios k1 of
        ``xa_np``/``xa_nn`` over A and k2 of ``xb_np``/``xb_nn`` over B at 125 MHz.
@@ -126,8 +126,9 @@ Schematic against extracted
 ---------------------------
 
 The schematic figures come from ``signoff sim signoff/bpamp.toml BENCH --schematic``, the extracted ones from
-``signoff run signoff/bpamp.toml`` on the layout drawn by the committed generator, both on 2026-12-23. The offsets are
-the standard deviation of 10 mismatch samples.
+``signoff run signoff/bpamp.toml`` on the layout drawn by the committed generator, both on 2026-12-23 and both on the
+unit of ``design/bpamp.json`` (the rules of ``ab_050_share`` at C_A = 6.50 pF and C_B/C_A = 1.0). The offsets are the
+standard deviation of 10 mismatch samples.
 
 .. list-table:: At tt
    :header-rows: 1
@@ -135,39 +136,39 @@ the standard deviation of 10 mismatch samples.
    * - figure
      - schematic
      - extracted
-   * - G_m of gm_ab (hand calculation 3.2211 mS)
-     - 3.203 mS (-0.55 %)
-     - 3.203 mS (-0.55 %)
+   * - G_m of gm_ab (hand calculation 5.4839 mS)
+     - 5.404 mS (-1.45 %)
+     - 5.404 mS (-1.45 %)
    * - input offset of gm_ab, one sigma
-     - 1.73 mV
-     - 1.26 mV
+     - 1.32 mV
+     - 1.39 mV
    * - resonance of one unit in the band-1 tank
-     - 124.4 MHz
-     - 116.8 MHz
+     - 123.7 MHz
+     - 116.6 MHz
    * - peak impedance of that tank
-     - 5456 ohm
-     - 5191 ohm
+     - 4783 ohm
+     - 4439 ohm
    * - coupling ratio k1
-     - 0.918
-     - 0.897
+     - 0.878
+     - 0.851
    * - capacitance one unit adds to A, on / off
-     - 315.1 / 311.4 fF
-     - 481.9 / 481.2 fF
+     - 480.6 / 473.9 fF
+     - 710.0 / 708.2 fF
    * - capacitance one unit adds to B, on
-     - 315.1 fF
-     - 483.2 fF
+     - 480.6 fF
+     - 710.5 fF
    * - common-mode loop ratio
-     - 2.51
-     - 2.50
+     - 2.49
+     - 2.48
    * - supply current of one unit
-     - 2.175 mA
-     - 2.175 mA
+     - 3.696 mA
+     - 3.696 mA
 
-Over the corners the extracted unit resonates at 102.1 to 134.8 MHz (108.8 to 143.5 MHz on the schematic) with k1 of
-0.885 to 0.907. G_m is 2.378 mS at ss_hot and 4.435 mS at ff_cold on both netlists, because the bench fixes the gate
-bias.
+Over the corners the extracted unit resonates at 102.5 to 133.8 MHz with k1 of 0.834 to 0.865. G_m is 4.011 mS at
+ss_hot and 7.485 mS at ff_cold, because the bench fixes the gate bias.
 
-The extracted unit adds 167 fF a side to A and B on top of the schematic's 315 fF. Trial runs of the unit bench on
+The sized unit's layout adds 229 fF a side to A and B on top of the schematic's 481 fF. On the study's chosen unit
+(C_A = 5.4 pF, C_B/C_A = 0.5) it added 167 fF to 315 fF, and trial runs of the unit bench on
 copies of the extracted netlist with one kind of wiring capacitance deleted split it into 76 fF from the wiring of
 the twelve coupling gates, which the coupling carries to the node almost whole, and 85 fF from the wiring of the
 nodes themselves, the bottom plates of the three coupling capacitors on each node among it. With every wiring
@@ -258,32 +259,41 @@ mismatch is 38.3 mV in band 1 and 16.0 mV in band 7 at one sigma, against 27.6 a
 Layout
 ------
 
-``outputtanksizer layout`` draws ``gm_ab``, ``load_ab`` and ``unit_ab`` with klayout.db and the kit's SG13_dev PCells
-into ``build/gds``. Every cell is a set of rows under a p+ substrate ring. Each finger is a PCell of its own, so the
-fingers of the two sides can be interleaved. A row ends in a one-finger dummy at each end whose gate, source and drain
-are tied to the row's bulk net. Every PMOS row sits in an n-well with an n+ ring that is contacted all round, and its
-dummies and the ring are tied to ``vdd``.
+``outputtanksizer layout`` draws ``gm_ab``, ``load_ab`` and ``unit_ab`` at the sizes of ``design/bpamp.json`` with
+klayout.db and the kit's SG13_dev PCells into ``build/gds``. Every cell is a set of rows under a p+ substrate ring.
+Each finger is a PCell of its own, so the fingers of the two sides can be interleaved. A row ends in a one-finger
+dummy at each end whose gate, source and drain are tied to the row's bulk net. Every PMOS row sits in an n-well with
+an n+ ring that is contacted all round, and its dummies and the ring are tied to ``vdd``.
 
-.. list-table:: Finger order of the rows, left to right, without the end dummies
+The finger order of a row follows from the finger counts, which are one or even. The matched pairs of the row fill
+half of it with their fingers spread evenly, and the other half mirrors the first. This is repeated as often as the
+counts allow, so a pair of two fingers a device gives n1 n2 n2 n1. One-finger pairs sit in the middle as mirror images
+of each other. The neutralization devices of ``gm_ab`` are split between the two ends of their row in the same way.
+Every device therefore has its centroid in the middle of its row.
+
+.. list-table:: Finger order of the rows of the current design, left to right, without the end dummies
    :header-rows: 1
 
    * - row
+     - fingers a device
      - order
    * - gm_ab NMOS
-     - n3 n1 n2 n2 n1 n4
+     - 4 (n1, n2), 2 (n3, n4)
+     - n3 n4 n1 n2 n2 n1 n1 n2 n2 n1 n4 n3
    * - gm_ab PMOS
-     - p3 p4 p1 p2 p2 p1 p1 p2 p2 p1 p4 p3
+     - 8 (p1, p2), 4 (p3, p4)
+     - p3 p4 p3 p4 p1 p2 p2 p1 p1 p2 p2 p1 p1 p2 p2 p1 p1 p2 p2 p1 p4 p3 p4 p3
    * - load_ab NMOS
-     - d1 d3 c1 c3 c3 c1 d3 d1
+     - 4
+     - d1 d3 c1 c3 c3 c1 d3 d1 d1 d3 c1 c3 c3 c1 d3 d1
    * - load_ab PMOS
-     - d2 d4 c2 c4 c4 c2 d4 d2 d2 d4 c2 c4 c4 c2 d4 d2
+     - 6
+     - d2 d4 c2 c4 c4 c2 d4 d2 d2 d4 c2 c4 c4 c2 d4 d2 d2 d4 c2 c4 c4 c2 d4 d2
 
-Every device with more than one finger has its centroid in the middle of its row. The one-finger neutralization
-devices n3 and n4 are mirror images. Gates are strapped below their fingers and contacted under a strip that is wired
-upward. Outputs and drains go up to Metal2 tracks above the row, and gates, supplies and bias lines down to tracks
-below. The tracks of one net join on a Metal3
-trunk at the right of the cell, where the port is labelled. Trunks of gates of one sign sit side by side, with an
-empty pitch between them and any other net, and the two outputs are a pitch apart.
+Gates are strapped below their fingers and contacted under a strip that is wired upward. Outputs and drains go up to
+Metal2 tracks above the row, and gates, supplies and bias lines down to tracks below. The tracks of one net join on a
+Metal3 trunk at the right of the cell, where the port is labelled. Trunks of gates of one sign sit side by side, with
+an empty pitch between them and any other net, and the two outputs are a pitch apart.
 
 ``unit_ab`` places, from left to right, the load cell at A, G_m1, the enable logic with the line switches
 (``unit_control``), G_m2 and the load cell at B. A channel of horizontal Metal4 lanes runs above them, and the trunks
@@ -296,7 +306,7 @@ the cells below the channel and the other two over the resistors above it, so no
 plates of a column are joined on Metal5 along its outer edge and drop onto the node's lane. Each top plate reaches a
 TopVia1 landing in the gap between the columns, and a Metal5 strap drops from it to its gate's lane.
 
-.. list-table:: ``signoff run signoff/bpamp.toml`` in ``.ci/run`` on a clean clone, 2026-12-23
+.. list-table:: ``signoff run signoff/bpamp.toml --only drc,lvs,pex`` on the current design, 2026-12-23
    :header-rows: 1
 
    * - cell
@@ -305,22 +315,26 @@ TopVia1 landing in the gap between the columns, and a Metal5 strap drops from it
      - LVS
      - extracted wiring capacitance
    * - gm_ab
-     - 1051 um^2
+     - 1485 um^2
      - no violation
      - 8 devices and 8 ports match
-     - 43 fF
+     - 75 fF
    * - load_ab
-     - 1137 um^2
+     - 1450 um^2
      - no violation
      - 8 devices and 8 ports match
-     - 52 fF
+     - 80 fF
    * - unit_ab
-     - 24558 um^2
+     - 31698 um^2
      - no violation
      - 82 devices and 11 ports match
-     - 1071 fF
+     - 1251 fF
 
-Four placements of the capacitors and lanes were measured with the unit bench on the extracted netlist at tt:
+The extracted unit of the current design (``signoff extract signoff/bpamp.toml unit_ab``, then ``outputtanksizer
+unitfigures``) adds 709.9 fF to A and 710.4 fF to B at 125 MHz, against 480.5 fF on its schematic.
+
+Four placements of the capacitors and lanes were measured on the study's chosen unit with the unit bench on the
+extracted netlist at tt:
 
 .. list-table:: Capacitance one unit adds to A
    :header-rows: 1
@@ -355,9 +369,10 @@ Transient cost
 
 ``outputtanksizer steptime`` runs the extracted ``unit_ab`` (``signoff extract signoff/bpamp.toml unit_ab``) in the
 band-1 tank of ``unit_tank``, driven with 20 uA at 125 MHz for 20 periods with a step limit of a fortieth of a
-period, in one ngspice thread. Three runs made 808 time points each in 2.98 to 4.34 s, so one step costs 3.7 to 5.4 ms.
-The extracted unit holds 174 transistors, the layout dummies and the fingers drawn apart included, against 38 in the
-extracted first unit (2.8 to 3.5 ms a step). A band-7 core of seven units is therefore expected at 30 to 40 ms a step,
+period, in one ngspice thread. On the study's chosen unit, with 174 transistors extracted, three runs made 808 time
+points each in 2.98 to 4.34 s, so one step cost 3.7 to 5.4 ms (38 transistors and 2.8 to 3.5 ms in the extracted first
+unit). One run on the sized unit, 258 transistors extracted, made 808 points in 2.57 s, 3.2 ms a step, on
+2026-12-23. A band-7 core of seven units is therefore expected at 30 to 40 ms a step,
 at the top of what the transient bench can afford.
 
 Checks of the benches
@@ -365,11 +380,11 @@ Checks of the benches
 
 These run in ``tests/test_unit_benches.py``, one ngspice thread a run:
 
-- The hand calculation agrees with gm_n + gm_p from the operating point of ``gm_ab`` at tt within 2 % (3.2211 against
-  3.2033 mS). The same calculation with the NMOS or the PMOS width halved or doubled misses it by more than 10 %.
+- The hand calculation agrees with gm_n + gm_p from the operating point of ``gm_ab`` at tt within 2 % (5.4839 against
+  5.4044 mS). The same calculation with the NMOS or the PMOS width halved or doubled misses it by more than 10 %.
 - g_out agrees with gds_n + gds_p from the operating point within 2 %, and A0 is G_m / g_out.
 - A DC step of 2 mV or -3 mV on both gates of one side reads back as vos_mv of the same value within 5 %.
-- The tank of one unit at tt resonates at 124.4 MHz, against 124.9 MHz from sqrt(G_1 G_2 / (C_A C_B)) / 2 pi with G
+- The tank of one unit at tt resonates at 123.7 MHz, against 124.1 MHz from sqrt(G_1 G_2 / (C_A C_B)) / 2 pi with G
   the unit's transadmittance from the unit bench and C the bench's capacitors plus the capacitance that the same bench
   measured. The test allows 5 %.
 - The benches refuse a chosen unit that is missing, garbled, not class AB or too large for C_A and C_B.

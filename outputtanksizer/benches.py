@@ -58,8 +58,7 @@ def hand_gm(cand, process=HAND_PROCESS, temp=HAND_TEMP):
 def tank_values(cand, inputs=None):
     """Band-1 tank of one unit: C_A and C_B a side and the unit's own capacitance that the bench leaves room for."""
     class_ab(cand)
-    inputs = inputs or study.read_inputs()
-    c_a = inputs["tank"]["c_a"]
+    c_a = cand.get("c_a") or (inputs or study.read_inputs())["tank"]["c_a"]
     c_b = c_a * cand["ratio"]
     unit_a, unit_b = cand["tank"]["unit_cap"]
     if unit_a >= c_a or unit_b >= c_b:
@@ -72,7 +71,8 @@ def source(name):
     """What a bench is rendered from: the chosen unit of design/study.json or the class-A design."""
     if BENCHES[name].unit == "class_a":
         return netlist.load_design()
-    return class_ab(study.chosen())
+    from . import core
+    return class_ab(core.built_unit())
 
 
 def deck(name, unit=None):

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, gmid, kit, netlist, spice, study, units
+from . import benches, core, gmid, kit, model, netlist, sizing, spice, study, targets, units
 from .layout import check
 from .layout.check import CheckError
 from .layout.draw import LayoutError
@@ -38,15 +38,15 @@ def report_handcalc(design):
 
 
 def cmd_netlist(args):
-    cand = benches.class_ab(study.chosen())
-    paths = study.write_views(cand) + benches.write(cand)
+    cand = benches.class_ab(core.built_unit())
+    paths = study.write_views(cand) + benches.write(cand) + core.write(sizing.load())
     for path in paths:
         print(f"wrote {path.relative_to(netlist.ROOT)}")
 
 
 def cmd_layout(args):
     from .layout import build
-    for path in build.write_all(study.chosen()["sizes"]):
+    for path in build.write_all(core.built_unit()["sizes"]):
         print(f"wrote {path.relative_to(netlist.ROOT)}")
 
 
@@ -70,6 +70,62 @@ def cmd_bench(args):
     print(f"{'corner':8s}" + "".join(f"{figure:>12s}" for figure in expected))
     for name, figures in results.items():
         print(f"{name:8s}" + "".join(f"{figures[figure]:12.4g}" for figure in expected))
+
+
+def cmd_size(args):
+    target_table = targets.read(Path(args.targets))
+    design = sizing.size(target_table, sizing.read_choices(Path(args.choices)))
+    print(report_design(design))
+    print(f"wrote {sizing.write(design, Path(args.output))}")
+
+
+def report_design(design):
+    values, bias = design["values"], design["bias"]
+    lines = [f"C_A {values['c_a_ext_pf']:.3f} pF beside the units ({values['c_a_total_pf']:.3f} pF in all), "
+             f"C_B {values['c_b_ext_pf']:.3f} pF ({values['c_b_total_pf']:.3f} pF), C_B/C_A {values['ratio']:.3f}",
+             f"R_L {values['r_load_ohm']:.1f} ohm a side, common-gate current {bias['i_input'] * 1e3:.3f} mA a side",
+             f"{'view':10s} {'corner':8s} {'band':>4s} {'f_BP MHz':>9s} {'gain dB':>8s} {'B MHz':>7s} "
+             f"{'R_IN ohm':>8s} {'I mA':>6s}"]
+    for view, corners in design["prediction"].items():
+        for corner, bands in corners.items():
+            for band, row in bands.items():
+                lines.append(f"{view:10s} {corner:8s} {band:>4s} {row['fbp_mhz']:9.1f} {row['gain_db']:8.2f} "
+                             f"{row['bw_mhz']:7.1f} {row['rin_ohm']:8.1f} {row['idd_ma']:6.2f}")
+    return "\n".join(lines)
+
+
+def cmd_unitfigures(args):
+    record = sizing.measure_extracted(core.built_unit(), sizing.read_choices(), Path(args.netlist))
+    caps = record["cap_ff"]
+    print(f"one unit adds {caps['schematic']['a']:.1f} / {caps['extracted']['a']:.1f} fF to A and "
+          f"{caps['schematic']['b']:.1f} / {caps['extracted']['b']:.1f} fF to B at 125 MHz (schematic / extracted)")
+    print(f"wrote {sizing.EXTRACTED.relative_to(netlist.ROOT)}")
+
+
+def cmd_core(args):
+    design = sizing.load()
+    results = core.run(design, args.corner or list(sizing.CORNERS), workers=args.workers, name=args.bench)
+    for corner in args.corner or sizing.CORNERS:
+        print(f"{args.bench} on the schematic of bpamp at {corner}, model on the {core.PREDICT_VIEW} units")
+        print(core.table(design, results, corner))
+    failed = [key for key, figures in results.items() if "error" in figures]
+    if args.limit is None:
+        if failed:
+            raise spice.SimulationError(f"{len(failed)} runs failed, the first {failed[0]}: "
+                                        f"{results[failed[0]]['error']}")
+        return
+
+    # a run that gives no figure counts against the model as well
+    outside = [f"{key}: {results[key]['error']}" for key in failed]
+    measured = {key: value for key, value in results.items() if key not in failed}
+    if measured:
+        outside += core.disagreements(design, measured, args.limit)
+    for line in outside:
+        print(f"FAIL  {line}")
+    if outside:
+        raise sizing.SizingError(f"model disagrees with ngspice by more than {args.limit:g} % or gives no "
+                                 f"figure in {len(outside)} cases")
+    print(f"PASS  every figure within {args.limit:g} % of ngspice")
 
 
 def cmd_tables(args):
@@ -117,6 +173,21 @@ def main(argv=None):
     handcalc = commands.add_parser("handcalc", help="size the unit cells from operating points at tt")
     handcalc.add_argument("--output", default=str(netlist.DESIGN))
     handcalc.set_defaults(run=cmd_handcalc)
+    sizer = commands.add_parser("size", help="size the amplifier core for a target table")
+    sizer.add_argument("targets", nargs="?", default=str(targets.TARGETS))
+    sizer.add_argument("--choices", default=str(sizing.CHOICES))
+    sizer.add_argument("--output", default=str(sizing.DESIGN))
+    sizer.set_defaults(run=cmd_size)
+    unitfigures = commands.add_parser("unitfigures", help="extracted-minus-schematic admittances of the drawn unit")
+    unitfigures.add_argument("--netlist", default="build/extracted/unit_ab.spice")
+    unitfigures.set_defaults(run=cmd_unitfigures)
+    core_bench = commands.add_parser("core", help="run the core's ac or predict bench on the schematic, every band")
+    core_bench.add_argument("--bench", choices=core.BENCHES, default="ac")
+    core_bench.add_argument("--corner", action="append", choices=sizing.CORNERS)
+    core_bench.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
+    core_bench.add_argument("--limit", type=float, metavar="PCT",
+                            help="fail when a model figure is further than PCT %% from ngspice")
+    core_bench.set_defaults(run=cmd_core)
     commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=cmd_netlist)
     commands.add_parser("layout", help="draw the GDS of every cell").set_defaults(run=cmd_layout)
     commands.add_parser("build", help="netlists and layouts of every cell").set_defaults(run=cmd_build)
@@ -151,7 +222,8 @@ def main(argv=None):
     try:
         args.run(args)
     except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError, LayoutError,
-            gmid.TableError, study.StudyError, CheckError) as error:
+            gmid.TableError, study.StudyError, CheckError, sizing.SizingError, targets.TargetError,
+            model.ModelError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

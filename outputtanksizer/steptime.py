@@ -2,7 +2,7 @@
 import re
 from pathlib import Path
 
-from . import benches, kit, netlist, spice, study
+from . import benches, core, kit, netlist, spice, study
 
 STATISTICS = {
     "seconds": re.compile(r"^Transient analysis time\s*=\s*(\S+)", re.M),
@@ -44,7 +44,7 @@ def measure(extracted, folder, cycles=20):
     extracted = Path(extracted)
     if not extracted.is_file():
         raise spice.SimulationError(f"no extracted netlist {extracted}; run 'signoff extract signoff/bpamp.toml unit_ab'")
-    spice.run(deck(extracted, benches.class_ab(study.chosen()), cycles), folder, (), "steptime")
+    spice.run(deck(extracted, benches.class_ab(core.built_unit()), cycles), folder, (), "steptime")
     found = statistics((Path(folder) / "steptime.log").read_text())
     return {
         "netlist": str(extracted),

@@ -1,9 +1,12 @@
 import copy
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
 
-from outputtanksizer import study
+from conftest import ROOT
+from outputtanksizer import core, sizing, study
 from outputtanksizer.layout import build, cells, draw, rows
 from outputtanksizer.layout import check as layout_check
 
@@ -11,16 +14,24 @@ CELLS = ("gm_ab", "load_ab", "unit_ab")
 
 
 @pytest.fixture(scope="module")
-def chosen():
-    return study.chosen()
+def unit():
+    return core.built_unit()
+
+
+def write_netlists(cand, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    views = {"unit_ab": study.unit_netlist(cand), "gm_ab": study.transconductor_netlist(cand),
+             "load_ab": study.load_netlist(cand)}
+    for name, text in views.items():
+        (folder / f"{name}.spice").write_text(text)
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory, chosen):
+def built(tmp_path_factory, unit):
     folder = tmp_path_factory.mktemp("layout")
-    print("drawing the chosen unit and its cells")
-    build.write_all(chosen["sizes"], folder / "gds")
-    study.write_views(chosen, folder / "netlist", folder / "benches")
+    print("drawing the built unit and its cells")
+    build.write_all(unit["sizes"], folder / "gds")
+    write_netlists(unit, folder / "netlist")
     return folder
 
 
@@ -101,31 +112,73 @@ def balanced(slots):
 
 
 @pytest.mark.parametrize("make", [cells.gm_rows, cells.load_rows])
-def test_matched_devices_share_one_centroid(chosen, make):
-    for row in make(chosen["sizes"]):
+def test_matched_devices_share_one_centroid(unit, make):
+    for row in make(unit["sizes"]):
         assert row.slots[0].dummy and row.slots[-1].dummy
         print(row.name, [slot.nets["d"] + "/" + slot.nets["g"] for slot in row.slots[1:-1]])
         assert balanced(row.slots[1:-1])
 
 
-def test_centroid_test_sees_an_unbalanced_row(chosen):
-    slots = cells.gm_rows(chosen["sizes"])[0].slots[1:-1]
+def test_centroid_test_sees_an_unbalanced_row(unit):
+    slots = cells.gm_rows(unit["sizes"])[0].slots[1:-1]
     slots[1], slots[2] = slots[2], slots[1]
     assert not balanced(slots)
 
 
-def test_finger_off_the_grid_is_refused(chosen):
-    sizes = copy.deepcopy(chosen["sizes"])
+def test_finger_off_the_grid_is_refused(unit):
+    sizes = copy.deepcopy(unit["sizes"])
     sizes["gm"]["p"]["w"] = 18.35e-6
     with pytest.raises(draw.LayoutError, match="off the 5 nm grid"):
         cells.gm_ab(draw.new_layout(), sizes)
 
 
-def test_unexpected_finger_count_is_refused(chosen):
-    sizes = copy.deepcopy(chosen["sizes"])
-    sizes["gm"]["n"]["ng"] = 4
-    with pytest.raises(draw.LayoutError, match="2 NMOS and 4 PMOS"):
+def test_odd_finger_count_is_refused(unit):
+    sizes = copy.deepcopy(unit["sizes"])
+    sizes["gm"]["n"]["ng"] = 3
+    sizes["gm"]["n"]["w"] = 3 * 3.5e-6
+    with pytest.raises(draw.LayoutError, match="no centroid order"):
         cells.gm_ab(draw.new_layout(), sizes)
+
+
+def pair(index, count):
+    """Two one-finger slots of a matched pair, told apart from other pairs by their source net."""
+    return (rows.Slot("nmos", 1e-6, 0.28e-6, 1, {"d": "outp", "g": "gnp", "s": f"vss{index}"}),
+            rows.Slot("nmos", 1e-6, 0.28e-6, 1, {"d": "outn", "g": "gnn", "s": f"vss{index}"}), count)
+
+
+@pytest.mark.parametrize("counts", [(1,), (2,), (6,), (8,), (1, 4), (2, 4), (4, 6), (6, 6), (1, 1), (1, 2, 6)])
+def test_centred_orders_balance_any_count(counts):
+    slots = cells.centred([pair(index, count) for index, count in enumerate(counts)])
+    print(counts, [slot.nets["s"][3:] + slot.nets["d"][-1] for slot in slots])
+    assert len(slots) == 2 * sum(counts)
+    assert balanced(slots)
+
+
+@pytest.mark.parametrize("count", [1, 2, 4])
+def test_neutralization_is_split_between_the_ends(unit, count):
+    sizes = copy.deepcopy(unit["sizes"])
+    for key in ("neutral_n", "neutral_p"):
+        sizes["gm"][key] = {**sizes["gm"][key], "ng": count, "w": count * 3.5e-6}
+    for row in cells.gm_rows(sizes):
+        inner = row.slots[1:-1]
+        ends = inner[:count] + inner[-count:]
+        assert all(slot.nets["s"] == slot.nets["d"] for slot in ends)
+        assert all(slot.nets["s"] != slot.nets["d"] for slot in inner[count:-count])
+        assert balanced(inner)
+
+
+@pytest.mark.parametrize("ratio", [0.7, 1.0])
+def test_unit_sizes_of_other_ratios_draw_and_pass_the_check(tmp_path, ratio):
+    cand = sizing.unit_candidate("ab_050_share", ratio, 6.5e-12)
+    counts = {f"{group}.{key}": size["ng"] for group in ("gm", "load") for key, size in cand["sizes"][group].items()}
+    print(f"drawing the unit at C_B/C_A = {ratio} with fingers {counts}")
+    paths = build.write_all(cand["sizes"], folder=tmp_path / "gds")
+    write_netlists(cand, tmp_path / "netlist")
+    run = subprocess.run([sys.executable, "-m", "outputtanksizer", "check", *map(str, paths),
+                          "--netlists", str(tmp_path / "netlist")], cwd=ROOT, capture_output=True, text=True)
+    print(run.stdout)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.count("PASS") == len(CELLS)
 
 
 def test_crossing_straps_are_refused():

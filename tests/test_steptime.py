@@ -1,6 +1,6 @@
 import pytest
 
-from outputtanksizer import spice, steptime, study
+from outputtanksizer import core, spice, steptime, study
 
 LOG = """Initial Transient Solution
 Transient analysis time = 2.5
@@ -33,13 +33,13 @@ def test_netlist_without_the_cell_fails(tmp_path):
     other = tmp_path / "other.spice"
     other.write_text(".subckt gm_ab a b\n.ends\n")
     with pytest.raises(spice.SimulationError, match="no subcircuit unit_ab"):
-        steptime.deck(other, study.chosen(), 2)
+        steptime.deck(other, core.built_unit(), 2)
 
 
 def test_step_cost_on_the_schematic(tmp_path):
     """A short run on the schematic netlist: 40 points a period, and the cost is seconds over points."""
     schematic = tmp_path / "unit_ab.spice"
-    schematic.write_text(study.unit_netlist(study.chosen()))
+    schematic.write_text(study.unit_netlist(core.built_unit()))
     result = steptime.measure(schematic, tmp_path / "run", cycles=2)
     print(result)
     assert result["points_per_period"] == pytest.approx(steptime.POINTS_PER_PERIOD, rel=0.2)

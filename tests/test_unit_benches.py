@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from outputtanksizer import benches, cli, gmid, kit, spice, study
+from outputtanksizer import benches, cli, core, gmid, kit, spice, study
 
 NEW = ("gm_ab", "gm_ab_offset", "unit_tank")
 RETIRED = ("gm_unit", "gm_offset", "ai_tank")
@@ -14,7 +14,7 @@ RETIRED = ("gm_unit", "gm_offset", "ai_tank")
 
 @pytest.fixture(scope="module")
 def cand():
-    return study.chosen()
+    return core.built_unit()
 
 
 def within(value, reference, tolerance):
@@ -65,8 +65,9 @@ def test_tank_deck_leaves_room_for_the_unit(cand):
     deck = benches.deck("unit_tank", cand)
     values = dict(re.findall(r"^(C[AB]\w+) \w+ 0 (\S+)$", deck, re.M))
     assert set(values) == {"CAap", "CAan", "CBbp", "CBbn"}
-    assert float(values["CAap"]) == pytest.approx(5.4e-12 - unit_a, rel=1e-6)
-    assert float(values["CBbn"]) == pytest.approx(2.7e-12 - unit_b, rel=1e-6)
+    c_a = cand["c_a"]
+    assert float(values["CAap"]) == pytest.approx(c_a - unit_a, rel=1e-6)
+    assert float(values["CBbn"]) == pytest.approx(c_a * cand["ratio"] - unit_b, rel=1e-6)
     assert "Xdut ap an bp bn vbn vbpa vbpb en pd vdd vss unit_ab" in deck
     assert f"Iref vddb vbn {cand['bias']['iref']}" in deck
 
@@ -82,7 +83,7 @@ def test_load_cell_is_written_with_the_unit(cand, tmp_path):
 # inputs
 
 def test_tank_refuses_a_unit_just_past_c_b(cand):
-    c_b = 5.4e-12 * cand["ratio"]
+    c_b = cand["c_a"] * cand["ratio"]
     just_short = copy.deepcopy(cand)
     just_short["tank"]["unit_cap"] = (0.3e-12, c_b * (1 - 1e-6))
     assert benches.tank_values(just_short)["unit_b"] < c_b
@@ -114,13 +115,13 @@ def test_a_garbled_or_missing_choice_fails(tmp_path, record, message):
         study.chosen(path)
 
 
-def test_bench_command_fails_on_a_garbled_choice(tmp_path, monkeypatch, capsys):
-    path = tmp_path / "study.json"
-    path.write_text(json.dumps({"chosen": "ab_050_share"}))
-    original = study.chosen
-    monkeypatch.setattr(study, "chosen", lambda: original(path))
+def test_bench_command_fails_on_a_garbled_design(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "bpamp.json"
+    path.write_text(json.dumps({"unit": {"candidate": "ab_050_share"}}))
+    original = core.built_unit
+    monkeypatch.setattr(core, "built_unit", lambda: original(path))
     assert cli.main(["bench", "gm_ab", "--corner", "tt"]) == 1
-    assert "capacitance" in capsys.readouterr().err
+    assert "section" in capsys.readouterr().err
     assert cli.main(["netlist"]) == 1
 
 
@@ -188,8 +189,8 @@ def test_unit_tank_resonance_against_the_gyrator_equation(cand, tmp_path):
     results = spice.run_many(jobs, tmp_path)
     unit, tank = results["unit"], results["tt"]
     unit_a, unit_b = cand["tank"]["unit_cap"]
-    c_a = 5.4e-12 - unit_a + unit["ca_on"] * 1e-15
-    c_b = 2.7e-12 - unit_b + unit["cb_on"] * 1e-15
+    c_a = cand["c_a"] - unit_a + unit["ca_on"] * 1e-15
+    c_b = cand["c_a"] * cand["ratio"] - unit_b + unit["cb_on"] * 1e-15
     predicted = math.sqrt(unit["y1_on_ms"] * unit["y2_on_ms"] * 1e-6 / (c_a * c_b)) / (2 * math.pi) / 1e6
     print(f"f0 {tank['f0_mhz']:.2f} MHz, equation {predicted:.2f} MHz, k1 {tank['k1']:.3f}, k2 {tank['k2']:.3f}")
     assert within(tank["f0_mhz"], predicted, 0.05)

@@ -1,4 +1,5 @@
 # Layout of the class-AB unit, its transconductor and its load cell
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -63,28 +64,56 @@ def end_dummies(kind, slots, tie):
     return [dummy(kind, left, slots[0].l, tie)] + slots + [dummy(kind, right, slots[-1].l, tie)]
 
 
+def centred(pairs):
+    """Fingers of matched pairs (first, second, count) in a mirror-symmetric order, all devices on one centroid."""
+    single = [pair for pair in pairs if pair[2] == 1]
+    even = [pair for pair in pairs if pair[2] != 1]
+    if any(count % 2 for _, _, count in even):
+        raise draw.LayoutError(f"no centroid order for finger counts {[count for _, _, count in pairs]}")
+
+    # half a palindrome with the pairs spread evenly, repeated as often as the counts allow
+    repeats = math.gcd(*(count // 2 for _, _, count in even)) if even else 1
+    units = []
+    for rank, (first, second, count) in enumerate(even):
+        share = count // (2 * repeats)
+        units += [((index + 0.5) / share, rank, [first, second]) for index in range(share)]
+    half = [slot for _, _, unit in sorted(units, key=lambda unit: unit[:2]) for slot in unit]
+    left = (half + half[::-1]) * (repeats // 2) + half * (repeats % 2)
+
+    # one-finger pairs as mirror images in the middle
+    middle = [first for first, _, _ in single] + [second for _, second, _ in reversed(single)]
+    return left + middle + left[::-1]
+
+
+def split_ends(first, second, count):
+    """A matched pair split between the two ends of a row, mirrored: the fingers at the left and at the right."""
+    if count == 1:
+        return [first], [second]
+    if count % 2:
+        raise draw.LayoutError(f"no split of {count} fingers between the row ends")
+    left = [first, second] * (count // 2)
+    return left, left[::-1]
+
+
 def gm_rows(sizes):
     gm = sizes["gm"]
     n1 = finger("nmos", gm["n"], {"d": "outp", "g": "gnp", "s": "vss"})
     n2 = finger("nmos", gm["n"], {"d": "outn", "g": "gnn", "s": "vss"})
     p1 = finger("pmos", gm["p"], {"d": "outp", "g": "gpp", "s": "vdd"})
     p2 = finger("pmos", gm["p"], {"d": "outn", "g": "gpn", "s": "vdd"})
-    if gm["n"]["ng"] != 2 or gm["p"]["ng"] != 4:
-        raise draw.LayoutError(f"gm_ab is drawn for 2 NMOS and 4 PMOS fingers a side, not {gm['n']['ng']} and "
-                               f"{gm['p']['ng']}")
 
-    # pairs in common centroid, neutralization devices at the ends
-    nmos = [n1, n2, n2, n1]
-    pmos = [p1, p2, p2, p1, p1, p2, p2, p1]
+    # pairs in common centroid, neutralization devices split between the ends
+    nmos = centred([(n1, n2, gm["n"]["ng"])])
+    pmos = centred([(p1, p2, gm["p"]["ng"])])
     if gm["neutral_n"]:
-        if gm["neutral_n"]["ng"] != 1 or gm["neutral_p"]["ng"] != 2:
-            raise draw.LayoutError("gm_ab is drawn for neutralization devices of 1 NMOS and 2 PMOS fingers")
         n3 = finger("nmos", gm["neutral_n"], {"d": "outn", "g": "gnp", "s": "outn"})
         n4 = finger("nmos", gm["neutral_n"], {"d": "outp", "g": "gnn", "s": "outp"})
         p3 = finger("pmos", gm["neutral_p"], {"d": "outn", "g": "gpp", "s": "outn"})
         p4 = finger("pmos", gm["neutral_p"], {"d": "outp", "g": "gpn", "s": "outp"})
-        nmos = [n3] + nmos + [n4]
-        pmos = [p3, p4] + pmos + [p4, p3]
+        left, right = split_ends(n3, n4, gm["neutral_n"]["ng"])
+        nmos = left + nmos + right
+        left, right = split_ends(p3, p4, gm["neutral_p"]["ng"])
+        pmos = left + pmos + right
     return [Row("nmos", end_dummies("nmos", nmos, "vss"), up=["outp", None, "outn"], down=["gnp", None, "vss", None, "gnn"]),
             Row("pmos", end_dummies("pmos", pmos, "vdd"), up=["outp", None, "outn"], down=["gpp", None, "vdd", None, "gpn"], well="vdd")]
 
@@ -99,13 +128,10 @@ def load_rows(sizes):
     d4 = finger("pmos", load["diode_p"], {"d": "outn", "g": "gpn", "s": "vdd"})
     c2 = finger("pmos", load["cross_p"], {"d": "outn", "g": "gpp", "s": "vdd"})
     c4 = finger("pmos", load["cross_p"], {"d": "outp", "g": "gpn", "s": "vdd"})
-    counts = {load[key]["ng"] for key in ("diode_n", "cross_n")}, {load[key]["ng"] for key in ("diode_p", "cross_p")}
-    if counts != ({2}, {4}):
-        raise draw.LayoutError("load_ab is drawn for 2 NMOS and 4 PMOS fingers a device")
 
-    # each group mirrored about the row's middle, so all four devices share one centroid
-    nmos = [d1, d3, c1, c3, c3, c1, d3, d1]
-    pmos = [d2, d4, c2, c4, c4, c2, d4, d2] * 2
+    # diode and cross-coupled pairs in one centroid
+    nmos = centred([(d1, d3, load["diode_n"]["ng"]), (c1, c3, load["cross_n"]["ng"])])
+    pmos = centred([(d2, d4, load["diode_p"]["ng"]), (c2, c4, load["cross_p"]["ng"])])
     return [Row("nmos", end_dummies("nmos", nmos, "vss"), up=["outp", None, "outn"], down=["gnp", None, "vss", None, "gnn"]),
             Row("pmos", end_dummies("pmos", pmos, "vdd"), up=["outp", None, "outn"], down=["gpp", None, "vdd", None, "gpn"], well="vdd")]
 
@@ -187,14 +213,18 @@ class Channel:
     def __init__(self, lanes, bottom):
         self.y = {net: bottom + LANE_PITCH * index for index, net in enumerate(lanes) if net}
         self.taps = {net: [] for net in self.y}
+        self.vias = {net: {3: [], 4: []} for net in self.y}
         self.straps = []
         self.bottom = bottom - draw.TRACK // 2
         self.top = bottom + LANE_PITCH * (len(lanes) - 1) + draw.TRACK // 2
 
     def land(self, canvas, metal, net, x):
-        # a strap beside another of its net shares that one's via, since two vias so close break the via rules
-        if not any(abs(x - other) < draw.VIA_SIZE + draw.VIA_SPACE for other in self.taps[net]):
-            canvas.via(3 if metal == 3 else 4, x, self.y[net])
+        # a strap beside another of its net on the same metal shares that one's via, since two vias so close
+        # break the via rules; Metal3 and Metal5 straps land through different vias, so they never share one
+        level = 3 if metal == 3 else 4
+        if not any(abs(x - other) < draw.VIA_SIZE + draw.VIA_SPACE for other in self.vias[net][level]):
+            canvas.via(level, x, self.y[net])
+            self.vias[net][level].append(x)
         self.taps[net].append(x)
 
     def strap(self, canvas, metal, net, x, y_from):

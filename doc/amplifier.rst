@@ -1,0 +1,292 @@
+Amplifier core and its model
+============================
+
+``bpamp`` is sized from a target table by ``outputtanksizer size``. The command reads the table, the sizing
+choices and the gm/ID tables, measures the chosen unit in ngspice, solves the half-circuit model for the targets in
+band 4 at tt and writes ``design/bpamp.json``. ``outputtanksizer netlist`` renders the core from that file with
+Jinja2, and the benches ``ac`` and ``predict`` judge it. This guide describes the core, the model, the sizing and
+the first results. The figures below come from the runs of 2026-12-23 named with each table.
+
+The core
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - part
+     - circuit
+   * - common-gate input
+     - An NMOS a side (L 0.28 um, gm/ID 14) with its source on the input pin at about 0.30 V and its drain on A.
+       Its gate is coupled from the opposite pin through a cap_cmim of five times its C_gg and biased from ``vcg``
+       through a 120 kohm rppd, so the device sees about 1.6 times the pin voltage.
+   * - sinks and sources
+     - An NMOS sink (L 0.5 um, gm/ID 10) under each pin and a PMOS source (L 0.5 um, gm/ID 8) over each A, both
+       mirrored 16 times from the reference current ``ibc``.
+   * - tank
+     - R_L as one rppd across A, C_A and C_B as cap_cmim from each node to vss, besides what the units bring.
+   * - units
+     - Seven ``unit_ab`` in cells of 1, 2 and 4 on ``en1``, ``en2`` and ``en4``.
+   * - common-mode feedback
+     - One amplifier per node pair: a 20 kohm rppd divider, an NMOS pair with a mirror load and a 20 uA tail, and a
+       2 pF cap_cmim on its output. It drives the units' PMOS line of that node (``vbpa`` or ``vbpb``) against
+       ``vcm``. The divider at B is also B's differential DC path.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - port
+     - kind
+     - function
+   * - inp, inn
+     - analog input
+     - differential input, DC set by the common-gate stage
+   * - outp, outn
+     - analog output
+     - the tank nodes A
+   * - en1, en2, en4
+     - digital input
+     - enables of the cells of 1, 2 and 4 units
+   * - pd
+     - digital input
+     - power-down of the units
+   * - ibu, ibc
+     - bias current
+     - reference currents of the units' NMOS line and of the common-gate stage and the CMFB tails
+   * - vcg, vcm
+     - bias voltage
+     - gate line of the common-gate devices and the common-mode reference of A and B
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+
+The bias block, the trim DACs and their codes do not exist yet, so the benches feed ``ibu``, ``ibc``, ``vcg`` and
+``vcm`` from ideal sources at the design's nominal values. The reference currents are drawn from vdd, so the
+supply current includes them. The CMFB loop settles after a 50 mV common-mode step at the input within 4 us in
+bands 1 and 7 at tt, ss_hot and ff_cold (a transient run of the schematic, not a bench of the project).
+
+The model
+---------
+
+The model works on one side of the differential half circuit. The admittance of node A is that of C_A, R_L, the
+sense divider, the PMOS source and the units:
+
+    Y_A = j omega C_A + 1/R_L + 1/R_sense + g_source + n y_AA,on + (7 - n) y_AA,off
+
+and node B likewise. The units enter through their measured admittances. ``outputtanksizer size`` runs one unit with
+A and B held at 0.6 V, its PMOS lines set so that no DC current flows into either node, and sweeps it from 25 MHz
+to 4 GHz with each node pair driven in turn, on and off, at tt, ss_hot and ff_cold. The four admittances y_AA,
+y_AB, y_BA and y_BB then carry G_m1 and G_m2 with their phase, the coupling network, the output losses and the
+load cells' compensation, the neutralization residue and the on and off capacitance of the unit. The gyrator
+reflects B onto A:
+
+    Y_A,eff = Y_A - Y_AB Y_BA / Y_B
+
+The common-gate device is taken from the gm/ID tables at its corner, at the current that its sink mirrors and the
+source voltage that this current sets. Its gate is a capacitive divider of the coupling capacitor, C_gs, C_gd and
+C_gb, so the gate moves with both pins and with the drain. With alpha and beta the gate's share of the pin and of
+the drain voltage, the gain from the pins to A is
+
+    A_v = (g_m (1 - alpha) + g_mb + g_ds + j omega C_gd alpha) / (Y_A,eff + g_ds + g_m beta + j omega C_gd (1 - beta))
+
+and Re(Z_IN) follows from the pin current. The capacitor and rppd values at each corner are the drawn values
+scaled by probes of the kit's cap_cmim and rppd in the same ngspice run. f_BP is the first falling zero of the
+gain's phase between 0.45 and 1.8 times n x 125 MHz, and the bandwidth is taken between the first rising and the
+last falling -3 dB crossing of a sweep from 0.25 to 4 times n x 125 MHz, as the benches take them.
+
+The units of the extracted view are the schematic admittances plus the difference that
+``outputtanksizer unitfigures`` measures between the extracted ``unit_ab`` (``signoff extract``) and its schematic
+at tt. That difference is written to ``design/unit_extracted.json`` and used at every corner.
+
+The sizing
+----------
+
+``outputtanksizer size [TARGETS]`` sizes the core for a target table (default ``targets/bpamp.toml``) with the
+choices of ``design/sizing.toml``:
+
+1. C_A is estimated from the gain, bandwidth and R_IN targets with the common-gate device's output conductance.
+   The targets of 13.5 dB, 130 MHz and 95 ohm need 6.50 pF a side, more than the 5.4 pF of the plan, because the
+   device's g_ds loads A.
+2. The unit is sized by the rules of the study's chosen candidate for that C_A and the chosen C_B/C_A, and its
+   admittances are measured at the three corners.
+3. C_A and C_B beside the units, R_L and the gate width of the common-gate device are solved so that band 4 at tt
+   meets 500 MHz, 13.5 dB, 130 MHz and 95 ohm on the extracted units.
+4. The drawn sizes are rounded to the kit's grids and every band is predicted at every corner on both views. The
+   solve fails if C_B beside the units falls below the 0.25 pF kept for the core's own wiring, or if the band-7
+   swing at 50 mV rms input leaves a device of the common-gate stack out of saturation at ss_hot.
+
+The file names its generator, and the same inputs give the same file. A bad target table or choice file stops the
+command before anything is written.
+
+The chosen C_B/C_A is 1.0. At 0.5, 0.7, 0.8 and 0.9 the seven extracted units bring more capacitance to B than the
+tank can hold with the margin, because each unit adds 229 fF a side of wiring to its 481 fF on the schematic. The
+drawn unit then resonates with C_B/C_A = 0.81 of the totals, since its measured G_m lies below the unit rules'
+target.
+
+.. list-table:: Sized core (``outputtanksizer size``, 2026-12-23)
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - C_A beside the units / in all
+     - 1.655 pF / 6.649 pF a side
+   * - C_B beside the units / in all
+     - 0.371 pF / 5.369 pF a side
+   * - R_L
+     - 394.6 ohm a side (one rppd of 789 ohm across A)
+   * - common-gate device
+     - 166.9 um in 34 fingers, 1.00 mA a side, vcg 0.747 V
+   * - unit capacitance at 125 MHz, A and B
+     - 480.5 fF on the schematic, 710 fF extracted
+
+Acceptance on the schematic
+---------------------------
+
+The ``predict`` bench runs the ``ac`` bench and compares it with the model on the schematic units, because
+``bpamp`` has no layout yet. The table is from ``outputtanksizer core --bench ac`` (each entry model / ngspice).
+
+.. list-table:: tt, schematic
+   :header-rows: 1
+
+   * - band
+     - f_BP MHz
+     - gain dB
+     - bandwidth MHz
+     - Re(Z_IN) ohm
+     - supply mA
+   * - 1
+     - 176.1 / 174.3 (+1.0 %)
+     - 14.59 / 14.54 (+0.6 %)
+     - 151.0 / 151.2 (-0.1 %)
+     - 102.7 / 103.3 (-0.5 %)
+     - 6.20 / 6.18
+   * - 2
+     - 352.1 / 349.6 (+0.7 %)
+     - 14.24 / 14.19 (+0.6 %)
+     - 156.8 / 157.1 (-0.2 %)
+     - 99.7 / 100.3 (-0.7 %)
+     - 9.86 / 9.84
+   * - 3
+     - 527.2 / 524.0 (+0.6 %)
+     - 14.13 / 14.07 (+0.7 %)
+     - 158.6 / 159.0 (-0.2 %)
+     - 96.7 / 97.7 (-1.0 %)
+     - 13.52 / 13.49
+   * - 4
+     - 701.4 / 697.5 (+0.6 %)
+     - 14.22 / 14.15 (+0.8 %)
+     - 156.6 / 157.0 (-0.3 %)
+     - 93.8 / 95.1 (-1.3 %)
+     - 17.18 / 17.14
+   * - 5
+     - 874.8 / 870.4 (+0.5 %)
+     - 14.53 / 14.46 (+0.8 %)
+     - 150.7 / 151.2 (-0.4 %)
+     - 90.8 / 92.5 (-1.8 %)
+     - 20.84 / 20.80
+   * - 6
+     - 1047.4 / 1042.5 (+0.5 %)
+     - 15.09 / 15.00 (+1.0 %)
+     - 141.0 / 141.7 (-0.5 %)
+     - 87.5 / 89.6 (-2.4 %)
+     - 24.50 / 24.45
+   * - 7
+     - 1219.2 / 1213.9 (+0.4 %)
+     - 15.94 / 15.83 (+1.3 %)
+     - 127.6 / 128.4 (-0.7 %)
+     - 83.6 / 86.3 (-3.1 %)
+     - 28.16 / 28.10
+
+At ss_hot the errors lie within 3.6 % and at ff_cold within 4.4 %, both led by Re(Z_IN) in band 7. The schematic
+core resonates about 39 % above n x 125 MHz because its units lack the 229 fF a side of wiring that the external
+capacitors leave room for.
+
+Predicted on the extracted units
+--------------------------------
+
+These are the model's figures for the core as it will be built, untrimmed at the nominal bias
+(``design/bpamp.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 1: f_BP, gain, bandwidth, Re(Z_IN)
+     - band 4
+     - band 7
+     - band-7 supply
+   * - tt
+     - 125.0 MHz, 14.55 dB, 115.4 MHz, 102.8 ohm
+     - 500.0, 13.50, 130.0, 95.0
+     - 873.0, 13.56, 128.8, 88.4
+     - 28.16 mA
+   * - ss_hot
+     - 107.9, 13.99, 107.4, 111.7
+     - 431.5, 11.98, 135.1, 101.2
+     - 752.3, 11.07, 149.3, 93.8
+     - 27.76 mA
+   * - ff_cold
+     - 145.9, 14.95, 127.3, 92.6
+     - 582.8, 14.65, 131.6, 87.2
+     - 1017.1, 15.66, 116.7, 81.8
+     - 28.53 mA
+
+The band-7 supply current is over the 25 mA limit at every corner before the bias block is counted. The large-signal
+study estimated 15.1 mA at tt and 21.0 mA at ss_hot for seven schematic units of the unit sized for C_A = 5.4 pF and
+C_B/C_A = 0.5, with the trimmed current and without the common-gate stage. The sized unit carries 1.70 times that
+unit's G_m, because C_A grew to 6.65 pF and C_B/C_A to 1.0, and the common-gate stage adds 2.0 mA. The band-7 gain
+spreads from 11.1 dB at ss_hot to 15.7 dB at ff_cold, because the losses follow I_D while the compensation follows
+g_m. Both are the subject of the sizing search and the I_Q trim.
+
+Losses at A
+-----------
+
+The model keeps each loss at A apart (tt, extracted units, at f_BP, mS a side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - R_L, divider and PMOS source
+     - common-gate g_ds
+     - units at A, net of their compensation
+     - reflected from B
+     - of which the coupling network
+   * - 1
+     - 2.70
+     - 0.97
+     - 0.31
+     - 0.52
+     - 0.17
+   * - 4
+     - 2.70
+     - 0.97
+     - 0.84
+     - 0.63
+     - 0.34
+   * - 7
+     - 2.70
+     - 0.97
+     - 1.37
+     - 0.05
+     - 0.51
+
+The coupling column is the loss that the coupling capacitors and bias resistors of the units' gates put on A,
+from the gate lead and the resistors' load, with three coupled gates a node for every unit on. A test compares it with an
+.ac run of ideal transconductors within 3 %. The reflected loss falls with n because the residue of the
+neutralization grows as n squared.
+
+Benches
+-------
+
+``ac`` drives the input pins through 1 uF bench capacitors, runs .op for the supply current and .ac from 0.25 to 4
+times n x 125 MHz with 400 points a decade, and prints ``fbp_mhz``, ``fbp_err_pct``, ``gain_db``, ``bw_mhz``,
+``rin_ohm`` and ``idd_ma``. ``predict`` adds the model's figures for the band and prints ``fbp_err_pct``,
+``gain_err_pct``, ``bw_err_pct`` and ``rin_err_pct`` (model over simulation, the gain on the linear scale). The band
+selects the enables through the parameter ``band``. ``outputtanksizer core`` runs either bench over every band and
+corner on the schematic and prints the table above.
+
+Two faults check that the acceptance sees a broken core. ``gml3_one_unit`` builds the cell of four units from one
+unit and ``load_halved`` puts a second R_L in parallel with the first. Each is a patch of the core's template, and
+the rows ``predicted_fbp`` and ``predicted_gain`` must fail with it.

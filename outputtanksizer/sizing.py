@@ -1,0 +1,490 @@
+# First sizing of the amplifier core
+import copy
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import gmid, kit, model, netlist, spice, study, targets, units
+
+ROOT = netlist.ROOT
+CHOICES = ROOT / "design" / "sizing.toml"
+DESIGN = ROOT / "design" / "bpamp.json"
+EXTRACTED = ROOT / "design" / "unit_extracted.json"
+WORK = netlist.BUILD / "size"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+VIEWS = ("schematic", "extracted")
+# unit admittances from 25 MHz to 4 GHz, which covers 0.25 x band 1 to 4 x band 7
+F_LOW, F_HIGH, POINTS = 25e6, 4e9, 40
+PROBE_MIM = 40e-6
+# coupled gates a unit hangs on each node: the NMOS and PMOS gates of one transconductor and the load cell's
+GATES_PER_NODE = 3
+GATE_RESISTOR = (0.5e-6, 7)
+SECTIONS = {
+    "unit": ("candidate", "ratio", "margin_b", "v_node"),
+    "input": ("gm_id", "l", "v_source", "coupling_over_gate", "r_gate", "mirror", "sink_gm_id", "sink_l",
+              "source_gm_id", "source_l"),
+    "passives": ("r_load_width", "r_sense", "r_sense_width", "r_sense_bends"),
+    "cmfb": ("pair_w", "pair_l", "load_w", "load_l", "tail_current", "compensation"),
+    "solve": ("band", "corner", "view"),
+}
+WORDS = {("unit", "candidate"), ("solve", "corner"), ("solve", "view")}
+COUNTS = {("passives", "r_sense_bends"), ("solve", "band"), ("input", "mirror")}
+
+
+class SizingError(Exception):
+    pass
+
+
+def read_choices(path=CHOICES):
+    path = Path(path)
+    try:
+        choices = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read {path}: {error}") from None
+    unknown = sorted(set(choices) - set(SECTIONS))
+    if unknown:
+        raise SizingError(f"{path}: unknown section [{unknown[0]}]")
+    for section, keys in SECTIONS.items():
+        entries = choices.get(section)
+        if not isinstance(entries, dict):
+            raise SizingError(f"{path}: no [{section}] section")
+        extra = sorted(set(entries) - set(keys))
+        if extra:
+            raise SizingError(f"{path}: unknown entry {section}.{extra[0]}")
+        for key in keys:
+            if key not in entries:
+                raise SizingError(f"{path}: no entry {section}.{key}")
+            value = entries[key]
+            if (section, key) in WORDS:
+                if not isinstance(value, str) or not value:
+                    raise SizingError(f"{path}: {section}.{key} must be a name")
+            elif (section, key) in COUNTS:
+                if isinstance(value, bool) or not isinstance(value, int) or value < (0 if key == "r_sense_bends" else 1):
+                    raise SizingError(f"{path}: {section}.{key} must be a whole number, not {value!r}")
+            elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise SizingError(f"{path}: {section}.{key} must be a positive number, not {value!r}")
+    if not 0 < choices["unit"]["ratio"] <= 1:
+        raise SizingError(f"{path}: unit.ratio C_B/C_A must lie in (0, 1]")
+    if choices["solve"]["view"] not in VIEWS:
+        raise SizingError(f"{path}: solve.view must be one of {', '.join(VIEWS)}")
+    if choices["solve"]["corner"] not in CORNERS:
+        raise SizingError(f"{path}: solve.corner must be one of {', '.join(CORNERS)}")
+    model.units_on(choices["solve"]["band"])
+    return choices
+
+
+# unit
+
+def unit_candidate(name, ratio, c_a, unit_cap=(0.0, 0.0), inputs=None):
+    """The study's candidate with its C_A and C_B/C_A set by the sizing."""
+    inputs = copy.deepcopy(inputs or study.read_inputs())
+    if name not in inputs["candidate"]:
+        raise SizingError(f"design/study.toml has no candidate {name!r}")
+    inputs["tank"]["c_a"] = c_a
+    inputs["candidate"][name]["ratio"] = ratio
+    return study.candidate(name, inputs, unit_cap=unit_cap)
+
+
+def design_unit(design, unit_cap=None):
+    """The unit of a sized design, rebuilt from its candidate, C_A and ratio."""
+    unit = design["unit"]
+    cap = unit_cap if unit_cap is not None else (0.0, 0.0)
+    cand = unit_candidate(unit["candidate"], unit["ratio"], unit["c_a"], cap)
+    if json.loads(json.dumps(cand["sizes"])) != unit["sizes"]:
+        raise SizingError("the unit sizes of the design differ from those its candidate gives; size again")
+    return cand
+
+
+def probe(choices):
+    passives, inputs = choices["passives"], choices["input"]
+    return {"mim": PROBE_MIM,
+            "rppd": {"load": study.rppd(500.0, passives["r_load_width"]),
+                     "sense": study.rppd(passives["r_sense"], passives["r_sense_width"], passives["r_sense_bends"]),
+                     "gate": study.rppd(inputs["r_gate"], *GATE_RESISTOR)}}
+
+
+def unit_deck(cand, corner, choices, cells):
+    text = netlist.render("core/unit_y.sp.j2", cand=cand, v_node=choices["unit"]["v_node"], probe=probe(choices),
+                          vdd_max=corner.vdd, points=POINTS, f_low=F_LOW, f_high=F_HIGH)
+    return netlist.simulation_deck(f"unit admittances at {corner.name}", corner, cells, text)
+
+
+UNIT_FIGURES = ("vbpa", "vbpb", "mim_f", "r_load", "r_sense", "r_gate", "idd_on", "idd_off")
+
+
+def read_admittances(folder, figures):
+    folder = Path(folder)
+    states = {}
+    freq = None
+    for state in ("on", "off"):
+        values = {}
+        for drive, other in (("a", "b"), ("b", "a")):
+            path = folder / f"y_{state}_{drive}.txt"
+            try:
+                data = np.loadtxt(path, skiprows=1, ndmin=2)
+            except (OSError, ValueError) as error:
+                raise SizingError(f"cannot read the unit admittances {path}: {error}") from None
+            if data.shape[1] != 5 or data.shape[0] < 2:
+                raise SizingError(f"{path} holds {data.shape[1]} columns, not frequency and two complex values")
+            if freq is None:
+                freq = data[:, 0]
+            elif data.shape[0] != freq.size or not np.allclose(data[:, 0], freq):
+                raise SizingError(f"{path} is not on the frequencies of the other sweeps")
+            values[drive + drive] = data[:, 1] + 1j * data[:, 2]
+            values[other + drive] = data[:, 3] + 1j * data[:, 4]
+        states[state] = values
+    return model.UnitAdmittance(freq, states["on"], states["off"], figures["idd_on"], figures["idd_off"])
+
+
+def measure_units(cand, choices, work, corners=CORNERS, cells=None, tag="schematic"):
+    """Admittances of one unit at each corner, and the kit's passives there."""
+    cells = cells if cells is not None else study.unit_netlist(cand)
+    jobs = [(f"{tag}_{name}", unit_deck(cand, kit.corner(name), choices, cells), UNIT_FIGURES) for name in corners]
+    results = spice.run_many(jobs, Path(work), min(len(jobs), spice.cores()))
+    measured = {}
+    for name in corners:
+        figures = results[f"{tag}_{name}"]
+        measured[name] = {"unit": read_admittances(Path(work) / f"{tag}_{name}", figures), "figures": figures}
+    return measured
+
+
+def read_extracted(path=EXTRACTED):
+    """Extracted-minus-schematic admittances of one unit at tt, from outputtanksizer unitfigures."""
+    try:
+        record = json.loads(Path(path).read_text())
+        freq = np.asarray(record["freq"], float)
+        delta = {state: {key: np.asarray(pairs, float) @ np.array([1, 1j]) for key, pairs in record["delta"][state].items()}
+                 for state in ("on", "off")}
+        idd = record["idd_delta"]
+        unit = record["unit"]
+    except FileNotFoundError:
+        raise SizingError(f"no extracted unit figures at {path}; run 'outputtanksizer unitfigures'") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path} does not hold the unit's extracted admittances: {error}") from None
+    for state in ("on", "off"):
+        for key in ("aa", "ab", "ba", "bb"):
+            if key not in delta[state] or delta[state][key].shape != freq.shape:
+                raise SizingError(f"{path}: y_{key} {state} does not match its frequencies")
+    return {"freq": freq, "delta": delta, "idd": idd, "unit": unit}
+
+
+def extracted_view(unit, extracted):
+    if extracted["freq"].shape != unit.freq.shape or not np.allclose(extracted["freq"], unit.freq):
+        raise SizingError("the extracted unit figures are not on the sizing's frequencies; measure them again")
+    on = {key: unit.on[key] + extracted["delta"]["on"][key] for key in unit.on}
+    off = {key: unit.off[key] + extracted["delta"]["off"][key] for key in unit.off}
+    return model.UnitAdmittance(unit.freq, on, off, unit.idd_on + extracted["idd"]["on"],
+                                unit.idd_off + extracted["idd"]["off"])
+
+
+# common-gate stage
+
+def input_density(choices, process="tt", temp=27.0):
+    stage, v_node = choices["input"], choices["unit"]["v_node"]
+    v_source = stage["v_source"]
+    return gmid.density("sg13_lv_nmos", process, temp, stage["l"], v_node - v_source, v_source,
+                        gm_id=stage["gm_id"])
+
+
+def input_sizes(choices, width, drawn=True):
+    """Devices and bias of the common-gate stage for a gate width; drawn=False keeps the widths continuous."""
+    stage, v_node = choices["input"], choices["unit"]["v_node"]
+    point = input_density(choices)
+    current = point["id"] * width
+    sink = gmid.density("sg13_lv_nmos", "tt", 27.0, stage["sink_l"], stage["v_source"], gm_id=stage["sink_gm_id"])
+    source = gmid.density("sg13_lv_pmos", "tt", 27.0, stage["source_l"], study.NOMINAL_VDD - v_node,
+                          gm_id=stage["source_gm_id"])
+    device = study.device if drawn else (lambda w, l: {"w": w, "l": l, "ng": 1})
+    gate = device(width, stage["l"])
+    sink_device = device(current / sink["id"], stage["sink_l"])
+    source_device = device(current / source["id"], stage["source_l"])
+    mirror = stage["mirror"]
+    c_gate = point["cgg"] * gate["w"]
+    side = study.mim_side(stage["coupling_over_gate"] * c_gate)
+    if drawn:
+        side = round(side / 5e-9) * 5e-9
+    return {
+        "gate": gate, "sink": sink_device, "source": source_device,
+        "reference": study.device(sink_device["w"] / mirror, stage["sink_l"]),
+        "source_reference": study.device(source_device["w"] / mirror, stage["source_l"]),
+        "coupling": {"w": side, "l": side}, "r_gate": study.rppd(stage["r_gate"], *GATE_RESISTOR),
+    }, {"i_input": current, "ibc": current / mirror, "vcg": stage["v_source"] + point["vgs"]}
+
+
+def stage_at(choices, sizes, bias, corner, mim=1.0):
+    c_c = units.mim_capacitance(sizes["coupling"]["w"]) * mim
+    return model.input_stage(dict(sizes, c_c=c_c), bias, corner.process, corner.temp, corner.vdd,
+                             choices["unit"]["v_node"])
+
+
+# tank
+
+def mim_factor(figures):
+    return figures["mim_f"] / units.mim_capacitance(PROBE_MIM)
+
+
+def tank_at(core, stage, extra, figures, probe_sizes):
+    """Per-side tank of the core at one corner from the drawn passives and the probe's corner factors."""
+    mim = mim_factor(figures)
+    load = figures["r_load"] / 500.0
+    sense = figures["r_sense"] / core["r_sense"]
+    c_a = core["c_a_f"] * mim + stage.c_out
+    c_b = core["c_b_f"] * mim
+    g_a = 1 / (core["r_load_side"] * load) + 1 / (core["r_sense"] * sense) + extra["g_source"]
+    g_b = 1 / (core["r_sense"] * sense)
+    return model.Tank(c_a=c_a, c_b=c_b, g_a=g_a, g_b=g_b, idd_fixed=core["idd_fixed"])
+
+
+def fixed_current(bias, choices, unit_bias):
+    """Supply current of the common-gate stage, the references and the two CMFB amplifiers."""
+    return 2 * bias["i_input"] + 2 * bias["ibc"] + unit_bias["iref"] + 2 * choices["cmfb"]["tail_current"]
+
+
+def core_values(c_a, c_b, r_load_side, choices, bias, unit_bias):
+    return {"c_a_f": c_a, "c_b_f": c_b, "r_load_side": r_load_side, "r_sense": choices["passives"]["r_sense"],
+            "idd_fixed": fixed_current(bias, choices, unit_bias)}
+
+
+def drawn(c_a, c_b, r_load_side, choices):
+    """MIM sides and the R_L rppd of the solved values, and the values that they give."""
+    side_a, side_b = round(study.mim_side(c_a) / 5e-9) * 5e-9, round(study.mim_side(c_b) / 5e-9) * 5e-9
+    r_load = study.rppd(2 * r_load_side, choices["passives"]["r_load_width"])
+    return {"c_a": {"w": side_a, "l": side_a}, "c_b": {"w": side_b, "l": side_b}, "r_load": r_load}, (
+        units.mim_capacitance(side_a), units.mim_capacitance(side_b))
+
+
+# solve
+
+def analytic_start(tgt, choices):
+    """C_A, the gate width and R_eff from the target gain, bandwidth and R_IN, the units left out."""
+    gain = 10 ** (tgt.nominal.gain_db / 20)
+    r_in_side = tgt.nominal.input_resistance_ohm / 2
+    g_a = 1 / (gain * r_in_side)
+    point = input_density(choices)
+    k = choices["input"]["coupling_over_gate"] / (1 + choices["input"]["coupling_over_gate"])
+    g_per_m = point["gm"] * (1 + k) + point["gmb"] + point["gds"]
+    width = g_a / (g_per_m * g_a * r_in_side - point["gds"])
+    if width <= 0:
+        raise SizingError("the common-gate device's output conductance leaves no R_IN at the target gain")
+    g_total = g_a + point["gds"] * width
+    return {"c_a": g_total / (2 * math.pi * tgt.nominal.bandwidth_hz), "width": width, "g_a": g_a}
+
+
+def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
+    tgt = tgt or targets.read()
+    choices = choices or read_choices()
+    extracted = extracted if extracted is not None else read_extracted()
+    unit_choice, solve = choices["unit"], choices["solve"]
+    start = analytic_start(tgt, choices)
+    report(f"C_A {start['c_a'] * 1e12:.3f} pF a side from the gain, bandwidth and R_IN targets")
+
+    cand = unit_candidate(unit_choice["candidate"], unit_choice["ratio"], start["c_a"])
+    report(f"unit {cand['name']} at C_B/C_A = {unit_choice['ratio']:g}: measuring its admittances at "
+           f"{', '.join(CORNERS)}")
+    measured = measure_units(cand, choices, Path(work) / "units")
+    views = {"schematic": {name: entry["unit"] for name, entry in measured.items()}}
+    views["extracted"] = {name: extracted_view(unit, extracted) for name, unit in views["schematic"].items()}
+    probe_sizes = probe(choices)
+    band, corner = solve["band"], kit.corner(solve["corner"])
+    unit = views[solve["view"]][corner.name]
+    figures = measured[corner.name]["figures"]
+    f_centre = band * tgt.f_bp1_hz
+
+    def evaluate(c_a, c_b, r_load_side, width):
+        sizes, bias = input_sizes(choices, width, drawn=False)
+        stage, extra = stage_at(choices, sizes, bias, corner, mim_factor(figures))
+        core = core_values(c_a, c_b, r_load_side, choices, bias, cand["bias"])
+        tank = tank_at(core, stage, extra, figures, probe_sizes)
+        return model.band_figures(tank, unit, stage, band, tgt.f_bp1_hz)
+
+    goal = (tgt.nominal.gain_db, tgt.nominal.bandwidth_hz / 1e6, tgt.nominal.input_resistance_ohm)
+
+    def residuals(x):
+        c_a, c_b, r_load_side, width = np.exp(x)
+        try:
+            result = evaluate(c_a, c_b, r_load_side, width)
+        except model.ModelError:
+            return np.full(4, 10.0)
+        return np.array([result["fbp_mhz"] * 1e6 / f_centre - 1, (result["gain_db"] - goal[0]) / 20,
+                         result["bw_mhz"] / goal[1] - 1, result["rin_ohm"] / goal[2] - 1])
+
+    c_unit_a = unit.at("on", "aa", 1e9).imag / (2 * math.pi * 1e9)
+    c_unit_b = unit.at("on", "bb", 1e9).imag / (2 * math.pi * 1e9)
+    c_a0 = max(start["c_a"] - model.UNITS * c_unit_a, 0.2e-12)
+    c_b0 = max(unit_choice["ratio"] * start["c_a"] - model.UNITS * c_unit_b, 0.1e-12)
+    x0 = np.log([c_a0, c_b0, 1 / start["g_a"], start["width"]])
+    solution = least_squares(residuals, x0, diff_step=1e-5, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=400)
+    c_a, c_b, r_load_side, width = np.exp(solution.x)
+    check_room(c_b, unit_choice["margin_b"], unit_choice["ratio"])
+    if np.max(np.abs(solution.fun)) > 1e-3:
+        raise SizingError(f"the model does not reach the targets in band {band}: residuals "
+                          + ", ".join(f"{value:.3g}" for value in solution.fun))
+    report(f"solved at band {band}, {corner.name}, {solve['view']} units: C_A {c_a * 1e12:.3f} pF and C_B "
+           f"{c_b * 1e12:.3f} pF beside the units, R_L {r_load_side:.1f} ohm a side, gate {width * 1e6:.1f} um")
+
+    # predictions with the drawn values
+    passives, (c_a_drawn, c_b_drawn) = drawn(c_a, c_b, r_load_side, choices)
+    r_load_drawn = units_rppd_value(passives["r_load"]) / 2
+    sizes, bias = input_sizes(choices, width)
+    core = core_values(c_a_drawn, c_b_drawn, r_load_drawn, choices, bias, cand["bias"])
+    prediction, operating, breakdown = {}, {}, {}
+    coupling_c = units.mim_capacitance(cand["sizes"]["coupling"]["w"])
+    coupling_r = units_rppd_value(cand["sizes"]["coupling"]["r"])
+    for view, per_corner in views.items():
+        prediction[view] = {}
+        for name in CORNERS:
+            corner_name = kit.corner(name)
+            stage, extra = stage_at(choices, sizes, bias, corner_name, mim_factor(measured[name]["figures"]))
+            operating[name] = {key: round(value, 6) for key, value in extra.items()}
+            tank = tank_at(core, stage, extra, measured[name]["figures"], probe_sizes)
+            rows = {}
+            for number in model.BANDS:
+                row = model.band_figures(tank, per_corner[name], stage, number, tgt.f_bp1_hz)
+                row["idd_ma"] = model.supply_current(tank, per_corner[name], number) * 1e3
+                rows[str(number)] = {key: round(value, 4) for key, value in row.items()}
+            prediction[view][name] = rows
+            if view == solve["view"]:
+                operating[name]["headroom"] = headroom(extra, rows[str(model.UNITS)]["gain_db"],
+                                                       tgt.limits.compression_min_mv, corner_name.vdd,
+                                                       unit_choice["v_node"])
+            if name == "tt":
+                breakdown.setdefault(view, {})
+                for number in model.BANDS:
+                    f_bp = rows[str(number)]["fbp_mhz"] * 1e6
+                    parts = model.losses(tank, per_corner[name], stage, number, f_bp)
+                    g_unit = abs(per_corner[name].at("on", "ba", f_bp))
+                    y_a, y_b, _, _ = model.node_admittances(tank, per_corner[name], number, f_bp)
+                    omega = 2 * math.pi * f_bp
+                    parts["coupling_ms"] = float(model.coupling_conductance(
+                        f_bp, float(np.imag(y_a)) / omega, float(np.imag(y_b)) / omega, number * g_unit,
+                        number * g_unit, coupling_c, coupling_r, gates=number * GATES_PER_NODE)) * 1e3
+                    breakdown[view][str(number)] = {key: round(value, 4) for key, value in parts.items()}
+
+    check_headroom(operating)
+    c_a_total = c_a_drawn + model.UNITS * c_unit_a
+    c_b_total = c_b_drawn + model.UNITS * c_unit_b
+    cmfb = choices["cmfb"]
+    tail = study.device(sizes["reference"]["w"] * cmfb["tail_current"] / bias["ibc"], choices["input"]["sink_l"])
+    compensation = round(study.mim_side(cmfb["compensation"]) / 5e-9) * 5e-9
+    design = {
+        "generator": "outputtanksizer size (targets/bpamp.toml, design/sizing.toml, design/study.toml, "
+                     "design/unit_extracted.json, unit admittances from ngspice)",
+        "target_r_in": tgt.nominal.input_resistance_ohm,
+        "unit": {"candidate": cand["name"], "ratio": unit_choice["ratio"], "c_a": start["c_a"],
+                 "sizes": json.loads(json.dumps(cand["sizes"])), "bias": _plain(cand["bias"]),
+                 "cap_a_ff": round(c_unit_a * 1e15, 2), "cap_b_ff": round(c_unit_b * 1e15, 2),
+                 "view": solve["view"]},
+        "core": {
+            **passives,
+            "input": {key: sizes[key] for key in ("gate", "sink", "source", "reference", "source_reference",
+                                                  "coupling", "r_gate")},
+            "bias": {"unit_reference": cand["bias"]["reference"]},
+            "cmfb": {"sense": study.rppd(choices["passives"]["r_sense"], choices["passives"]["r_sense_width"],
+                                         choices["passives"]["r_sense_bends"]),
+                     "pair": study.device(cmfb["pair_w"], cmfb["pair_l"]),
+                     "load": study.device(cmfb["load_w"], cmfb["load_l"]),
+                     "tail": tail, "comp": {"w": compensation, "l": compensation}},
+        },
+        "values": {"c_a_ext_pf": round(c_a_drawn * 1e12, 4), "c_b_ext_pf": round(c_b_drawn * 1e12, 4),
+                   "c_a_total_pf": round(c_a_total * 1e12, 4), "c_b_total_pf": round(c_b_total * 1e12, 4),
+                   "ratio": round(c_b_total / c_a_total, 4), "r_load_ohm": round(r_load_drawn, 2)},
+        "bias": {"ibu": cand["bias"]["iref"], "ibc": bias["ibc"], "vcg": round(bias["vcg"], 6),
+                 "vcm": unit_choice["v_node"], "i_input": bias["i_input"]},
+        "operating_point": operating,
+        "prediction": prediction,
+        "losses_tt": breakdown,
+    }
+    return design
+
+
+def headroom(point, gain_db, compression_mv, vdd, v_node):
+    """Saturation margins of the common-gate stack with the band-7 swing at the compression limit."""
+    v_in = compression_mv * 1e-3 * math.sqrt(2) / 2
+    v_out = v_in * 10 ** (gain_db / 20)
+    v_source = point["v_source"]
+    return {"sink_v": round(v_source - v_in - point["sink_vdsat"], 4),
+            "gate_v": round(v_node - v_source - v_out - point["vdsat"], 4),
+            "source_v": round(vdd - v_node - v_out - point["source_vdsat"], 4),
+            "swing_mv": round(v_out * 1e3, 1)}
+
+
+def check_headroom(operating, corner="ss_hot"):
+    """Every device of the common-gate stack must stay in saturation at the slow corner under signal."""
+    short = {key: value for key, value in operating[corner]["headroom"].items()
+             if key.endswith("_v") and value < 0}
+    if short:
+        raise SizingError(f"at {corner} the band-7 swing leaves " + ", ".join(
+            f"the {key[:-2]} {-value * 1e3:.0f} mV short of saturation" for key, value in short.items()))
+
+
+def check_room(c_b, margin, ratio):
+    """C_B beside the units must hold the margin kept for the core's own wiring."""
+    if c_b < margin:
+        raise SizingError(f"C_B/C_A = {ratio:g} leaves {c_b * 1e12:.3f} pF at B beside the units, "
+                          f"less than the {margin * 1e12:.2f} pF kept for the core's wiring")
+
+
+def units_rppd_value(r):
+    """Resistance of a drawn rppd by the same formula that units.rppd_length inverts."""
+    weff = r["w"] + units.RPPD_DELTA_W
+    leff = r["l"] * (r["b"] + 1) + (2 / units.RPPD_KAPPA * weff + units.RPPD_POLY_SPACE) * r["b"]
+    return 2 * units.RPPD_HEAD / r["w"] + leff * units.RPPD_SHEET / weff
+
+
+def _plain(values):
+    return {key: value for key, value in values.items() if not isinstance(value, dict)}
+
+
+def write(design, path=DESIGN):
+    Path(path).write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
+    return Path(path)
+
+
+def load(path=DESIGN):
+    try:
+        design = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SizingError(f"no sized design at {path}; run 'outputtanksizer size' first") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path} is not valid JSON: {error}") from None
+    for key in ("unit", "core", "bias", "prediction", "values"):
+        if key not in design:
+            raise SizingError(f"{path} has no '{key}' section")
+    return design
+
+
+# extracted unit
+
+def measure_extracted(cand, choices, netlist_path, work=WORK / "extracted", path=EXTRACTED):
+    """Admittances of the extracted unit less those of its schematic, at tt, written for the sizing."""
+    try:
+        cells = Path(netlist_path).read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read the extracted unit {netlist_path}: {error}") from None
+    if ".subckt unit_ab " not in cells:
+        raise SizingError(f"{netlist_path} holds no subcircuit unit_ab")
+    schematic = measure_units(cand, choices, work, corners=("tt",), tag="schematic")["tt"]["unit"]
+    extracted = measure_units(cand, choices, work, corners=("tt",), cells=cells, tag="extracted")["tt"]["unit"]
+    delta = {}
+    for state in ("on", "off"):
+        ours, theirs = getattr(schematic, state), getattr(extracted, state)
+        delta[state] = {key: [[float(value.real), float(value.imag)] for value in theirs[key] - ours[key]]
+                        for key in ("aa", "ab", "ba", "bb")}
+    record = {
+        "generator": f"outputtanksizer unitfigures ({Path(netlist_path).name} against the schematic of the same "
+                     "unit, tt)",
+        "unit": {"candidate": cand["name"], "ratio": cand["ratio"], "sizes": json.loads(json.dumps(cand["sizes"]))},
+        "freq": [float(value) for value in schematic.freq],
+        "delta": delta,
+        "idd_delta": {"on": extracted.idd_on - schematic.idd_on, "off": extracted.idd_off - schematic.idd_off},
+        "cap_ff": {view: {node: round(unit.at("on", node + node, 125e6).imag / (2 * math.pi * 125e6) * 1e15, 2)
+                          for node in ("a", "b")} for view, unit in (("schematic", schematic),
+                                                                     ("extracted", extracted))},
+    }
+    Path(path).write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return record

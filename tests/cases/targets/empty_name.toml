@@ -1,0 +1,23 @@
+# Target table with an empty name
+name = ""
+
+[bands]
+f_bp1_hz = 125e6
+count = 7
+
+[limits]
+fbp_error_pct = 5.0
+gain_min_db = 12.0
+bandwidth_max_hz = 160e6
+input_resistance_min_ohm = 60.0
+input_resistance_max_ohm = 110.0
+compression_min_mv = 50.0
+supply_current_max_ma = 25.0
+
+[nominal]
+fbp_error_pct = 1.0
+gain_db = 13.5
+bandwidth_hz = 130e6
+input_resistance_ohm = 95.0
+compression_mv = 55.0
+supply_current_ma = 23.0

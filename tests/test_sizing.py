@@ -1,0 +1,220 @@
+# Sizing, core netlist and core benches
+import json
+import math
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from outputtanksizer import cli, core, model, sizing, targets
+
+DEFAULT = sizing.CHOICES.read_text()
+
+
+def choices_with(tmp_path, old, new):
+    assert old in DEFAULT, old
+    path = tmp_path / "sizing.toml"
+    path.write_text(DEFAULT.replace(old, new, 1))
+    return path
+
+
+# sizing choices
+
+def test_default_choices_read():
+    choices = sizing.read_choices()
+    assert choices["solve"]["band"] == 4 and choices["solve"]["view"] == "extracted"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[cmfb]", "[cmfb_amplifier]", "unknown section"),
+    ("ratio = ", "rate = ", "unknown entry unit.rate"),
+    ("mirror = 16", "mirror = 16.5", "whole number"),
+    ("gm_id = 14.0", "gm_id = -14.0", "positive number"),
+    ("gm_id = 14.0", "gm_id = true", "positive number"),
+    ("gm_id = 14.0", 'gm_id = "14"', "positive number"),
+    ("gm_id = 14.0", "gm_id = nan", "positive number"),
+    ('view = "extracted"', 'view = "drawn"', "solve.view"),
+    ('corner = "tt"', 'corner = "nokit_tt"', "solve.corner"),
+    ("band = 4", "band = 8", "band"),
+    ("[solve]", "[solved]", "unknown section"),
+    ("compensation = 2e-12", "", "no entry cmfb.compensation"),
+    ("v_node = 0.6", "v_node = [", "cannot read"),
+])
+def test_bad_choices_fail(tmp_path, old, new, message):
+    path = choices_with(tmp_path, old, new)
+    with pytest.raises((sizing.SizingError, model.ModelError), match=message):
+        sizing.read_choices(path)
+
+
+def test_ratio_just_past_one_fails(tmp_path):
+    text = re.sub(r"^ratio = \S+", "ratio = 1.0001", DEFAULT, flags=re.M)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="ratio"):
+        sizing.read_choices(path)
+
+
+def test_missing_choices_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.read_choices(tmp_path / "none.toml")
+
+
+def test_room_at_b_just_past_the_margin():
+    sizing.check_room(0.25e-12, 0.25e-12, 1.0)
+    with pytest.raises(sizing.SizingError, match="leaves 0.249 pF"):
+        sizing.check_room(0.249e-12, 0.25e-12, 1.0)
+
+
+# extracted unit figures and measured admittances
+
+def test_extracted_figures_read():
+    record = sizing.read_extracted()
+    assert record["freq"].size > 10
+    assert set(record["delta"]) == {"on", "off"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no extracted unit figures"),
+    ("{", "does not hold"),
+    ('{"freq": [1, 2], "delta": {}, "idd_delta": {}, "unit": {}}', "does not hold"),
+])
+def test_garbled_extracted_figures_fail(tmp_path, text, message):
+    path = tmp_path / "unit_extracted.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_extracted(path)
+
+
+def test_extracted_figures_of_other_length_fail(tmp_path):
+    record = json.loads(sizing.EXTRACTED.read_text())
+    record["delta"]["on"]["ab"] = record["delta"]["on"]["ab"][:-1]
+    path = tmp_path / "unit_extracted.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(sizing.SizingError, match="y_ab on"):
+        sizing.read_extracted(path)
+
+
+def test_garbled_admittance_file_fails(tmp_path):
+    for state in ("on", "off"):
+        for drive in ("a", "b"):
+            (tmp_path / f"y_{state}_{drive}.txt").write_text("frequency a a b b\n1e8 1 2 3 4\n2e8 1 2 3 4\n")
+    figures = {"idd_on": 1e-3, "idd_off": 0.0}
+    sizing.read_admittances(tmp_path, figures)
+    (tmp_path / "y_off_b.txt").write_text("frequency a a b b\n1e8 1 2 3\n2e8 1 2 3\n")
+    with pytest.raises(sizing.SizingError, match="y_off_b"):
+        sizing.read_admittances(tmp_path, figures)
+    (tmp_path / "y_off_b.txt").unlink()
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.read_admittances(tmp_path, figures)
+
+
+# the sized design
+
+def test_size_gives_the_committed_design(tmp_path):
+    print("sizing the default target table")
+    design = sizing.size(work=tmp_path, report=print)
+    written = sizing.write(design, tmp_path / "bpamp.json")
+    assert written.read_text() == sizing.DESIGN.read_text()
+
+
+def test_size_writes_nothing_for_a_bad_target_table(tmp_path):
+    bad = tmp_path / "targets.toml"
+    bad.write_text(targets.TARGETS.read_text().replace("gain_db = 13.5", "gain_db = 11.5"))
+    output = tmp_path / "bpamp.json"
+    assert cli.main(["size", str(bad), "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_design_records_its_generator_and_every_band():
+    design = sizing.load()
+    assert design["generator"].startswith("outputtanksizer size")
+    for view in sizing.VIEWS:
+        for corner in sizing.CORNERS:
+            assert sorted(design["prediction"][view][corner]) == [str(band) for band in model.BANDS]
+
+
+def test_design_prediction_meets_the_targets_in_the_solved_band():
+    design = sizing.load()
+    choices = sizing.read_choices()
+    row = design["prediction"][choices["solve"]["view"]][choices["solve"]["corner"]][str(choices["solve"]["band"])]
+    nominal = targets.read().nominal
+    assert row["gain_db"] == pytest.approx(nominal.gain_db, abs=0.1)
+    assert row["bw_mhz"] == pytest.approx(nominal.bandwidth_hz / 1e6, rel=0.01)
+    assert row["rin_ohm"] == pytest.approx(nominal.input_resistance_ohm, rel=0.01)
+    assert abs(row["fbp_err_pct"]) < 0.5
+
+
+# core netlist and benches
+
+def test_core_holds_seven_units_in_cells_of_one_two_and_four():
+    text = core.cells(sizing.load())
+    units = re.findall(r"^Xu\d+ .* (en\d) pd vdd vss unit_ab$", text, re.M)
+    assert units == ["en1", "en2", "en2", "en4", "en4", "en4", "en4"]
+    assert ".subckt bpamp inp inn outp outn en1 en2 en4 pd ibu ibc vcg vcm vdd vss" in text
+    assert " m=" not in text
+
+
+@pytest.mark.parametrize("band", list(model.BANDS))
+def test_enables_follow_the_bits_of_the_band(band):
+    deck = core.bench(sizing.load(), "ac")
+    expressions = dict(re.findall(r"^Ven(\d) en\d 0 \{vdd \* (.+)\}$", deck, re.M))
+    assert sorted(expressions) == ["1", "2", "4"]
+    for bit, expression in expressions.items():
+        value = eval(expression.replace("floor", "math.floor"), {"math": math, "band": band})
+        assert value == (band // int(bit)) % 2
+
+
+def test_predict_deck_holds_the_model_in_band_order():
+    design = sizing.load()
+    deck = core.bench(design, "predict")
+    values = re.search(r"^compose model_gain_db values (.+)$", deck, re.M).group(1).split()
+    expected = [design["prediction"][core.PREDICT_VIEW]["tt"][str(band)]["gain_db"] for band in model.BANDS]
+    assert [float(value) for value in values] == expected
+    for figure in core.PREDICT_FIGURES:
+        assert f'echo "{figure} = ' in deck
+
+
+def test_ac_deck_searches_only_near_the_band():
+    deck = core.bench(sizing.load(), "ac")
+    assert f"let f_from = {model.WINDOW[0]} * f_centre" in deck
+    assert f"let f_to = {model.WINDOW[1]} * f_centre" in deck
+    assert "meas ac fbp when phase=0 fall=1 from=$&f_from to=$&f_to" in deck
+
+
+# the model against ngspice
+
+def test_model_agrees_with_the_schematic_at_tt(tmp_path):
+    design = sizing.load()
+    print("running the predict bench in seven bands at tt")
+    results = core.run(design, ["tt"], work=tmp_path, name="predict")
+    print(core.table(design, results, "tt"))
+    assert core.disagreements(design, results, 15) == []
+    for band in model.BANDS:
+        figures = results[f"predict_tt_b{band}"]
+        for key in ("fbp_err_pct", "gain_err_pct", "bw_err_pct", "rin_err_pct"):
+            assert abs(figures[key]) <= 15, (band, key)
+
+
+def test_disagreements_just_past_the_limit():
+    design = {"prediction": {core.PREDICT_VIEW: {"tt": {"4": {"fbp_mhz": 115.1, "gain_db": 10.0, "bw_mhz": 100.0,
+                                                             "rin_ohm": 100.0}}}}}
+    inside = {"ac_tt_b4": {"fbp_mhz": 100.0, "gain_db": 10.0, "bw_mhz": 86.97, "rin_ohm": 115.0}}
+    outside = core.disagreements(design, inside, 15.0)
+    assert [line.split(":")[0] for line in outside] == ["tt band 4 fbp_mhz"]
+    # a gain 1.214 dB high is just past 15 % on the linear scale, 1.213 dB just inside
+    for offset, count in ((1.214, 1), (1.213, 0)):
+        simulated = {"ac_tt_b4": {"fbp_mhz": 115.1, "gain_db": 10.0 - offset, "bw_mhz": 100.0, "rin_ohm": 100.0}}
+        assert len(core.disagreements(design, simulated, 15.0)) == count
+
+
+def test_disagreements_fail_on_a_missing_or_failed_run():
+    design = {"prediction": {core.PREDICT_VIEW: {"tt": {"1": {"fbp_mhz": 1.0, "gain_db": 1.0, "bw_mhz": 1.0,
+                                                             "rin_ohm": 1.0}}}}}
+    with pytest.raises(sizing.SizingError, match="no runs"):
+        core.disagreements(design, {}, 15.0)
+    with pytest.raises(sizing.SizingError, match="no bw_mhz"):
+        core.disagreements(design, {"ac_tt_b1": {"fbp_mhz": 1.0, "gain_db": 1.0, "rin_ohm": 1.0}}, 15.0)
+    with pytest.raises(sizing.SizingError, match="did not run"):
+        core.disagreements(design, {"ac_tt_b1": {"error": "did not run"}}, 15.0)

@@ -9,13 +9,13 @@ The tool uses the kit's `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim` de
 On a machine with the tools below, two commands do all the set-up from a fresh clone:
 
 ```
-make build    # installs the package, sweeps the gm/ID tables and builds every netlist and layout
+make build    # installs the package, sweeps the gm/ID tables, sizes bpamp for targets/bpamp.toml and builds every netlist and layout
 make test     # installs, builds and runs the tests
 ```
 
 `make install`, which both run first, makes a virtual environment `.venv` in the checkout from the `python3` on your PATH and installs the package and its Python dependencies there, KLayout's `klayout` module among them. Nothing is installed into the machine's own Python, so a distribution's Python that refuses such installs (PEP 668) serves as well. Debian and Ubuntu need their `python3-venv` package for it. Every Make target, `.ci/run` and the scripts in `signoff/*.toml` use `.venv/bin/python`. To call the commands below yourself, run `. .venv/bin/activate` first.
 
-The main job writes `build/gmid/`, `build/netlist/`, `build/benches/` and `build/gds/`. The netlist of the chosen class-AB unit and the study's benches are rendered from `design/study.toml` and `design/study.json`. Nothing under build/ is committed. A first build sweeps the gm/ID tables in 30 ngspice runs, which took 113 s with the build held to 2 cores (run of 2026-12-22 in doc/gmid_tables.rst). Later builds skip the tables that are up to date.
+The main job sizes the amplifier for the default target table `targets/bpamp.toml` into `design/bpamp.json`, and writes `build/gmid/`, `build/netlist/`, `build/benches/` and `build/gds/`. The core, its unit and every bench are rendered from `design/bpamp.json`, whose unit follows the rules of the study's chosen candidate in `design/study.toml`. Nothing under build/ is committed. A first build sweeps the gm/ID tables in 30 ngspice runs, which took 113 s with the build held to 2 cores (run of 2026-12-22 in doc/gmid_tables.rst). Later builds skip the tables that are up to date.
 
 | tool | used for |
 |---|---|
@@ -43,7 +43,10 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|
 | `outputtanksizer tables` | sweeps the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every section of cornerMOSlv at -40, 27 and 85 C into `build/gmid/`; `--plot` writes the design charts, `--accuracy N` compares the lookup with ngspice at N points |
 | `outputtanksizer handcalc` | sizes the first class-A unit from ngspice operating points at tt and writes `design/units.json`, which the study's `class_a` candidate uses |
-| `outputtanksizer netlist` | renders the netlists of the chosen unit (`unit_ab`, `gm_ab`, `load_ab`), its benches and the study benches from `design/study.json` |
+| `outputtanksizer size [TARGETS]` | sizes the amplifier core for a target table (default `targets/bpamp.toml`) with the choices of `design/sizing.toml`, and writes `design/bpamp.json` with every size and the model's figures per band, corner and view |
+| `outputtanksizer unitfigures` | measures the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) against its schematic and writes `design/unit_extracted.json`, which the sizing reads |
+| `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's |
+| `outputtanksizer netlist` | renders the netlists of the core `bpamp`, its unit (`unit_ab`, `gm_ab`, `load_ab`), their benches and the study benches from `design/bpamp.json` |
 | `outputtanksizer layout` | draws the GDS of `gm_ab`, `load_ab` and `unit_ab` |
 | `outputtanksizer build` | both of the above |
 | `outputtanksizer check GDS...` | finds in each GDS the contacted p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
@@ -61,4 +64,5 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | doc/gmid_tables.rst | the gm/ID tables, their lookup and its accuracy |
 | doc/unit_cells.rst | the chosen class-AB unit, its transconductor and load cell, their layout and their figures before and after extraction |
 | doc/large_signal_study.rst | the large-signal study that chose the class-AB unit, with its benches and figures |
+| doc/amplifier.rst | the amplifier core, its model and sizing, and the model's acceptance against ngspice |
 | doc/design_review.rst | the findings of the plan's reviews, with the test or run that covers each one |
