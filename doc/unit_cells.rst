@@ -174,87 +174,60 @@ the twelve coupling gates, which the coupling carries to the node almost whole, 
 nodes themselves, the bottom plates of the three coupling capacitors on each node among it. With every wiring
 capacitance deleted the unit adds 319.5 fF, so the drain areas of the single-finger layout add 4 fF.
 
-This breaks the tank budget of the study. Seven units bring 3.37 pF to B, more than C_B = 2.7 pF, so C_B/C_A = 0.5
-cannot be built with this unit even before the tank capacitor. The sizing of the next issue must take the unit's
-capacitance from the extracted netlist and either raise C_B/C_A or shrink the coupling capacitors and their bottom
-plates. It is listed as ``outputtanksizer:miss:unit_extracted_capacitance`` in ``signoff/pending``.
+Seven such units would bring 3.37 pF to B, more than the study's C_B of 2.7 pF. The sizing therefore takes the
+unit's capacitance from the extracted netlist (``outputtanksizer unitfigures``) and chose C_B/C_A = 1.0, where seven
+extracted units leave 0.37 pF a side at B (the amplifier guide, section "The sizing").
 
 The study's benches on the extracted units
 ------------------------------------------
 
-signoff runs the study's tank and kick benches on seven extracted units. Their tank capacitors are sized for the
-schematic unit, so each node carries the extra capacitance of seven units, and the band-4 trim raises the reference
-current to make up for it. The schematic figures are those of the study run in "Large-signal study of the unit", section "Results".
+signoff runs the study's tank, kick and offset benches on seven extracted units of the sized design. The tank is the
+design's own (C_A and C_B beside the units and R_L of ``design/bpamp.json``), driven by an ideal current of
+v_in / 95 ohm in place of the common-gate stage, with bench-only common-mode integrators and the band-4 trim of the
+reference current. The figures below come from ``signoff sim signoff/bpamp.toml study_tank_b7`` (and ``_b1``) on
+2026-12-23.
 
-.. list-table:: Band 7 after the band-4 trim
+.. list-table:: After the band-4 trim, extracted units
    :header-rows: 1
 
    * - corner
-     - netlist
      - reference current
-     - current of seven units
+     - current of seven units, band 7
      - f_BP7
-     - gain
-     - bandwidth
-     - 1 dB compression
+     - gain, band 7
+     - bandwidth, band 7
+     - 1 dB compression, band 7
+     - gain and compression, band 1
    * - tt
-     - schematic
-     - 216 uA
-     - 15.1 mA
-     - 871.0 MHz
-     - 12.3 dB
-     - 150 MHz
-     - 40.1 mV
-   * - tt
-     - extracted
-     - 394 uA
-     - 26.9 mA
-     - 870.7 MHz
-     - 9.4 dB
-     - 172 MHz
-     - 54.0 mV
+     - 354 uA
+     - 24.8 mA
+     - 873.1 MHz
+     - 14.9 dB
+     - 91 MHz
+     - 30.2 mV
+     - 16.2 dB, 55.7 mV
    * - ss_hot
-     - schematic
-     - 309 uA
-     - 21.0 mA
-     - 866.0 MHz
-     - 9.0 dB
-     - 206 MHz
-     - 43.2 mV
-   * - ss_hot
-     - extracted
-     - 859 uA
-     - 52.7 mA
-     - 820.6 MHz
-     - -2.4 dB
-     - 603 MHz
-     - none up to 120 mV
+     - 487 uA
+     - 33.2 mA
+     - 869.1 MHz
+     - 10.2 dB
+     - 149 MHz
+     - 41.4 mV
+     - 15.8 dB, 41.7 mV
    * - ff_cold
-     - schematic
-     - 154 uA
-     - 11.2 mA
-     - 872.7 MHz
-     - 13.2 dB
-     - 144 MHz
-     - 41.2 mV
-   * - ff_cold
-     - extracted
-     - 272 uA
-     - 19.1 mA
-     - 872.5 MHz
-     - 11.5 dB
-     - 143 MHz
-     - 52.4 mV
+     - 260 uA
+     - 18.8 mA
+     - 874.4 MHz
+     - 17.1 dB
+     - 73 MHz
+     - 26.1 mV
+     - 15.8 dB, 65.8 mV
 
-At ss_hot the trim drives the units out of their operating range: the band-7 tank has no gain left and f_BP7 stays 6 %
-low. The reference current of the schematic rows is that of the study's own tank runs. At tt and ff_cold the compression point passes 50 mV only because the band-7 gain fell with the larger
-capacitance. In band 1 the extracted units give 11.8 dB and 88 mV at tt, 8.4 dB at ss_hot and 11.5 dB and 116 mV at
-ff_cold. The compression and band rows of signoff read "not measured" because the post step refuses the ss_hot runs,
-whose gain does not fall by 1 dB up to 120 mV.
-
-Both kicks still decay on the extracted units. The common-mode decay figure is 0.0037 to 0.0148 in band 1 and 0.0023
-to 0.0064 in band 7, and the differential one 0.00056 to 0.0027 in band 7 (0.5 or more fails). The node-B offset with
-mismatch is 38.3 mV in band 1 and 16.0 mV in band 7 at one sigma, against 27.6 and 14.0 mV on the schematic.
+The ideal drive leaves out the common-gate device's output conductance, about 1 mS a side, so this tank has more gain
+and less bandwidth than the core. In the same run the common-mode kicks decay to 0.0061 to 0.0129 of their first
+window in band 1 and 0.0032 to 0.0064 in band 7, the differential one to 0.00039 to 0.00050 in band 7 (0.5 or more
+fails), and the node-B offset with mismatch is 21.1 mV in band 1 and 13.7 mV in band 7 at one sigma (signoff run of
+2026-12-23).
 
 Layout
 ------

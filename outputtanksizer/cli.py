@@ -91,6 +91,9 @@ def report_design(design):
             for band, row in bands.items():
                 lines.append(f"{view:10s} {corner:8s} {band:>4s} {row['fbp_mhz']:9.1f} {row['gain_db']:8.2f} "
                              f"{row['bw_mhz']:7.1f} {row['rin_ohm']:8.1f} {row['idd_ma']:6.2f}")
+    for view, picks in design["worst"].items():
+        lines.append(f"{view}: " + ", ".join(f"{name.replace('_', ' ')} {pick['value']:g} at {pick['where']}"
+                                             for name, pick in picks.items()))
     return "\n".join(lines)
 
 

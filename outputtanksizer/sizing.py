@@ -398,6 +398,7 @@ def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
         "operating_point": operating,
         "prediction": prediction,
         "losses_tt": breakdown,
+        "worst": {view: worst_cases(rows) for view, rows in prediction.items()},
     }
     return design
 
@@ -420,6 +421,18 @@ def check_headroom(operating, corner="ss_hot"):
     if short:
         raise SizingError(f"at {corner} the band-7 swing leaves " + ", ".join(
             f"the {key[:-2]} {-value * 1e3:.0f} mV short of saturation" for key, value in short.items()))
+
+
+def worst_cases(per_corner):
+    """Corner and band of the least gain, the widest bandwidth, both ends of Re(Z_IN) and the highest current."""
+    flat = {f"{corner} band {band}": row for corner, bands in per_corner.items() for band, row in bands.items()}
+    picks = {"least_gain": ("gain_db", "min"), "widest_bandwidth": ("bw_mhz", "max"),
+             "least_rin": ("rin_ohm", "min"), "greatest_rin": ("rin_ohm", "max"), "greatest_current": ("idd_ma", "max")}
+    result = {}
+    for name, (figure, sense) in picks.items():
+        key = model.worst({key: row[figure] for key, row in flat.items()}, sense)
+        result[name] = {"where": key, "value": flat[key][figure]}
+    return result
 
 
 def check_room(c_b, margin, ratio):

@@ -218,3 +218,15 @@ def test_disagreements_fail_on_a_missing_or_failed_run():
         core.disagreements(design, {"ac_tt_b1": {"fbp_mhz": 1.0, "gain_db": 1.0, "rin_ohm": 1.0}}, 15.0)
     with pytest.raises(sizing.SizingError, match="did not run"):
         core.disagreements(design, {"ac_tt_b1": {"error": "did not run"}}, 15.0)
+
+
+def test_worst_cases_in_both_orders():
+    low = {"fbp_mhz": 1.0, "gain_db": 11.0, "bw_mhz": 150.0, "rin_ohm": 70.0, "idd_ma": 27.0}
+    high = {"fbp_mhz": 1.0, "gain_db": 14.0, "bw_mhz": 120.0, "rin_ohm": 105.0, "idd_ma": 24.0}
+    for rows in ({"tt": {"7": high}, "ss_hot": {"7": low}}, {"ss_hot": {"7": low}, "tt": {"7": high}}):
+        picks = sizing.worst_cases(rows)
+        assert picks["least_gain"]["where"] == "ss_hot band 7"
+        assert picks["widest_bandwidth"]["where"] == "ss_hot band 7"
+        assert picks["least_rin"]["where"] == "ss_hot band 7"
+        assert picks["greatest_rin"]["where"] == "tt band 7"
+        assert picks["greatest_current"]["where"] == "ss_hot band 7"
