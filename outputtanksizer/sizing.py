@@ -20,6 +20,7 @@ VIEWS = ("schematic", "extracted")
 # unit admittances from 25 MHz to 4 GHz, which covers 0.25 x band 1 to 4 x band 7
 F_LOW, F_HIGH, POINTS = 25e6, 4e9, 40
 PROBE_MIM = 40e-6
+PROBE_LOAD = 500.0
 # coupled gates a unit hangs on each node: the NMOS and PMOS gates of one transconductor and the load cell's
 GATES_PER_NODE = 3
 GATE_RESISTOR = (0.5e-6, 7)
@@ -103,7 +104,7 @@ def design_unit(design, unit_cap=None):
 def probe(choices):
     passives, inputs = choices["passives"], choices["input"]
     return {"mim": PROBE_MIM,
-            "rppd": {"load": study.rppd(500.0, passives["r_load_width"]),
+            "rppd": {"load": study.rppd(PROBE_LOAD, passives["r_load_width"]),
                      "sense": study.rppd(passives["r_sense"], passives["r_sense_width"], passives["r_sense_bends"]),
                      "gate": study.rppd(inputs["r_gate"], *GATE_RESISTOR)}}
 
@@ -228,10 +229,10 @@ def mim_factor(figures):
     return figures["mim_f"] / units.mim_capacitance(PROBE_MIM)
 
 
-def tank_at(core, stage, extra, figures, probe_sizes):
+def tank_at(core, stage, extra, figures):
     """Per-side tank of the core at one corner from the drawn passives and the probe's corner factors."""
     mim = mim_factor(figures)
-    load = figures["r_load"] / 500.0
+    load = figures["r_load"] / PROBE_LOAD
     sense = figures["r_sense"] / core["r_sense"]
     c_a = core["c_a_f"] * mim + stage.c_out
     c_b = core["c_b_f"] * mim
@@ -289,7 +290,10 @@ def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
     measured = measure_units(cand, choices, Path(work) / "units")
     views = {"schematic": {name: entry["unit"] for name, entry in measured.items()}}
     views["extracted"] = {name: extracted_view(unit, extracted) for name, unit in views["schematic"].items()}
-    probe_sizes = probe(choices)
+    same_unit = extracted["unit"].get("sizes") == json.loads(json.dumps(cand["sizes"]))
+    if not same_unit:
+        report("the extracted unit figures were measured on a unit of other sizes; draw, extract and run "
+               "'outputtanksizer unitfigures' again")
     band, corner = solve["band"], kit.corner(solve["corner"])
     unit = views[solve["view"]][corner.name]
     figures = measured[corner.name]["figures"]
@@ -299,7 +303,7 @@ def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
         sizes, bias = input_sizes(choices, width, drawn=False)
         stage, extra = stage_at(choices, sizes, bias, corner, mim_factor(figures))
         core = core_values(c_a, c_b, r_load_side, choices, bias, cand["bias"])
-        tank = tank_at(core, stage, extra, figures, probe_sizes)
+        tank = tank_at(core, stage, extra, figures)
         return model.band_figures(tank, unit, stage, band, tgt.f_bp1_hz)
 
     goal = (tgt.nominal.gain_db, tgt.nominal.bandwidth_hz / 1e6, tgt.nominal.input_resistance_ohm)
@@ -329,19 +333,19 @@ def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
 
     # predictions with the drawn values
     passives, (c_a_drawn, c_b_drawn) = drawn(c_a, c_b, r_load_side, choices)
-    r_load_drawn = units_rppd_value(passives["r_load"]) / 2
+    r_load_drawn = units.rppd_resistance(passives["r_load"]) / 2
     sizes, bias = input_sizes(choices, width)
     core = core_values(c_a_drawn, c_b_drawn, r_load_drawn, choices, bias, cand["bias"])
     prediction, operating, breakdown = {}, {}, {}
     coupling_c = units.mim_capacitance(cand["sizes"]["coupling"]["w"])
-    coupling_r = units_rppd_value(cand["sizes"]["coupling"]["r"])
+    coupling_r = units.rppd_resistance(cand["sizes"]["coupling"]["r"])
     for view, per_corner in views.items():
         prediction[view] = {}
         for name in CORNERS:
             corner_name = kit.corner(name)
             stage, extra = stage_at(choices, sizes, bias, corner_name, mim_factor(measured[name]["figures"]))
             operating[name] = {key: round(value, 6) for key, value in extra.items()}
-            tank = tank_at(core, stage, extra, measured[name]["figures"], probe_sizes)
+            tank = tank_at(core, stage, extra, measured[name]["figures"])
             rows = {}
             for number in model.BANDS:
                 row = model.band_figures(tank, per_corner[name], stage, number, tgt.f_bp1_hz)
@@ -376,9 +380,9 @@ def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
                      "design/unit_extracted.json, unit admittances from ngspice)",
         "target_r_in": tgt.nominal.input_resistance_ohm,
         "unit": {"candidate": cand["name"], "ratio": unit_choice["ratio"], "c_a": start["c_a"],
-                 "sizes": json.loads(json.dumps(cand["sizes"])), "bias": _plain(cand["bias"]),
+                 "sizes": json.loads(json.dumps(cand["sizes"])), "bias": study._plain(cand["bias"]),
                  "cap_a_ff": round(c_unit_a * 1e15, 2), "cap_b_ff": round(c_unit_b * 1e15, 2),
-                 "view": solve["view"]},
+                 "view": solve["view"], "extracted_on_this_unit": same_unit},
         "core": {
             **passives,
             "input": {key: sizes[key] for key in ("gate", "sink", "source", "reference", "source_reference",
@@ -440,17 +444,6 @@ def check_room(c_b, margin, ratio):
     if c_b < margin:
         raise SizingError(f"C_B/C_A = {ratio:g} leaves {c_b * 1e12:.3f} pF at B beside the units, "
                           f"less than the {margin * 1e12:.2f} pF kept for the core's wiring")
-
-
-def units_rppd_value(r):
-    """Resistance of a drawn rppd by the same formula that units.rppd_length inverts."""
-    weff = r["w"] + units.RPPD_DELTA_W
-    leff = r["l"] * (r["b"] + 1) + (2 / units.RPPD_KAPPA * weff + units.RPPD_POLY_SPACE) * r["b"]
-    return 2 * units.RPPD_HEAD / r["w"] + leff * units.RPPD_SHEET / weff
-
-
-def _plain(values):
-    return {key: value for key, value in values.items() if not isinstance(value, dict)}
 
 
 def write(design, path=DESIGN):

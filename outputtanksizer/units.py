@@ -71,6 +71,14 @@ def rppd_length(resistance, width, bends):
     return round(length / 0.01e-6) * 0.01e-6
 
 
+def rppd_resistance(resistor):
+    """Resistance of a drawn rppd by the same model that rppd_length inverts."""
+    width, bends = resistor["w"], resistor["b"]
+    weff = width + RPPD_DELTA_W
+    leff = resistor["l"] * (bends + 1) + (2 / RPPD_KAPPA * weff + RPPD_POLY_SPACE) * bends
+    return 2 * RPPD_HEAD / width + leff * RPPD_SHEET / weff
+
+
 def mim_capacitance(side):
     """Capacitance of a square cap_cmim of the given side in metres."""
     return MIM_AREA * (side * 1e6) ** 2 + MIM_EDGE * 4 * side * 1e6

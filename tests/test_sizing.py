@@ -230,3 +230,9 @@ def test_worst_cases_in_both_orders():
         assert picks["least_rin"]["where"] == "ss_hot band 7"
         assert picks["greatest_rin"]["where"] == "tt band 7"
         assert picks["greatest_current"]["where"] == "ss_hot band 7"
+
+
+def test_design_says_its_extracted_figures_are_of_its_own_unit():
+    design = sizing.load()
+    assert design["unit"]["extracted_on_this_unit"] is True
+    assert sizing.read_extracted()["unit"]["sizes"] == design["unit"]["sizes"]

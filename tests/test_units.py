@@ -131,3 +131,11 @@ def test_enable_low_turns_the_tails_off(tmp_path, design):
     figures = spice.run(deck.replace("Ven en 0 {vdd}", "Ven en 0 0"), tmp_path, ["gm_ms", "itail_ma"])
     assert abs(figures["itail_ma"]) < 1e-3
     assert abs(figures["gm_ms"]) < 1e-3 * design["prediction"]["gm_s"] * 1e3
+
+
+@pytest.mark.parametrize("resistance, width, bends", [(500.0, 4e-6, 0), (20e3, 0.5e-6, 3), (120e3, 0.5e-6, 7)])
+def test_rppd_resistance_inverts_the_length(resistance, width, bends):
+    drawn = {"w": width, "l": units.rppd_length(resistance, width, bends), "b": bends}
+    assert units.rppd_resistance(drawn) == pytest.approx(resistance, rel=2e-3)
+    doubled = dict(drawn, l=2 * drawn["l"])
+    assert units.rppd_resistance(doubled) > 1.5 * resistance
