@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all install tables size build netlist layout handcalc test signoff clean
+.PHONY: all install tables size build netlist layout test signoff clean
 
 all: build
 
@@ -33,9 +33,6 @@ netlist: install
 
 layout: install
 	$(PYTHON) -m outputtanksizer layout
-
-handcalc: install
-	$(PYTHON) -m outputtanksizer handcalc
 
 test: build
 	$(PYTHON) -m pytest -q

@@ -14,7 +14,6 @@ class Bench:
     template: str
     cell: str
     figures: tuple
-    unit: str = "chosen"
     values: dict = field(default_factory=dict)
 
 
@@ -23,16 +22,7 @@ BENCHES = {
     "gm_ab_offset": Bench("unit/gm_ab_offset.sp.j2", "gm_ab", ("vos_mv", "ioff_ua", "gm_ms")),
     "unit_tank": Bench("unit/unit_tank.sp.j2", "unit_ab", ("f0_mhz", "rp_ohm", "k1", "k2"),
                        values={"f_low": "40e6", "f_high": "400e6", "f_coupling": "125e6"}),
-
-    # The class-A unit is no longer written to build, but its benches stay runnable because
-    # outputtanksizer handcalc still sizes it for the study's class_a candidate.
-    "gm_unit": Bench("gm_bench.sp.j2", "gm_unit", ("gm_ms", "gm_err_pct", "itail_ma", "gout_ms", "a0"), "class_a",
-                     {"f_measure": "1e6"}),
-    "gm_offset": Bench("offset_bench.sp.j2", "gm_unit", ("vos_mv", "ioff_ua"), "class_a"),
-    "ai_tank": Bench("tank_bench.sp.j2", "ai_unit", ("f0_mhz", "rp_ohm", "k1", "k2"), "class_a",
-                     {"c_node": "5.4p", "f_low": "40e6", "f_high": "400e6"}),
 }
-WRITTEN = tuple(name for name, bench in BENCHES.items() if bench.unit == "chosen")
 
 
 def class_ab(cand):
@@ -67,10 +57,8 @@ def tank_values(cand, inputs=None):
     return {"c_a": c_a, "c_b": c_b, "unit_a": unit_a, "unit_b": unit_b}
 
 
-def source(name):
-    """What a bench is rendered from: the chosen unit of design/study.json or the class-A design."""
-    if BENCHES[name].unit == "class_a":
-        return netlist.load_design()
+def source():
+    """The chosen unit that the benches are rendered from."""
     from . import core
     return class_ab(core.built_unit())
 
@@ -78,20 +66,14 @@ def source(name):
 def deck(name, unit=None):
     """A bench without models or cells, as signoff runs it."""
     bench = BENCHES[name]
-    unit = unit or source(name)
-    if bench.unit == "class_a":
-        return netlist.render(bench.template, sizes=unit["sizes"], bias=unit["bias"], prediction=unit["prediction"],
-                              **bench.values)
+    unit = unit or source()
     return netlist.render(bench.template, cand=unit, hand=hand_gm(unit), tank=tank_values(unit), f_measure=F_MEASURE,
                           **bench.values)
 
 
 def circuit(name, unit):
     """The schematic of a bench's cell with every subcircuit that it instantiates."""
-    bench = BENCHES[name]
-    if bench.unit == "class_a":
-        return netlist.cell_netlist(bench.cell, unit)
-    if bench.cell == "gm_ab":
+    if BENCHES[name].cell == "gm_ab":
         return study.transconductor_netlist(unit)
     return study.unit_netlist(unit)
 
@@ -99,7 +81,7 @@ def circuit(name, unit):
 def simulations(name, corners, unit=None):
     """(corner, runnable deck, figures) of one bench on the schematic, a job per corner."""
     bench = BENCHES[name]
-    unit = unit or source(name)
+    unit = unit or source()
     cells, text = circuit(name, unit), deck(name, unit)
     return [(corner.name, netlist.simulation_deck(f"{name} at {corner.name}", corner, cells, text), bench.figures)
             for corner in corners]
@@ -110,7 +92,7 @@ def write(cand, folder=netlist.BUILD / "benches"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name in WRITTEN:
+    for name in BENCHES:
         path = folder / f"{name}.sp"
         path.write_text(deck(name, cand))
         paths.append(path)

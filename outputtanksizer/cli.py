@@ -6,35 +6,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, core, gmid, kit, model, netlist, sizing, spice, study, targets, units
+from . import benches, core, gmid, kit, model, netlist, sizing, spice, study, targets
 from .layout import check
 from .layout.check import CheckError
 from .layout.draw import LayoutError
 
 BUILD = netlist.BUILD
-
-
-def cmd_handcalc(args):
-    design = units.handcalc(BUILD / "handcalc", output=Path(args.output))
-    print(report_handcalc(design))
-    print(f"wrote {args.output}")
-
-
-def report_handcalc(design):
-    points, prediction, sizes = design["characterization"], design["prediction"], design["sizes"]["gm_unit"]
-    lines = ["reference operating points at tt (per two-finger unit)"]
-    for name, point in points.items():
-        lines.append(f"  {name:7s} " + " ".join(f"{key}={point[key]:.4g}" for key in
-                                                 ("vgate", "ids", "gm", "gmb", "gds", "cgg")))
-    lines.append("sizes")
-    for device in ("pair", "degeneration", "tail"):
-        size = sizes[device]
-        lines.append(f"  {device:12s} w={size['w'] * 1e6:.1f}u l={size['l'] * 1e6:.2f}u ng={size['ng']}")
-    lines.append("prediction")
-    for key in ("gm_target_s", "gm1_needed_s", "gm1_s", "g3_s", "gds5_s", "degeneration", "gm_s",
-                "drain_current_a", "gm_id_pair", "coupling_gain", "coupling_corner_hz"):
-        lines.append(f"  {key:20s} {prediction[key]:.4g}")
-    return "\n".join(lines)
 
 
 def cmd_netlist(args):
@@ -173,9 +150,6 @@ def cmd_steptime(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="outputtanksizer", description="Sizes and draws the bpamp blocks on SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
-    handcalc = commands.add_parser("handcalc", help="size the unit cells from operating points at tt")
-    handcalc.add_argument("--output", default=str(netlist.DESIGN))
-    handcalc.set_defaults(run=cmd_handcalc)
     sizer = commands.add_parser("size", help="size the amplifier core for a target table")
     sizer.add_argument("targets", nargs="?", default=str(targets.TARGETS))
     sizer.add_argument("--choices", default=str(sizing.CHOICES))
@@ -224,9 +198,8 @@ def main(argv=None):
     start = time.monotonic()
     try:
         args.run(args)
-    except (kit.KitError, spice.SimulationError, netlist.DesignError, units.HandCalcError, LayoutError,
-            gmid.TableError, study.StudyError, CheckError, sizing.SizingError, targets.TargetError,
-            model.ModelError) as error:
+    except (kit.KitError, spice.SimulationError, LayoutError, gmid.TableError, study.StudyError, CheckError,
+            sizing.SizingError, targets.TargetError, model.ModelError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

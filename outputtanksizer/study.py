@@ -11,7 +11,7 @@ from . import gmid, kit, netlist, spice, units
 ROOT = netlist.ROOT
 INPUTS = ROOT / "design" / "study.toml"
 WORK = netlist.BUILD / "study"
-KINDS = ("a", "ab", "mixed")
+KINDS = ("ab", "mixed")
 BANDS = (1, 7)
 TRIM_BAND = 4
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -182,7 +182,7 @@ def size_mixed(inputs, ratio, omega):
     return sizes, bias
 
 
-def candidate(name, inputs=None, design=None, unit_cap=(0.0, 0.0), load_cm=None):
+def candidate(name, inputs=None, unit_cap=(0.0, 0.0), load_cm=None):
     """Kind, ratio, sizes, bias and tank of one candidate.
 
     unit_cap holds one unit's capacitance a side at A and at B, which the tank's capacitors leave room for.
@@ -201,33 +201,22 @@ def candidate(name, inputs=None, design=None, unit_cap=(0.0, 0.0), load_cm=None)
     kind, ratio = entry["kind"], float(entry["ratio"])
     if kind == "ab":
         sizes, bias = size_ab(inputs, ratio, omega)
-    elif kind == "mixed":
-        sizes, bias = size_mixed(inputs, ratio, omega)
     else:
-        design = design or netlist.load_design()
-        sizes = design["sizes"]
-        bias = {"iref": design["bias"]["i_reference"], "reference": sizes["gm_unit"]["reference"],
-                "vgate": design["bias"]["v_gate"], "g_target": design["prediction"]["gm_target_s"]
-                / design["prediction"]["coupling_gain"]}
-    v_node = 0.68 if kind == "a" else tank["v_node"]
+        sizes, bias = size_mixed(inputs, ratio, omega)
     c_a = tank["c_a"]
     c_a_external, c_b_external = c_a - 7 * unit_cap[0], c_a * ratio - 7 * unit_cap[1]
     if c_b_external < 0.1e-12:
         raise StudyError(f"candidate {name}: seven units bring {7 * unit_cap[1] * 1e12:.2f} pF to B, "
                          f"more than C_B = {c_a * ratio * 1e12:.2f} pF")
     tank_values = {"c_a": mim_side(c_a_external), "c_b": mim_side(c_b_external), "unit_cap": unit_cap, "r_load": rppd(2 * tank["r_load"], 4e-6),
-                   "r_in": tank["r_in"], "v_node": v_node, "f_bp1": tank["f_bp1"]}
+                   "r_in": tank["r_in"], "v_node": tank["v_node"], "f_bp1": tank["f_bp1"]}
     return {"name": name, "kind": kind, "ratio": ratio, "sizes": sizes, "bias": bias, "tank": tank_values}
 
 
 # netlists and decks
 
 def unit_netlist(cand):
-    kind = cand["kind"]
-    if kind == "a":
-        sizes = cand["sizes"]
-        return netlist.render("gm_unit.spice.j2", sizes=sizes) + "\n" + netlist.render("ai_unit.spice.j2", sizes=sizes)
-    return netlist.render(f"study/unit_{kind}.spice.j2", sizes=cand["sizes"])
+    return netlist.render(f"study/unit_{cand['kind']}.spice.j2", sizes=cand["sizes"])
 
 
 def bench_deck(bench, cand, band=TRIM_BAND, detail=False, stage="g2", trim=True, amplitudes=TANK_AMPLITUDES):
@@ -240,8 +229,7 @@ def bench_deck(bench, cand, band=TRIM_BAND, detail=False, stage="g2", trim=True,
 def unit_instances(cand):
     """Instance lines of the seven units, grouped as the cells of 1, 2 and 4."""
     ports = {"ab": "ap an bp bn vbn vbpa vbpb {en} pd vdd vss unit_ab",
-             "mixed": "ap an bp bn vbn vbpa vbt vg1 {en} pd vdd vss unit_mixed",
-             "a": "ap an bp bn vg vg vbn {en} vdd vss ai_unit"}[cand["kind"]]
+             "mixed": "ap an bp bn vbn vbpa vbt vg1 {en} pd vdd vss unit_mixed"}[cand["kind"]]
     lines = []
     for number in range(1, 8):
         enable = "en1" if number == 1 else "en2" if number < 4 else "en4"
@@ -267,8 +255,6 @@ def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, stage="g2", trim=
 
 
 def transconductor_netlist(cand):
-    if cand["kind"] == "a":
-        return netlist.render("gm_unit.spice.j2", sizes=cand["sizes"])
     return netlist.render("study/cells.spice.j2", sizes=cand["sizes"], kind=cand["kind"])
 
 
@@ -620,7 +606,7 @@ def write_choice(results, name, path=CHOICE):
 
 
 def unit_cell_name(cand):
-    return {"ab": "unit_ab", "mixed": "unit_mixed", "a": "ai_unit"}[cand["kind"]]
+    return {"ab": "unit_ab", "mixed": "unit_mixed"}[cand["kind"]]
 
 
 def write_views(cand, cells=netlist.BUILD / "netlist", benches=netlist.BUILD / "benches"):

@@ -187,9 +187,7 @@ def sized_devices(node):
 
 def test_every_finger_of_the_ab_and_mixed_candidates_is_on_the_grid():
     inputs = study.read_inputs()
-    for name, entry in inputs["candidate"].items():
-        if entry["kind"] == "a":
-            continue
+    for name in inputs["candidate"]:
         devices = list(sized_devices(study.candidate(name, inputs)["sizes"]))
         print(f"{name}: {len(devices)} devices")
         for size in devices:

@@ -9,7 +9,6 @@ import pytest
 from outputtanksizer import benches, cli, core, gmid, kit, spice, study
 
 NEW = ("gm_ab", "gm_ab_offset", "unit_tank")
-RETIRED = ("gm_unit", "gm_offset", "ai_tank")
 
 
 @pytest.fixture(scope="module")
@@ -32,11 +31,9 @@ def gm_deck(cand, control=None):
 # rendered decks
 
 def test_only_the_chosen_unit_benches_are_written(cand, tmp_path):
-    assert benches.WRITTEN == NEW
+    assert tuple(benches.BENCHES) == NEW
     paths = benches.write(cand, tmp_path)
     assert sorted(path.name for path in paths) == sorted(f"{name}.sp" for name in NEW)
-    for name in RETIRED:
-        assert not (tmp_path / f"{name}.sp").exists()
 
 
 def test_decks_hold_their_figures_and_no_models_or_cells(cand):
@@ -77,7 +74,8 @@ def test_load_cell_is_written_with_the_unit(cand, tmp_path):
     text = (tmp_path / "netlist" / "load_ab.spice").read_text()
     assert re.search(r"^\.subckt load_ab gnp gnn gpp gpn outp outn vdd vss$", text, re.M)
     assert ".subckt load_ab" in (tmp_path / "netlist" / "unit_ab.spice").read_text()
-    assert not (tmp_path / "netlist" / "gm_unit.spice").exists()
+    assert sorted(path.name for path in (tmp_path / "netlist").iterdir()) == ["gm_ab.spice", "load_ab.spice",
+                                                                               "unit_ab.spice"]
 
 
 # inputs

@@ -20,23 +20,13 @@ XCB{{ node }} {{ node }} vss cap_cmim w={{ t.c_b | um }} l={{ t.c_b | um }}
 {% endfor %}
 XRL ap an vss rppd w={{ t.r_load.w | um }} l={{ t.r_load.l | um }} b={{ t.r_load.b }}
 
-* bench-only common-mode feedback: an integrator per node pair; the class-A unit also gets an ideal
-* 50 mS common-mode conductance a side, because its tailed pairs latch without a fast loop
+* bench-only common-mode feedback: an integrator per node pair
 {% set pairs = (("a", "ap", "an"), ("b", "bp", "bn")) if cand.kind != "mixed" else (("a", "ap", "an"),) %}
 {% for name, p, n in pairs %}
-{% if cand.kind == "a" %}
-Bcm{{ name }} 0 cm{{ name }} I = 1m * ((v({{ p }}) + v({{ n }})) / 2 - {{ t.v_node }})
-Ccm{{ name }} cm{{ name }} 0 10n
-Rcm{{ name }} cm{{ name }} 0 1g
-B{{ p }} vddb {{ p }} I = 5m * (2 - v(cm{{ name }})) - 50m * ((v({{ p }}) + v({{ n }})) / 2 - {{ t.v_node }})
-B{{ n }} vddb {{ n }} I = 5m * (2 - v(cm{{ name }})) - 50m * ((v({{ p }}) + v({{ n }})) / 2 - {{ t.v_node }})
-.nodeset v(cm{{ name }})=1.5
-{% else %}
 Bcm{{ name }} 0 vbp{{ name }} I = 1m * ((v({{ p }}) + v({{ n }})) / 2 - {{ t.v_node }})
 Ccm{{ name }} vbp{{ name }} 0 10n
 Rcm{{ name }} vbp{{ name }} 0 1g
 .nodeset v(vbp{{ name }})={{ b.vbp }}
-{% endif %}
 {% endfor %}
 
 * a start for the operating point: every node pair at its reference, and a 1 Tohm shunt at every node

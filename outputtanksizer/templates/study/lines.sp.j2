@@ -6,6 +6,4 @@ XMref vbn vbn vss vss sg13_lv_nmos w={{ b.reference.w | um }} l={{ b.reference.l
 Itail vddb vbt {{ b.iref_tail }}
 XMtail vbt vbt vss vss sg13_lv_nmos w={{ b.tail_reference.w | um }} l={{ b.tail_reference.l | um }} ng={{ b.tail_reference.ng }}
 Vg1 vg1 0 {{ b.vg1 }}
-{% elif cand.kind == "a" %}
-Vg vg 0 {{ b.vgate }}
 {% endif %}
