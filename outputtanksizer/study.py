@@ -11,7 +11,7 @@ from . import gmid, kit, netlist, spice, units
 ROOT = netlist.ROOT
 INPUTS = ROOT / "design" / "study.toml"
 WORK = netlist.BUILD / "study"
-KINDS = ("ab", "mixed")
+RETIRED_KINDS = {"a": "class-A", "mixed": "mixed"}
 BANDS = (1, 7)
 TRIM_BAND = 4
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -40,12 +40,16 @@ def read_inputs(path=INPUTS):
         inputs = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"cannot read {path}: {error}") from None
-    for section in ("tank", "coupling", "class_ab", "mixed", "candidate"):
+    for section in ("tank", "coupling", "class_ab", "candidate"):
         if section not in inputs:
             raise StudyError(f"{path} has no [{section}] section")
     for name, candidate in inputs["candidate"].items():
-        if candidate.get("kind") not in KINDS:
-            raise StudyError(f"candidate {name}: kind must be one of {', '.join(KINDS)}")
+        kind = candidate.get("kind")
+        if kind in RETIRED_KINDS:
+            raise StudyError(f"candidate {name}: the {RETIRED_KINDS[kind]} unit (kind {kind!r}) is retired, "
+                             f"kind must be 'ab'")
+        if kind != "ab":
+            raise StudyError(f"candidate {name}: kind must be 'ab', not {kind!r}")
         ratio = candidate.get("ratio")
         if not isinstance(ratio, (int, float)) or not 0 < ratio <= 1:
             raise StudyError(f"candidate {name}: ratio C_B/C_A must lie in (0, 1]")
@@ -141,47 +145,6 @@ def size_ab(inputs, ratio, omega):
     return sizes, bias
 
 
-def size_mixed(inputs, ratio, omega):
-    """Sizes of the mixed unit: a tailed G_m1 and a complementary G_m2."""
-    ab, mixed, tank = inputs["class_ab"], inputs["mixed"], inputs["tank"]
-    beta = mixed["beta"]
-    g1 = omega * tank["c_a"] * ratio / beta
-    g2 = beta * omega * tank["c_a"]
-    density = inverter_density(ab, tank["v_node"])
-    gm = transconductor(g2 / ab["coupling_gain"], ab, density)
-
-    # G_m1: gm = N G_1 at the tail current, R between the sources makes up N
-    tail = mixed["tail_current"]
-    gm_pair = mixed["degeneration"] * g1 / ab["coupling_gain"]
-    pair_vds = 0.6 - mixed["v_source"]
-    low, high = 0.3, 1.2
-    for _ in range(50):
-        vgs = (low + high) / 2
-        point = gmid.density("sg13_lv_nmos", "tt", 27.0, mixed["l_pair"], pair_vds, mixed["v_source"], vgs=vgs)
-        low, high = (vgs, high) if point["gm_id"] > gm_pair / tail else (low, vgs)
-    pair = device(tail / point["id"], mixed["l_pair"])
-    r_degeneration = 2 * (mixed["degeneration"] - 1) / gm_pair
-    tail_point = gmid.density("sg13_lv_nmos", "tt", 27.0, mixed["l_tail"], mixed["v_source"], gm_id=8.0)
-    tail_device = device(tail / tail_point["id"], mixed["l_tail"])
-    source_point = gmid.density("sg13_lv_pmos", "tt", 27.0, ab["l"], 0.55, vgs=0.55)
-    source = device(tail / source_point["id"], ab["l"])
-    area = ab["dummy_area"]
-    sizes = {
-        "gm": gm,
-        "gm1": {"pair": pair, "tail": tail_device, "degeneration": rppd(r_degeneration, 1e-6)},
-        "source": source,
-        "sense": rppd(mixed["r_sense"], 0.5e-6, 3),
-        "dummy": {"on_n": device(area * gm["n"]["w"], ab["l"]), "on_p": device(area * gm["p"]["w"], ab["l"]),
-                  "on_pair": device(area * pair["w"] * mixed["l_pair"] / ab["l"], ab["l"])},
-        "coupling": coupling(inputs), "switch": switch(ab),
-    }
-    bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
-            "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g2 / ab["coupling_gain"],
-            "g1_target": g1 / ab["coupling_gain"], "iref_tail": tail, "tail_reference": tail_device,
-            "vg1": mixed["v_source"] + vgs}
-    return sizes, bias
-
-
 def candidate(name, inputs=None, unit_cap=(0.0, 0.0), load_cm=None):
     """Kind, ratio, sizes, bias and tank of one candidate.
 
@@ -199,10 +162,7 @@ def candidate(name, inputs=None, unit_cap=(0.0, 0.0), load_cm=None):
     tank = inputs["tank"]
     omega = 2 * math.pi * tank["f_bp1"]
     kind, ratio = entry["kind"], float(entry["ratio"])
-    if kind == "ab":
-        sizes, bias = size_ab(inputs, ratio, omega)
-    else:
-        sizes, bias = size_mixed(inputs, ratio, omega)
+    sizes, bias = size_ab(inputs, ratio, omega)
     c_a = tank["c_a"]
     c_a_external, c_b_external = c_a - 7 * unit_cap[0], c_a * ratio - 7 * unit_cap[1]
     if c_b_external < 0.1e-12:
@@ -216,28 +176,26 @@ def candidate(name, inputs=None, unit_cap=(0.0, 0.0), load_cm=None):
 # netlists and decks
 
 def unit_netlist(cand):
-    return netlist.render(f"study/unit_{cand['kind']}.spice.j2", sizes=cand["sizes"])
+    return netlist.render("study/unit_ab.spice.j2", sizes=cand["sizes"])
 
 
-def bench_deck(bench, cand, band=TRIM_BAND, detail=False, stage="g2", trim=True, amplitudes=TANK_AMPLITUDES):
+def bench_deck(bench, cand, band=TRIM_BAND, detail=False, trim=True, amplitudes=TANK_AMPLITUDES):
     """A study bench without models: signoff or the study adds them."""
-    values = dict(cand=cand, band=band, stage=stage, trim=trim, trim_band=TRIM_BAND, detail=detail, amplitudes=amplitudes,
+    values = dict(cand=cand, band=band, trim=trim, trim_band=TRIM_BAND, detail=detail, amplitudes=amplitudes,
                   linearity_amplitudes=LINEARITY_AMPLITUDES, units=unit_instances(cand))
     return netlist.render(f"study/{bench}.sp.j2", **values)
 
 
 def unit_instances(cand):
     """Instance lines of the seven units, grouped as the cells of 1, 2 and 4."""
-    ports = {"ab": "ap an bp bn vbn vbpa vbpb {en} pd vdd vss unit_ab",
-             "mixed": "ap an bp bn vbn vbpa vbt vg1 {en} pd vdd vss unit_mixed"}[cand["kind"]]
     lines = []
     for number in range(1, 8):
         enable = "en1" if number == 1 else "en2" if number < 4 else "en4"
-        lines.append(f"Xu{number} " + ports.format(en=enable))
+        lines.append(f"Xu{number} ap an bp bn vbn vbpa vbpb {enable} pd vdd vss unit_ab")
     return lines
 
 
-def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, stage="g2", trim=True, amplitudes=TANK_AMPLITUDES):
+def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, trim=True, amplitudes=TANK_AMPLITUDES):
     """A runnable study deck: models of one corner, the unit and the bench."""
     header = kit.header(corner, seed=seed)
     if bench == "linearity":
@@ -249,13 +207,13 @@ def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, stage="g2", trim=
     else:
         cells = unit_netlist(cand)
     title = f"{bench} of {cand['name']} at {corner.name}, band {band}"
-    return netlist.simulation_deck(title, corner, cells, bench_deck(bench, cand, band, detail=True, stage=stage, trim=trim,
+    return netlist.simulation_deck(title, corner, cells, bench_deck(bench, cand, band, detail=True, trim=trim,
                                                                        amplitudes=amplitudes),
                                    header=header)
 
 
 def transconductor_netlist(cand):
-    return netlist.render("study/cells.spice.j2", sizes=cand["sizes"], kind=cand["kind"])
+    return netlist.render("study/cells.spice.j2", sizes=cand["sizes"])
 
 
 def load_netlist(cand):
@@ -372,10 +330,6 @@ FIGURES = {
 }
 
 
-def stages(cand):
-    return ("g1", "g2") if cand["kind"] == "mixed" else ("g2",)
-
-
 def unit_caps(names, work, workers=None, inputs=None, variants=()):
     """One unit's capacitance at A and B and its common-mode loop, at tt; variants are (name, load_cm)."""
     corner = kit.corner("tt")
@@ -390,9 +344,8 @@ def jobs_for(cand, corners=CORNERS, samples=SAMPLES):
     jobs = []
     for corner_name in corners:
         corner = kit.corner(corner_name)
-        for stage in stages(cand):
-            jobs.append(("linearity", f"{name}_{corner_name}_{stage}",
-                         study_deck("linearity", cand, corner, stage=stage), FIGURES["linearity"]))
+        jobs.append(("linearity", f"{name}_{corner_name}_g2", study_deck("linearity", cand, corner),
+                     FIGURES["linearity"]))
         for band in BANDS:
             for bench in ("tank", "kick"):
                 jobs.append((bench, f"{name}_{corner_name}_b{band}", study_deck(bench, cand, corner, band),
@@ -468,18 +421,15 @@ def summarize(results, corners=CORNERS):
         rows = {}
         for corner_name in corners:
             row = {}
-            for stage in ("g1", "g2"):
-                figures = entry["linearity"].get(f"{name}_{corner_name}_{stage}")
-                if figures is None:
-                    continue
-                if "error" in figures:
-                    row[stage] = {"error": figures["error"]}
-                    continue
+            figures = entry["linearity"][f"{name}_{corner_name}_g2"]
+            if "error" in figures:
+                row["g2"] = {"error": figures["error"]}
+            else:
                 gm = [figures[f"gm_ms_{index}"] for index in range(1, len(LINEARITY_AMPLITUDES) + 1)]
                 swing, sense = deviation_point(LINEARITY_AMPLITUDES, gm)
-                row[stage] = {"gm_ms": gm[0], "gm_per_ma": gm[0] / figures["idd_ma"],
-                              "swing_mv": None if swing is None else swing * 1e3, "sense": sense,
-                              "change_400mv_pct": (gm[LINEARITY_AMPLITUDES.index(0.4)] / gm[0] - 1) * 100}
+                row["g2"] = {"gm_ms": gm[0], "gm_per_ma": gm[0] / figures["idd_ma"],
+                             "swing_mv": None if swing is None else swing * 1e3, "sense": sense,
+                             "change_400mv_pct": (gm[LINEARITY_AMPLITUDES.index(0.4)] / gm[0] - 1) * 100}
             for band in BANDS:
                 tank = entry["tank"][f"{name}_{corner_name}_b{band}"]
                 kick = entry["kick"][f"{name}_{corner_name}_b{band}"]
@@ -605,17 +555,11 @@ def write_choice(results, name, path=CHOICE):
     return path
 
 
-def unit_cell_name(cand):
-    return {"ab": "unit_ab", "mixed": "unit_mixed"}[cand["kind"]]
-
-
 def write_views(cand, cells=netlist.BUILD / "netlist", benches=netlist.BUILD / "benches"):
     """The chosen unit's netlist and the study benches that signoff runs on it."""
     paths = []
     Path(cells).mkdir(parents=True, exist_ok=True)
-    views = [(unit_cell_name(cand), unit_netlist(cand)), ("gm_ab", transconductor_netlist(cand))]
-    if cand["kind"] == "ab":
-        views.append(("load_ab", load_netlist(cand)))
+    views = [("unit_ab", unit_netlist(cand)), ("gm_ab", transconductor_netlist(cand)), ("load_ab", load_netlist(cand))]
     for name, text in views:
         path = Path(cells) / f"{name}.spice"
         path.write_text(text)

@@ -155,14 +155,22 @@ def test_decay_classifier_refuses_garbled_records():
 def test_inputs_refuse_a_wrong_kind_and_ratio(tmp_path):
     text = study.INPUTS.read_text()
     wrong = tmp_path / "kind.toml"
-    wrong.write_text(text.replace('kind = "mixed"', 'kind = "nokit"'))
-    with pytest.raises(study.StudyError, match="kind"):
+    wrong.write_text(text.replace('kind = "ab"\nratio = 0.35', 'kind = "nokit"\nratio = 0.35'))
+    with pytest.raises(study.StudyError, match="kind must be 'ab', not 'nokit'"):
         study.read_inputs(wrong)
     wrong.write_text(text.replace("ratio = 0.35", "ratio = 1.5"))
     with pytest.raises(study.StudyError, match="ratio"):
         study.read_inputs(wrong)
     with pytest.raises(study.StudyError, match="cannot read"):
         study.read_inputs(tmp_path / "missing.toml")
+
+
+@pytest.mark.parametrize("kind, unit", [("a", "class-A"), ("mixed", "mixed")])
+def test_inputs_refuse_a_retired_kind(tmp_path, kind, unit):
+    path = tmp_path / "retired.toml"
+    path.write_text(study.INPUTS.read_text() + f'\n[candidate.old]\nkind = "{kind}"\nratio = 0.5\n')
+    with pytest.raises(study.StudyError, match=f"candidate old: the {unit} unit .* is retired"):
+        study.read_inputs(path)
 
 
 def test_a_candidate_whose_units_outweigh_c_b_is_refused():
@@ -185,7 +193,7 @@ def sized_devices(node):
             yield from sized_devices(value)
 
 
-def test_every_finger_of_the_ab_and_mixed_candidates_is_on_the_grid():
+def test_every_finger_of_every_candidate_is_on_the_grid():
     inputs = study.read_inputs()
     for name in inputs["candidate"]:
         devices = list(sized_devices(study.candidate(name, inputs)["sizes"]))

@@ -91,9 +91,9 @@ def test_tank_refuses_a_unit_just_past_c_b(cand):
         benches.tank_values(just_past)
 
 
-def test_benches_refuse_a_unit_that_is_not_class_ab():
+def test_benches_refuse_a_unit_that_is_not_class_ab(cand):
     with pytest.raises(study.StudyError, match="class-AB"):
-        benches.deck("gm_ab", study.candidate("mixed_050"))
+        benches.deck("gm_ab", dict(cand, kind="nokit"))
 
 
 @pytest.mark.parametrize("record, message", [

@@ -21,8 +21,7 @@ XCB{{ node }} {{ node }} vss cap_cmim w={{ t.c_b | um }} l={{ t.c_b | um }}
 XRL ap an vss rppd w={{ t.r_load.w | um }} l={{ t.r_load.l | um }} b={{ t.r_load.b }}
 
 * bench-only common-mode feedback: an integrator per node pair
-{% set pairs = (("a", "ap", "an"), ("b", "bp", "bn")) if cand.kind != "mixed" else (("a", "ap", "an"),) %}
-{% for name, p, n in pairs %}
+{% for name, p, n in (("a", "ap", "an"), ("b", "bp", "bn")) %}
 Bcm{{ name }} 0 vbp{{ name }} I = 1m * ((v({{ p }}) + v({{ n }})) / 2 - {{ t.v_node }})
 Ccm{{ name }} vbp{{ name }} 0 10n
 Rcm{{ name }} vbp{{ name }} 0 1g

@@ -31,16 +31,6 @@
 {{ device("XMc4", "outp", "gpn", "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
 .ends {{ name }}
 {% endmacro %}
-{% macro gm_tail(name, t) %}
-.subckt {{ name }} gp gn outp outn lt vss
-* NMOS pair, resistor degeneration between the sources, a tail sink a side
-{{ device("XM1", "outp", "gp", "sp", "vss", "sg13_lv_nmos", t.pair) }}
-{{ device("XM2", "outn", "gn", "sn", "vss", "sg13_lv_nmos", t.pair) }}
-XR1 sp sn vss rppd w={{ t.degeneration.w | um }} l={{ t.degeneration.l | um }} b={{ t.degeneration.b }}
-{{ device("XM3", "sp", "lt", "vss", "vss", "sg13_lv_nmos", t.tail) }}
-{{ device("XM4", "sn", "lt", "vss", "vss", "sg13_lv_nmos", t.tail) }}
-.ends {{ name }}
-{% endmacro %}
 {% macro enable(sw) %}
 * on = en and not pd, off its complement
 {{ device("XMe1", "enb", "en", "vss", "vss", "sg13_lv_nmos", sw.n) }}

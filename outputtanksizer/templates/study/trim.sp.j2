@@ -13,10 +13,6 @@ let step = 0
 while step < 16
   let middle = sqrt(low * high)
   alter @iref[dc] = $&middle
-{% if cand.kind == "mixed" %}
-  let tail_current = middle * {{ b.iref_tail / b.iref }}
-  alter @itail[dc] = $&tail_current
-{% endif %}
   ac lin 121 {{ 0.45 * f_trim }} {{ 1.8 * f_trim }}
   let phase = cph(v(ap) - v(an))
   meas ac ftrim when phase=0 fall=1
