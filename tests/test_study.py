@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from outputtanksizer import kit, spice, study, units
+from outputtanksizer import core, kit, spice, study, units
 
 
 # describing function
@@ -270,6 +270,17 @@ def test_kick_fails_below_the_common_mode_condition_and_passes_above(tmp_path):
     assert ratios[0.85] < 1 < ratios[1.05]
     assert figures["kick0.85"]["cm_decay"] > 0.5
     assert figures["kick1.05"]["cm_decay"] < 0.5
+
+
+def test_offset_bench_reads_no_offset_without_mismatch(tmp_path):
+    # The unit and the bench are symmetric without mismatch. An offset here points at the netlist.
+    cand = core.built_unit()
+    deck = study.study_deck("offset_b", cand, kit.corner("tt"), band=1)
+    figures = spice.run(deck, tmp_path, study.FIGURES["offset_b"] + ("trim_err_pct",))
+    print(f"B {figures['vb_offset_mv']:.2g} mV, A {figures['va_offset_mv']:.2g} mV, "
+          f"trim {figures['trim_err_pct']:.3f} %")
+    assert abs(figures["vb_offset_mv"]) < 1e-3 and abs(figures["va_offset_mv"]) < 1e-3
+    assert abs(figures["trim_err_pct"]) < 1
 
 
 # signoff's post step and the chosen unit
