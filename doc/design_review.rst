@@ -4,7 +4,9 @@ Design review
 Two readings of the plan of ``bpamp``, with hand calculations, found the cases below. The table keeps each finding with the
 fix that the design carries and the test or run that covers it. Where no test exists yet, the row of
 ``signoff/pending`` that holds the finding is named. Figures name the run that made them; the unit-cell runs are
-described in the unit-cell guide (``doc/unit_cells.rst``).
+described in the unit-cell guide (``doc/unit_cells.rst``). The class-A unit, its benches ``gm_unit`` and
+``gm_offset`` and ``outputtanksizer handcalc``, which some rows below name, were retired after the large-signal study.
+"Large-signal study of the unit" names the commit at which you can still find them.
 
 First review
 ------------

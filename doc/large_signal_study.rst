@@ -14,6 +14,11 @@ run's waveforms with the same classifier as the kick post step (``outputtanksize
 ``build/study/results.json`` and prints the table that this page reproduces. The runs are deterministic, so the same
 command gives the same figures.
 
+The ``class_a`` and ``mixed_050`` candidates, their templates and the ``outputtanksizer handcalc`` command that sized
+the class-A unit left the tool after that run. Their figures stay on this page, and you can find the tool that made
+them at commit f76f29b21013a6dd0f6b2cac02411c9b401c98a7. ``outputtanksizer study`` now runs only the class-AB
+candidates.
+
 The candidates
 --------------
 
@@ -30,7 +35,7 @@ and a cell of 4 units on the enables ``en1``, ``en2`` and ``en4``.
    * - ``class_a``
      - the drawn ``ai_unit`` of two ``gm_unit`` (triode-degenerated NMOS pairs)
      - 1
-     - sized by ``outputtanksizer handcalc``
+     - sized by ``outputtanksizer handcalc``, retired after this run
    * - ``ab_100``, ``ab_050``
      - ``unit_ab``, complementary transconductors with load cells
      - 1, 0.5
@@ -54,7 +59,7 @@ and a cell of 4 units on the enables ``en1``, ``en2`` and ``en4``.
    * - ``mixed_050``
      - ``unit_mixed``, a tailed G_m1 and a complementary G_m2, no load cells
      - 0.5
-     - beta = 2, so G_2 = 2 omega C_A and G_1 = omega C_B / 2
+     - beta = 2, so G_2 = 2 omega C_A and G_1 = omega C_B / 2, retired after this run
 
 The sizes follow from ``design/study.toml`` and the gm/ID tables at tt. The widths are set for the design G_m
 (2 pi 125 MHz sqrt(C_A C_B) over an expected coupling ratio of 0.93) at an NMOS gate bias of 0.52 V. C_A is 5.4 pF a
@@ -117,14 +122,14 @@ Bench-only elements
 
 The bias lines and the common-mode feedback of A and B are not designed yet. In this study they come from the benches:
 
-- ``vbn`` is the gate of a replica of the main NMOS fed by an ideal current. The trim sets that current (and for the
-  mixed unit the G_m1 tail current in proportion).
+- ``vbn`` is the gate of a replica of the main NMOS fed by an ideal current. The trim sets that current. For the
+  mixed unit it also set the G_m1 tail current in proportion.
 - ``vbpa`` and ``vbpb`` are the outputs of ideal integrators of the node pair's common mode against 0.6 V (1 mS into
   10 nF), so they set the DC level and are frozen over the transients.
-- The class-A unit has no PMOS sources in its cell. Ideal current sources controlled by the same integrators feed A and
-  B, and an ideal common-mode conductance of 50 mS a side holds its common mode, because its tailed pairs latch without
+- The class-A unit had no PMOS sources in its cell. Ideal current sources controlled by the same integrators fed A and
+  B, and an ideal common-mode conductance of 50 mS a side held its common mode, because its tailed pairs latch without
   a fast loop (common-mode loop ratio 0.043 on the unit bench).
-- The mixed unit's G_m1 gate line is a fixed source at the pair's gate voltage.
+- The mixed unit's G_m1 gate line was a fixed source at the pair's gate voltage.
 - The drive is a differential current i_in = v_in / R_IN with R_IN = 95 ohm, which stands for the common-gate stage.
 - R_L is one 454 ohm ``rppd`` across A, so it adds no common-mode conductance, and C_A and C_B are ``cap_cmim``.
 
@@ -692,10 +697,13 @@ These run in ``tests/test_study.py``:
 - With load cells of 0.85 times the design (common-mode ratio 0.89, below the condition) the band-7 common-mode kick at
   tt gives 1.31 and fails; with 1.05 times (ratio 1.30) it gives 0.0043 and decays. The failing case stays in the
   tests as the one that shows that the bench can fail.
+- Without mismatch the offset_b bench of the chosen unit at tt reads 1.6 nV across B in band 1, and the trim puts
+  band 4 within 0.03 % of 500 MHz. The test allows 1 uV. With the gate and drain of one dummy on a PMOS gate node
+  swapped in ``unit_ab``, the same deck read 700 mV and the test failed.
 
 The measurement code (describing function, 3.5 % point, 1 dB point, decay classifier and signoff's post step) has its
 own tests on synthetic curves with known answers and on missing or garbled data. The sizing is tested for whole 5 nm
-fingers in every class-AB and mixed candidate and for the rounding of a tie and of the widths either side of it.
+fingers in every candidate and for the rounding of a tie and of the widths either side of it.
 
 Running the study
 -----------------
@@ -706,5 +714,6 @@ Running the study
    outputtanksizer study --candidate ab_050    # one candidate
    outputtanksizer study --choose ab_050_share # record the chosen unit from the last run
 
-The study needs the gm/ID tables (``outputtanksizer tables``). It took 2027 s on 4 workers for all candidates.
-Each run keeps its deck and log under ``build/study/runs``.
+The study needs the gm/ID tables (``outputtanksizer tables``). The run of 2026-12-23 took 2027 s on 4 workers for all
+candidates, ``class_a`` and ``mixed_050`` among them. Each run keeps its deck and log under ``build/study/runs``. A
+candidate of the retired kinds ``a`` or ``mixed`` in ``design/study.toml`` is refused with an error that names it.

@@ -8,8 +8,8 @@ node pair, the dummy gates that keep an off unit's capacitance, twelve coupling 
 and the enable logic that switches the unit at its bias lines. This page gives the cells, the hand calculation, the
 layout, and the figures of the schematic against the extracted netlist.
 
-The first class-A unit (``gm_unit``, ``ai_unit``) is retired from the build. ``outputtanksizer handcalc`` still sizes
-it for the study's ``class_a`` candidate, whose figures stay in the study document.
+The first class-A unit (``gm_unit``, ``ai_unit``) and its hand calculation ``outputtanksizer handcalc`` are retired.
+Their figures stay in "Large-signal study of the unit", which names the commit at which you can still find them.
 
 Cells
 -----

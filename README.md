@@ -42,7 +42,6 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | command | what it does |
 |---|---|
 | `outputtanksizer tables` | sweeps the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every section of cornerMOSlv at -40, 27 and 85 C into `build/gmid/`; `--plot` writes the design charts, `--accuracy N` compares the lookup with ngspice at N points |
-| `outputtanksizer handcalc` | sizes the first class-A unit from ngspice operating points at tt and writes `design/units.json`, which the study's `class_a` candidate uses |
 | `outputtanksizer size [TARGETS]` | sizes the amplifier core for a target table (default `targets/bpamp.toml`) with the choices of `design/sizing.toml`, and writes `design/bpamp.json` with every size and the model's figures per band, corner and view |
 | `outputtanksizer unitfigures` | measures the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) against its schematic and writes `design/unit_extracted.json`, which the sizing reads |
 | `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's |
@@ -50,7 +49,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer layout` | draws the GDS of `gm_ab`, `load_ab` and `unit_ab` |
 | `outputtanksizer build` | both of the above |
 | `outputtanksizer check GDS...` | finds in each GDS the contacted p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
-| `outputtanksizer bench NAME` | runs one bench (`gm_ab`, `gm_ab_offset` or `unit_tank`, or the retired class-A unit's `gm_unit`, `gm_offset` and `ai_tank`) on the schematic at every corner of the specification |
+| `outputtanksizer bench NAME` | runs one bench (`gm_ab`, `gm_ab_offset` or `unit_tank`) on the schematic at every corner of the specification |
 | `outputtanksizer study` | runs the large-signal study of the unit candidates of `design/study.toml` at tt, ss_hot and ff_cold into `build/study/`; `--choose NAME` records the chosen unit in `design/study.json` |
 | `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step) |
 | `outputtanksizer steptime` | times transient steps on the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) |
