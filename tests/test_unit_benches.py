@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from outputtanksizer import benches, cli, core, gmid, kit, spice, study
+from outputtanksizer import benches, cli, core, gmid, kit, netlist, spice, study
 
 NEW = ("gm_ab", "gm_ab_offset", "unit_tank")
 
@@ -176,6 +176,36 @@ def test_offset_bench_reads_a_planted_offset(cand, tmp_path, planted_mv):
     figures = spice.run(deck, tmp_path, benches.BENCHES["gm_ab_offset"].figures)
     print(f"planted {planted_mv} mV, read {figures['vos_mv']:.4f} mV")
     assert figures["vos_mv"] == pytest.approx(planted_mv, rel=0.05)
+
+
+def load_deck(cand):
+    """load_ab at its design bias with each gate moving with the output it loads, as the coupling makes it."""
+    b, v_node = cand["bias"], cand["tank"]["v_node"]
+    bench = ["* load_ab conductances", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             f"Vop outp 0 dc {v_node} ac 0.5", f"Von outn 0 dc {v_node} ac -0.5"]
+    for gate, line in (("gnp", b["vbn"]), ("gnn", b["vbn"]), ("gpp", b["vbp"]), ("gpn", b["vbp"])):
+        output = "outp" if gate.endswith("p") else "outn"
+        bench.append(f"B{gate} {gate} 0 V = {line} + v({output}) - {v_node}")
+    bench.append("Xdut gnp gnn gpp gpn outp outn vdd vss load_ab")
+
+    # op figures of the devices on outp, then the differential and common-mode conductance a side
+    bench += [".control", "op"]
+    diode, cross = (("xmd1", "nmos"), ("xmd2", "pmos")), (("xmc3", "nmos"), ("xmc4", "pmos"))
+    for key, value, devices in (("gm_diode", "gm", diode), ("gm_cross", "gm", cross), ("g_out", "gds", diode + cross)):
+        terms = " + ".join(f"@n.xdut.{device}.nsg13_lv_{kind}[{value}]" for device, kind in devices)
+        bench += [f"let {key} = {terms}", f'echo "{key} = $&{key}"']
+    bench += ["ac lin 1 1e6 1e6", "let g_dm = real(i(von) - i(vop))", 'echo "g_dm = $&g_dm"',
+              "alter @von[acmag] = 0.5", "ac lin 1 1e6 1e6", "let g_cm = real(-i(vop) - i(von))",
+              'echo "g_cm = $&g_cm"', ".endc", ".end"]
+    return netlist.simulation_deck("load_ab at tt", kit.corner("tt"), study.load_netlist(cand), "\n".join(bench) + "\n")
+
+
+def test_load_cell_conductances_against_its_operating_point(cand, tmp_path):
+    figures = spice.run(load_deck(cand), tmp_path, ("gm_diode", "gm_cross", "g_out", "g_dm", "g_cm"))
+    print(f"g_dm {figures['g_dm'] * 1e3:.4f} mS, g_cm {figures['g_cm'] * 1e3:.4f} mS, "
+          f"diode {figures['gm_diode'] * 1e3:.4f} mS, cross {figures['gm_cross'] * 1e3:.4f} mS")
+    assert figures["g_dm"] == pytest.approx(figures["gm_diode"] - figures["gm_cross"] + figures["g_out"], rel=0.01)
+    assert figures["g_cm"] == pytest.approx(figures["gm_diode"] + figures["gm_cross"] + figures["g_out"], rel=0.01)
 
 
 def test_unit_tank_resonance_against_the_gyrator_equation(cand, tmp_path):
