@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from outputtanksizer import kit, spice, study, units
+from outputtanksizer import core, kit, spice, study, units
 
 
 # describing function
@@ -155,14 +155,22 @@ def test_decay_classifier_refuses_garbled_records():
 def test_inputs_refuse_a_wrong_kind_and_ratio(tmp_path):
     text = study.INPUTS.read_text()
     wrong = tmp_path / "kind.toml"
-    wrong.write_text(text.replace('kind = "mixed"', 'kind = "nokit"'))
-    with pytest.raises(study.StudyError, match="kind"):
+    wrong.write_text(text.replace('kind = "ab"\nratio = 0.35', 'kind = "nokit"\nratio = 0.35'))
+    with pytest.raises(study.StudyError, match="kind must be 'ab', not 'nokit'"):
         study.read_inputs(wrong)
     wrong.write_text(text.replace("ratio = 0.35", "ratio = 1.5"))
     with pytest.raises(study.StudyError, match="ratio"):
         study.read_inputs(wrong)
     with pytest.raises(study.StudyError, match="cannot read"):
         study.read_inputs(tmp_path / "missing.toml")
+
+
+@pytest.mark.parametrize("kind, unit", [("a", "class-A"), ("mixed", "mixed")])
+def test_inputs_refuse_a_retired_kind(tmp_path, kind, unit):
+    path = tmp_path / "retired.toml"
+    path.write_text(study.INPUTS.read_text() + f'\n[candidate.old]\nkind = "{kind}"\nratio = 0.5\n')
+    with pytest.raises(study.StudyError, match=f"candidate old: the {unit} unit .* is retired"):
+        study.read_inputs(path)
 
 
 def test_a_candidate_whose_units_outweigh_c_b_is_refused():
@@ -185,11 +193,9 @@ def sized_devices(node):
             yield from sized_devices(value)
 
 
-def test_every_finger_of_the_ab_and_mixed_candidates_is_on_the_grid():
+def test_every_finger_of_every_candidate_is_on_the_grid():
     inputs = study.read_inputs()
-    for name, entry in inputs["candidate"].items():
-        if entry["kind"] == "a":
-            continue
+    for name in inputs["candidate"]:
         devices = list(sized_devices(study.candidate(name, inputs)["sizes"]))
         print(f"{name}: {len(devices)} devices")
         for size in devices:
@@ -264,6 +270,17 @@ def test_kick_fails_below_the_common_mode_condition_and_passes_above(tmp_path):
     assert ratios[0.85] < 1 < ratios[1.05]
     assert figures["kick0.85"]["cm_decay"] > 0.5
     assert figures["kick1.05"]["cm_decay"] < 0.5
+
+
+def test_offset_bench_reads_no_offset_without_mismatch(tmp_path):
+    # The unit and the bench are symmetric without mismatch. An offset here points at the netlist.
+    cand = core.built_unit()
+    deck = study.study_deck("offset_b", cand, kit.corner("tt"), band=1)
+    figures = spice.run(deck, tmp_path, study.FIGURES["offset_b"] + ("trim_err_pct",))
+    print(f"B {figures['vb_offset_mv']:.2g} mV, A {figures['va_offset_mv']:.2g} mV, "
+          f"trim {figures['trim_err_pct']:.3f} %")
+    assert abs(figures["vb_offset_mv"]) < 1e-3 and abs(figures["va_offset_mv"]) < 1e-3
+    assert abs(figures["trim_err_pct"]) < 1
 
 
 # signoff's post step and the chosen unit
