@@ -182,7 +182,7 @@ def unit_netlist(cand):
 def bench_deck(bench, cand, band=TRIM_BAND, detail=False, trim=True, amplitudes=TANK_AMPLITUDES):
     """A study bench without models: signoff or the study adds them."""
     values = dict(cand=cand, band=band, trim=trim, trim_band=TRIM_BAND, detail=detail, amplitudes=amplitudes,
-                  linearity_amplitudes=LINEARITY_AMPLITUDES, units=unit_instances(cand))
+                  stop_db=COMPRESSION_DB, linearity_amplitudes=LINEARITY_AMPLITUDES, units=unit_instances(cand))
     return netlist.render(f"study/{bench}.sp.j2", **values)
 
 
@@ -272,6 +272,21 @@ def compression_point(amplitudes, gain_db, step=COMPRESSION_DB):
     return None
 
 
+def tank_steps(figures, amplitudes=TANK_AMPLITUDES, step=COMPRESSION_DB):
+    """Amplitudes, gains and phases of a tank run, which stops after the first gain that is step dB down."""
+    gains, phases = [], []
+    for index, amplitude in enumerate(amplitudes, 1):
+        names = (f"gain_db_{index}", f"phase_deg_{index}")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise StudyError(f"the tank run has no {', '.join(missing)}")
+        gains.append(figures[names[0]])
+        phases.append(figures[names[1]])
+        if index > 1 and gains[0] - gains[-1] >= step:
+            break
+    return list(amplitudes[:len(gains)]), gains, phases
+
+
 def _curve(amplitudes, values, what):
     amplitudes, values = np.asarray(amplitudes, float), np.asarray(values, float)
     if amplitudes.ndim != 1 or amplitudes.shape != values.shape or amplitudes.size < 2:
@@ -323,8 +338,7 @@ FIGURES = {
     "capacitance": ("ca_on", "cb_on", "ca_off", "cb_off", "cm_ratio", "gcm_a_ms", "gcm_b_ms", "g1cm_ms", "g2cm_ms"),
     "linearity": ("idd_ma",) + tuple(f"gm_ms_{index}" for index in range(1, len(LINEARITY_AMPLITUDES) + 1)),
     "tank": ("iref_ua", "idd_ma", "fbp_mhz", "gain_db", "bw_mhz")
-            + tuple(f"gain_db_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1))
-            + tuple(f"phase_deg_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1)),
+            + ("gain_db_1", "gain_db_2", "phase_deg_1", "phase_deg_2"),
     "kick": (),
     "offset_b": ("vb_offset_mv", "va_offset_mv"),
 }
@@ -437,9 +451,8 @@ def summarize(results, corners=CORNERS):
                 if "error" in tank:
                     cell["error"] = tank["error"]
                 else:
-                    gains = [tank[f"gain_db_{index}"] for index in range(1, len(TANK_AMPLITUDES) + 1)]
-                    phases = [tank[f"phase_deg_{index}"] for index in range(1, len(TANK_AMPLITUDES) + 1)]
-                    cell.update(p1db_mv=compression_point(TANK_AMPLITUDES, gains), idd_ma=tank["idd_ma"],
+                    amplitudes, gains, phases = tank_steps(tank)
+                    cell.update(p1db_mv=compression_point(amplitudes, gains), idd_ma=tank["idd_ma"],
                                 phase_shift_deg=phases[-1] - phases[0],
                                 iload_ma=tank.get("iload_ma"), fbp_mhz=tank["fbp_mhz"], gain_db=tank["gain_db"],
                                 bw_mhz=tank["bw_mhz"], gains=gains)
@@ -599,11 +612,11 @@ def post(bench, folder):
     figures = spice.parse_log(text)
     if bench != "tank":
         raise StudyError(f"no post step for bench {bench!r}")
-    names = [f"gain_db_{index}" for index in range(1, len(TANK_AMPLITUDES) + 1)]
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise StudyError(f"{log} has no {', '.join(missing)}")
-    point = compression_point(TANK_AMPLITUDES, [figures[name] for name in names])
+    try:
+        amplitudes, gains, _ = tank_steps(figures)
+    except StudyError as error:
+        raise StudyError(f"{log}: {error}") from None
+    point = compression_point(amplitudes, gains)
     if point is None:
         raise StudyError(f"the gain does not fall by 1 dB up to {TANK_AMPLITUDES[-1]} mV rms")
     return {"p1db_mv": point}

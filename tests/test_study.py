@@ -280,13 +280,32 @@ def test_offset_bench_reads_no_offset_without_mismatch(tmp_path):
     print(f"B {figures['vb_offset_mv']:.2g} mV, A {figures['va_offset_mv']:.2g} mV, "
           f"trim {figures['trim_err_pct']:.3f} %")
     assert abs(figures["vb_offset_mv"]) < 1e-3 and abs(figures["va_offset_mv"]) < 1e-3
-    assert abs(figures["trim_err_pct"]) < 1
+    assert abs(figures["trim_err_pct"]) < 0.05
+
+
+def test_trim_lands_on_one_current_from_above_and_below(tmp_path):
+    # Start the band-4 search at 1.5 and 0.75 times the design current
+    cand = core.built_unit()
+    landed = []
+    for factor in (1.5, 0.75):
+        start = {**cand, "bias": {**cand["bias"], "iref": factor * cand["bias"]["iref"]}}
+        deck = study.study_deck("offset_b", start, kit.corner("tt"), band=1)
+        figures = spice.run(deck, tmp_path / f"start{factor}", ("iref_ua", "trim_runs", "trim_err_pct"))
+        print(f"from {factor} times: trim {figures['trim_err_pct']:.4f} % after {figures['trim_runs']:.0f} runs "
+              f"at {figures['iref_ua']:.2f} uA")
+        assert abs(figures["trim_err_pct"]) < 0.05
+        assert figures["trim_runs"] < 8
+        landed.append(figures["iref_ua"])
+    assert landed[0] == pytest.approx(landed[1], rel=2e-3)
 
 
 # signoff's post step and the chosen unit
 
-def tank_log(folder, gains):
-    lines = [f"gain_db_{index} = {gain}" for index, gain in enumerate(gains, 1)]
+def tank_log(folder, gains, skip=()):
+    lines = []
+    for index, gain in enumerate(gains, 1):
+        if index not in skip:
+            lines += [f"gain_db_{index} = {gain}", f"phase_deg_{index} = {-index * 0.5}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -296,9 +315,31 @@ def test_post_gives_the_compression_point_of_a_run(tmp_path):
     assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(study.compression_point(study.TANK_AMPLITUDES, gains))
 
 
+def test_post_of_a_run_that_stopped_at_the_first_step_past_one_db(tmp_path):
+    # soft_gain falls by 1 dB at 30.5 mV, so the run stops after 40 mV, its third step
+    gains = soft_gain(study.TANK_AMPLITUDES)
+    tank_log(tmp_path, gains[:3])
+    assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(study.compression_point(study.TANK_AMPLITUDES, gains))
+    assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(60.0 * math.sqrt(10 ** 0.1 - 1), rel=0.03)
+
+
+def test_tank_steps_stop_just_past_one_db_and_not_just_short():
+    def figures(gains):
+        return {name: value for index, gain in enumerate(gains, 1)
+                for name, value in ((f"gain_db_{index}", gain), (f"phase_deg_{index}", 0.0))}
+
+    amplitudes, gains, _ = study.tank_steps(figures([12.0, 11.0 - 1e-6]))
+    assert amplitudes == [10, 25] and len(gains) == 2
+    with pytest.raises(study.StudyError, match="gain_db_3"):
+        study.tank_steps(figures([12.0, 11.0 + 1e-6]))
+
+
 def test_post_fails_on_a_missing_figure_a_flat_curve_or_no_log(tmp_path):
-    tank_log(tmp_path, soft_gain(study.TANK_AMPLITUDES)[:-1])
-    with pytest.raises(study.StudyError, match="gain_db_8"):
+    tank_log(tmp_path, soft_gain(study.TANK_AMPLITUDES)[:2])
+    with pytest.raises(study.StudyError, match="gain_db_3"):
+        study.post("tank", tmp_path)
+    tank_log(tmp_path, soft_gain(study.TANK_AMPLITUDES), skip=(2,))
+    with pytest.raises(study.StudyError, match="gain_db_2"):
         study.post("tank", tmp_path)
     tank_log(tmp_path, [12.0] * len(study.TANK_AMPLITUDES))
     with pytest.raises(study.StudyError, match="does not fall"):

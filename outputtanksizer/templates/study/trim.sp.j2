@@ -7,28 +7,60 @@ let vsup = @vdd[dc]
 {% for bit, enable in ((1, "en1"), (2, "en2"), (4, "en4")) %}
 alter v{{ enable }} dc = {{ "$&vsup" if trim_band // bit % 2 else 0 }}
 {% endfor %}
+* search the current by secant on log f against log I, eight .ac runs at most; every vector of the
+* search is made before the first analysis, because a vector made later lives in that analysis's plot
 let low = {{ b.iref / 4 }}
 let high = {{ b.iref * 4 }}
+let current = {{ b.iref }}
+let current_last = current
+let ftrim_last = 0
+let slope = 0.75
+let error = 1
 let step = 0
-while step < 16
-  let middle = sqrt(low * high)
-  alter @iref[dc] = $&middle
+while step < 8
+  alter @iref[dc] = $&current
   ac lin 121 {{ 0.45 * f_trim }} {{ 1.8 * f_trim }}
   let phase = cph(v(ap) - v(an))
   meas ac ftrim when phase=0 fall=1
-  if ftrim < {{ f_trim }}
-    let low = middle
-  else
-    let high = middle
-  end
+  let error = ln(ftrim / {{ f_trim }})
   let step = step + 1
+  if abs(error) < 2e-4
+    break
+  end
+  if step = 8
+    break
+  end
+
+  * slope from the last two points, kept within 0.2 to 2
+  if step > 1
+    let span = ln(current / current_last)
+    if abs(span) > 1e-6
+      let slope = ln(ftrim / ftrim_last) / span
+    end
+    if slope < 0.2
+      let slope = 0.2
+    end
+    if slope > 2
+      let slope = 2
+    end
+  end
+  let current_last = current
+  let ftrim_last = ftrim
+  let current = current * exp(-error / slope)
+  if current < low
+    let current = low
+  end
+  if current > high
+    let current = high
+  end
 end
-let iref_ua = middle * 1e6
+let iref_ua = current * 1e6
 echo "iref_ua = $&iref_ua"
+echo "trim_runs = $&step"
 let trim_err_pct = (ftrim / {{ f_trim }} - 1) * 100
 echo "trim_err_pct = $&trim_err_pct"
 {% else %}
-let middle = {{ b.iref }}
+let current = {{ b.iref }}
 {% endif %}
 
 * band {{ band }}
