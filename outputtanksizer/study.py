@@ -275,7 +275,7 @@ def compression_point(amplitudes, gain_db, step=COMPRESSION_DB):
 def tank_steps(figures, amplitudes=TANK_AMPLITUDES, step=COMPRESSION_DB):
     """Amplitudes, gains and phases of a tank run, which stops after the first gain that is step dB down."""
     gains, phases = [], []
-    for index, amplitude in enumerate(amplitudes, 1):
+    for index in range(1, len(amplitudes) + 1):
         names = (f"gain_db_{index}", f"phase_deg_{index}")
         missing = [name for name in names if name not in figures]
         if missing:
