@@ -202,6 +202,70 @@ At ss_hot the errors lie within 3.6 % and at ff_cold within 4.4 %, both led by R
 core resonates about 39 % above n x 125 MHz because its units lack the 229 fF a side of wiring that the external
 capacitors leave room for.
 
+Sign-off on the schematic
+-------------------------
+
+``signoff/bpamp.toml`` declares ``bpamp`` with ``layout = ""`` until the core is drawn, so ``signoff run`` holds its
+schematic to every row in the items ROW/schematic, and each row itself stays open because the core has no layout.
+The items below are from ``signoff run signoff/bpamp.toml`` of 2026-12-23 (untrimmed, at the nominal bias). The
+schematic units lack their wiring, about a quarter of the tank, so an item that passes on the schematic does not
+meet its row. The last column gives the model's figure for the extracted core (``design/bpamp.json``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 10 32
+
+   * - item
+     - worst figure
+     - verdict
+     - model, extracted core
+   * - predicted_fbp/schematic
+     - 1.04 % (tt, band 1)
+     - pass
+     - \-
+   * - predicted_gain/schematic
+     - 1.25 % (tt, band 7)
+     - pass
+     - \-
+   * - predicted_bandwidth/schematic
+     - -0.65 % (tt, band 7)
+     - pass
+     - \-
+   * - predicted_input_resistance/schematic
+     - -3.15 % (tt, band 7)
+     - pass
+     - \-
+   * - gain/schematic
+     - 12.28 dB (ss_hot, band 5)
+     - pass
+     - 11.07 dB (ss_hot, band 7), under 12 dB
+   * - bandwidth/schematic
+     - 169.8 MHz (ff_cold, band 2), 6 of 21 runs over
+     - fail
+     - 149.3 MHz (ss_hot, band 7)
+   * - input_resistance/schematic
+     - 113.7 ohm (ss_hot, band 1), 1 of 21 runs over
+     - fail
+     - 111.7 ohm (ss_hot, band 1)
+   * - supply_current/schematic
+     - 28.54 mA (ff_cold, band 7)
+     - fail
+     - 28.53 mA (ff_cold, band 7)
+   * - fbp_error/schematic
+     - 19.4 to 62.6 %, untrimmed (62.6 % at ff_cold, band 3)
+     - fail
+     - -14.0 to +16.7 %, untrimmed
+   * - fbp_error_mismatch/schematic
+     - 36.9 to 42.3 % over 30 runs, untrimmed
+     - fail
+     - \-
+   * - trim_convergence/schematic
+     - no value, the core has no trim
+     - fail
+     - \-
+
+Every item that fails has its own row in ``signoff/pending`` with these figures.
+
 Predicted on the extracted units
 --------------------------------
 
@@ -289,4 +353,8 @@ corner on the schematic and prints the table above.
 
 Two faults check that the acceptance sees a broken core. ``gml3_one_unit`` builds the cell of four units from one
 unit and ``load_halved`` puts a second R_L in parallel with the first. Each is a patch of the core's template, and
-the rows ``predicted_fbp`` and ``predicted_gain`` must fail with it.
+signoff plants it in a copy, renders the netlist again and runs one item on the schematic. In the ``signoff run`` of
+2026-12-23, ``gml3_one_unit`` failed ``predicted_fbp/schematic`` (bands 1 to 3 found no f_BP in their window, and bands 4
+to 7 gave errors of 17 to 169 %) and ``load_halved`` failed
+``predicted_gain/schematic`` (the model 49.6 to 61.4 % above the simulated gain). Once the core is laid out, the
+rows themselves take over.

@@ -29,9 +29,10 @@ First review
        n x 125 MHz. The model carries the coupling network through the unit's measured admittances and reports its
        share at A: 0.17 mS in band 1 and 0.51 mS in band 7 at tt (doc/amplifier.rst).
      - ``tests/test_units.py`` (the bias resistor simulated at 120 kohm within 2 %), ``tests/test_model.py`` (the
-       coupling term against an .ac run at one point within 3 %, and by hand at resonance), the row
-       predicted_bandwidth, met on the schematic at tt; the rows gain, bandwidth and fbp_error are pending under
-       ``bpamp:spec:*``.
+       coupling term against an .ac run at one point within 3 %, and by hand at resonance), the item
+       predicted_bandwidth/schematic (within 0.7 % at tt in the ``signoff run`` of 2026-12-23); the rows
+       predicted_bandwidth, gain, bandwidth and fbp_error are pending under ``bpamp:spec:*`` until the core is laid
+       out.
    * - DR2
      - The output conductance of n units, with A0 about 20, adds 2 f_BP/A0 to the bandwidth, so band 7 reaches
        212 MHz and 8.9 dB.
@@ -39,8 +40,9 @@ First review
      - Per-band losses in the model and a negative-gm pair in each unit. The first class-A unit had A0 = 12.1 to
        14.9, below the plan's 20. The chosen class-AB unit has A0 = 23.6 to 29.8 (signoff row ``unit_a0``) and its
        load cells' cross-coupled pairs are the negative-gm pairs.
-     - The model's per-band losses, held to ngspice by the rows predicted_gain and predicted_bandwidth on the
-       schematic at tt (within 1.3 % and 0.7 %); rows bandwidth and gain and the ring-down bench, pending under
+     - The model's per-band losses, held to ngspice by the items predicted_gain/schematic and
+       predicted_bandwidth/schematic at tt (within 1.3 % and 0.7 %); rows bandwidth and gain and the ring-down bench,
+       pending under
        ``bpamp:spec:bandwidth``, ``bpamp:spec:gain`` and ``outputtanksizer:bench:ringdown``.
    * - DR3
      - At 50 mV rms in band 7 the inductor current is 5 mA peak a side, so a class-A G_m2 needs a 12 to 15 mA tail,
@@ -76,8 +78,9 @@ First review
      - The coupling capacitors sit inside each unit, so every cell has them in proportion to its units, and the unit
        runs at C_B/C_A = 1. The on and off gate capacitance of every device comes from the gm/ID tables
        (doc/gmid_tables.rst), whose off-state lookup is compared with a direct operating point in tests/test_gmid.py.
-     - The model sums the on and off admittances of every unit (doc/amplifier.rst); row predicted_fbp, met within
-       1.0 % on the schematic at tt; row fbp_error pending under ``bpamp:spec:fbp_error``.
+     - The model sums the on and off admittances of every unit (doc/amplifier.rst); item predicted_fbp/schematic,
+       within 1.0 % at tt; rows predicted_fbp and fbp_error pending under ``bpamp:spec:*`` until the core is laid
+       out.
    * - DR7
      - Every bench starts from .op, which finds the conducting state of a constant-gm loop without its start-up
        branch, and band 0 left 4.5 mA and a low-pass path on.
@@ -124,9 +127,9 @@ All three cases held for the plan.
    * - 1
      - Node B has no differential DC path once the gyrator is AC-coupled, so a pair's offset reaches B with a DC gain
        of about 60 and uses up the 70 mV of headroom.
-     - The signoff stretch row ``unit_offset`` (``build/benches/gm_offset.sp``, 10 mismatch samples at tt) gives a
-       standard deviation of 2.60 mV for the unit's input offset. With the plan's gain of 60 that is 78 mV a side at
-       one sigma, more than the headroom.
+     - The signoff stretch row ``unit_offset``, then on the class-A unit's ``gm_offset`` bench (10 mismatch samples
+       at tt), gave a standard deviation of 2.60 mV for the unit's input offset. With the plan's gain of 60 that is
+       78 mV a side at one sigma, more than the headroom.
      - Still open. With the class-AB unit and its AC-coupled load cells, B has no differential DC path either: the
        study's offset bench gives 27.6 mV (band 1) and 14.0 mV (band 7) at one sigma across B for the chosen unit
        ("Large-signal study of the unit", signoff rows ``study_node_b_offset_b1`` and ``_b7``), and 38.3 and 16.0 mV
@@ -202,7 +205,7 @@ The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
      - Each coupled gate node carries a dummy gate of the other type. A unit's capacitance changes by 1.0 to 1.6 %
        between on and off, where the class-A unit's changes by 18 %, and f_BP7/f_BP1 is 6.85 to 7.00 after the
        band-4 trim.
-     - The unit and tank benches; the row ``predicted_fbp`` on the schematic; the row ``fbp_error`` under
+     - The unit and tank benches; the item ``predicted_fbp/schematic``; the row ``fbp_error`` under
        ``bpamp:spec:fbp_error``.
    * - DR17
      - Gate-drain feed-forward grows as n squared.

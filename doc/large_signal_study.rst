@@ -153,14 +153,15 @@ thread a run. Grids and amplitudes are fixed by count.
        so that the outputs draw no DC current). An angle is swept over 256 points of a period at 11 amplitudes from 2 to
        600 mV differential peak, and G_m is the fundamental of the output current over the input peak.
    * - tank
-     - the seven units with the tank. The reference current is first set by bisection so that band 4 lies at
-       500 MHz, which stands for the trim. In the band under test, .op gives the supply current of the units, .ac gives
-       f_BP (zero phase of the differential impedance), the gain Z(f_BP) / R_IN and the -3 dB bandwidth, and .tran at
-       f_BP gives the gain of the fundamental over whole periods after 30 ns, at 8 input amplitudes from 10 to
-       120 mV rms. The 1 dB compression point is interpolated in the logarithm of the amplitude.
+     - the seven units with the tank. The reference current is first set so that band 4 lies at 500 MHz, which
+       stands for the trim. In the band under test, .op gives the supply current of the units, .ac gives f_BP (zero
+       phase of the differential impedance), the gain Z(f_BP) / R_IN and the -3 dB bandwidth, and .tran at f_BP gives
+       the gain of the fundamental over whole periods after 30 ns, at input amplitudes of 10, 25, 40, 55, 70, 85, 100
+       and 120 mV rms. The steps stop after the first amplitude whose gain is 1 dB below that at 10 mV. The 1 dB
+       compression point is interpolated in the logarithm of the amplitude.
    * - kick
      - after the same trim, 1 mA for 0.3 ns into both sides of A (common mode) and then into A+ and out of A-
-       (differential), 80 ns each. The time from 2.5 to 80 ns is split into four equal windows, and the decay figure is
+       (differential), 80 ns each, with at least 32 time steps a period of the band. The time from 2.5 to 80 ns is split into four equal windows, and the decay figure is
        the largest deviation of A from its value before the kick in the last window over that in the first. A figure
        of 0.5 or more is a sustained response and above 1.5 a growing one. Both fail.
    * - offset_b
@@ -697,13 +698,120 @@ These run in ``tests/test_study.py``:
 - With load cells of 0.85 times the design (common-mode ratio 0.89, below the condition) the band-7 common-mode kick at
   tt gives 1.31 and fails; with 1.05 times (ratio 1.30) it gives 0.0043 and decays. The failing case stays in the
   tests as the one that shows that the bench can fail.
-- Without mismatch the offset_b bench of the chosen unit at tt reads 1.6 nV across B in band 1, and the trim puts
-  band 4 within 0.03 % of 500 MHz. The test allows 1 uV. With the gate and drain of one dummy on a PMOS gate node
-  swapped in ``unit_ab``, the same deck read 700 mV and the test failed.
+- Without mismatch the offset_b bench of the chosen unit at tt reads 2.1 nV across B in band 1, and the trim puts
+  band 4 within 0.001 % of 500 MHz. The test allows 1 uV and 0.05 %. With the gate and drain of one dummy on a PMOS
+  gate node swapped in ``unit_ab``, the same deck read 700 mV and the test failed.
+- Started at 1.5 and at 0.75 times the design current, the trim lands within 0.05 % of 500 MHz in fewer than eight
+  .ac runs and on the same current within 0.2 % (7 and 3 runs, 183.89 and 183.93 uA on the schematic at tt).
 
-The measurement code (describing function, 3.5 % point, 1 dB point, decay classifier and signoff's post step) has its
-own tests on synthetic curves with known answers and on missing or garbled data. The sizing is tested for whole 5 nm
-fingers in every candidate and for the rounding of a tie and of the widths either side of it.
+The measurement code (describing function, 3.5 % point, 1 dB point, the tank's amplitude steps, decay classifier and
+signoff's post step) has its own tests on synthetic curves with known answers and on missing or garbled data. The
+sizing is tested for whole 5 nm fingers in every candidate and for the rounding of a tie and of the widths either
+side of it.
+
+Bench cost in CI
+----------------
+
+Signoff runs the study's benches as stretch rows on seven extracted units at each corner, and that netlist is slow to
+simulate. ngspice reads the deck in about 10 s, and every .op takes about 6 s on one core, because the first Newton
+attempt fails and dynamic gmin stepping needs 300 to 490 iterations, most of their time spent loading the PSP models.
+The benches were therefore shaped by count, without changing what they measure:
+
+- The band-4 trim of every tank, kick and offset run was a bisection of 16 .ac runs, each with its own .op. It is now
+  a secant search on log f against log I from the design current, which stops once band 4 lies within 0.02 % of
+  500 MHz and after eight .ac runs at most. On the extracted units it lands in three or four runs at every corner.
+  On the tt deck of the band-1 offset run, the trim took 22 s in place of 101 s (each deck run alone on one core).
+- The kick runs took a time step of at most 20 ps in both bands. The step is now at most 1/32 of a period of the band
+  under test (36 ps in band 7, 250 ps in band 1), printed at twice that rate.
+- The tank steps up its amplitude only until the gain has fallen by 1 dB, which is all that the 1 dB point needs. In
+  band 7 that is three or four of the eight amplitudes, and in band 1 four to six.
+
+The core-seconds below are the summed wall times of the runs of each bench, from the deck's start to its log's last
+line, in two CI runs on a clean clone held to two cores. Signoff ran two decks at a time in both. The first ran on
+f76f29b while other work used the machine's remaining cores, so short runs can differ by up to two times between the
+two runs (``study_linearity`` did not change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - core-seconds before
+     - after
+   * - study_linearity
+     - 3
+     - 28
+     - 58
+   * - study_tank_b1
+     - 3
+     - 553
+     - 323
+   * - study_tank_b7
+     - 3
+     - 1237
+     - 600
+   * - study_kick_b1
+     - 3
+     - 698
+     - 156
+   * - study_kick_b7
+     - 3
+     - 711
+     - 406
+   * - study_offset_b1
+     - 10
+     - 917
+     - 253
+   * - study_offset_b7
+     - 10
+     - 942
+     - 240
+   * - all study rows
+     - 35
+     - 5085
+     - 2037
+
+The figures of the stretch rows moved by less than their last printed digit, except the kick decays, which moved by
+up to 0.7 %, far from the 0.5 at which a response counts as sustained. Each entry is tt / ss_hot / ff_cold, before and
+after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before
+     - after
+   * - study_compression_b7 (mV)
+     - 30.155 / 41.366 / 26.075
+     - 30.155 / 41.365 / 26.075
+   * - study_compression_b1 (mV)
+     - 55.670 / 41.692 / 65.846
+     - 55.670 / 41.694 / 65.846
+   * - study_current_b7 (mA)
+     - 24.811 / 33.171 / 18.829
+     - 24.810 / 33.170 / 18.830
+   * - study_band_b1 (MHz)
+     - 125.062 / 125.556 / 124.877
+     - 125.061 / 125.555 / 124.879
+   * - study_band_b7 (MHz)
+     - 873.07 / 869.10 / 874.43
+     - 873.06 / 869.10 / 874.44
+   * - study_cm_decay_b1
+     - 0.00975 / 0.00607 / 0.01294
+     - 0.00970 / 0.00604 / 0.01288
+   * - study_cm_decay_b7
+     - 0.00490 / 0.00324 / 0.00638
+     - 0.00490 / 0.00323 / 0.00637
+   * - study_dm_decay_b7
+     - 0.000390 / 0.000502 / 0.000392
+     - 0.000391 / 0.000503 / 0.000392
+   * - study_node_b_offset_b1, _b7 (mV, tt)
+     - 21.134, 13.707
+     - 21.134, 13.707
+
+The trim residual at band 4 was at most 0.0017 % before and is at most 0.0025 % after. The band-7 tank at tt gave
+the same first three gains after the change (14.7363, 14.0881 and 13.2062 dB) as the run before it, which went on to
+all eight amplitudes.
 
 Running the study
 -----------------

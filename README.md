@@ -37,6 +37,12 @@ signoff run signoff/bpamp.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names every row, cell, view and fault that is not built or not met yet, with its reason.
 
+`bpamp` and `ai2t` are not laid out yet, so both configurations declare them with `layout = ""`. signoff then holds each schematic to the rows in the items ROW/schematic, and every row stays open until the layout exists.
+
+## CI
+
+`bash .ci/run` installs, builds and tests (`make test`), prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 1405 s held to 2 cores (`taskset -c 0,1`) and 474 s on 8 cores, both on commit 505f9f2 on 2026-12-23. Of the 2-core run, the tests took 232 s and the spec group of `bpamp` 1143 s, most of it in the large-signal study's stretch rows on the extracted units (doc/large_signal_study.rst, section "Bench cost in CI").
+
 ## Commands
 
 | command | what it does |
