@@ -207,9 +207,10 @@ Sign-off on the schematic
 
 ``signoff/bpamp.toml`` declares ``bpamp`` with ``layout = ""`` until the core is drawn, so ``signoff run`` holds its
 schematic to every row in the items ROW/schematic, and each row itself stays open because the core has no layout.
-The items below are from ``signoff run signoff/bpamp.toml`` of 2026-12-23 (untrimmed, at the nominal bias). The
-schematic units lack their wiring, about a quarter of the tank, so an item that passes on the schematic does not
-meet its row. The last column gives the model's figure for the extracted core (``design/bpamp.json``).
+The items below are from ``signoff run signoff/bpamp.toml`` in the CI run on commit 505f9f2 of 2026-12-23
+(untrimmed, at the nominal bias). The schematic units lack their wiring, about a quarter of the tank, so an item
+that passes on the schematic does not meet its row. The last column gives the model's figure for the extracted core
+(``design/bpamp.json``).
 
 .. list-table::
    :header-rows: 1
