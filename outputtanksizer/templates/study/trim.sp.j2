@@ -59,8 +59,6 @@ echo "iref_ua = $&iref_ua"
 echo "trim_runs = $&step"
 let trim_err_pct = (ftrim / {{ f_trim }} - 1) * 100
 echo "trim_err_pct = $&trim_err_pct"
-{% else %}
-let current = {{ b.iref }}
 {% endif %}
 
 * band {{ band }}
