@@ -3,14 +3,20 @@ from pathlib import Path
 
 from . import kit, model, netlist, sizing, spice, study
 
-BENCHES = ("ac", "predict")
+BENCHES = ("ac", "predict", "tran")
 FIGURES = ("idd_ma", "fbp_mhz", "gain_db", "bw_mhz", "rin_ohm", "fbp_err_pct")
+TRAN_FIGURES = ("iref_ua", "trim_runs", "idd_ma", "fbp_mhz", "gain_db", "gain_db_1", "gain_db_2")
 PREDICT_FIGURES = FIGURES + ("model_fbp_mhz", "model_gain_db", "model_bw_mhz", "model_rin_ohm", "gain_err_pct",
                              "bw_err_pct", "rin_err_pct")
 # signoff judges the schematic of bpamp until its layout exists, so the predict bench holds the model's
 # figures on the schematic units
 PREDICT_VIEW = "schematic"
 AC_POINTS = 400
+# differential input of the compression steps, mV rms; the run stops after the first one 1 dB down
+TRAN_AMPLITUDES = (10, 20, 30, 40, 50, 60, 70, 85, 100, 120, 150, 200)
+TRAN_SETTLE = 20e-9
+TRAN_WINDOW = 5e-9
+TRAN_MIN_PERIODS = 2
 
 
 def unit(design):
@@ -27,6 +33,11 @@ def cells(design):
 def bench(design, name, f_bp1=125e6):
     if name not in BENCHES:
         raise sizing.SizingError(f"unknown core bench {name!r}")
+    if name == "tran":
+        return netlist.render("core/tran.sp.j2", name=name, design=design, f_bp1=f_bp1, sweep=model.SWEEP,
+                              window=model.WINDOW, points=AC_POINTS, trim=True, trim_band=study.TRIM_BAND,
+                              amplitudes=TRAN_AMPLITUDES, stop_db=study.COMPRESSION_DB, settle=TRAN_SETTLE,
+                              window_time=TRAN_WINDOW, min_periods=TRAN_MIN_PERIODS)
     prediction = design["prediction"][PREDICT_VIEW]["tt"] if name == "predict" else None
     return netlist.render("core/ac.sp.j2", name=name, design=design, f_bp1=f_bp1, sweep=model.SWEEP,
                           window=model.WINDOW, points=AC_POINTS, prediction=prediction, view=PREDICT_VIEW,
@@ -50,7 +61,7 @@ def write(design, cells_folder=netlist.BUILD / "netlist", benches=netlist.BUILD 
 def simulations(design, corners, bands=model.BANDS, name="ac"):
     """(key, runnable deck, figures) of a core bench on the schematic, a job per corner and band."""
     circuit, text = cells(design), bench(design, name)
-    expected = PREDICT_FIGURES if name == "predict" else FIGURES
+    expected = {"predict": PREDICT_FIGURES, "tran": TRAN_FIGURES}.get(name, FIGURES)
     jobs = []
     for corner in corners:
         for band in bands:

@@ -1,6 +1,7 @@
-{% set b = cand.bias %}
-{% set t = cand.tank %}
-{% set f_trim = trim_band * t.f_bp1 %}
+{% set trim_source = trim_source if trim_source is defined else "iref" %}
+{% set trim_start = trim_start if trim_start is defined else cand.bias.iref %}
+{% set trim_nodes = trim_nodes if trim_nodes is defined else ("ap", "an") %}
+{% set f_trim = trim_band * (f_bp1 if f_bp1 is defined else cand.tank.f_bp1) %}
 let vsup = @vdd[dc]
 {% if trim %}
 * trim: the reference current that puts band {{ trim_band }} at {{ (f_trim / 1e6) | round(1) }} MHz
@@ -9,18 +10,18 @@ alter v{{ enable }} dc = {{ "$&vsup" if trim_band // bit % 2 else 0 }}
 {% endfor %}
 * search the current by secant on log f against log I, eight .ac runs at most; every vector of the
 * search is made before the first analysis, because a vector made later lives in that analysis's plot
-let low = {{ b.iref / 4 }}
-let high = {{ b.iref * 4 }}
-let current = {{ b.iref }}
+let low = {{ trim_start / 4 }}
+let high = {{ trim_start * 4 }}
+let current = {{ trim_start }}
 let current_last = current
 let ftrim_last = 0
 let slope = 0.75
 let error = 1
 let step = 0
 while step < 8
-  alter @iref[dc] = $&current
+  alter @{{ trim_source }}[dc] = $&current
   ac lin 121 {{ 0.45 * f_trim }} {{ 1.8 * f_trim }}
-  let phase = cph(v(ap) - v(an))
+  let phase = cph(v({{ trim_nodes[0] }}) - v({{ trim_nodes[1] }}))
   meas ac ftrim when phase=0 fall=1
   let error = ln(ftrim / {{ f_trim }})
   let step = step + 1
@@ -61,7 +62,9 @@ let trim_err_pct = (ftrim / {{ f_trim }} - 1) * 100
 echo "trim_err_pct = $&trim_err_pct"
 {% endif %}
 
+{% if band is defined %}
 * band {{ band }}
 {% for bit, enable in ((1, "en1"), (2, "en2"), (4, "en4")) %}
 alter v{{ enable }} dc = {{ "$&vsup" if band // bit % 2 else 0 }}
 {% endfor %}
+{% endif %}
