@@ -84,6 +84,22 @@ def cmd_unitfigures(args):
 
 def cmd_core(args):
     design = sizing.load()
+    bands = tuple(args.band or model.BANDS)
+    if args.bench == "tran":
+        if args.limit is not None:
+            raise sizing.SizingError("--limit compares the model's ac figures and does not apply to tran")
+        results = core.run(design, args.corner or list(sizing.CORNERS), workers=args.workers, name="tran",
+                           bands=bands)
+        for corner in args.corner or sizing.CORNERS:
+            print(f"tran on the schematic of bpamp at {corner}, trimmed at band {study.TRIM_BAND}")
+            print(core.tran_table(results, corner, bands))
+        failed = [key for key, figures in results.items() if "error" in figures]
+        if failed:
+            raise spice.SimulationError(f"{len(failed)} runs failed, the first {failed[0]}: "
+                                        f"{results[failed[0]]['error']}")
+        return
+    if bands != model.BANDS:
+        raise sizing.SizingError("--band applies to the tran bench only")
     results = core.run(design, args.corner or list(sizing.CORNERS), workers=args.workers, name=args.bench)
     for corner in args.corner or sizing.CORNERS:
         print(f"{args.bench} on the schematic of bpamp at {corner}, model on the {core.PREDICT_VIEW} units")
@@ -137,7 +153,8 @@ def cmd_post(args):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise study.StudyError("SIGNOFF_DIR is not set; the post step runs under signoff")
-    for name, value in study.post(args.bench, folder).items():
+    figures = core.post(folder) if args.bench == "tran" else study.post(args.bench, folder)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
@@ -158,9 +175,11 @@ def main(argv=None):
     unitfigures = commands.add_parser("unitfigures", help="extracted-minus-schematic admittances of the drawn unit")
     unitfigures.add_argument("--netlist", default="build/extracted/unit_ab.spice")
     unitfigures.set_defaults(run=cmd_unitfigures)
-    core_bench = commands.add_parser("core", help="run the core's ac or predict bench on the schematic, every band")
+    core_bench = commands.add_parser("core", help="run a core bench (ac, predict or tran) on the schematic")
     core_bench.add_argument("--bench", choices=core.BENCHES, default="ac")
     core_bench.add_argument("--corner", action="append", choices=sizing.CORNERS)
+    core_bench.add_argument("--band", action="append", type=int, choices=model.BANDS,
+                            help="a band of the tran bench (default: all)")
     core_bench.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     core_bench.add_argument("--limit", type=float, metavar="PCT",
                             help="fail when a model figure is further than PCT %% from ngspice")
@@ -188,7 +207,7 @@ def main(argv=None):
     large.add_argument("--choose", metavar="NAME", help="record NAME as the chosen unit in design/study.json")
     large.set_defaults(run=cmd_study)
     post = commands.add_parser("post", help="figures of a study run under signoff, from $SIGNOFF_DIR")
-    post.add_argument("bench", choices=["tank", "kick"])
+    post.add_argument("bench", choices=["tank", "kick", "tran"])
     post.set_defaults(run=cmd_post)
     steptime = commands.add_parser("steptime", help="cost of a transient step on an extracted unit_ab")
     steptime.add_argument("--netlist", default="build/extracted/unit_ab.spice")

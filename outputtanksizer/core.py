@@ -71,9 +71,72 @@ def simulations(design, corners, bands=model.BANDS, name="ac"):
     return jobs
 
 
-def run(design, corners, work=netlist.BUILD / "core", workers=None, name="ac"):
-    jobs = simulations(design, [kit.corner(corner) for corner in corners], name=name)
-    return spice.run_many(jobs, Path(work), workers, keep_errors=True)
+def run(design, corners, work=netlist.BUILD / "core", workers=None, name="ac", bands=model.BANDS):
+    jobs = simulations(design, [kit.corner(corner) for corner in corners], bands=bands, name=name)
+    results = spice.run_many(jobs, Path(work), workers, keep_errors=True)
+    if name == "tran":
+        for figures in results.values():
+            if "error" not in figures:
+                try:
+                    figures.update(compression(figures))
+                except sizing.SizingError as error:
+                    figures["error"] = str(error)
+    return results
+
+
+def tran_table(results, corner, bands=model.BANDS):
+    """Trimmed current, band, gain and 1 dB compression of every band at one corner, as text."""
+    lines = [f"{'band':>4s} {'I_ref uA':>9s} {'I mA':>7s} {'f_BP MHz':>9s} {'gain dB':>8s} {'P1dB mV':>8s}"]
+    for band in bands:
+        figures = results.get(f"tran_{corner}_b{band}") or {"error": "no result"}
+        if "error" in figures:
+            lines.append(f"{band:4d} simulation failed: {figures['error']}")
+            continue
+        bound = ">" if figures["p1db_bound"] else " "
+        lines.append(f"{band:4d} {figures['iref_ua']:9.2f} {figures['idd_ma']:7.2f} {figures['fbp_mhz']:9.1f} "
+                     f"{figures['gain_db']:8.2f} {bound}{figures['p1db_mv']:7.1f}")
+    return "\n".join(lines)
+
+
+def compression_steps(figures, amplitudes=TRAN_AMPLITUDES, step=study.COMPRESSION_DB):
+    """Inputs and gains of a tran run, which stops after the first gain that is step dB down."""
+    inputs, gains = [], []
+    for index, amplitude in enumerate(amplitudes, 1):
+        gain, printed = figures.get(f"gain_db_{index}"), figures.get(f"vin_mv_{index}")
+        if gain is None:
+            break
+        if printed is None or abs(printed - amplitude) > 1e-9 * amplitude:
+            raise sizing.SizingError(f"step {index} of the tran run drove {printed} mV, not {amplitude} mV")
+        inputs.append(amplitude)
+        gains.append(gain)
+        if index > 1 and gains[0] - gain >= step:
+            return inputs, gains, True
+    if len(gains) < 2:
+        raise sizing.SizingError(f"the tran run gives {len(gains)} amplitude steps, too few for a 1 dB point")
+    if len(gains) < len(amplitudes):
+        raise sizing.SizingError(f"the tran run stops after {len(gains)} steps without a gain {step:g} dB down")
+    return inputs, gains, False
+
+
+def compression(figures, amplitudes=TRAN_AMPLITUDES):
+    """1 dB compression of a tran run, mV rms; when the last step is still within 1 dB, that step as a bound."""
+    inputs, gains, compressed = compression_steps(figures, amplitudes)
+    if not compressed:
+        return {"p1db_mv": float(inputs[-1]), "p1db_bound": 1.0}
+    return {"p1db_mv": study.compression_point(inputs, gains), "p1db_bound": 0.0}
+
+
+def post(folder):
+    """Figures that signoff's post step adds to a tran run, from the run's log."""
+    log = Path(folder) / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise sizing.SizingError(f"cannot read {log}: {error}") from None
+    try:
+        return compression(spice.parse_log(text, ("gain_db_1",)))
+    except (sizing.SizingError, spice.SimulationError) as error:
+        raise sizing.SizingError(f"{log}: {error}") from None
 
 
 def errors(predicted, simulated):
