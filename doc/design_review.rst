@@ -114,7 +114,7 @@ First review
 Second review
 -------------
 
-All three cases held for the plan.
+All four cases held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,13 @@ All three cases held for the plan.
      - Not built yet. Rule for them: the start-up branch is gated by pd, and the power-up bench, after settling at
        every corner, raises pd and bounds the supply current, then lowers pd with vdd held and requires the normal
        operating point. Added to the row ``outputtanksizer:bench:powerup``.
+   * - 4
+     - A band-4 code near 30 plus a per-band offset of the decoder wraps past 5 bits, so band 7 gets the lowest
+       current after a trim that reports convergence.
+     - No run: the decoder and the calibration are not built.
+     - Not built yet. Rule for them: the decoder saturates at codes 0 and 31, and the calibration reports
+       convergence only if the band-4 code plus the offset of every band stays within 1 to 30. Added to the row
+       ``outputtanksizer:flow:calibration``.
 
 Second round: the unit after its first runs
 -------------------------------------------
