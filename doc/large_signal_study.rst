@@ -813,6 +813,98 @@ The trim residual at band 4 was at most 0.0017 % before and is at most 0.0025 % 
 the same first three gains after the change (14.7363, 14.0881 and 13.2062 dB) as the run before it, which went on to
 all eight amplitudes.
 
+Compression model
+-----------------
+
+``outputtanksizer.compression`` predicts the band gain and the input 1 dB compression of the tank from the
+describing-function record of one unit, without a simulation. The record comes from the ``unit_df`` bench, which
+drives both node pairs of one unit at the gyrator's quadrature and swing ratio and returns, per corner, the in-phase
+conductance g and the quadrature susceptance b per side at A and at B in mS against A's peak swing per side. The
+entries at B are taken over B's own swing, r times that of A.
+
+The common-gate stage turns the differential input into a current of v_in / R_IN per side, so A swings v_a with
+
+::
+
+   v_a |Y_A(v_a)| = sqrt(2) v_in,rms / R_IN
+   Y_A(v_a) = G_s + offset + kappa N [dy_A(v_a) + (C_A/C_B) dy_B(r v_a)]
+   G_s      = 2 / R_L + N [g_A(v_1) + (C_A/C_B) g_B(r v_1)]
+   A_v      = 2 / (R_IN |Y_A(v_a)|)
+
+with N the units on (band n has n), v_1 the smallest measured swing, dy = (g(v) - g(v_1)) + j (b(v) - b(v_1)) and
+r = sqrt(C_A G_1 / (C_B G_2)). The gyrator reflects the admittance at B onto A scaled by C_A/C_B at resonance. The
+small-signal susceptances of the tank cancel at f_BP, so only the change of b with the swing enters, and it detunes the
+tank by 1/sqrt(1 + (db/G)^2). R_L and R_IN are differential, everything else is per side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``Tank`` field
+     - meaning
+   * - ``c_a``, ``c_b``
+     - total capacitance per side at A and B (F)
+   * - ``r_l``, ``r_in``
+     - differential load resistance and input resistance of the common-gate stage (ohm)
+   * - ``units``
+     - units on, 1 to 7
+   * - ``ratio``
+     - r, B's swing over A's (the record's when not given)
+   * - ``g_small``
+     - replaces G_s when given (S per side)
+   * - ``offset``, ``kappa``
+     - calibration, 0 and 1 before it
+
+The record is interpolated linearly in v^2 on each node's own swing axis, which is exact for g = g0 + k v^2, the
+leading term of a describing function. Below the smallest swing the smallest's value is held. Above the largest the
+model raises an error and never extrapolates, so the record must reach beyond the 1 dB swing (0.14 to 0.17 V peak per
+side at A in band 7). Because A and B come from one joint drive, a tank ratio more than 5 % from the record's is
+refused. A record that lacks a field, holds a value that is not finite, or has fewer than three amplitudes or
+amplitudes that do not rise is refused as well.
+
+The swing is solved, not assumed. ``swing`` samples the left side of the swing equation over the measured range (32
+points between neighbouring amplitudes, evenly in v^2), requires exactly one crossing of the drive and refines it with
+Brent's method. Two or more crossings mean that the tank jumps, and the solve raises an error. ``gain_curve`` returns
+the swing and the gain in dB at a list of inputs. ``p1db`` finds the first swing at which the magnitude of Y_A is
+10^(1/20) times its small-signal value, turns it into the rms differential input and solves that input back to the
+same swing. When the gain stays within 1 dB up to the largest measured swing, the P1dB is None and ``above_mv`` holds
+the input at that swing, which the 1 dB point exceeds. All inputs and P1dB figures are rms differential, and every
+swing is the peak of A per side.
+
+Calibration
+~~~~~~~~~~~
+
+Before the search relies on the model, you calibrate it at each corner against the core .tran with ``calibrate``,
+which takes the small-signal gain (dB) and the P1dB (mV rms) of the core at that corner. It fits two values:
+
+- the conductance offset, in closed form, that gives the model the core's small-signal gain;
+- a scale kappa on the amplitude-dependent part dy, by Brent's method over 0.05 to 20 after a scan of 25 points evenly
+  in log kappa, that gives the model the core's P1dB.
+
+The fit raises an error when no kappa in the bracket reaches the core's P1dB, when more than one does, or when the
+record's largest swing falls short of the core's P1dB. It returns the model's P1dB with the tank as given and as
+fitted.
+
+Comparing levers and corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At one corner the 1 dB point scales as the tank conductance to the power 1.5. For G = G0 + k v^2 the 1 dB swing goes
+as sqrt(G0/k) and the input as G0 times that. ``normalised_p1db`` therefore moves a (gain, P1dB) pair to 12 dB as
+
+::
+
+   P1dB_12 = P1dB 10^(1.5 (gain_dB - 12) / 20)
+
+and ``lever_share`` gives the factor by which a lever lowers the amplitude dependence k per unit of G_m, the square of
+its P1dB_12 over that of the base. ``worst_corner`` picks the corner of least P1dB. Of exactly equal values it takes
+the corner whose name sorts first, so the pick does not depend on the order of the results. A corner that does not
+compress within its measured swing counts as above its bound. The pick raises an error if that bound lies below the
+least P1dB found, or if no corner compresses within its swing.
+
+The model has been checked only against closed forms, in ``tests/test_compression.py``: the 1 dB point of
+g = g0 + k v^2 at A and at B, the 2^1.5 rise of P1dB when G0 doubles, the detuning by a changing susceptance and the
+recovery of a known offset and kappa. It has not yet been run on a ``unit_df`` record or calibrated against the core
+.tran, so this page gives no figures from it.
+
 Running the study
 -----------------
 
