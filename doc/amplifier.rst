@@ -267,6 +267,55 @@ that passes on the schematic does not meet its row. The last column gives the mo
 
 Every item that fails has its own row in ``signoff/pending`` with these figures.
 
+Compression on the schematic
+----------------------------
+
+The ``tran`` bench judges the row input_compression. It drives the core through the common-gate stage from ideal
+sources behind 1 uF, so the tank sees the input resistance of its own corner. Before it measures, it trims the unit
+current at the port ``ibu`` by secant search until band 4 sits within 0.02 % of 500 MHz, which stands in for the
+band-4 code search until the trim DAC and the calibration exist. It then finds f_BP of its band from an .ac run and
+drives a sine at f_BP, at 10, 20, 30, 40, 50, 60, 70, 85, 100, 120, 150 and 200 mV rms differential in turn. Each
+step runs 20 ns for the tank to settle, then at least 5 ns of whole periods (two at the least), over which it takes
+the fundamental of the output and of the input. The run stops after the first step whose gain lies 1 dB or more
+below the first step's. The post step (``outputtanksizer post tran``) interpolates the 1 dB point linearly in the
+logarithm of the input. If no step is 1 dB down, it prints the last input as a bound.
+
+The table gives ``outputtanksizer core --bench tran`` on the schematic, run on 2026-12-23. The schematic units lack
+their wiring, so the trim finds a lower current than the drawn core will need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trimmed I_ref
+     - band 1: gain, P1dB
+     - band 4
+     - band 7
+     - band-7 supply
+   * - tt
+     - 194.4 uA
+     - 14.83 dB, 54.0 mV
+     - 14.83, 41.8
+     - 16.34, 28.1
+     - 16.45 mA
+   * - ss_hot
+     - 253.4 uA
+     - 14.23, 53.2
+     - 13.36, 41.4
+     - 13.90, 31.3
+     - 20.11 mA
+   * - ff_cold
+     - 147.6 uA
+     - 15.26, 49.4
+     - 15.81, 35.7
+     - 17.99, 22.2
+     - 13.44 mA
+
+Compression falls with the band at every corner, and 18 of the 21 runs are under 50 mV. Band 7 compresses least at
+ff_cold, where its gain is highest. At 12 dB of gain, by the power 1.5 rule of "Large-signal study of the unit", band
+7 would compress at 59.4, 43.4 and 62.4 mV at tt, ss_hot and ff_cold, so ss_hot is the binding corner once the gain is
+calibrated per corner.
+
 Predicted on the extracted units
 --------------------------------
 
