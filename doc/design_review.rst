@@ -223,6 +223,60 @@ The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
      - The model's loss at A reflected from B, which falls from 0.63 mS in band 4 to 0.05 mS in band 7 at tt as
        the residue grows as n squared; the predict rows on the schematic.
 
+Third round: band-7 compression after the study
+-----------------------------------------------
+
+The schematic figures name ``outputtanksizer core --bench tran`` of 2026-12-23 (doc/amplifier.rst, "Compression on
+the schematic"), the unit figures ``outputtanksizer unitdf`` and the lever figures ``outputtanksizer levers`` of the
+same day ("Large-signal study of the unit").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR18
+     - Band 7 at ss_hot cannot reach 12 dB and 50 mV together with the levers named so far. The 1 dB point scales
+       as the tank conductance to the power 1.5, so the study's 43.1 mV at 9.0 dB would be about 26 mV at 12 dB.
+     - high
+     - @DR18@
+     - The ``unit_df`` bench at tt, ss_hot and ff_cold (signoff stretch rows ``unit_df_*``), the core's ``tran``
+       bench (item input_compression/schematic, row ``bpamp:spec:input_compression/schematic``) and the lever table.
+   * - DR19
+     - A fixed loss compensation cannot hold the band-7 gain over the corners, because the losses follow I_D and the
+       compensation follows g_m.
+     - high
+     - Open. After the band-4 trim the schematic core gives 16.3, 13.9 and 18.0 dB in band 7 at tt, ss_hot and
+       ff_cold. The cross-coupled part on lines of its own is measured as a lever; the I_Q code that sets it per
+       corner and its calibration are not built.
+     - The stretch row ``compression_gain`` at three corners; the I_Q code is pending under
+       ``outputtanksizer:flow:calibration``.
+   * - DR20
+     - The split of G takes the band-7 current over 25 mA at ss_hot once the common-gate stage is counted.
+     - high
+     - @DR20@
+     - The row supply_current (item supply_current/schematic, untrimmed), the stretch row
+       ``supply_current_trimmed`` from the ``tran`` bench after the trim, and the margin levers with their loop ratio
+       and kick at ss_hot and ff_cold.
+   * - DR21
+     - The study's tank is driven by v_in / 95 ohm at every corner, while the common-gate g_m follows its corner.
+     - medium
+     - Fixed. The core's ``ac`` and ``tran`` benches drive the tank through the common-gate stage from voltage
+       sources, so R_IN takes its own value at every corner.
+     - The ``ac`` and ``tran`` benches at three corners (items gain/schematic, input_resistance/schematic and
+       input_compression/schematic).
+   * - DR22
+     - A compression model fed by a probe that holds one node pair misses the coupling between A and B and passes a
+       unit that fails.
+     - medium
+     - @DR22@
+     - The one-pair run of ``unit_df`` beside the joint drive, and ``tests/test_compression.py`` with the model's
+       band-7 P1dB against the core's ``tran`` at tt.
+
 Found while building the unit
 -----------------------------
 

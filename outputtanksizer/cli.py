@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, core, gmid, kit, model, netlist, sizing, spice, study, targets
+from . import benches, compression, core, gmid, kit, model, netlist, sizing, spice, study, targets
 from .layout import check
 from .layout.check import CheckError
 from .layout.draw import LayoutError
@@ -124,6 +124,42 @@ def cmd_core(args):
     print(f"PASS  every figure within {args.limit:g} % of ngspice")
 
 
+def cmd_compression(args):
+    design = sizing.load()
+    records = compression.load_records(Path(args.records))
+    corners = args.corner or list(sizing.CORNERS)
+    missing = [corner for corner in corners if corner not in records]
+    if missing:
+        raise model.ModelError(f"{args.records} holds no unit record at {', '.join(missing)}")
+    results = core.run(design, corners, work=BUILD / "compression", workers=args.workers, name="tran",
+                       bands=(args.band,))
+    rows = {}
+    for corner in corners:
+        figures = results[f"tran_{corner}_b{args.band}"]
+        if "error" in figures:
+            raise spice.SimulationError(f"tran at {corner}, band {args.band}: {figures['error']}")
+        if figures["p1db_bound"]:
+            raise model.ModelError(f"the core does not compress by 1 dB at {corner} up to {figures['p1db_mv']} mV")
+        tank = compression.core_tank(design, records[corner], figures["rin_ohm"], band=args.band)
+        calibration = compression.calibrate(records[corner], tank, figures["gain_db_1"], figures["p1db_mv"])
+        rows[corner] = {"core_gain_db": figures["gain_db_1"], "core_p1db_mv": figures["p1db_mv"],
+                        "rin_ohm": figures["rin_ohm"], "rest_ms": tank.rest * 1e3,
+                        "before_gain_db": calibration.before.gain_db, "before_p1db_mv": calibration.before.p1db_mv,
+                        "offset_ms": calibration.offset * 1e3, "kappa": calibration.kappa,
+                        "after_p1db_mv": calibration.after.p1db_mv}
+    print(f"band-{args.band} compression of the schematic core against the model from {args.records}")
+    print(f"{'corner':8s} {'core dB':>8s} {'core mV':>8s} {'model dB':>9s} {'model mV':>9s} {'error %':>8s} "
+          f"{'offset mS':>10s} {'kappa':>6s} {'after mV':>9s}")
+    for corner, row in rows.items():
+        error = (row["before_p1db_mv"] / row["core_p1db_mv"] - 1) * 100
+        print(f"{corner:8s} {row['core_gain_db']:8.2f} {row['core_p1db_mv']:8.2f} {row['before_gain_db']:9.2f} "
+              f"{row['before_p1db_mv']:9.2f} {error:+8.1f} {row['offset_ms']:+10.3f} {row['kappa']:6.3f} "
+              f"{row['after_p1db_mv']:9.2f}")
+    path = BUILD / "compression" / "results.json"
+    path.write_text(json.dumps(rows, indent=1, sort_keys=True) + "\n")
+    print(f"wrote {path.relative_to(netlist.ROOT)}")
+
+
 def cmd_tables(args):
     summary = gmid.build(workers=args.workers)
     line = f"{summary['tables']} tables: {summary['runs']} swept, {summary['skipped']} up to date"
@@ -184,6 +220,13 @@ def main(argv=None):
     core_bench.add_argument("--limit", type=float, metavar="PCT",
                             help="fail when a model figure is further than PCT %% from ngspice")
     core_bench.set_defaults(run=cmd_core)
+    calibrate = commands.add_parser("compression", help="the compression model against the core's tran, calibrated")
+    calibrate.add_argument("--records", default=str(BUILD / "unitdf" / "results.json"),
+                           help="the unit_df records of the unit (outputtanksizer unitdf)")
+    calibrate.add_argument("--corner", action="append", choices=sizing.CORNERS)
+    calibrate.add_argument("--band", type=int, default=7, choices=model.BANDS)
+    calibrate.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
+    calibrate.set_defaults(run=cmd_compression)
     commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=cmd_netlist)
     commands.add_parser("layout", help="draw the GDS of every cell").set_defaults(run=cmd_layout)
     commands.add_parser("build", help="netlists and layouts of every cell").set_defaults(run=cmd_build)

@@ -37,8 +37,9 @@ class UnitTable:
 class Tank:
     """Band tank around the units, per side except r_l and r_in, which are differential.
 
-    ratio is B's swing over A's (None takes the record's). g_small replaces the small-signal conductance at A that
-    the record and R_L give. offset is added to it and kappa scales the amplitude-dependent part of the units.
+    ratio is B's swing over A's (None takes the record's). rest is the conductance at A of the rest of the core (the
+    common-gate stage's output and the sense divider). g_small replaces the small-signal conductance at A that the
+    record, R_L and rest give. offset is added to it and kappa scales the amplitude-dependent part of the units.
     """
     c_a: float
     c_b: float
@@ -49,6 +50,7 @@ class Tank:
     g_small: float | None = None
     offset: float = 0.0
     kappa: float = 1.0
+    rest: float = 0.0
 
     def __post_init__(self):
         for name in ("c_a", "c_b", "r_l", "r_in", "kappa"):
@@ -58,6 +60,8 @@ class Tank:
                 _positive(getattr(self, name), f"tank {name}")
         if not _is_number(self.offset) or not math.isfinite(self.offset):
             raise ModelError(f"tank offset is not a finite number: {self.offset!r}")
+        if not _is_number(self.rest) or not math.isfinite(self.rest) or self.rest < 0:
+            raise ModelError(f"tank rest must be a conductance of zero or more, not {self.rest!r}")
         units_on(self.units)
 
 
@@ -179,7 +183,8 @@ def _small_signal(table, tank):
         small = tank.g_small
     else:
         reflect = tank.c_a / tank.c_b
-        small = 2 / tank.r_l + tank.units * (table.conductance["a"][0] + reflect * table.conductance["b"][0])
+        small = 2 / tank.r_l + tank.rest + tank.units * (table.conductance["a"][0]
+                                                         + reflect * table.conductance["b"][0])
     small += tank.offset
     if small <= 0:
         raise ModelError(f"the tank's small-signal conductance is {small * 1e3:.3f} mS a side, so it would oscillate")
@@ -411,3 +416,16 @@ def worst_corner(results):
             raise ModelError(f"{other} compresses above {bound:.2f} mV, which does not decide against {corner} "
                              f"at {known[corner]:.2f} mV")
     return corner, known[corner]
+
+
+def core_tank(design, record, rin_ohm, band=7, view="schematic"):
+    """The tank of the sized core around a unit record, with the sizing model's other loads at A at tt."""
+    try:
+        losses = design["losses_tt"][view][str(band)]
+        r_side = design["values"]["r_load_ohm"]
+        rest = (losses["input_ms"] + losses["tank_ms"]) * 1e-3 - 1 / r_side
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"the design gives no losses of band {band} on the {view} units: {error}") from None
+    unit_table(record)
+    return Tank(c_a=record["c_a"], c_b=record["c_b"], r_l=2 * r_side, r_in=_positive(rin_ohm, "R_IN"), units=band,
+                rest=rest)

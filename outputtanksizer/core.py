@@ -5,7 +5,8 @@ from . import kit, model, netlist, sizing, spice, study
 
 BENCHES = ("ac", "predict", "tran")
 FIGURES = ("idd_ma", "fbp_mhz", "gain_db", "bw_mhz", "rin_ohm", "fbp_err_pct")
-TRAN_FIGURES = ("iref_ua", "trim_runs", "trim_err_pct", "idd_ma", "fbp_mhz", "gain_db", "gain_db_1", "gain_db_2")
+TRAN_FIGURES = ("iref_ua", "trim_runs", "trim_err_pct", "idd_ma", "fbp_mhz", "gain_db", "rin_ohm", "gain_db_1",
+                "gain_db_2")
 PREDICT_FIGURES = FIGURES + ("model_fbp_mhz", "model_gain_db", "model_bw_mhz", "model_rin_ohm", "gain_err_pct",
                              "bw_err_pct", "rin_err_pct")
 # signoff judges the schematic of bpamp until its layout exists, so the predict bench holds the model's

@@ -423,3 +423,39 @@ def test_record_copy_is_left_unchanged():
     before = copy.deepcopy(record)
     compression.calibrate(record, make_tank(), 10.0, 60.0)
     assert record == before
+
+
+# the core's tank around a unit record
+
+def design_with(input_ms=0.9651, tank_ms=2.7037, r_side=394.6):
+    return {"losses_tt": {"schematic": {"7": {"input_ms": input_ms, "tank_ms": tank_ms}}},
+            "values": {"r_load_ohm": r_side}}
+
+
+def test_core_tank_takes_the_rest_of_the_core_from_the_design():
+    record = make_record()
+    tank = compression.core_tank(design_with(), record, 98.0)
+    # 0.9651 mS of common-gate output and 2.7037 mS of tank, of which 1 / 394.6 ohm is R_L
+    assert tank.rest == pytest.approx(0.9651e-3 + 2.7037e-3 - 1 / 394.6, rel=1e-12)
+    assert tank.r_l == pytest.approx(789.2) and tank.r_in == 98.0 and tank.units == 7
+    assert (tank.c_a, tank.c_b) == (record["c_a"], record["c_b"])
+
+
+def test_rest_of_the_core_lowers_the_gain():
+    record = make_record()
+    bare = compression.core_tank(design_with(input_ms=0.0, tank_ms=1e3 / 394.6), record, 98.0)
+    loaded = compression.core_tank(design_with(), record, 98.0)
+    assert bare.rest == pytest.approx(0.0, abs=1e-15)
+    assert compression.p1db(record, loaded).gain_db < compression.p1db(record, bare).gain_db
+
+
+@pytest.mark.parametrize("design", [{}, {"losses_tt": {"schematic": {}}, "values": {"r_load_ohm": 394.6}},
+                                    {"losses_tt": {"schematic": {"7": {"input_ms": 1.0, "tank_ms": 2.7}}}}])
+def test_core_tank_of_a_design_without_losses_raises(design):
+    with pytest.raises(ModelError):
+        compression.core_tank(design, make_record(), 98.0)
+
+
+def test_core_tank_with_a_negative_rest_raises():
+    with pytest.raises(ModelError, match="rest"):
+        compression.core_tank(design_with(input_ms=0.0, tank_ms=1.0), make_record(), 98.0)
