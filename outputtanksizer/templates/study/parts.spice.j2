@@ -54,3 +54,42 @@
 XC{{ gate }} {{ gate }} {{ node }} cap_cmim w={{ c.w | um }} l={{ c.l | um }}
 XR{{ gate }} {{ gate }} {{ line }} vss rppd w={{ c.r.w | um }} l={{ c.r.l | um }} b={{ c.r.b }}
 {%- endmacro %}
+{% macro unit_ab(name, s, gm="gm_ab", load="load_ab") %}
+.subckt {{ name }} ap an bp bn vbn vbpa vbpb en pd vdd vss
+{{ enable(s.switch) }}
+* local bias lines, passed when on and pulled to the rails when off
+{{ line_n("ln", "vbn", s.switch) }}
+{{ line_p("lpa", "vbpa", s.switch) }}
+{{ line_p("lpb", "vbpb", s.switch) }}
+* gates coupled from A: G_m1 and the load cells at A
+{% for side in ("p", "n") %}
+{{ coupled("xa_n" ~ side, "a" ~ side, "ln", s.coupling) }}
+{{ coupled("xa_p" ~ side, "a" ~ side, "lpb", s.coupling) }}
+{{ coupled("xa_l" ~ side, "a" ~ side, "lpa", s.coupling) }}
+{% endfor %}
+* gates coupled from B: G_m2 and the load cells at B
+{% for side in ("p", "n") %}
+{{ coupled("xb_n" ~ side, "b" ~ side, "ln", s.coupling) }}
+{{ coupled("xb_p" ~ side, "b" ~ side, "lpa", s.coupling) }}
+{{ coupled("xb_l" ~ side, "b" ~ side, "lpb", s.coupling) }}
+{% endfor %}
+* G_m1 from A to B, outputs crossed; G_m2 from B to A, outputs straight
+Xg1 xa_np xa_nn xa_pp xa_pn bn bp vdd vss {{ gm }}
+Xg2 xb_np xb_nn xb_pp xb_pn ap an vdd vss {{ gm }}
+{% if load %}
+* load cells at A and at B
+Xla xa_np xa_nn xa_lp xa_ln ap an vdd vss {{ load }}
+Xlb xb_np xb_nn xb_lp xb_ln bp bn vdd vss {{ load }}
+{% endif %}
+* dummy gate capacitance, inverted when the unit is off
+{% for node in ("xa_np", "xa_nn", "xb_np", "xb_nn") %}
+{{ device("XMy" ~ loop.index, "off", node, "off", "vdd", "sg13_lv_pmos", s.dummy.on_n) }}
+{% endfor %}
+{% for node in ("xa_pp", "xa_pn", "xb_pp", "xb_pn") %}
+{{ device("XMz" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", s.dummy.on_p) }}
+{% endfor %}
+{% for node in ("xa_lp", "xa_ln", "xb_lp", "xb_ln") %}
+{{ device("XMw" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", s.dummy.on_load_p) }}
+{% endfor %}
+.ends {{ name }}
+{% endmacro %}
