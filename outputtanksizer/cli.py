@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, core, gmid, kit, model, netlist, sizing, spice, study, targets
+from . import benches, core, describing, gmid, kit, model, netlist, sizing, spice, study, targets
 from .layout import check
 from .layout.check import CheckError
 from .layout.draw import LayoutError
@@ -133,6 +133,12 @@ def cmd_study(args):
         print(f"wrote {study.write_choice(results, args.choose).relative_to(netlist.ROOT)}")
 
 
+def cmd_unitdf(args):
+    results = describing.run(args.corner or describing.CORNERS, workers=args.workers)
+    print(f"wrote {(describing.WORK / 'results.json').relative_to(netlist.ROOT)}")
+    print(describing.table(results))
+
+
 def cmd_post(args):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -187,6 +193,11 @@ def main(argv=None):
     large.add_argument("--samples", type=int, default=study.SAMPLES, help="mismatch samples of the node-B offset")
     large.add_argument("--choose", metavar="NAME", help="record NAME as the chosen unit in design/study.json")
     large.set_defaults(run=cmd_study)
+    unitdf = commands.add_parser("unitdf", help="large-signal conductance of the unit driven as in the band-7 "
+                                               "gyrator, at tt, ss_hot and ff_cold")
+    unitdf.add_argument("--corner", action="append", choices=describing.CORNERS)
+    unitdf.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
+    unitdf.set_defaults(run=cmd_unitdf)
     post = commands.add_parser("post", help="figures of a study run under signoff, from $SIGNOFF_DIR")
     post.add_argument("bench", choices=["tank", "kick"])
     post.set_defaults(run=cmd_post)
@@ -199,7 +210,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (kit.KitError, spice.SimulationError, LayoutError, gmid.TableError, study.StudyError, CheckError,
-            sizing.SizingError, targets.TargetError, model.ModelError) as error:
+            sizing.SizingError, targets.TargetError, model.ModelError, describing.DescribingError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

@@ -582,6 +582,12 @@ def write_views(cand, cells=netlist.BUILD / "netlist", benches=netlist.BUILD / "
         path = Path(benches) / f"{name}.sp"
         path.write_text(bench_deck(bench, cand, band))
         paths.append(path)
+
+    # the describing-function bench has its own module, which imports this one
+    from . import describing
+    path = Path(benches) / "unit_df.sp"
+    path.write_text(describing.bench(cand))
+    paths.append(path)
     return paths
 
 
