@@ -900,10 +900,50 @@ the corner whose name sorts first, so the pick does not depend on the order of t
 compress within its measured swing counts as above its bound. The pick raises an error if that bound lies below the
 least P1dB found, or if no corner compresses within its swing.
 
-The model has been checked only against closed forms, in ``tests/test_compression.py``: the 1 dB point of
-g = g0 + k v^2 at A and at B, the 2^1.5 rise of P1dB when G0 doubles, the detuning by a changing susceptance and the
-recovery of a known offset and kappa. It has not yet been run on a ``unit_df`` record or calibrated against the core
-.tran, so this page gives no figures from it.
+``tests/test_compression.py`` checks the model against closed forms: the 1 dB point of g = g0 + k v^2 at A and at B,
+the 2^1.5 rise of P1dB when G0 doubles, the detuning by a changing susceptance and the recovery of a known offset and
+kappa.
+
+Against the core
+~~~~~~~~~~~~~~~~
+
+``outputtanksizer compression`` runs the core's ``tran`` bench in band 7 at tt, ss_hot and ff_cold, builds the tank
+of each corner with ``core_tank`` and calibrates the model there. ``core_tank`` takes C_A and C_B from the record, R_L
+from the design, R_IN from the same tran run, and the rest of the core's conductance at A (the common-gate stage's
+output and the sense divider, ``rest``) from the sizing model's band-7 losses at tt, 1.135 mS a side, at every corner.
+The small-signal gain is the tran run's gain of the fundamental at 10 mV. The table gives the run of 2026-12-23 on the
+schematic, with the ``unit_df`` records of the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - core: gain, P1dB
+     - model before calibration
+     - offset
+     - kappa
+   * - tt
+     - 16.18 dB, 28.14 mV
+     - 15.50 dB, 30.10 mV (+7.0 %)
+     - -0.257 mS
+     - 0.904
+   * - ss_hot
+     - 13.79 dB, 31.26 mV
+     - 13.22 dB, 35.36 mV (+13.1 %)
+     - -0.276 mS
+     - 1.066
+   * - ff_cold
+     - 17.74 dB, 22.15 mV
+     - 17.66 dB, 18.69 mV (-15.6 %)
+     - -0.024 mS
+     - 0.680
+
+After calibration the model gives the core's P1dB at each corner by construction. Before it, the model lies within
+16 % of the core at every corner. The one-pair probe of DR22 had put the model 6 to 14 % above the tank in the
+earlier study. At ff_cold the records' amplitude
+dependence has to be scaled down to 0.68. The unit of ``unit_df`` sits in the study's tank, whose band-4 trim finds
+a reference current 5 to 7 % below the core's at every corner, and the rest of the core is taken at tt. The model
+covers band 7 only, because ``unit_df`` drives the unit at the band-7 f_BP.
 
 Running the study
 -----------------
