@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, core, gmid, kit, model, netlist, sizing, spice, study, targets
+from . import benches, core, gmid, kit, levers, model, netlist, sizing, spice, study, targets
 from .layout import check
 from .layout.check import CheckError
 from .layout.draw import LayoutError
@@ -149,6 +149,17 @@ def cmd_study(args):
         print(f"wrote {study.write_choice(results, args.choose).relative_to(netlist.ROOT)}")
 
 
+def cmd_levers(args):
+    corners = args.corner or list(levers.CORNERS)
+    results = levers.run(args.lever, corners=corners, workers=args.workers)
+    print(levers.table(results))
+    print(f"wrote {(levers.WORK / 'results.json').relative_to(netlist.ROOT)} and table.txt")
+    failed = [name for name, entry in results.items() if "error" in entry]
+    if failed:
+        raise levers.LeverError(f"{len(failed)} levers could not be built, the first {failed[0]}: "
+                                f"{results[failed[0]]['error']}")
+
+
 def cmd_post(args):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -206,6 +217,11 @@ def main(argv=None):
     large.add_argument("--samples", type=int, default=study.SAMPLES, help="mismatch samples of the node-B offset")
     large.add_argument("--choose", metavar="NAME", help="record NAME as the chosen unit in design/study.json")
     large.set_defaults(run=cmd_study)
+    lever = commands.add_parser("levers", help="core tran of the band-7 compression levers of design/levers.toml")
+    lever.add_argument("--lever", action="append", help="a lever of design/levers.toml (default: all)")
+    lever.add_argument("--corner", action="append", choices=levers.CORNERS)
+    lever.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
+    lever.set_defaults(run=cmd_levers)
     post = commands.add_parser("post", help="figures of a study run under signoff, from $SIGNOFF_DIR")
     post.add_argument("bench", choices=["tank", "kick", "tran"])
     post.set_defaults(run=cmd_post)
@@ -218,7 +234,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (kit.KitError, spice.SimulationError, LayoutError, gmid.TableError, study.StudyError, CheckError,
-            sizing.SizingError, targets.TargetError, model.ModelError) as error:
+            sizing.SizingError, targets.TargetError, model.ModelError, levers.LeverError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

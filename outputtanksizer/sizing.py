@@ -92,10 +92,13 @@ def unit_candidate(name, ratio, c_a, unit_cap=(0.0, 0.0), inputs=None):
 
 
 def design_unit(design, unit_cap=None):
-    """The unit of a sized design, rebuilt from its candidate, C_A and ratio."""
+    """The unit of a sized design, rebuilt from its candidate, C_A and ratio.
+
+    A variant design carries its own study inputs under study_inputs, which replace design/study.toml.
+    """
     unit = design["unit"]
     cap = unit_cap if unit_cap is not None else (0.0, 0.0)
-    cand = unit_candidate(unit["candidate"], unit["ratio"], unit["c_a"], cap)
+    cand = unit_candidate(unit["candidate"], unit["ratio"], unit["c_a"], cap, inputs=design.get("study_inputs"))
     if json.loads(json.dumps(cand["sizes"])) != unit["sizes"]:
         raise SizingError("the unit sizes of the design differ from those its candidate gives; size again")
     return cand

@@ -93,7 +93,8 @@ def inverter_density(ab, v_node, process="tt", temp=27.0):
     nmos = gmid.density("sg13_lv_nmos", process, temp, length, v_node, vgs=ab["v_gate_n"])
     pmos = balanced_pmos(process, temp, length, v_node, nmos["id"] / ab["p_ratio"])
     return {"g": nmos["gm"] + ab["p_ratio"] * pmos["gm"], "id": nmos["id"],
-            "vgs_n": ab["v_gate_n"], "vsg_p": pmos["vgs"]}
+            "vgs_n": ab["v_gate_n"], "vsg_p": pmos["vgs"], "gm_n": nmos["gm"], "gm_p": pmos["gm"],
+            "cgg_n": nmos["cgg"], "cgg_p": pmos["cgg"], "cgd_n": nmos["cgd"], "cgd_p": pmos["cgd"]}
 
 
 def coupling(inputs):
@@ -133,8 +134,18 @@ def size_ab(inputs, ratio, omega):
     gm = transconductor(g / ab["coupling_gain"], ab, density)
     load_total = ab["load_cm"] * g / ab["coupling_gain"] / density["g"]
     diode, cross = ab["load_diode_share"] * load_total, (1 - ab["load_diode_share"]) * load_total
-    load = {"diode_n": device(diode, ab["l"]), "diode_p": device(ab["p_ratio"] * diode, ab["l"]),
-            "cross_n": device(cross, ab["l"]), "cross_p": device(ab["p_ratio"] * cross, ab["l"])}
+    load = {"diode_n": device(diode, ab["l"]), "diode_p": device(ab["p_ratio"] * diode, ab["l"])}
+    unknown = sorted(set(ab) & set(CROSS_LINE_KEYS) - {"cross_lines"}) if not ab.get("cross_lines") else []
+    if unknown:
+        raise StudyError(f"class_ab.{unknown[0]} applies only with cross_lines = true")
+    if ab.get("cross_lines"):
+        return cross_line_sizes(inputs, ratio, omega, density, gm, load, cross * density["g"])
+    if "cross_p_ratio" in ab:
+        # keep the cross-coupled gm when only its PMOS share changes
+        width = cross * density["g"] / (density["gm_n"] + ab["cross_p_ratio"] * density["gm_p"])
+        load.update(cross_n=device(width, ab["l"]), cross_p=device(ab["cross_p_ratio"] * width, ab["l"]))
+    else:
+        load.update(cross_n=device(cross, ab["l"]), cross_p=device(ab["p_ratio"] * cross, ab["l"]))
     area = ab["dummy_area"]
     dummy = {"on_n": device(area * (gm["n"]["w"] + load["diode_n"]["w"] + load["cross_n"]["w"]), ab["l"]),
              "on_p": device(area * gm["p"]["w"], ab["l"]),
@@ -142,6 +153,92 @@ def size_ab(inputs, ratio, omega):
     sizes = {"gm": gm, "load": load, "dummy": dummy, "coupling": coupling(inputs), "switch": switch(ab)}
     bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
             "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g / ab["coupling_gain"]}
+    return sizes, bias
+
+
+# keys of [class_ab] for the cross-coupled part on its own gate lines
+CROSS_LINE_KEYS = ("cross_lines", "cross_gate_n", "cross_l", "cross_coupling", "cross_current", "cross_trim_n",
+                   "cross_trim_p")
+# area and edge capacitance of rppd (cax, cpx of the kit's model), half of it at the gate end
+RPPD_AREA_CAP = 90e-18
+RPPD_EDGE_CAP = 25e-18
+RPPD_HEAD_LENGTH = 0.86e-6
+
+
+def resistor_end(resistor):
+    """Capacitance of a coupled gate's bias rppd at its gate end, from the kit model's area and perimeter."""
+    width, bends = resistor["w"], resistor["b"]
+    weff = width + units.RPPD_DELTA_W
+    length = (bends + 1) * resistor["l"] + (2 / units.RPPD_KAPPA * weff + units.RPPD_POLY_SPACE) * bends
+    area = 0.5 * (length + RPPD_HEAD_LENGTH) * width * 1e12
+    perimeter = (length + RPPD_HEAD_LENGTH + width) * 1e6
+    return RPPD_AREA_CAP * area + RPPD_EDGE_CAP * perimeter
+
+
+def off_gate(model, process, temp, length, width, vg, vs):
+    """Gate capacitance of an off device with drain and source together, scaled from a 10 um table device."""
+    return gmid.lookup_off(model, process, temp, "cgg", length, 10e-6, vg, vs) * width / 10e-6
+
+
+def cross_line_sizes(inputs, ratio, omega, density, gm, load, cross_g):
+    """Sizes and bias of a unit whose cross-coupled devices sit on their own gates and lines."""
+    ab, tank = inputs["class_ab"], inputs["tank"]
+    v_node = tank["v_node"]
+    length = ab.get("cross_l", ab["l"])
+    p_ratio = ab.get("cross_p_ratio", ab["p_ratio"])
+    cross_density = inverter_density({**ab, "l": length, "p_ratio": p_ratio,
+                                      "v_gate_n": ab.get("cross_gate_n", ab["v_gate_n"])}, v_node)
+    main = coupling(inputs)
+    c_main = units.mim_capacitance(main["w"])
+
+    # gates that stay on the main coupled nodes: G_m1 or G_m2, the diode part and the off neutralization device;
+    # a drain on the own node takes Miller charge off its gate, one on the opposite node adds it
+    resistor = resistor_end(main["r"])
+    neutral = 0.0
+    if gm["neutral_n"]:
+        neutral = off_gate("sg13_lv_nmos", "tt", 27.0, ab["l"], gm["neutral_n"]["w"], density["vgs_n"], v_node)
+    ratio_n = ratio_p = ab["coupling_gain"]
+    for _ in range(6):
+        gate_n = (density["cgg_n"] * (gm["n"]["w"] + load["diode_n"]["w"])
+                  - density["cgd_n"] * load["diode_n"]["w"] / ratio_n + neutral * (1 + 1 / ratio_n) + resistor)
+        gate_p = (density["cgg_p"] - density["cgd_p"] / ratio_p) * load["diode_p"]["w"] + resistor
+        ratio_n, ratio_p = c_main / (c_main + gate_n), c_main / (c_main + gate_p)
+
+    # cross gates coupled by the same ratio, then by cross_coupling times that capacitor with wider devices;
+    # cross_trim_n and cross_trim_p correct the capacitors by a measured ratio
+    factor = ab.get("cross_coupling", 1.0)
+    scale = 1.0
+    for _ in range(6):
+        width = cross_g / cross_density["g"] * scale
+        load_n = (cross_density["cgg_n"] + cross_density["cgd_n"] / ratio_n) * width + resistor
+        load_p = (cross_density["cgg_p"] + cross_density["cgd_p"] / ratio_p) * p_ratio * width + resistor
+        cap_n = factor * c_main * load_n / gate_n
+        cap_p = factor * c_main * load_p / gate_p
+        coupled_n = cap_n / (cap_n + load_n)
+        coupled_p = cap_p / (cap_p + load_p)
+        scale = (ratio_n + ratio_p) / (coupled_n + coupled_p)
+    cap_n *= ab.get("cross_trim_n", 1.0)
+    cap_p *= ab.get("cross_trim_p", 1.0)
+    load.update(cross_n=device(width, length), cross_p=device(p_ratio * width, length))
+    sides = {name: round(mim_side(cap) / 5e-9) * 5e-9 for name, cap in (("n", cap_n), ("p", cap_p))}
+
+    area = ab["dummy_area"]
+    dummy = {"on_n": device(area * (gm["n"]["w"] + load["diode_n"]["w"]), ab["l"]),
+             "on_p": device(area * gm["p"]["w"], ab["l"]),
+             "on_load_p": device(area * load["diode_p"]["w"], ab["l"]),
+             "on_cross_n": device(area * load["cross_n"]["w"], length),
+             "on_cross_p": device(area * load["cross_p"]["w"], length)}
+    lines = {name: {"w": side, "l": side, "r": main["r"]} for name, side in sides.items()}
+    sizes = {"gm": gm, "load": load, "dummy": dummy, "coupling": main, "switch": switch(ab), "cross_lines": lines}
+    g = omega * tank["c_a"] * math.sqrt(ratio)
+    current = cross_density["id"] * load["cross_n"]["w"] * ab.get("cross_current", 1.0)
+    bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
+            "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g / ab["coupling_gain"],
+            "cross": {"iqn": current, "iqp": current, "reference_n": load["cross_n"],
+                      "reference_p": load["cross_p"], "vqn": cross_density["vgs_n"],
+                      "vqp": NOMINAL_VDD - cross_density["vsg_p"],
+                      "ratio_n": coupled_n, "ratio_p": coupled_p, "main_ratio_n": ratio_n,
+                      "main_ratio_p": ratio_p}}
     return sizes, bias
 
 
@@ -189,9 +286,10 @@ def bench_deck(bench, cand, band=TRIM_BAND, detail=False, trim=True, amplitudes=
 def unit_instances(cand):
     """Instance lines of the seven units, grouped as the cells of 1, 2 and 4."""
     lines = []
+    cross = " vqn vqp" if "cross_lines" in cand["sizes"] else ""
     for number in range(1, 8):
         enable = "en1" if number == 1 else "en2" if number < 4 else "en4"
-        lines.append(f"Xu{number} ap an bp bn vbn vbpa vbpb {enable} pd vdd vss unit_ab")
+        lines.append(f"Xu{number} ap an bp bn vbn vbpa vbpb{cross} {enable} pd vdd vss unit_ab")
     return lines
 
 

@@ -17,18 +17,19 @@
 {% endif %}
 .ends {{ name }}
 {% endmacro %}
-{% macro load_ab(name, t) %}
-.subckt {{ name }} gnp gnn gpp gpn outp outn vdd vss
+{% macro load_ab(name, t, cross_gates=false) %}
+{% set q = ("qnp", "qnn", "qpp", "qpn") if cross_gates else ("gnp", "gnn", "gpp", "gpn") %}
+.subckt {{ name }} gnp gnn gpp gpn{{ " qnp qnn qpp qpn" if cross_gates else "" }} outp outn vdd vss
 * diode-connected through the coupling, gates from the own side
 {{ device("XMd1", "outp", "gnp", "vss", "vss", "sg13_lv_nmos", t.diode_n) }}
 {{ device("XMd2", "outp", "gpp", "vdd", "vdd", "sg13_lv_pmos", t.diode_p) }}
 {{ device("XMd3", "outn", "gnn", "vss", "vss", "sg13_lv_nmos", t.diode_n) }}
 {{ device("XMd4", "outn", "gpn", "vdd", "vdd", "sg13_lv_pmos", t.diode_p) }}
 * cross-coupled, gates from the other side
-{{ device("XMc1", "outn", "gnp", "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
-{{ device("XMc2", "outn", "gpp", "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
-{{ device("XMc3", "outp", "gnn", "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
-{{ device("XMc4", "outp", "gpn", "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
+{{ device("XMc1", "outn", q[0], "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
+{{ device("XMc2", "outn", q[2], "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
+{{ device("XMc3", "outp", q[1], "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
+{{ device("XMc4", "outp", q[3], "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
 .ends {{ name }}
 {% endmacro %}
 {% macro enable(sw) %}

@@ -1,0 +1,288 @@
+# Levers of band-7 compression: variants, figures and the product netlists
+import json
+import math
+
+import pytest
+
+from outputtanksizer import core, kit, levers, sizing, spice, study, units
+
+from conftest import ROOT
+
+CAPS = {"baseline": {"ca_on": 480.0, "cb_on": 480.0}, "lever": {"ca_on": 500.0, "cb_on": 470.0}}
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.load()
+
+
+def table_of(**entries):
+    return {"baseline": {}, **entries}
+
+
+# variant builder
+
+def test_margin_override_lands_in_the_load_sizes(design):
+    base, _ = levers.unit_candidate(design, {})
+    lower, inputs = levers.unit_candidate(design, {"class_ab": {"load_cm": 1.15}})
+    assert inputs["class_ab"]["load_cm"] == 1.15
+    for key in ("diode_n", "cross_n", "cross_p"):
+        assert lower["sizes"]["load"][key]["w"] / base["sizes"]["load"][key]["w"] == pytest.approx(1.15 / 1.5,
+                                                                                                   rel=0.02)
+    assert lower["sizes"]["gm"] == base["sizes"]["gm"]
+
+
+def test_candidate_key_is_overridden_where_the_candidate_holds_it(design):
+    name = design["unit"]["candidate"]
+    held = sorted(set(study.read_inputs()["candidate"][name]) - {"kind", "ratio"})
+    assert held, "the design's candidate overrides no [class_ab] key"
+    key = held[0]
+    _, inputs = levers.unit_candidate(design, {"class_ab": {key: 0.49}})
+    assert inputs["candidate"][name][key] == 0.49
+    assert inputs["class_ab"][key] == 0.49
+
+
+def test_cross_ratio_changes_the_cross_part_alone(design):
+    base, _ = levers.unit_candidate(design, {})
+    cand, _ = levers.unit_candidate(design, {"class_ab": {"cross_p_ratio": 3.0}})
+    load = cand["sizes"]["load"]
+    assert load["cross_p"]["w"] / load["cross_n"]["w"] == pytest.approx(3.0, rel=0.02)
+    assert load["diode_n"] == base["sizes"]["load"]["diode_n"]
+    assert load["diode_p"] == base["sizes"]["load"]["diode_p"]
+
+
+def test_node_level_lands_in_the_bias_and_the_tank(design):
+    table = table_of(low={"v_node": 0.54})
+    variant, cand = levers.variant(design, "low", table, {"baseline": CAPS["baseline"], "low": CAPS["baseline"]})
+    assert variant["bias"]["vcm"] == 0.54
+    assert cand["tank"]["v_node"] == 0.54
+    assert variant["bias"]["ibu"] == cand["bias"]["iref"]
+    assert variant["core"]["bias"]["unit_reference"] == cand["bias"]["reference"]
+    assert design["bias"]["vcm"] == 0.6, "the variant must not change the design it was copied from"
+
+
+def test_variant_keeps_the_total_capacitance(design):
+    table = table_of(lever={"class_ab": {"load_cm": 1.15}})
+    variant, _ = levers.variant(design, "lever", table, CAPS)
+    for key, node in (("c_a", "ca_on"), ("c_b", "cb_on")):
+        before = units.mim_capacitance(design["core"][key]["w"]) + 7 * CAPS["baseline"][node] * 1e-15
+        after = units.mim_capacitance(variant["core"][key]["w"]) + 7 * CAPS["lever"][node] * 1e-15
+        # one 5 nm step of a 15 to 35 um side moves a cap_cmim by less than 0.6 fF
+        assert after == pytest.approx(before, abs=0.6e-15)
+    assert units.mim_capacitance(variant["core"]["c_a"]["w"]) < units.mim_capacitance(design["core"]["c_a"]["w"])
+    assert units.mim_capacitance(variant["core"]["c_b"]["w"]) > units.mim_capacitance(design["core"]["c_b"]["w"])
+
+
+def test_variant_returns_the_unit_that_renders(design):
+    table = table_of(lines={"class_ab": {"cross_lines": True}})
+    variant, cand = levers.variant(design, "lines", table, {"baseline": CAPS["baseline"], "lines": CAPS["baseline"]})
+    assert study.unit_netlist(cand) in core.cells(variant)
+    assert json.loads(json.dumps(cand["sizes"])) == variant["unit"]["sizes"]
+
+
+def test_cross_lines_add_ports_to_the_variant_only(design):
+    table = table_of(lines={"class_ab": {"cross_lines": True}})
+    variant, cand = levers.variant(design, "lines", table, {"baseline": CAPS["baseline"], "lines": CAPS["baseline"]})
+    text = core.cells(variant)
+    assert ".subckt bpamp inp inn outp outn en1 en2 en4 pd ibu iqn iqp ibc" in text
+    assert "vbpb vqn vqp en pd vdd vss" in text
+    bench = core.bench(variant, "tran")
+    assert "Fiqn vdd iqn Vibu" in bench and "Fiqp iqp 0 Vibu" in bench
+    assert "iqn" not in core.cells(design) and "Fiqn" not in core.bench(design, "tran")
+
+    # the cross gates are coupled by the main gates' ratio, so the compensation holds
+    cross = cand["bias"]["cross"]
+    assert cross["ratio_n"] == pytest.approx(cross["main_ratio_n"], rel=1e-9)
+    assert cross["ratio_p"] == pytest.approx(cross["main_ratio_p"], rel=1e-9)
+
+
+def test_too_much_unit_capacitance_raises(design):
+    table = table_of(big={"class_ab": {"load_cm": 1.15}})
+    caps = {"baseline": CAPS["baseline"], "big": {"ca_on": 480.0, "cb_on": 480.0 + 50.0}}
+    with pytest.raises(levers.LeverError, match="external capacitor"):
+        levers.variant(design, "big", table, caps)
+
+
+def test_missing_capacitance_raises(design):
+    table = table_of(lever={"class_ab": {"load_cm": 1.15}})
+    with pytest.raises(levers.LeverError, match="no unit capacitance of lever"):
+        levers.variant(design, "lever", table, {"baseline": CAPS["baseline"]})
+    with pytest.raises(levers.LeverError, match="no unit capacitance of baseline"):
+        levers.variant(design, "lever", table, {"lever": {"ca_on": 1.0}})
+
+
+def test_unknown_lever_name_raises(design):
+    with pytest.raises(levers.LeverError, match="unknown lever 'nolever'"):
+        levers.variant(design, "nolever", table_of(), CAPS)
+
+
+def test_cross_line_keys_without_their_lines_raise(design):
+    with pytest.raises(levers.LeverError, match="cross_lines = true"):
+        levers.unit_candidate(design, {"class_ab": {"cross_l": 0.5e-6}})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[lever.baseline]\n[lever.a]\nclass_ab = { load_dm = 1.2 }\n", "no key 'load_dm'"),
+    ("[lever.baseline]\n[lever.a]\nmargin = 1.2\n", "unknown key 'margin'"),
+    ("[lever.baseline]\n[lever.a]\nclass_ab = { load_cm = -1.0 }\n", "positive number"),
+    ("[lever.baseline]\n[lever.a]\nclass_ab = { load_cm = true }\n", "positive number"),
+    ("[lever.baseline]\n[lever.a]\nclass_ab = { cross_lines = 1 }\n", "true or false"),
+    ("[lever.baseline]\n[lever.a]\nv_node = 0.95\n", "v_node must lie"),
+    ("[lever.baseline]\n[lever.a]\nv_node = 0.39\n", "v_node must lie"),
+    ("[lever.a]\nv_node = 0.54\n", "no \\[lever.baseline\\]"),
+    ("[lever.baseline]\nv_node = 0.54\n", "must change nothing"),
+    ("[levers.baseline]\n", "must hold"),
+    ("[lever.baseline\n", "cannot read"),
+])
+def test_garbled_lever_tables_raise(tmp_path, text, message):
+    path = tmp_path / "levers.toml"
+    path.write_text(text)
+    with pytest.raises(levers.LeverError, match=message):
+        levers.read_levers(path)
+
+
+def test_node_level_at_both_ends_of_its_range_is_read(tmp_path):
+    path = tmp_path / "levers.toml"
+    path.write_text("[lever.baseline]\n[lever.low]\nv_node = 0.4\n[lever.high]\nv_node = 0.8\n")
+    assert levers.read_levers(path)["low"]["v_node"] == 0.4
+
+
+def test_project_lever_table_reads():
+    table = levers.read_levers()
+    assert "baseline" in table and any(lever.get("failing") for lever in table.values())
+
+
+# figures
+
+def test_normalised_compression_by_hand():
+    # 31.3 mV at 13.9 dB: 31.3 x 10^(1.5 x 1.9 / 20) = 43.46 mV at 12 dB
+    assert levers.normalised(31.3, 13.9) == pytest.approx(43.46, abs=0.01)
+    assert levers.normalised(40.0, 12.0) == 40.0
+    assert levers.normalised(40.0, 10.0) == pytest.approx(40.0 * 10 ** -0.15, rel=1e-12)
+
+
+def test_share_in_both_orders():
+    assert levers.share(40.0, 20.0) == pytest.approx(4.0)
+    assert levers.share(20.0, 40.0) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("values", [(0.0, 20.0), (20.0, 0.0), (None, 20.0), (20.0, math.nan), (True, 20.0)])
+def test_share_of_garbled_compression_raises(values):
+    with pytest.raises(levers.LeverError):
+        levers.share(*values)
+
+
+@pytest.mark.parametrize("values", [(None, 13.0), (30.0, None), (math.inf, 13.0), (30.0, math.nan), (-3.0, 13.0),
+                                    (0.0, 13.0)])
+def test_normalising_garbled_figures_raises(values):
+    with pytest.raises(levers.LeverError):
+        levers.normalised(*values)
+
+
+def test_worst_corner_in_both_orders():
+    assert levers.worst_corner({"tt": {"p1db_12": 40.0}, "ss_hot": {"p1db_12": 30.0}}) == "ss_hot"
+    assert levers.worst_corner({"tt": {"p1db_12": 30.0}, "ss_hot": {"p1db_12": 40.0}}) == "tt"
+    rows = {"tt": {"idd_ma": 16.0}, "ss_hot": {"idd_ma": 20.0}}
+    assert levers.worst_corner(rows, "idd_ma", "max") == "ss_hot"
+    rows = {"tt": {"idd_ma": 20.0}, "ss_hot": {"idd_ma": 16.0}}
+    assert levers.worst_corner(rows, "idd_ma", "max") == "tt"
+
+
+@pytest.mark.parametrize("rows", [{}, {"tt": {"p1db_12": 30.0}, "ss_hot": {}}, {"tt": {"p1db_12": "30"}},
+                                  {"tt": None}])
+def test_worst_corner_of_missing_figures_raises(rows):
+    with pytest.raises(levers.LeverError):
+        levers.worst_corner(rows)
+
+
+def test_worst_corner_refuses_a_wrong_sense():
+    with pytest.raises(levers.LeverError, match="sense"):
+        levers.worst_corner({"tt": {"p1db_12": 1.0}}, sense="least")
+
+
+def tran(p1db, gain, idd=20.0):
+    return {"p1db_mv": p1db, "p1db_bound": 0.0, "gain_db": gain, "idd_ma": idd, "iref_ua": 250.0, "fbp_mhz": 875.0}
+
+
+def test_rows_and_shares_from_tran_figures():
+    results = {
+        "baseline": {"tran": {"ss_hot": {"1": tran(53.0, 14.2), "7": tran(31.3, 13.9)}}, "cm_ratio": {"ss_hot": 2.5}},
+        "lever": {"tran": {"ss_hot": {"1": tran(55.0, 14.2), "7": tran(40.0, 12.0)}}},
+    }
+    for entry in results.values():
+        entry["rows"] = levers.summarize(entry)
+    assert results["baseline"]["rows"]["ss_hot"]["cm_ratio"] == 2.5
+    factors = levers.shares(results)
+    assert factors["baseline"] == pytest.approx(1.0)
+    assert factors["lever"] == pytest.approx((40.0 / 43.46) ** 2, rel=1e-3)
+    text = levers.table(results)
+    assert "lever" in text and "0.85" in text
+
+
+def test_failed_tran_run_is_kept_as_an_error():
+    rows = levers.summarize({"tran": {"tt": {"1": tran(53.0, 14.0), "7": {"error": "ngspice exited with 1"}}}})
+    assert rows["tt"]["b7"] == {"error": "ngspice exited with 1"}
+    assert "p1db_12" not in rows["tt"]
+    with pytest.raises(levers.LeverError, match="no p1db_mv"):
+        levers.band_row({"gain_db": 13.0})
+
+
+def test_shares_without_a_baseline_raise():
+    with pytest.raises(levers.LeverError, match="no baseline"):
+        levers.shares({"lever": {"rows": {"ss_hot": {"p1db_12": 40.0}}}})
+
+
+# product netlists
+
+def test_product_netlists_render_unchanged(design):
+    record = json.loads((ROOT / "tests" / "cases" / "levers" / "product_views.json").read_text())
+    now = levers.product_views(design)
+    assert set(now) == set(record["views"])
+    for name, text in record["views"].items():
+        assert now[name] == text, f"{name} of the product changed"
+
+
+# one short simulation: the cross gates' coupling ratio against the sizing's hand calculation and its trim
+
+def test_cross_gate_coupling_against_ngspice(design, tmp_path):
+    lever = {"class_ab": {"cross_lines": True}}
+    cand, _ = levers.unit_candidate(design, lever)
+    print("running the gate probe of the cross-line unit at tt")
+    first = spice.run(levers.gate_probe_deck(cand), tmp_path / "first", levers.GATE_FIGURES)
+    cross = cand["bias"]["cross"]
+    print(f"ratios from ngspice {first}; sizing {cross['ratio_n']:.4f}, {cross['ratio_p']:.4f}")
+    assert first["main_n"] == pytest.approx(cross["main_ratio_n"], abs=0.02)
+    assert first["main_p"] == pytest.approx(cross["main_ratio_p"], abs=0.02)
+    assert first["cross_n"] == pytest.approx(cross["ratio_n"], abs=0.02)
+    assert first["cross_p"] == pytest.approx(cross["ratio_p"], abs=0.02)
+
+    print("running it again with the coupling capacitors trimmed")
+    cand, _ = levers.unit_candidate(design, levers.trimmed(lever, levers.coupling_trims(first)))
+    second = spice.run(levers.gate_probe_deck(cand), tmp_path / "second", levers.GATE_FIGURES)
+    print(f"ratios after the trim {second}")
+    assert second["cross_n"] == pytest.approx(second["main_n"], abs=0.002)
+    assert second["cross_p"] == pytest.approx(second["main_p"], abs=0.002)
+
+
+def test_coupling_trims_by_hand():
+    # k / (1 - k) is C_c over the gate load, so the trim is the ratio of the two
+    trims = levers.coupling_trims({"main_n": 0.9, "cross_n": 0.8, "main_p": 0.8, "cross_p": 0.9})
+    assert trims["n"] == pytest.approx(9 / 4)
+    assert trims["p"] == pytest.approx(4 / 9)
+    lever = levers.trimmed({"class_ab": {"cross_lines": True, "cross_trim_n": 2.0}}, trims)
+    assert lever["class_ab"]["cross_trim_n"] == pytest.approx(4.5)
+    assert lever["class_ab"]["cross_trim_p"] == pytest.approx(4 / 9)
+
+
+@pytest.mark.parametrize("ratios", [{"main_n": 0.9, "cross_n": 0.8, "main_p": 0.9}, {"main_n": 1.2, "cross_n": 0.8,
+                                    "main_p": 0.9, "cross_p": 0.9}, {"main_n": 0.9, "cross_n": 0.0, "main_p": 0.9,
+                                                                     "cross_p": 0.9}])
+def test_garbled_coupling_ratios_raise(ratios):
+    with pytest.raises(levers.LeverError):
+        levers.coupling_trims(ratios)
+
+
+def test_gate_probe_refuses_a_unit_without_cross_lines(design):
+    cand, _ = levers.unit_candidate(design, {})
+    with pytest.raises(levers.LeverError, match="cross_lines"):
+        levers.gate_probe_deck(cand)

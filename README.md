@@ -57,6 +57,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer check GDS...` | finds in each GDS the contacted p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
 | `outputtanksizer bench NAME` | runs one bench (`gm_ab`, `gm_ab_offset` or `unit_tank`) on the schematic at every corner of the specification |
 | `outputtanksizer study` | runs the large-signal study of the unit candidates of `design/study.toml` at tt, ss_hot and ff_cold into `build/study/`; `--choose NAME` records the chosen unit in `design/study.json` |
+| `outputtanksizer levers` | builds the band-7 compression levers of `design/levers.toml` as variants of the sized design and runs the core's `tran` bench on each at tt, ss_hot and ff_cold in bands 1 and 7, with the unit's loop ratio and, where the margin changes, the study kick, into `build/levers/` |
 | `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step) |
 | `outputtanksizer steptime` | times transient steps on the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) |
 
