@@ -21,7 +21,7 @@ GAIN_FLOOR_DB = 12.0
 CONDUCTANCE_POWER = 1.5
 BASELINE = "baseline"
 LEVER_KEYS = ("note", "class_ab", "v_node", "failing", "kick")
-CLASS_AB_EXTRA = ("cross_p_ratio",) + study.CROSS_LINE_KEYS
+CLASS_AB_EXTRA = ("cross_p_ratio", "split") + study.CROSS_LINE_KEYS
 FLAGS = ("neutralization", "cross_lines")
 V_NODE_RANGE = (0.4, 0.8)
 MIN_EXTERNAL = 0.1e-12
@@ -284,7 +284,20 @@ def table(results, corners=("ss_hot", "tt", "ff_cold")):
                 + (f" {row['cm_ratio']:8.3f}" if "cm_ratio" in row else f" {'':8s}")
                 + (f" {kick['cm_decay']:8.3g}" if "cm_decay" in kick else
                    f" {'fail':>8s}" if kick else ""))
+        picks = worst_of(rows)
+        if picks:
+            lines.append(f"{'':20s} least P1dB@12 at {picks['p1db_12']}, most band-7 current at {picks['idd_ma']}")
     return "\n".join(lines)
+
+
+def worst_of(rows):
+    """Corner of the least normalised compression and of the highest band-7 current; none if a row failed."""
+    try:
+        flat = {corner: {"p1db_12": row.get("p1db_12"), "idd_ma": row.get("b7", {}).get("idd_ma")}
+                for corner, row in rows.items()}
+        return {"p1db_12": worst_corner(flat, "p1db_12", "min"), "idd_ma": worst_corner(flat, "idd_ma", "max")}
+    except LeverError:
+        return None
 
 
 # coupled gates of the cross-line unit
@@ -314,15 +327,18 @@ def gate_probe_deck(cand, corner="tt", frequency=PROBE_FREQUENCY):
     return deck.replace(anchor, anchor + GATE_PROBE.format(frequency=frequency, lines="\n".join(lines)))
 
 
-def coupling_trims(ratios):
-    """Factors on the cross gates' coupling capacitors that bring their measured ratio to the main gates'."""
+def coupling_trims(ratios, factor=1.0):
+    """Factors on the cross gates' coupling capacitors that bring their measured ratio to the main gates', or
+    with factor to that of a capacitor factor times the matched one (k / (1 - k) is C_c over the gate load)."""
+    if isinstance(factor, bool) or not isinstance(factor, (int, float)) or factor <= 0:
+        raise LeverError(f"the coupling factor must be a positive number, not {factor!r}")
     trims = {}
     for side in ("n", "p"):
         main, cross = ratios.get(f"main_{side}"), ratios.get(f"cross_{side}")
         for value in (main, cross):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1:
                 raise LeverError(f"a coupling ratio must lie between 0 and 1, not {value!r}")
-        trims[side] = (main / (1 - main)) / (cross / (1 - cross))
+        trims[side] = factor * (main / (1 - main)) / (cross / (1 - cross))
     return trims
 
 
@@ -381,7 +397,8 @@ def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
             ratios = {key: figures[f"gates_{name}_{attempt}"][key] for key in GATE_FIGURES}
             probes.setdefault(name, {})[attempt] = ratios
             if attempt == "first":
-                levers[name] = trimmed(levers[name], coupling_trims(ratios))
+                factor = levers[name]["class_ab"].get("cross_coupling", 1.0)
+                levers[name] = trimmed(levers[name], coupling_trims(ratios, factor))
 
     # unit capacitance and loop ratio of every variant unit
     cands = {name: unit_candidate(design, levers[name])[0] for name in wanted}

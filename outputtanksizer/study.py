@@ -139,19 +139,57 @@ def size_ab(inputs, ratio, omega):
     if unknown:
         raise StudyError(f"class_ab.{unknown[0]} applies only with cross_lines = true")
     if ab.get("cross_lines"):
+        if "split" in ab:
+            raise StudyError("class_ab.split and cross_lines cannot be combined")
         return cross_line_sizes(inputs, ratio, omega, density, gm, load, cross * density["g"])
-    if "cross_p_ratio" in ab:
-        # keep the cross-coupled gm when only its PMOS share changes
-        width = cross * density["g"] / (density["gm_n"] + ab["cross_p_ratio"] * density["gm_p"])
-        load.update(cross_n=device(width, ab["l"]), cross_p=device(ab["cross_p_ratio"] * width, ab["l"]))
-    else:
-        load.update(cross_n=device(cross, ab["l"]), cross_p=device(ab["p_ratio"] * cross, ab["l"]))
+    if "split" in ab:
+        return split_sizes(inputs, ratio, omega, density)
+    load.update(cross_devices(ab, density, cross))
     area = ab["dummy_area"]
     dummy = {"on_n": device(area * (gm["n"]["w"] + load["diode_n"]["w"] + load["cross_n"]["w"]), ab["l"]),
              "on_p": device(area * gm["p"]["w"], ab["l"]),
              "on_load_p": device(area * (load["diode_p"]["w"] + load["cross_p"]["w"]), ab["l"])}
     sizes = {"gm": gm, "load": load, "dummy": dummy, "coupling": coupling(inputs), "switch": switch(ab)}
     bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
+            "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g / ab["coupling_gain"]}
+    return sizes, bias
+
+
+def cross_devices(ab, density, cross):
+    """Cross-coupled devices for an NMOS width at the main density; cross_p_ratio keeps their gm."""
+    if "cross_p_ratio" not in ab:
+        return {"cross_n": device(cross, ab["l"]), "cross_p": device(ab["p_ratio"] * cross, ab["l"])}
+    width = cross * density["g"] / (density["gm_n"] + ab["cross_p_ratio"] * density["gm_p"])
+    return {"cross_n": device(width, ab["l"]), "cross_p": device(ab["cross_p_ratio"] * width, ab["l"])}
+
+
+def split_sizes(inputs, ratio, omega, density):
+    """Sizes of a unit whose G_m1 over G_m2 is class_ab.split at the same product, each node's load cells
+    sized for the G_m that drives that node."""
+    ab, split = inputs["class_ab"], inputs["class_ab"]["split"]
+    if not 0 < split <= 1:
+        raise StudyError(f"class_ab.split must lie in (0, 1], not {split!r}")
+    g = omega * inputs["tank"]["c_a"] * math.sqrt(ratio)
+    g_1, g_2 = g * math.sqrt(split), g / math.sqrt(split)
+    gm_1 = transconductor(g_1 / ab["coupling_gain"], ab, density)
+    gm_2 = transconductor(g_2 / ab["coupling_gain"], ab, density)
+    area = ab["dummy_area"]
+    cells, dummies = {}, {}
+
+    # load cells at A take G_m2's current and those at B G_m1's
+    for node, driving, reading in (("a", g_2, gm_1), ("b", g_1, gm_2)):
+        total = ab["load_cm"] * driving / ab["coupling_gain"] / density["g"]
+        diode, cross = ab["load_diode_share"] * total, (1 - ab["load_diode_share"]) * total
+        load = {"diode_n": device(diode, ab["l"]), "diode_p": device(ab["p_ratio"] * diode, ab["l"]),
+                **cross_devices(ab, density, cross)}
+        cells[node] = load
+        dummies[node] = {"on_n": device(area * (reading["n"]["w"] + load["diode_n"]["w"] + load["cross_n"]["w"]),
+                                        ab["l"]),
+                         "on_p": device(area * reading["p"]["w"], ab["l"]),
+                         "on_load_p": device(area * (load["diode_p"]["w"] + load["cross_p"]["w"]), ab["l"])}
+    sizes = {"gm": gm_1, "gm2": gm_2, "load": cells["a"], "load_b": cells["b"], "dummy": dummies["a"],
+             "dummy_b": dummies["b"], "coupling": coupling(inputs), "switch": switch(ab)}
+    bias = {"iref": density["id"] * gm_1["n"]["w"], "reference": gm_1["n"], "vbn": density["vgs_n"],
             "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g / ab["coupling_gain"]}
     return sizes, bias
 

@@ -51,6 +51,21 @@ def test_cross_ratio_changes_the_cross_part_alone(design):
     assert load["diode_p"] == base["sizes"]["load"]["diode_p"]
 
 
+def test_split_sizes_each_node_for_its_own_drive(design):
+    base, _ = levers.unit_candidate(design, {})
+    cand, _ = levers.unit_candidate(design, {"class_ab": {"split": 0.5}})
+    sizes = cand["sizes"]
+    assert sizes["gm2"]["n"]["w"] / sizes["gm"]["n"]["w"] == pytest.approx(2.0, rel=0.02)
+    assert sizes["gm"]["n"]["w"] * sizes["gm2"]["n"]["w"] == pytest.approx(base["sizes"]["gm"]["n"]["w"] ** 2,
+                                                                            rel=0.02)
+    assert sizes["load"]["cross_n"]["w"] / sizes["load_b"]["cross_n"]["w"] == pytest.approx(2.0, rel=0.02)
+    text = study.unit_netlist(cand)
+    assert "Xg2 xb_np xb_nn xb_pp xb_pn ap an vdd vss gm_ab2" in text
+    assert "Xlb xb_np xb_nn xb_lp xb_ln bp bn vdd vss load_ab_b" in text
+    with pytest.raises(levers.LeverError, match="split"):
+        levers.unit_candidate(design, {"class_ab": {"split": 1.5}})
+
+
 def test_node_level_lands_in_the_bias_and_the_tank(design):
     table = table_of(low={"v_node": 0.54})
     variant, cand = levers.variant(design, "low", table, {"baseline": CAPS["baseline"], "low": CAPS["baseline"]})
@@ -188,6 +203,14 @@ def test_worst_corner_in_both_orders():
     assert levers.worst_corner(rows, "idd_ma", "max") == "tt"
 
 
+def test_table_names_the_worst_corners_in_both_orders():
+    rows = {"tt": {"p1db_12": 40.0, "b7": {"idd_ma": 16.0}}, "ss_hot": {"p1db_12": 30.0, "b7": {"idd_ma": 20.0}}}
+    assert levers.worst_of(rows) == {"p1db_12": "ss_hot", "idd_ma": "ss_hot"}
+    rows = {"tt": {"p1db_12": 30.0, "b7": {"idd_ma": 20.0}}, "ss_hot": {"p1db_12": 40.0, "b7": {"idd_ma": 16.0}}}
+    assert levers.worst_of(rows) == {"p1db_12": "tt", "idd_ma": "tt"}
+    assert levers.worst_of({"tt": {"p1db_12": 30.0, "b7": {"error": "crash"}}}) is None
+
+
 @pytest.mark.parametrize("rows", [{}, {"tt": {"p1db_12": 30.0}, "ss_hot": {}}, {"tt": {"p1db_12": "30"}},
                                   {"tt": None}])
 def test_worst_corner_of_missing_figures_raises(rows):
@@ -269,6 +292,11 @@ def test_coupling_trims_by_hand():
     trims = levers.coupling_trims({"main_n": 0.9, "cross_n": 0.8, "main_p": 0.8, "cross_p": 0.9})
     assert trims["n"] == pytest.approx(9 / 4)
     assert trims["p"] == pytest.approx(4 / 9)
+    # half the matched capacitor: C_c over the load halves, 0.9 goes to 9/11
+    half = levers.coupling_trims({"main_n": 0.9, "cross_n": 0.9, "main_p": 0.8, "cross_p": 0.8}, 0.5)
+    assert half == {"n": pytest.approx(0.5), "p": pytest.approx(0.5)}
+    with pytest.raises(levers.LeverError, match="factor"):
+        levers.coupling_trims({"main_n": 0.9, "cross_n": 0.9, "main_p": 0.8, "cross_p": 0.8}, 0.0)
     lever = levers.trimmed({"class_ab": {"cross_lines": True, "cross_trim_n": 2.0}}, trims)
     assert lever["class_ab"]["cross_trim_n"] == pytest.approx(4.5)
     assert lever["class_ab"]["cross_trim_p"] == pytest.approx(4 / 9)
