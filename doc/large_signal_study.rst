@@ -813,6 +813,345 @@ The trim residual at band 4 was at most 0.0017 % before and is at most 0.0025 % 
 the same first three gains after the change (14.7363, 14.0881 and 13.2062 dB) as the run before it, which went on to
 all eight amplitudes.
 
+Levers of band-7 compression
+----------------------------
+
+The chosen unit compresses in band 7 because its load cells leave the loss compensation as the small difference of
+two conductances, each about twenty times the net, and the cross-coupled part loses magnitude with the swing. A lever
+is a named change to the unit and core that aims at that amplitude dependence. The levers are listed in
+``design/levers.toml``. Each one overrides keys of ``[class_ab]`` in ``design/study.toml`` for the design's unit
+(``ab_050_share`` at C_B/C_A = 1), sets the common mode of A and B (``v_node``, which also sets the core's ``vcm``
+port), or turns on a topology option of the unit and core templates.
+
+``outputtanksizer levers`` builds a variant of ``design/bpamp.json`` for every lever. The unit is sized again by the
+study's rules with the overrides, and the unit current of the bench (``ibu``) and the unit's reference device follow
+the new sizes. The external C_A and C_B are then changed so that the total tank capacitance at A and B stays the
+design's. The unit's capacitance a side is taken from the study's capacitance bench at tt (``ca_on`` and ``cb_on`` at
+125 MHz on the schematic unit), and each external capacitor is moved by seven times the change against the baseline
+unit (480.6 fF a side). The schematic core keeps 5.02 pF at A and 3.74 pF at B in every variant. A variant that
+would leave less than 0.1 pF of an external capacitor is refused. Note that the sizing keeps 0.25 pF at B for the
+core's wiring, and ``cross_p4``, ``cross_p5``, ``lines``, ``lines_m115_vgs046`` and ``lines_m100_vgs044`` go below it.
+
+Every variant runs the core's ``tran`` bench at tt, ss_hot and ff_cold in bands 1 and 7, with the band-4 trim of the
+unit current. The common-mode loop ratio (``cm_ratio``) comes from the same capacitance bench at each corner, with the
+lines at their design bias and not trimmed. Where a lever changes the margin, and for the baseline and ``lines``, the
+study's kick bench runs in band 7 at ss_hot and ff_cold on a study tank of the same total capacitance. A kick decays
+when the last of four windows holds less than half the first window's peak.
+
+Because the 1 dB point scales as the tank conductance to the power 1.5 at one corner, levers are compared by the
+compression moved to 12 dB of gain, P1dB_12 = P1dB 10^(1.5 (G - 12) / 20), with G the band-7 gain in dB. The share of
+a lever is (P1dB_12 / P1dB_12,baseline)^2 at ss_hot, which is its factor on the amplitude dependence per unit of
+G_m. On this schematic core the baseline reaches 43.4 mV at 12 dB, so a share of 1.33 would reach 50 mV there. The
+design review's factor of about 3.5 was estimated for the extracted core, whose units carry about 230 fF more a side.
+The normalisation is only trusted a few dB from 12 dB, because the gain also moves the tank's Q.
+
+Cross-coupled devices on their own lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``cross_lines = true`` the cross-coupled devices of both load cells leave the coupled gates of the diode part.
+Each gets its own coupling capacitor and its own 120 kohm ``rppd`` from its node, biased from the unit lines ``lqn``
+and ``lqp``, which the enable switches like the others. The unit then has the ports ``vqn`` and ``vqp``, and ``bpamp``
+has the ports ``iqn`` and ``iqp`` into a diode-connected copy of one unit's cross-coupled NMOS and PMOS. The benches
+stand in for I_Q until the bias block exists: a current-controlled source takes a fixed share of the unit current, so
+I_Q follows the trim. The product's netlists render unchanged without the option, as a test compares them with the
+rendering made before the change.
+
+The sub-levers are the NMOS line's gate voltage at tt (``cross_gate_n``, the overdrive, with the PMOS balanced at
+``cross_p_ratio``), the length (``cross_l``) and the coupling capacitor (``cross_coupling``, a factor on the matched
+capacitor, with the devices widened so that the product of width and coupling ratio holds). Their widths keep the
+cross-coupled part's gm of the baseline at the new current density.
+
+The compensation rests on the two parts seeing the same coupling ratio. The coupling capacitors are first sized from the gm/ID tables, with the Miller charge of each drain and
+the gate end of the bias resistor counted (11.1 fF). A gate probe then measures each coupled pair against A at
+125 MHz at tt, and the capacitors are trimmed once so that the cross-coupled gates take the measured ratio of the
+main gates. On ``lines`` the first estimate gave 0.9024 against 0.9123 for the NMOS gates, and after the trim
+0.9125. A first run of ``lines``, sized from gate capacitance alone (0.878 on its cross-coupled NMOS gates), lost
+2.3 dB of band-7 gain at ss_hot against the baseline. That run is not in the table.
+
+Lever table
+~~~~~~~~~~~
+
+The table is from ``outputtanksizer levers --workers 3`` on 2026-12-23, run on the schematic core. The first run
+took every lever of that time, and later runs with ``--lever NAME`` added levers and replaced ``lines``,
+``lines_vgs060`` and ``lines_coupling050`` after the coupling trim was in place. Each cell gives ss_hot / tt /
+ff_cold. A ">" would mark a last step still within 1 dB, and none occurs. ``build/levers/table.txt`` holds the same
+figures with the trimmed unit current and the worst corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - P1dB b7 (mV)
+     - gain b7 (dB)
+     - I b7 (mA)
+     - P1dB b1 (mV)
+     - P1dB at 12 dB, ss_hot (mV)
+     - share, ss_hot
+     - loop ratio
+     - kick cm, ss_hot / ff_cold
+   * - ``baseline``
+     - 31.3 / 28.1 / 22.2
+     - 13.90 / 16.34 / 17.99
+     - 20.11 / 16.45 / 13.44
+     - 53.2 / 54.0 / 49.4
+     - 43.4
+     - 1.00
+     - 2.51 / 2.49 / 2.50
+     - 0.0034 / 0.0068
+   * - ``margin_115``
+     - 32.4 / 30.4 / 23.4
+     - 13.98 / 16.24 / 17.77
+     - 18.07 / 14.73 / 12.00
+     - 53.9 / 54.5 / 49.6
+     - 45.6
+     - 1.10
+     - 1.63 / 1.62 / 1.62
+     - 0.0029 / 0.0066
+   * - ``margin_090``
+     - 34.3 / 33.4 / 26.2
+     - 13.89 / 15.88 / 17.21
+     - 16.08 / 13.04 / 10.60
+     - 54.0 / 54.4 / 49.2
+     - 47.5
+     - 1.20
+     - 1.01 / 1.01 / 1.03
+     - 0.024 / 1.7
+   * - ``margin_085``
+     - 30.6 / 30.5 / 25.4
+     - 13.83 / 15.77 / 17.06
+     - 15.70 / 12.73 / 10.34
+     - 53.6 / 54.0 / 48.8
+     - 42.0
+     - 0.93
+     - 0.90 / 0.91 / 0.93
+     - 1.9 / 1.3
+   * - ``vnode_054``
+     - 32.3 / 27.9 / 22.3
+     - 13.86 / 15.89 / 17.45
+     - 19.83 / 16.31 / 13.37
+     - 48.8 / 46.2 / 41.8
+     - 44.4
+     - 1.05
+     - 2.52 / 2.49 / 2.49
+     - \-
+   * - ``vnode_050``
+     - 32.0 / 26.8 / 21.9
+     - 13.48 / 15.35 / 16.88
+     - 19.67 / 16.23 / 13.32
+     - 43.8 / 40.7 / 35.9
+     - 41.4
+     - 0.91
+     - 2.53 / 2.49 / 2.48
+     - \-
+   * - ``cross_p3``
+     - 37.2 / 37.9 / 30.7
+     - 13.16 / 15.09 / 16.46
+     - 19.71 / 16.16 / 13.22
+     - 55.7 / 57.6 / 52.9
+     - 45.5
+     - 1.10
+     - 2.32 / 2.44 / 2.56
+     - \-
+   * - ``cross_p4``
+     - 31.5 / 31.3 / 23.9
+     - 14.37 / 16.55 / 18.13
+     - 19.69 / 16.19 / 13.27
+     - 54.6 / 56.9 / 52.6
+     - 47.4
+     - 1.19
+     - 2.27 / 2.47 / 2.66
+     - \-
+   * - ``cross_p5``
+     - 42.5 / 44.1 / 34.7
+     - 12.56 / 14.29 / 15.63
+     - 19.39 / 15.95 / 13.08
+     - 57.7 / 59.9 / 54.7
+     - 46.8
+     - 1.16
+     - 2.16 / 2.43 / 2.67
+     - \-
+   * - ``split_074``
+     - 43.3 / 41.2 / 32.6
+     - 12.34 / 14.33 / 15.72
+     - 20.54 / 16.81 / 13.71
+     - 57.6 / 57.6 / 52.4
+     - 45.9
+     - 1.12
+     - 2.57 / 2.54 / 2.54
+     - \-
+   * - ``lines``
+     - 31.2 / 26.8 / 19.5
+     - 13.78 / 16.53 / 19.10
+     - 20.49 / 16.90 / 13.94
+     - 55.7 / 54.5 / 46.0
+     - 42.4
+     - 0.95
+     - 3.51 / 2.71 / 2.22
+     - 0.0051 / 0.01
+   * - ``lines_vgs060``
+     - 29.5 / 18.2 / 13.8
+     - 12.58 / 18.09 / 21.88
+     - 23.47 / 18.92 / 15.31
+     - 50.8 / 48.4 / 40.9
+     - 32.6
+     - 0.56
+     - 3.45 / 2.69 / 2.21
+     - \-
+   * - ``lines_coupling050``
+     - 33.8 / 31.6 / 24.6
+     - 12.91 / 15.41 / 17.09
+     - 23.77 / 19.18 / 15.53
+     - 55.5 / 55.4 / 47.6
+     - 39.6
+     - 0.83
+     - 3.53 / 2.69 / 2.18
+     - \-
+   * - ``lines_m115``
+     - 45.7 / 44.4 / 33.3
+     - 11.80 / 13.74 / 15.44
+     - 18.33 / 14.99 / 12.29
+     - 59.9 / 58.1 / 49.6
+     - 44.1
+     - 1.03
+     - 2.18 / 1.69 / 1.39
+     - 0.0064 / 0.014
+   * - ``lines_m115_l035``
+     - 45.0 / 38.4 / 26.3
+     - 11.69 / 14.00 / 16.22
+     - 17.86 / 14.76 / 12.23
+     - 59.0 / 56.0 / 46.6
+     - 42.6
+     - 0.96
+     - 2.14 / 1.67 / 1.39
+     - 0.0044 / 0.0096
+   * - ``lines_m115_p3``
+     - 51.2 / 52.9 / 37.8
+     - 12.09 / 13.79 / 15.55
+     - 17.61 / 14.56 / 12.05
+     - 62.7 / 61.5 / 52.7
+     - 52.0
+     - 1.44
+     - 2.18 / 1.69 / 1.39
+     - 0.005 / 0.01
+   * - ``lines_m115_vgs047``
+     - 61.0 / 66.2 / 45.8
+     - 11.88 / 13.40 / 15.16
+     - 16.95 / 14.09 / 11.72
+     - 65.4 / 64.3 / 55.6
+     - 59.7
+     - 1.89
+     - 2.20 / 1.70 / 1.40
+     - 0.0046 / 0.0094
+   * - ``lines_m115_vgs046``
+     - 64.9 / 71.5 / 48.0
+     - 11.99 / 13.49 / 15.31
+     - 16.67 / 13.91 / 11.61
+     - 66.9 / 66.1 / 57.9
+     - 64.8
+     - 2.22
+     - 2.21 / 1.71 / 1.41
+     - 0.0041 / 0.0085
+   * - ``lines_m100_vgs046``
+     - 58.5 / 64.3 / 42.6
+     - 12.68 / 14.23 / 16.05
+     - 15.85 / 13.15 / 10.92
+     - 65.2 / 64.5 / 56.3
+     - 65.8
+     - 2.29
+     - 1.69 / 1.31 / 1.08
+     - 0.0048 / 0.013
+   * - ``lines_m100_vgs044``
+     - 67.6 / 73.4 / 43.9
+     - 12.92 / 14.45 / 16.43
+     - 15.36 / 12.84 / 10.74
+     - 68.8 / 69.4 / 61.8
+     - 79.2
+     - 3.32
+     - 1.70 / 1.32 / 1.10
+     - 0.003 / 0.0077
+   * - ``m115_p4``
+     - 47.1 / 51.0 / 41.2
+     - 12.11 / 13.60 / 14.70
+     - 17.49 / 14.29 / 11.66
+     - 58.1 / 59.7 / 54.1
+     - 48.0
+     - 1.22
+     - 1.41 / 1.55 / 1.68
+     - 0.0026 / 0.0062
+   * - ``m115_p4_v054``
+     - 47.3 / 46.5 / 38.6
+     - 12.16 / 13.39 / 14.43
+     - 17.27 / 14.17 / 11.60
+     - 52.4 / 50.7 / 45.5
+     - 48.7
+     - 1.26
+     - 1.43 / 1.56 / 1.68
+     - 0.0027 / 0.0061
+   * - ``m115_p5``
+     - 55.0 / 59.8 / 47.9
+     - 11.20 / 12.54 / 13.59
+     - 17.29 / 14.14 / 11.55
+     - 59.9 / 60.9 / 55.1
+     - 47.9
+     - 1.22
+     - 1.35 / 1.53 / 1.69
+     - 0.0025 / 0.006
+   * - ``m115_p4_split074``
+     - 49.5 / 53.2 / 42.9
+     - 12.49 / 13.97 / 15.05
+     - 17.71 / 14.47 / 11.80
+     - 60.4 / 61.4 / 56.5
+     - 53.9
+     - 1.54
+     - 1.42 / 1.56 / 1.69
+     - 0.0028 / 0.0064
+
+The baseline gives 13.9 dB, 31.3 mV and 20.1 mA in band 7 at ss_hot, as in the core's own ``tran`` run. In every
+lever with all three corners, the least P1dB_12 and the highest band-7 current both fall at ss_hot. The raw band-7
+compression is lowest at ff_cold, where the gain is highest.
+
+**Margin.** At 1.15 the load cells shrink by a quarter, the band-7 current falls by 2.0 mA at ss_hot and the share
+is 1.10. The loop ratio is 1.62 to 1.63 and both kicks decay. At 0.90 the loop ratio is 1.01 to 1.03 and the
+common-mode kick grows at ff_cold (ratio 1.66), so 0.90 is already outside the condition with the trimmed bias.
+``margin_085`` is the failing case (loop ratio 0.90 to 0.93). Its common-mode kick grows at ss_hot (1.92) and at
+ff_cold (1.32). Its core ``tran`` still gave figures, because the core's own common-mode feedback holds the DC level,
+but they are not a working design.
+
+**Common-mode level.** 0.54 V gives a share of 1.05 and costs band 1, which compresses at 48.8 mV at ss_hot against
+53.2 mV. 0.50 V is worse (0.91). No other level was run.
+
+**PMOS share of the cross-coupled part.** With the cross-coupled PMOS at 3, 4 and 5 times the NMOS width and the
+same gm, the shares are 1.10, 1.19 and 1.16. The cross-coupled PMOS shares its line with the diode part and with
+G_m2 or G_m1, so the common-mode feedback moves that line, and the band-7 gain moves with it (14.4 dB at ss_hot at 4,
+12.6 dB at 5).
+
+**Split of G.** The sizing's C_B/C_A of 1 makes G_1 = omega_0 C_B and G_2 = omega_0 C_A the identity. The schematic
+core's totals sit at 3.74 over 5.02 pF (0.74), because C_A is held by the gain, bandwidth and R_IN rows and C_B by
+the units, so ``split_074`` sizes G_m1 at sqrt(0.74) and G_m2 at 1/sqrt(0.74) of the unit's G, each node's load
+cells for the G_m that drives it. It leaves 0.46 pF at B and gives a share of 1.12.
+
+**Own lines.** Moving the cross-coupled devices to their own lines at the baseline's density changes little (0.95),
+and adds 22 fF a unit side. A higher overdrive (0.60 V) is worse (0.56), and a longer device (0.35 um, with the
+margin at 1.15) gains nothing (0.96). Half the coupling capacitor gives 0.83. A lower overdrive is the strongest lever
+found: with the margin at 1.15, 0.47 V gives 1.89 and 0.46 V gives 2.22, and with the margin at 1.0, 0.46 V gives 2.29
+and 0.44 V gives 3.32. The lower density widens the devices, so each step costs capacitance at B, and 0.46 V at 1.15
+(0.19 pF left at B) and 0.44 V at 1.0 (0.24 pF) are about the last that fit. ``lines_m100_vgs044`` compresses at 67.6 mV with 12.9 dB and
+15.4 mA in band 7 at ss_hot. Its loop ratio is 1.10 at ff_cold and both kicks decay, but that is within 0.1 of the
+ratio at which ``margin_090`` failed, so a margin of 1.0 is not yet safe. Its band-7 compression at ff_cold is
+43.9 mV at 16.4 dB, which only the per-corner I_Q calibration can bring down to the gain that 12 dB at ss_hot needs.
+
+**Combinations without own lines.** A margin of 1.15 with the cross-coupled PMOS at 4 gives 1.22 at 17.5 mA, with
+nodes at 0.54 V 1.26, with the PMOS at 5 1.22, and with the split 1.54 at 17.7 mA.
+
+The following were not measured. Cross-coupled devices on their own lines at 0.45 V overdrive or 0.5 um with the
+margin at 1.5, on their own lines with the PMOS at 3 and the margin at 1.5, at 0.45 V with the margin at 1.15, and at
+0.47 V with the PMOS at 3 and the margin at 1.15 were refused, because seven units overrun the external C_B. The split
+is not combined with own lines (the sizing refuses it). The common-mode-only load inverters on a capacitive sense of
+the pair were not built. No lever was calibrated for I_Q, so their gains differ, and no lever ran on the extracted
+unit or through the unit's describing-function bench. The loop ratio was taken with untrimmed lines and the kick only
+in band 7.
+
+
 Running the study
 -----------------
 
@@ -821,6 +1160,8 @@ Running the study
    outputtanksizer study                       # every candidate of design/study.toml
    outputtanksizer study --candidate ab_050    # one candidate
    outputtanksizer study --choose ab_050_share # record the chosen unit from the last run
+   outputtanksizer levers                      # every lever of design/levers.toml
+   outputtanksizer levers --lever margin_115   # one lever; its figures replace those in build/levers/results.json
 
 The study needs the gm/ID tables (``outputtanksizer tables``). The run of 2026-12-23 took 2027 s on 4 workers for all
 candidates, ``class_a`` and ``mixed_050`` among them. Each run keeps its deck and log under ``build/study/runs``. A

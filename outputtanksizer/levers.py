@@ -234,7 +234,7 @@ def summarize(entry):
         seven = row.get(f"b{BANDS[-1]}", {})
         if "error" not in seven and seven:
             row["p1db_12"] = normalised(seven["p1db_mv"], seven["gain_db"])
-        if corner in entry.get("cm_ratio", {}):
+        if entry.get("cm_ratio", {}).get(corner) is not None:
             row["cm_ratio"] = entry["cm_ratio"][corner]
         if corner in entry.get("kick", {}):
             row["kick"] = entry["kick"][corner]
@@ -352,6 +352,19 @@ def trimmed(lever, trims):
     return result
 
 
+def failing_holds(kick, decaying=0.5):
+    """True when a failing case's common-mode kick does not decay at some corner; missing figures raise."""
+    if not kick:
+        raise LeverError("the failing case has no kick figures")
+    ratios = []
+    for corner, figures in kick.items():
+        value = figures.get("cm_decay") if isinstance(figures, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LeverError(f"the failing case's kick at {corner} gives no common-mode decay")
+        ratios.append(value)
+    return max(ratios) >= decaying
+
+
 # runs
 
 def capacitance_jobs(cands, corners=CORNERS):
@@ -455,6 +468,14 @@ def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
                     except study.StudyError as error:
                         result = {"error": str(error)}
                 results[name]["kick"][corner] = result
+            if levers[name].get("failing"):
+                try:
+                    holds = failing_holds(results[name]["kick"])
+                except LeverError as error:
+                    results[name]["error"] = str(error)
+                    continue
+                if not holds:
+                    results[name]["error"] = "the failing case's common-mode kick decays at every corner"
     for name, (variant_design, entry) in variants.items():
         report(f"{name}: core tran at {', '.join(corners)}, bands {BANDS[0]} and {BANDS[-1]}")
         tran = core.run(variant_design, list(corners), work=work / name, workers=workers, name="tran", bands=BANDS)

@@ -255,6 +255,16 @@ def test_shares_without_a_baseline_raise():
         levers.shares({"lever": {"rows": {"ss_hot": {"p1db_12": 40.0}}}})
 
 
+def test_failing_case_must_not_decay():
+    assert levers.failing_holds({"ss_hot": {"cm_decay": 1.9}, "ff_cold": {"cm_decay": 0.003}})
+    assert levers.failing_holds({"ss_hot": {"cm_decay": 0.003}, "ff_cold": {"cm_decay": 1.9}})
+    assert levers.failing_holds({"ss_hot": {"cm_decay": 0.5}})
+    assert not levers.failing_holds({"ss_hot": {"cm_decay": 0.49}, "ff_cold": {"cm_decay": 0.01}})
+    for kick in ({}, {"ss_hot": {"error": "crash"}}, {"ss_hot": {"cm_decay": math.nan}}, None):
+        with pytest.raises(levers.LeverError):
+            levers.failing_holds(kick)
+
+
 # product netlists
 
 def test_product_netlists_render_unchanged(design):
