@@ -17,18 +17,19 @@
 {% endif %}
 .ends {{ name }}
 {% endmacro %}
-{% macro load_ab(name, t) %}
-.subckt {{ name }} gnp gnn gpp gpn outp outn vdd vss
+{% macro load_ab(name, t, cross_gates=false) %}
+{% set q = ("qnp", "qnn", "qpp", "qpn") if cross_gates else ("gnp", "gnn", "gpp", "gpn") %}
+.subckt {{ name }} gnp gnn gpp gpn{{ " qnp qnn qpp qpn" if cross_gates else "" }} outp outn vdd vss
 * diode-connected through the coupling, gates from the own side
 {{ device("XMd1", "outp", "gnp", "vss", "vss", "sg13_lv_nmos", t.diode_n) }}
 {{ device("XMd2", "outp", "gpp", "vdd", "vdd", "sg13_lv_pmos", t.diode_p) }}
 {{ device("XMd3", "outn", "gnn", "vss", "vss", "sg13_lv_nmos", t.diode_n) }}
 {{ device("XMd4", "outn", "gpn", "vdd", "vdd", "sg13_lv_pmos", t.diode_p) }}
 * cross-coupled, gates from the other side
-{{ device("XMc1", "outn", "gnp", "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
-{{ device("XMc2", "outn", "gpp", "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
-{{ device("XMc3", "outp", "gnn", "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
-{{ device("XMc4", "outp", "gpn", "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
+{{ device("XMc1", "outn", q[0], "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
+{{ device("XMc2", "outn", q[2], "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
+{{ device("XMc3", "outp", q[1], "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
+{{ device("XMc4", "outp", q[3], "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
 .ends {{ name }}
 {% endmacro %}
 {% macro enable(sw) %}
@@ -54,42 +55,70 @@
 XC{{ gate }} {{ gate }} {{ node }} cap_cmim w={{ c.w | um }} l={{ c.l | um }}
 XR{{ gate }} {{ gate }} {{ line }} vss rppd w={{ c.r.w | um }} l={{ c.r.l | um }} b={{ c.r.b }}
 {%- endmacro %}
-{% macro unit_ab(name, s, gm="gm_ab", load="load_ab") %}
-.subckt {{ name }} ap an bp bn vbn vbpa vbpb en pd vdd vss
+{% macro unit_ab(name, s, gm="gm_ab", load="load_ab", gm2=none, load_b=none) %}
+{% set split = s.gm2 is defined %}
+{% set q = s.cross_lines if s.cross_lines is defined else none %}
+.subckt {{ name }} ap an bp bn vbn vbpa vbpb{{ " vqn vqp" if q else "" }} en pd vdd vss
 {{ enable(s.switch) }}
 * local bias lines, passed when on and pulled to the rails when off
 {{ line_n("ln", "vbn", s.switch) }}
 {{ line_p("lpa", "vbpa", s.switch) }}
 {{ line_p("lpb", "vbpb", s.switch) }}
+{% if q %}
+* own lines of the cross-coupled devices
+{{ line_n("lqn", "vqn", s.switch) }}
+{{ line_p("lqp", "vqp", s.switch) }}
+{% endif %}
 * gates coupled from A: G_m1 and the load cells at A
 {% for side in ("p", "n") %}
 {{ coupled("xa_n" ~ side, "a" ~ side, "ln", s.coupling) }}
 {{ coupled("xa_p" ~ side, "a" ~ side, "lpb", s.coupling) }}
 {{ coupled("xa_l" ~ side, "a" ~ side, "lpa", s.coupling) }}
+{% if q %}
+{{ coupled("xa_qn" ~ side, "a" ~ side, "lqn", q.n) }}
+{{ coupled("xa_qp" ~ side, "a" ~ side, "lqp", q.p) }}
+{% endif %}
 {% endfor %}
 * gates coupled from B: G_m2 and the load cells at B
 {% for side in ("p", "n") %}
 {{ coupled("xb_n" ~ side, "b" ~ side, "ln", s.coupling) }}
 {{ coupled("xb_p" ~ side, "b" ~ side, "lpa", s.coupling) }}
 {{ coupled("xb_l" ~ side, "b" ~ side, "lpb", s.coupling) }}
+{% if q %}
+{{ coupled("xb_qn" ~ side, "b" ~ side, "lqn", q.n) }}
+{{ coupled("xb_qp" ~ side, "b" ~ side, "lqp", q.p) }}
+{% endif %}
 {% endfor %}
 * G_m1 from A to B, outputs crossed; G_m2 from B to A, outputs straight
 Xg1 xa_np xa_nn xa_pp xa_pn bn bp vdd vss {{ gm }}
-Xg2 xb_np xb_nn xb_pp xb_pn ap an vdd vss {{ gm }}
+Xg2 xb_np xb_nn xb_pp xb_pn ap an vdd vss {{ gm2 or gm }}
 {% if load %}
 * load cells at A and at B
+{% if q %}
+Xla xa_np xa_nn xa_lp xa_ln xa_qnp xa_qnn xa_qpp xa_qpn ap an vdd vss {{ load }}
+Xlb xb_np xb_nn xb_lp xb_ln xb_qnp xb_qnn xb_qpp xb_qpn bp bn vdd vss {{ load }}
+{% else %}
 Xla xa_np xa_nn xa_lp xa_ln ap an vdd vss {{ load }}
-Xlb xb_np xb_nn xb_lp xb_ln bp bn vdd vss {{ load }}
+Xlb xb_np xb_nn xb_lp xb_ln bp bn vdd vss {{ load_b or load }}
+{% endif %}
 {% endif %}
 * dummy gate capacitance, inverted when the unit is off
 {% for node in ("xa_np", "xa_nn", "xb_np", "xb_nn") %}
-{{ device("XMy" ~ loop.index, "off", node, "off", "vdd", "sg13_lv_pmos", s.dummy.on_n) }}
+{{ device("XMy" ~ loop.index, "off", node, "off", "vdd", "sg13_lv_pmos", (s.dummy_b if split and node.startswith("xb") else s.dummy).on_n) }}
 {% endfor %}
 {% for node in ("xa_pp", "xa_pn", "xb_pp", "xb_pn") %}
-{{ device("XMz" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", s.dummy.on_p) }}
+{{ device("XMz" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", (s.dummy_b if split and node.startswith("xb") else s.dummy).on_p) }}
 {% endfor %}
 {% for node in ("xa_lp", "xa_ln", "xb_lp", "xb_ln") %}
-{{ device("XMw" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", s.dummy.on_load_p) }}
+{{ device("XMw" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", (s.dummy_b if split and node.startswith("xb") else s.dummy).on_load_p) }}
 {% endfor %}
+{% if q %}
+{% for node in ("xa_qnp", "xa_qnn", "xb_qnp", "xb_qnn") %}
+{{ device("XMv" ~ loop.index, "off", node, "off", "vdd", "sg13_lv_pmos", s.dummy.on_cross_n) }}
+{% endfor %}
+{% for node in ("xa_qpp", "xa_qpn", "xb_qpp", "xb_qpn") %}
+{{ device("XMu" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", s.dummy.on_cross_p) }}
+{% endfor %}
+{% endif %}
 .ends {{ name }}
 {% endmacro %}
