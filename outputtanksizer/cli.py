@@ -193,6 +193,14 @@ def cmd_unitdf(args):
 
 def cmd_levers(args):
     corners = args.corner or list(levers.CORNERS)
+    if args.unitdf:
+        results = levers.describe(args.lever, corners=corners, workers=args.workers)
+        for name in args.lever or results:
+            if "unitdf" in results.get(name, {}):
+                print(f"unit_df of {name}")
+                print(describing.table(results[name]["unitdf"]))
+        print(f"wrote {(levers.WORK / 'results.json').relative_to(netlist.ROOT)}")
+        return
     results = levers.run(args.lever, corners=corners, workers=args.workers)
     print(levers.table(results))
     print(f"wrote {(levers.WORK / 'results.json').relative_to(netlist.ROOT)} and table.txt")
@@ -274,6 +282,8 @@ def main(argv=None):
     lever = commands.add_parser("levers", help="core tran of the band-7 compression levers of design/levers.toml")
     lever.add_argument("--lever", action="append", help="a lever of design/levers.toml (default: all)")
     lever.add_argument("--corner", action="append", choices=levers.CORNERS)
+    lever.add_argument("--unitdf", action="store_true",
+                       help="run the unit_df bench on each lever's unit instead of the core tran")
     lever.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     lever.set_defaults(run=cmd_levers)
     post = commands.add_parser("post", help="figures of a study run under signoff, from $SIGNOFF_DIR")

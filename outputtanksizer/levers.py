@@ -6,7 +6,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import core, kit, netlist, sizing, spice, study, units
+from . import core, describing, kit, netlist, sizing, spice, study, units
 
 ROOT = netlist.ROOT
 LEVERS = ROOT / "design" / "levers.toml"
@@ -385,14 +385,8 @@ def wants_kick(name, lever):
     return lever.get("kick", name == BASELINE or "load_cm" in lever.get("class_ab", {}))
 
 
-def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, report=print):
-    """Unit capacitance and loop ratio, kicks and the core tran of each lever; results merge into results.json."""
-    design = sizing.load()
-    levers = read_levers(path)
-    names = list(names or levers)
-    for name in names:
-        lever_of(levers, name)
-    work = Path(work)
+def prepare(names, levers, design, work, workers, report):
+    """Cross gates trimmed to the main gates' coupling, and the capacitance and loop ratio of every variant unit."""
     wanted = [BASELINE] + [name for name in names if name != BASELINE]
 
     # cross gates matched to the main gates' measured coupling ratio, then measured again
@@ -424,6 +418,18 @@ def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
         if "error" in figures:
             raise LeverError(f"the capacitance bench of {name} failed: {figures['error']}")
         unit_caps[name] = {key: figures[key] for key in ("ca_on", "cb_on", "ca_off", "cb_off")}
+    return levers, probes, caps, failed, unit_caps
+
+
+def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, report=print):
+    """Unit capacitance and loop ratio, kicks and the core tran of each lever; results merge into results.json."""
+    design = sizing.load()
+    levers = read_levers(path)
+    names = list(names or levers)
+    for name in names:
+        lever_of(levers, name)
+    work = Path(work)
+    levers, probes, caps, failed, unit_caps = prepare(names, levers, design, work, workers, report)
 
     # variants, their kicks in the study's tank and their core tran
     results = load_results(work)
@@ -484,6 +490,42 @@ def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
     for name in names:
         if failed and any(key.startswith(f"cap_{name}_") for key in failed):
             results[name]["cap_errors"] = {key: value for key, value in failed.items() if key.startswith(f"cap_{name}_")}
+    write_results(results, work)
+    return results
+
+
+def tank_unit(variant_design, cand):
+    """The variant unit in the variant core's tank, as the unit_df bench takes it."""
+    core_values = variant_design["core"]
+    cand = copy.deepcopy(cand)
+    cand["tank"] = {**cand["tank"], "c_a": core_values["c_a"]["w"], "c_b": core_values["c_b"]["w"],
+                    "r_load": core_values["r_load"], "r_in": variant_design["target_r_in"]}
+    return cand
+
+
+def describe(names, corners=CORNERS, workers=None, work=WORK, path=LEVERS, report=print):
+    """The unit_df bench on each lever's unit in its own tank; the records merge into results.json."""
+    design = sizing.load()
+    levers = read_levers(path)
+    names = list(names or levers)
+    for name in names:
+        lever_of(levers, name)
+    work = Path(work)
+    levers, _, _, _, unit_caps = prepare(names, levers, design, work, workers, report)
+    results = load_results(work)
+    for name in names:
+        try:
+            variant_design, cand = variant(design, name, levers, unit_caps)
+        except LeverError as error:
+            report(f"{name}: {error}")
+            continue
+        cand["name"] = name
+        try:
+            records = describing.run(list(corners), workers=workers, work=work / "unitdf" / name,
+                                     cand=tank_unit(variant_design, cand), report=report)
+        except describing.DescribingError as error:
+            raise LeverError(f"unit_df of {name}: {error}") from None
+        results.setdefault(name, {})["unitdf"] = records
     write_results(results, work)
     return results
 
