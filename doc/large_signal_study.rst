@@ -813,6 +813,71 @@ The trim residual at band 4 was at most 0.0017 % before and is at most 0.0025 % 
 the same first three gains after the change (14.7363, 14.0881 and 13.2062 dB) as the run before it, which went on to
 all eight amplitudes.
 
+The unit's large-signal conductance
+----------------------------------
+
+The ``unit_df`` bench measures one unit as the gyrator drives it. It trims the study's seven-unit tank of the chosen
+unit at band 4, finds the band-7 f_BP and the swing of B against A there, and then drives the four nodes of one more
+unit on the same lines from ideal sources at 0.6 V. A swings a peak per side, B swings r a = sqrt(C_A G_1 / (C_B G_2)) a
+per side, 90 degrees away as the tank's .ac shows. The amplitude of A steps through 10, 25, 50, 75, 100, 130, 160, 200
+and 250 mV in one .tran. Each step holds three periods and is measured over the last two. The in-phase and quadrature
+fundamental currents per side give g and b at A and at B, each over its own node's swing. A second unit without its
+load cells (``bare``) takes the same drive, and a third is driven at A alone with B held at its DC level (``pair``),
+which is the probe of the earlier study. ``outputtanksizer unitdf`` runs it at tt, ss_hot and ff_cold and writes
+``build/unitdf/results.json``, the record that the compression model reads. Signoff runs the same deck on the
+extracted unit and prints ``ga0_ms``, ``gb0_ms`` and their changes from 10 to 200 mV as stretch rows.
+
+The table gives g per side in mS from ``outputtanksizer unitdf`` on the schematic, 2026-12-23, as whole unit, unit
+without load cells and one pair driven, each at A / B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A, mV peak
+     - tt: whole, bare, pair
+     - ss_hot
+     - ff_cold
+   * - 10
+     - -0.030/-0.004, 0.017/0.044, 0.104/0.104
+     - 0.029/0.055, 0.040/0.067, 0.166/0.166
+     - -0.071/-0.046, 0.001/0.027, 0.061/0.061
+   * - 50
+     - -0.026/-0.000, 0.019/0.045, 0.106/0.107
+     - 0.035/0.063, 0.042/0.069, 0.171/0.172
+     - -0.067/-0.041, 0.003/0.029, 0.064/0.064
+   * - 100
+     - -0.013/0.014, 0.024/0.048, 0.115/0.118
+     - 0.058/0.090, 0.048/0.074, 0.189/0.195
+     - -0.054/-0.027, 0.009/0.033, 0.072/0.075
+   * - 160
+     - 0.018/0.050, 0.034/0.057, 0.137/0.148
+     - 0.117/0.162, 0.063/0.087, 0.236/0.258
+     - -0.020/0.010, 0.022/0.043, 0.093/0.103
+   * - 200
+     - 0.053/0.095, 0.044/0.065, 0.163/0.185
+     - 0.185/0.250, 0.079/0.102, 0.292/0.335
+     - 0.015/0.050, 0.035/0.052, 0.118/0.135
+   * - 250
+     - 0.125/0.188, 0.063/0.080, 0.219/0.266
+     - 0.320/0.425, 0.109/0.132, 0.403/0.491
+     - 0.076/0.123, 0.054/0.068, 0.161/0.194
+
+The bench's trim puts the reference current at 183.9, 241.0 and 138.0 uA and band 7 at 876.4, 872.4 and 878.0 MHz.
+B swings 1.162, 1.173 and 1.149 times A in the tank, at -90.0, -88.8 and -90.9 degrees. The drive uses r = 1.113,
+which takes the design's extracted unit capacitance, where the schematic unit's own would give 1.159.
+
+In the joint drive a unit's net conductance at A is small and negative at tt and ff_cold, so R_L and the rest of the
+core hold the damping, and it grows with the swing at every corner. From 10 to 200 mV it rises by 0.083 / 0.099 mS at
+A / B at tt, 0.156 / 0.194 at ss_hot and 0.087 / 0.096 at ff_cold. Without the load cells the rise is about a quarter
+of that at ss_hot, so most of it comes from the load cells. The one-pair probe reads 0.13 mS more per unit at A than
+the joint drive at every corner, and a smaller rise with the swing (0.059 against 0.083 mS at tt, 0.126 against
+0.156 mS at ss_hot), which is the coupling that DR22 names.
+
+At 10 mV the whole unit's g at A agrees with an .ac of the same driven units at the same bias within 0.2 % at every
+corner in the same run. ``tests/test_describing.py`` runs this check at tt, where the bare and one-pair figures
+agree within 0.35 % and every susceptance within 0.25 %. A deck takes 35.5,
+24.8 and 38.2 s on one core on the schematic.
+
 Compression model
 -----------------
 
@@ -1280,8 +1345,69 @@ margin at 1.5, on their own lines with the PMOS at 3 and the margin at 1.5, at 0
 0.47 V with the PMOS at 3 and the margin at 1.15 were refused, because seven units overrun the external C_B. The split
 is not combined with own lines (the sizing refuses it). The common-mode-only load inverters on a capacitive sense of
 the pair were not built. No lever was calibrated for I_Q, so their gains differ, and no lever ran on the extracted
-unit or through the unit's describing-function bench. The loop ratio was taken with untrimmed lines and the kick only
-in band 7.
+unit. The loop ratio was taken with untrimmed lines and the kick only in band 7.
+
+Unit conductance of the levers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``outputtanksizer levers --unitdf`` runs the ``unit_df`` bench on the unit of a lever in that lever's own tank. Six
+levers ran on 2026-12-23. The table gives the whole unit's g at A at 10 mV at ss_hot and its rise from 10 to 200 mV
+per side at A and at B, and the lever's band-7 compression at ss_hot from the core ``tran`` beside the compression
+model's, with the offset and kappa of the baseline's calibration at ss_hot (section "Against the core") and R_IN of the
+baseline's tran run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - g at A, 10 mV, ss_hot
+     - rise at A / B, ss_hot
+     - rise at A, tt / ff_cold
+     - core, ss_hot
+     - model, ss_hot
+   * - ``baseline``
+     - 0.029 mS
+     - 0.156 / 0.194 mS
+     - 0.083 / 0.087
+     - 13.79 dB, 31.3 mV
+     - 13.79 dB, 31.3 mV
+   * - ``margin_115``
+     - 0.028
+     - 0.137 / 0.167
+     - 0.074 / 0.076
+     - 13.88, 32.4
+     - 13.87, 32.8
+   * - ``split_074``
+     - 0.042
+     - 0.180 / 0.155
+     - 0.095 / 0.097
+     - 12.29, 43.3
+     - 12.31, 41.4
+   * - ``m115_p5``
+     - 0.127
+     - 0.138 / 0.170
+     - 0.083 / 0.101
+     - 11.19, 55.0
+     - 11.03, 52.8
+   * - ``lines_m115_vgs047``
+     - 0.105
+     - 0.067 / 0.083
+     - 0.004 / -0.015
+     - 11.88, 61.0
+     - 11.54, 69.1
+   * - ``lines_m100_vgs044``
+     - 0.066
+     - 0.015 / 0.018
+     - -0.048 / -0.087
+     - 12.96, 67.6
+     - 12.59, 79.8
+
+The margin, the split and the PMOS share move the units' net small-signal conductance more than its rise, and the
+model with the baseline's calibration follows their core compression within 5 %. The cross-coupled devices on their
+own lines at a low overdrive remove the rise itself: at 0.44 V it falls to a tenth of the baseline's at ss_hot and
+turns into an expansion at tt and ff_cold. There the model, which sees only the units, gives 13 to 18 % more than the
+core. What is left of the compression then most likely comes from the rest of the core (the common-gate stage
+above all), which the model holds linear. That was not isolated.
 
 
 Running the study
