@@ -1352,7 +1352,8 @@ Unit conductance of the levers
 
 ``outputtanksizer levers --unitdf`` runs the ``unit_df`` bench on the unit of a lever in that lever's own tank. Six
 levers ran on 2026-12-23. The table gives the whole unit's g at A at 10 mV at ss_hot and its rise from 10 to 200 mV
-per side at A and at B, and the lever's band-7 compression at ss_hot from the core ``tran`` beside the compression
+per side at A and at B, and the lever's band-7 gain at 10 mV and compression at ss_hot from the core ``tran`` beside
+the compression
 model's, with the offset and kappa of the baseline's calibration at ss_hot (section "Against the core") and R_IN of the
 baseline's tran run.
 
