@@ -243,7 +243,12 @@ same day ("Large-signal study of the unit").
      - Band 7 at ss_hot cannot reach 12 dB and 50 mV together with the levers named so far. The 1 dB point scales
        as the tank conductance to the power 1.5, so the study's 43.1 mV at 9.0 dB would be about 26 mV at 12 dB.
      - high
-     - @DR18@
+     - Open. After the band-4 trim the schematic core compresses at 31.3 mV in band 7 at ss_hot with 13.9 dB, 43.4 mV
+       at 12 dB, so a factor of 1.33 is missing there, where the review estimated 3.5 for the extracted core. The
+       cross-coupled devices on their own lines at a 0.44 V NMOS line with a margin of 1.0 give a share of 3.32
+       (67.6 mV at 12.9 dB, 15.4 mA), and at 0.47 V with a margin of 1.15 a share of 1.89. The margin alone gives
+       1.10, the PMOS share 1.19 at most, the split 1.12 and the common-mode level 1.05. No lever is in the design
+       yet, because the I_Q lines, the margin at ff_cold and the extracted unit are open.
      - The ``unit_df`` bench at tt, ss_hot and ff_cold (signoff stretch rows ``unit_df_*``), the core's ``tran``
        bench (item input_compression/schematic, row ``bpamp:spec:input_compression/schematic``) and the lever table.
    * - DR19
@@ -258,7 +263,10 @@ same day ("Large-signal study of the unit").
    * - DR20
      - The split of G takes the band-7 current over 25 mA at ss_hot once the common-gate stage is counted.
      - high
-     - @DR20@
+     - Open. At the core's C_B/C_A of 1 the split is the identity, and at the schematic totals (0.74) it draws
+       20.5 mA in band 7 at ss_hot against 20.1 mA. A margin of 1.15 saves 2.0 mA at ss_hot with a loop ratio of 1.62
+       and decaying kicks. At 0.90 the common-mode kick grows at ff_cold, and ``margin_085`` (loop ratio 0.90 to
+       0.93) is kept as the failing case, whose kick grows at ss_hot and ff_cold.
      - The row supply_current (item supply_current/schematic, untrimmed), the stretch row
        ``supply_current_trimmed`` from the ``tran`` bench after the trim, and the margin levers with their loop ratio
        and kick at ss_hot and ff_cold.
@@ -273,9 +281,12 @@ same day ("Large-signal study of the unit").
      - A compression model fed by a probe that holds one node pair misses the coupling between A and B and passes a
        unit that fails.
      - medium
-     - @DR22@
-     - The one-pair run of ``unit_df`` beside the joint drive, and ``tests/test_compression.py`` with the model's
-       band-7 P1dB against the core's ``tran`` at tt.
+     - Fixed in the model. ``unit_df`` drives both node pairs at the gyrator's ratio and quadrature, and its
+       one-pair run reads 0.13 mS more per unit at A at every corner. With the rest of the core from the sizing
+       model, the compression model gives the core's band-7 P1dB within +7.0, +13.1 and -15.6 % at tt, ss_hot and
+       ff_cold before calibration, and kappa comes to 0.90, 1.07 and 0.68.
+     - The one-pair run of ``unit_df`` beside the joint drive, ``outputtanksizer compression`` at three corners, and
+       ``tests/test_compression.py`` with the model's band-7 P1dB against the core's ``tran`` at tt within 15 %.
 
 Found while building the unit
 -----------------------------

@@ -3,11 +3,12 @@ import copy
 import json
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from outputtanksizer import compression
+from outputtanksizer import compression, core, sizing, spice
 from outputtanksizer.model import ModelError
 
 C_A, C_B = 5.4e-12, 2.7e-12
@@ -459,3 +460,23 @@ def test_core_tank_of_a_design_without_losses_raises(design):
 def test_core_tank_with_a_negative_rest_raises():
     with pytest.raises(ModelError, match="rest"):
         compression.core_tank(design_with(input_ms=0.0, tank_ms=1.0), make_record(), 98.0)
+
+
+# one-point check against the core
+
+def test_model_against_the_core_tran_at_tt():
+    # the model before calibration gave 30.10 mV against the core's 28.14 mV on 2026-12-23; a factor of 2, a lost
+    # C_A/C_B or a peak taken for rms would be far outside 15 %
+    cases = Path(__file__).resolve().parent / "cases"
+    record = json.loads((cases / "unitdf_tt.json").read_text())["tt"]
+    figures = spice.parse_log((cases / "tran_tt_b7.log").read_text())
+    measured = core.compression(figures)["p1db_mv"]
+    tank = compression.core_tank(sizing.load(), record, figures["rin_ohm"])
+    predicted = compression.p1db(record, tank)
+    print(f"band 7 at tt: model {predicted.gain_db:.2f} dB, {predicted.p1db_mv:.2f} mV; core "
+          f"{figures['gain_db_1']:.2f} dB, {measured:.2f} mV")
+    assert predicted.p1db_mv == pytest.approx(measured, rel=0.15)
+    assert predicted.gain_db == pytest.approx(figures["gain_db_1"], abs=1.5)
+    calibration = compression.calibrate(record, tank, figures["gain_db_1"], measured)
+    assert calibration.after.p1db_mv == pytest.approx(measured, rel=1e-6)
+    assert 0.5 < calibration.kappa < 2
