@@ -976,8 +976,9 @@ Against the core
 of each corner with ``core_tank`` and calibrates the model there. ``core_tank`` takes C_A and C_B from the record, R_L
 from the design, R_IN from the same tran run, and the rest of the core's conductance at A (the common-gate stage's
 output and the sense divider, ``rest``) from the sizing model's band-7 losses at tt, 1.135 mS a side, at every corner.
-The small-signal gain is the tran run's gain of the fundamental at 10 mV. The table gives the run of 2026-12-23 on the
-schematic, with the ``unit_df`` records of the same day.
+The small-signal gain is the tran run's gain of the fundamental at 10 mV. The table gives band 7 from the run of
+2026-12-23 on the schematic, with the ``unit_df`` records of the same day (``outputtanksizer unitdf`` and
+``outputtanksizer compression``).
 
 .. list-table::
    :header-rows: 1
@@ -989,18 +990,18 @@ schematic, with the ``unit_df`` records of the same day.
      - kappa
    * - tt
      - 16.18 dB, 28.14 mV
-     - 15.50 dB, 30.10 mV (+7.0 %)
+     - 15.50 dB, 30.07 mV (+6.9 %)
      - -0.257 mS
-     - 0.904
+     - 0.902
    * - ss_hot
      - 13.79 dB, 31.26 mV
-     - 13.22 dB, 35.36 mV (+13.1 %)
+     - 13.22 dB, 35.38 mV (+13.2 %)
      - -0.276 mS
-     - 1.066
+     - 1.067
    * - ff_cold
      - 17.74 dB, 22.15 mV
-     - 17.66 dB, 18.69 mV (-15.6 %)
-     - -0.024 mS
+     - 17.66 dB, 18.70 mV (-15.6 %)
+     - -0.025 mS
      - 0.680
 
 After calibration the model gives the core's P1dB at each corner by construction. Before it, the model lies within
@@ -1008,7 +1009,13 @@ After calibration the model gives the core's P1dB at each corner by construction
 earlier study. At ff_cold the records' amplitude
 dependence has to be scaled down to 0.68. The unit of ``unit_df`` sits in the study's tank, whose band-4 trim finds
 a reference current 5 to 7 % below the core's at every corner, and the rest of the core is taken at tt. The model
-covers band 7 only, because ``unit_df`` drives the unit at the band-7 f_BP.
+
+In band 1 (``outputtanksizer unitdf --band 1`` and ``outputtanksizer compression --band 1``, the same day) the one
+unit that is on compresses the tank far less than the core does. Before calibration the model gives 13.73, 12.62 and
+14.92 dB at tt, ss_hot and ff_cold against the core's 14.81, 14.20 and 15.23 dB, and a 1 dB point beyond 80.05 mV, at
+80.39 mV and beyond 70.20 mV against the core's 54.02, 53.18 and 49.42 mV. The calibration needs kappa of 2.36, 1.57
+and 2.33. Most of the band-1 compression therefore comes from outside the units, most likely the common-gate stage,
+which the model holds linear. The calibrated kappa stands in for it, but it is not a model of it.
 
 Levers of band-7 compression
 ----------------------------
@@ -1354,8 +1361,8 @@ Unit conductance of the levers
 levers ran on 2026-12-23. The table gives the whole unit's g at A at 10 mV at ss_hot and its rise from 10 to 200 mV
 per side at A and at B, and the lever's band-7 gain at 10 mV and compression at ss_hot from the core ``tran`` beside
 the compression
-model's, with the offset and kappa of the baseline's calibration at ss_hot (section "Against the core") and R_IN of the
-baseline's tran run.
+model's, with the offset and kappa of the baseline's calibration at ss_hot (-0.276 mS and 1.066 from the first
+``unit_df`` records of that day, section "Against the core") and R_IN of the baseline's tran run.
 
 .. list-table::
    :header-rows: 1

@@ -145,17 +145,21 @@ def cmd_compression(args):
         rows[corner] = {"core_gain_db": figures["gain_db_1"], "core_p1db_mv": figures["p1db_mv"],
                         "rin_ohm": figures["rin_ohm"], "rest_ms": tank.rest * 1e3,
                         "before_gain_db": calibration.before.gain_db, "before_p1db_mv": calibration.before.p1db_mv,
+                        "before_above_mv": calibration.before.above_mv,
                         "offset_ms": calibration.offset * 1e3, "kappa": calibration.kappa,
                         "after_p1db_mv": calibration.after.p1db_mv}
     print(f"band-{args.band} compression of the schematic core against the model from {args.records}")
     print(f"{'corner':8s} {'core dB':>8s} {'core mV':>8s} {'model dB':>9s} {'model mV':>9s} {'error %':>8s} "
           f"{'offset mS':>10s} {'kappa':>6s} {'after mV':>9s}")
     for corner, row in rows.items():
-        error = (row["before_p1db_mv"] / row["core_p1db_mv"] - 1) * 100
+        if row["before_p1db_mv"] is None:
+            before, error = f">{row['before_above_mv']:.2f}", "-"
+        else:
+            before = f"{row['before_p1db_mv']:.2f}"
+            error = f"{(row['before_p1db_mv'] / row['core_p1db_mv'] - 1) * 100:+.1f}"
         print(f"{corner:8s} {row['core_gain_db']:8.2f} {row['core_p1db_mv']:8.2f} {row['before_gain_db']:9.2f} "
-              f"{row['before_p1db_mv']:9.2f} {error:+8.1f} {row['offset_ms']:+10.3f} {row['kappa']:6.3f} "
-              f"{row['after_p1db_mv']:9.2f}")
-    path = BUILD / "compression" / "results.json"
+              f"{before:>9s} {error:>8s} {row['offset_ms']:+10.3f} {row['kappa']:6.3f} {row['after_p1db_mv']:9.2f}")
+    path = BUILD / "compression" / f"band{args.band}.json"
     path.write_text(json.dumps(rows, indent=1, sort_keys=True) + "\n")
     print(f"wrote {path.relative_to(netlist.ROOT)}")
 
@@ -186,8 +190,9 @@ def cmd_study(args):
 
 
 def cmd_unitdf(args):
-    results = describing.run(args.corner or describing.CORNERS, workers=args.workers)
-    print(f"wrote {(describing.WORK / 'results.json').relative_to(netlist.ROOT)}")
+    work = describing.WORK if args.band == describing.BAND else describing.WORK / f"band{args.band}"
+    results = describing.run(args.corner or describing.CORNERS, workers=args.workers, work=work, band=args.band)
+    print(f"wrote {(work / 'results.json').relative_to(netlist.ROOT)}")
     print(describing.table(results))
 
 
@@ -274,9 +279,11 @@ def main(argv=None):
     large.add_argument("--samples", type=int, default=study.SAMPLES, help="mismatch samples of the node-B offset")
     large.add_argument("--choose", metavar="NAME", help="record NAME as the chosen unit in design/study.json")
     large.set_defaults(run=cmd_study)
-    unitdf = commands.add_parser("unitdf", help="large-signal conductance of the unit driven as in the band-7 "
+    unitdf = commands.add_parser("unitdf", help="large-signal conductance of the unit driven as in the band-1 or band-7 "
                                                "gyrator, at tt, ss_hot and ff_cold")
     unitdf.add_argument("--corner", action="append", choices=describing.CORNERS)
+    unitdf.add_argument("--band", type=int, default=describing.BAND, choices=study.BANDS,
+                        help="the band whose f_BP drives the unit (default: 7)")
     unitdf.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     unitdf.set_defaults(run=cmd_unitdf)
     lever = commands.add_parser("levers", help="core tran of the band-7 compression levers of design/levers.toml")

@@ -87,22 +87,24 @@ def drive_ratio(cand):
 
 # decks
 
-def bench(cand, amplitudes=AMPLITUDES):
+def bench(cand, amplitudes=AMPLITUDES, band=BAND):
     """The deck without models or the unit, as signoff runs it."""
     benches.class_ab(cand)
     if CHANGE_AMPLITUDE not in amplitudes:
         raise DescribingError(f"the amplitudes must hold {CHANGE_AMPLITUDE * 1e3:g} mV for the change figures")
-    return netlist.render("study/unit_df.sp.j2", cand=cand, band=BAND, trim=True, trim_band=study.TRIM_BAND,
+    if band not in study.BANDS:
+        raise DescribingError(f"unit_df runs in band {' or '.join(map(str, study.BANDS))}, not {band!r}")
+    return netlist.render("study/unit_df.sp.j2", cand=cand, band=band, trim=True, trim_band=study.TRIM_BAND,
                           units=study.unit_instances(cand), lines=LINES, duts=DUTS, prefixes=PREFIXES,
                           ratio=round(drive_ratio(cand), 6), amplitudes=amplitudes,
                           change_amplitude=CHANGE_AMPLITUDE, segment=SEGMENT_PERIODS, settle_periods=SETTLE_PERIODS,
                           window_periods=WINDOW_PERIODS, points=POINTS, ac_points=AC_POINTS)
 
 
-def deck(cand, corner, amplitudes=AMPLITUDES):
+def deck(cand, corner, amplitudes=AMPLITUDES, band=BAND):
     """A runnable deck on the schematic: models of one corner, the unit and the bench."""
-    title = f"unit_df of {cand['name']} at {corner.name}, band {BAND}"
-    return netlist.simulation_deck(title, corner, study.unit_netlist(cand), bench(cand, amplitudes))
+    title = f"unit_df of {cand['name']} at {corner.name}, band {band}"
+    return netlist.simulation_deck(title, corner, study.unit_netlist(cand), bench(cand, amplitudes, band))
 
 
 # figures
@@ -211,12 +213,12 @@ def check_waveforms(folder, figures, amplitudes=AMPLITUDES, tolerance=1e-4):
 
 # runs
 
-def run(corners=CORNERS, workers=None, work=WORK, cand=None, report=print):
+def run(corners=CORNERS, workers=None, work=WORK, cand=None, report=print, band=BAND):
     """The deck at every corner on the schematic; writes results.json and returns it."""
     cand = cand or benches.source()
     work = Path(work)
-    jobs = [(name, deck(cand, kit.corner(name)), figure_names()) for name in corners]
-    report(f"unit_df of {cand['name']} at {', '.join(corners)} on {workers or spice.cores()} workers")
+    jobs = [(name, deck(cand, kit.corner(name), band=band), figure_names()) for name in corners]
+    report(f"unit_df of {cand['name']} in band {band} at {', '.join(corners)} on {workers or spice.cores()} workers")
     try:
         spice.run_many(jobs, work, workers)
     except spice.SimulationError as error:

@@ -50,15 +50,17 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer tables` | sweeps the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every section of cornerMOSlv at -40, 27 and 85 C into `build/gmid/`; `--plot` writes the design charts, `--accuracy N` compares the lookup with ngspice at N points |
 | `outputtanksizer size [TARGETS]` | sizes the amplifier core for a target table (default `targets/bpamp.toml`) with the choices of `design/sizing.toml`, and writes `design/bpamp.json` with every size and the model's figures per band, corner and view |
 | `outputtanksizer unitfigures` | measures the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) against its schematic and writes `design/unit_extracted.json`, which the sizing reads |
-| `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's |
+| `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's; `--bench tran` trims the unit current at band 4 and prints the gain, 1 dB compression and current of each band (`--band N` for some) |
+| `outputtanksizer unitdf` | runs the `unit_df` bench, the unit's large-signal conductance with both node pairs driven as in the gyrator (`--band 1` or 7), at tt, ss_hot and ff_cold into `build/unitdf/` |
+| `outputtanksizer compression` | runs the core's `tran` in band 7 (`--band 1`) at three corners and prints the compression model from the `unit_df` records before and after its calibration there |
 | `outputtanksizer netlist` | renders the netlists of the core `bpamp`, its unit (`unit_ab`, `gm_ab`, `load_ab`), their benches and the study benches from `design/bpamp.json` |
 | `outputtanksizer layout` | draws the GDS of `gm_ab`, `load_ab` and `unit_ab` |
 | `outputtanksizer build` | both of the above |
 | `outputtanksizer check GDS...` | finds in each GDS the contacted p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
 | `outputtanksizer bench NAME` | runs one bench (`gm_ab`, `gm_ab_offset` or `unit_tank`) on the schematic at every corner of the specification |
 | `outputtanksizer study` | runs the large-signal study of the unit candidates of `design/study.toml` at tt, ss_hot and ff_cold into `build/study/`; `--choose NAME` records the chosen unit in `design/study.json` |
-| `outputtanksizer levers` | builds the band-7 compression levers of `design/levers.toml` as variants of the sized design and runs the core's `tran` bench on each at tt, ss_hot and ff_cold in bands 1 and 7, with the unit's loop ratio and, where the margin changes, the study kick, into `build/levers/` |
-| `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step) |
+| `outputtanksizer levers` | builds the band-7 compression levers of `design/levers.toml` as variants of the sized design and runs the core's `tran` bench on each at tt, ss_hot and ff_cold in bands 1 and 7, with the unit's loop ratio and, where the margin changes, the study kick, into `build/levers/`; `--unitdf` runs the `unit_df` bench on each lever's unit instead |
+| `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step); `post tran` does the same for the core's `tran` bench |
 | `outputtanksizer steptime` | times transient steps on the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) |
 
 `outputtanksizer check build/gds/*.gds` checks every drawn cell. It prints a FAIL line for each fault, then a PASS or FAIL line for each file, or an ERROR line for a file that cannot be checked, such as a GDS that cannot be read or a cell without its netlist. The exit status is non-zero if any file failed or could not be checked. `python -m outputtanksizer.layout.check` takes the same arguments.
