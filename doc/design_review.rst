@@ -283,7 +283,7 @@ same day ("Large-signal study of the unit").
      - medium
      - Fixed in the model. ``unit_df`` drives both node pairs at the gyrator's ratio and quadrature, and its
        one-pair run reads 0.13 mS more per unit at A at every corner. With the rest of the core from the sizing
-       model, the compression model gives the core's band-7 P1dB within +7.0, +13.1 and -15.6 % at tt, ss_hot and
+       model, the compression model gives the core's band-7 P1dB within +6.9, +13.2 and -15.6 % at tt, ss_hot and
        ff_cold before calibration, and kappa comes to 0.90, 1.07 and 0.68.
      - The one-pair run of ``unit_df`` beside the joint drive, ``outputtanksizer compression`` at three corners, and
        ``tests/test_compression.py`` with the model's band-7 P1dB against the core's ``tran`` at tt within 15 %.
