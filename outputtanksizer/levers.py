@@ -21,8 +21,8 @@ GAIN_FLOOR_DB = 12.0
 CONDUCTANCE_POWER = 1.5
 BASELINE = "baseline"
 LEVER_KEYS = ("note", "class_ab", "v_node", "failing", "kick")
-CLASS_AB_EXTRA = ("cross_p_ratio", "split") + study.CROSS_LINE_KEYS
-FLAGS = ("neutralization", "cross_lines")
+CLASS_AB_EXTRA = ("cross_p_ratio", "split") + study.CROSS_LINE_KEYS + study.CM_SENSE_KEYS
+FLAGS = ("neutralization", "cross_lines", "cm_sense")
 V_NODE_RANGE = (0.4, 0.8)
 MIN_EXTERNAL = 0.1e-12
 

@@ -138,6 +138,14 @@ def size_ab(inputs, ratio, omega):
     unknown = sorted(set(ab) & set(CROSS_LINE_KEYS) - {"cross_lines"}) if not ab.get("cross_lines") else []
     if unknown:
         raise StudyError(f"class_ab.{unknown[0]} applies only with cross_lines = true")
+    unknown = sorted(set(ab) & set(CM_SENSE_KEYS) - {"cm_sense"}) if not ab.get("cm_sense") else []
+    if unknown:
+        raise StudyError(f"class_ab.{unknown[0]} applies only with cm_sense = true")
+    if ab.get("cm_sense"):
+        mixed = [key for key in ("split", "cross_lines", "cross_p_ratio") if ab.get(key)]
+        if mixed:
+            raise StudyError(f"class_ab.cm_sense and {mixed[0]} cannot be combined")
+        return cm_sense_sizes(inputs, ratio, omega, density, gm)
     if ab.get("cross_lines"):
         if "split" in ab:
             raise StudyError("class_ab.split and cross_lines cannot be combined")
@@ -277,6 +285,128 @@ def cross_line_sizes(inputs, ratio, omega, density, gm, load, cross_g):
                       "vqp": NOMINAL_VDD - cross_density["vsg_p"],
                       "ratio_n": coupled_n, "ratio_p": coupled_p, "main_ratio_n": ratio_n,
                       "main_ratio_p": ratio_p}}
+    return sizes, bias
+
+
+# keys of [class_ab] for load inverters on a capacitive sense of the pair's common mode
+CM_SENSE_KEYS = ("cm_sense", "cm_sense_cap", "cm_size", "cm_cross", "cm_sense_tau")
+CM_SENSE_CAP = 0.3e-12
+CM_SIZE_LIMIT = 20.0
+
+
+def main_resistance(inputs):
+    return inputs["coupling"]["r_bias"]
+
+
+def sense_ratio(sense_cap, size, gate):
+    """Common-mode ratio of a sense node: C_s plus the inverters' C_gd over C_s plus their whole gate.
+
+    gate holds cgg and cgd in F per unit of size and the fixed load of the bias resistors.
+    """
+    coupled = sense_cap + size * gate["cgd"]
+    return coupled / (sense_cap + size * gate["cgg"] + gate["fixed"])
+
+
+def sense_size(need, sense_cap, gate, limit=CM_SIZE_LIMIT):
+    """Inverter size x whose x times the sense ratio reaches need; raises where the divider cannot."""
+    if isinstance(need, bool) or not isinstance(need, (int, float)) or not 0 < need < math.inf:
+        raise StudyError(f"the load inverters must add a positive common-mode conductance, not {need!r}")
+    values = [sense_cap] + [gate.get(key) for key in ("cgg", "cgd", "fixed")]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < math.inf
+           for value in values) or not sense_cap > 0:
+        raise StudyError(f"the sense needs a positive capacitor and the gate's cgg, cgd and fixed load, not {values}")
+    if limit * sense_ratio(sense_cap, limit, gate) < need:
+        raise StudyError(f"a sense of {sense_cap * 1e15:.0f} fF a node cannot reach {need:.2f} of the unit's "
+                         f"G_m with inverters up to {limit:g} times the main size")
+    low, high = 0.0, limit
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if middle * sense_ratio(sense_cap, middle, gate) < need else (low, middle)
+    return (low + high) / 2
+
+
+def cm_sense_sizes(inputs, ratio, omega, density, gm):
+    """Sizes and bias of a unit whose load cells are inverters on a capacitive sense of each pair's common mode
+    and a small cross-coupled pair on its own lines."""
+    ab, tank = inputs["class_ab"], inputs["tank"]
+    length, k = ab["l"], ab["coupling_gain"]
+    g = omega * tank["c_a"] * math.sqrt(ratio)
+    main = coupling(inputs)
+    resistor = resistor_end(main["r"])
+    sense_cap = ab.get("cm_sense_cap", CM_SENSE_CAP)
+    if not 0 < sense_cap < 2e-12:
+        raise StudyError(f"class_ab.cm_sense_cap must lie between 0 and 2 pF a node, not {sense_cap!r}")
+
+    # the sense's corner must not lie above the main coupled gates', so its rppd grows as its node shrinks
+    width_main = gm["n"]["w"]
+    widest = max(density["cgg_n"] * width_main, density["cgg_p"] * gm["p"]["w"])
+    time_constant = ab.get("cm_sense_tau", 1.0) * main_resistance(inputs) * (
+        units.mim_capacitance(main["w"]) + widest + resistor)
+    resistors = {"n": main["r"], "p": main["r"]}
+    gain = gmid.density("sg13_lv_nmos", "tt", 27.0, length, tank["v_node"], vgs=density["vgs_n"])["gm_gds"]
+    load_cm = ab["load_cm"]
+    net = (1 - 2 * ab["load_diode_share"]) * load_cm
+    size, cross_share = ab.get("cm_size", load_cm), ab.get("cm_cross", 0.0)
+    for _ in range(8):
+        ends = {name: resistor_end(value) for name, value in resistors.items()}
+
+        # inverters at the main density; the sense takes C_gd as part of its capacitor, the rest of the gate divides
+        per_size = {"cgg": (density["cgg_n"] + ab["p_ratio"] * density["cgg_p"]) * width_main,
+                    "cgd": (density["cgd_n"] + ab["p_ratio"] * density["cgd_p"]) * width_main,
+                    "fixed": (ends["n"] + ends["p"]) / 2}
+
+        # cross pair for the net differential conductance of the load cells it replaces, plus the output
+        # conductance that the inverters add over them; x and the cross share depend on each other
+        for _ in range(20):
+            if "cm_cross" not in ab:
+                cross_share = (net + (size - load_cm) / gain) / (1 - 1 / gain)
+            if "cm_size" not in ab:
+                size = sense_size((load_cm - cross_share) * k, sense_cap, per_size)
+        for key, value in (("cm_size", size), ("cm_cross", cross_share)):
+            if not value > 0:
+                raise StudyError(f"class_ab.{key} must come out positive, not {value!r}")
+        ratio_s = sense_ratio(sense_cap, size, per_size)
+
+        # sense capacitors split between the NMOS and PMOS gates for the same ratio on both; each sense node
+        # holds one bias resistor for two gates
+        sense = {}
+        for name, share in (("n", 1.0), ("p", ab["p_ratio"])):
+            whole = density[f"cgg_{name}"] * share * size * width_main + ends[name] / 2
+            miller = density[f"cgd_{name}"] * share * size * width_main
+            capacitor = (ratio_s * whole - miller) / (1 - ratio_s)
+            side = round(mim_side(capacitor) / 5e-9) * 5e-9
+            resistance = max(main_resistance(inputs), time_constant / (2 * (capacitor + whole)))
+            resistors[name] = rppd(resistance, main["r"]["w"], math.ceil(main["r"]["b"] * resistance
+                                                                          / main_resistance(inputs)))
+            sense[name] = {"w": side, "l": side, "r": resistors[name]}
+
+    # cross gates coupled by the expected ratio k, with their Miller charge; they keep the main gates' rppd, because
+    # a longer one loads the node through its own capacitance more than the pair's small share of the margin is worth
+    cross_w = cross_share * g / k / density["g"]
+    cross = {"cross_n": device(cross_w, length), "cross_p": device(ab["p_ratio"] * cross_w, length)}
+    lines = {}
+    for name in ("n", "p"):
+        load = (density[f"cgg_{name}"] + density[f"cgd_{name}"] / k) * cross[f"cross_{name}"]["w"] + resistor
+        side = round(mim_side(load * k / (1 - k)) / 5e-9) * 5e-9
+        lines[name] = {"w": side, "l": side, "r": main["r"]}
+
+    load = {"inverter_n": device(size * width_main, length), "inverter_p": device(size * gm["p"]["w"], length),
+            **cross}
+    area = ab["dummy_area"]
+    dummy = {"on_n": device(area * gm["n"]["w"], length), "on_p": device(area * gm["p"]["w"], length),
+             "on_cross_n": device(area * cross["cross_n"]["w"], length),
+             "on_cross_p": device(area * cross["cross_p"]["w"], length)}
+    sizes = {"gm": gm, "load": load, "dummy": dummy, "coupling": main, "switch": switch(ab), "cross_lines": lines,
+             "cm_sense": sense}
+    current = density["id"] * cross["cross_n"]["w"]
+    bias = {"iref": density["id"] * gm["n"]["w"], "reference": gm["n"], "vbn": density["vgs_n"],
+            "vbp": NOMINAL_VDD - density["vsg_p"], "g_target": g / k,
+            "cross": {"iqn": current, "iqp": current, "reference_n": cross["cross_n"],
+                      "reference_p": cross["cross_p"], "vqn": density["vgs_n"], "vqp": NOMINAL_VDD - density["vsg_p"],
+                      "ratio_n": k, "ratio_p": k},
+            "sense": {"size": size, "cross_share": cross_share, "sense_ratio": ratio_s, "sense_cap": sense_cap,
+                      "time_constant": time_constant,
+                      "cm_expected": cross_share + size * ratio_s / k}}
     return sizes, bias
 
 

@@ -324,3 +324,124 @@ def test_gate_probe_refuses_a_unit_without_cross_lines(design):
     cand, _ = levers.unit_candidate(design, {})
     with pytest.raises(levers.LeverError, match="cross_lines"):
         levers.gate_probe_deck(cand)
+
+
+# load inverters on a capacitive sense of the pair
+
+SENSE = {"class_ab": {"cm_sense": True, "cm_sense_cap": 0.2e-12, "load_cm": 1.15}}
+
+
+def test_sense_overrides_land_in_the_sizes(design):
+    cand, inputs = levers.unit_candidate(design, SENSE)
+    assert inputs["class_ab"]["cm_sense_cap"] == 0.2e-12
+    sense = cand["bias"]["sense"]
+    assert sense["cm_expected"] == pytest.approx(1.15, rel=1e-3)
+    sides = cand["sizes"]["cm_sense"]
+    total = units.mim_capacitance(sides["n"]["w"]) + units.mim_capacitance(sides["p"]["w"])
+    assert total == pytest.approx(0.2e-12, abs=2e-15)
+
+    # a given size and cross share are taken as they stand
+    fixed, _ = levers.unit_candidate(design, {"class_ab": {**SENSE["class_ab"], "cm_size": 3.0, "cm_cross": 0.2}})
+    main = fixed["sizes"]["gm"]["n"]["w"]
+    assert fixed["sizes"]["load"]["inverter_n"]["w"] == pytest.approx(3.0 * main, rel=0.02)
+    assert fixed["bias"]["sense"]["cross_share"] == 0.2
+    assert fixed["sizes"]["load"]["cross_n"]["w"] > cand["sizes"]["load"]["cross_n"]["w"]
+
+    # a larger sense capacitor divides less, so smaller inverters reach the same margin
+    larger, _ = levers.unit_candidate(design, {"class_ab": {**SENSE["class_ab"], "cm_sense_cap": 0.3e-12}})
+    assert larger["bias"]["sense"]["size"] < sense["size"]
+
+
+def test_sense_unit_holds_the_sense_and_no_diode_part(design):
+    base, _ = levers.unit_candidate(design, {})
+    cand, _ = levers.unit_candidate(design, SENSE)
+    text = study.unit_netlist(cand)
+    for node in ("a", "b"):
+        for kind in ("n", "p"):
+            sense = f"x{node}_s{kind}"
+            assert f"XC{sense}p {sense} {node}p cap_cmim" in text
+            assert f"XC{sense}n {sense} {node}n cap_cmim" in text
+    assert "XRxa_sp xa_sp lpa vss rppd" in text and "XRxb_sp xb_sp lpb vss rppd" in text
+    assert "XRxa_sn xa_sn ln vss rppd" in text
+    assert "Xla xa_qnp xa_qnn xa_qpp xa_qpn xa_sn xa_sp ap an vdd vss load_ab" in text
+    assert "XMd" not in text and "xa_lp" not in text
+    assert "XMi1 outp sn vss vss sg13_lv_nmos" in text
+
+    # the cross pair is left with the net compensation, a small part of the baseline's cross devices
+    assert cand["sizes"]["load"]["cross_n"]["w"] < 0.2 * base["sizes"]["load"]["cross_n"]["w"]
+
+
+def test_sense_variant_keeps_the_product_and_takes_the_iq_ports(design):
+    table = table_of(sense={"class_ab": SENSE["class_ab"]})
+    variant, cand = levers.variant(design, "sense", table, {"baseline": CAPS["baseline"], "sense": CAPS["baseline"]})
+    text = core.cells(variant)
+    assert study.unit_netlist(cand) in text
+    assert ".subckt bpamp inp inn outp outn en1 en2 en4 pd ibu iqn iqp ibc" in text
+    assert "xa_sn" not in core.cells(design) and "load_sense" not in core.cells(design)
+    record = json.loads((ROOT / "tests" / "cases" / "levers" / "product_views.json").read_text())
+    assert levers.product_views(design) == record["views"]
+
+
+@pytest.mark.parametrize("overrides, message", [
+    ({"cm_sense_cap": 0.2e-12}, "cm_sense = true"),
+    ({"cm_size": 2.0}, "cm_sense = true"),
+    ({"cm_sense": True, "split": 0.74}, "cannot be combined"),
+    ({"cm_sense": True, "cross_lines": True}, "cannot be combined"),
+    ({"cm_sense": True, "cm_sense_cap": 3e-12}, "between 0 and 2 pF"),
+    ({"cm_sense": True, "cm_sense_cap": 0.02e-12, "load_cm": 8.0}, "cannot reach"),
+])
+def test_wrong_sense_keys_raise(design, overrides, message):
+    with pytest.raises(levers.LeverError, match=message):
+        levers.unit_candidate(design, {"class_ab": overrides})
+
+
+GATE = {"cgg": 100e-15, "cgd": 20e-15, "fixed": 10e-15}
+
+
+def test_sense_ratio_and_size_by_hand():
+    # 200 fF of sense and two sizes of gate: (200 + 40) / (200 + 200 + 10)
+    assert study.sense_ratio(200e-15, 2.0, GATE) == pytest.approx(240 / 410)
+    assert study.sense_size(2.0 * 240 / 410, 200e-15, GATE) == pytest.approx(2.0, rel=1e-9)
+
+    # the product rises towards (C_s + x C_gd) / C_gg times x; just past the limit's reach it raises
+    reach = 20.0 * study.sense_ratio(200e-15, 20.0, GATE)
+    assert study.sense_size(reach * 0.999, 200e-15, GATE) < 20.0
+    with pytest.raises(study.StudyError, match="cannot reach"):
+        study.sense_size(reach * 1.001, 200e-15, GATE)
+
+
+@pytest.mark.parametrize("need, sense_cap, gate", [
+    (0.0, 200e-15, GATE), (math.nan, 200e-15, GATE), (None, 200e-15, GATE), (1.0, 0.0, GATE),
+    (1.0, math.nan, GATE), (1.0, 200e-15, {"cgg": 100e-15, "cgd": 20e-15}),
+    (1.0, 200e-15, {**GATE, "cgg": -1e-15}), (True, 200e-15, GATE),
+])
+def test_garbled_sense_inputs_raise(need, sense_cap, gate):
+    with pytest.raises(study.StudyError):
+        study.sense_size(need, sense_cap, gate)
+
+
+def test_sense_common_mode_against_the_margin_unit(design, tmp_path):
+    # the sensed unit is sized for the same common-mode conductance as margin_115's load cells
+    decks = []
+    for name, lever in (("margin", {"class_ab": {"load_cm": 1.15}}), ("sense", SENSE)):
+        cand, _ = levers.unit_candidate(design, lever)
+        decks.append((name, study.study_deck("capacitance", cand, kit.corner("tt")), study.FIGURES["capacitance"]))
+    print("running the capacitance bench of the margin_115 and sensed units at tt")
+    figures = spice.run_many(decks, tmp_path, 2)
+    for name, values in figures.items():
+        print(f"{name}: gcm_a {values['gcm_a_ms']} mS, G_1cm {values['g1cm_ms']} mS, loop {values['cm_ratio']}")
+    # the sense's long rppd hides part of its own capacitance at 20 MHz, so the sensed unit lands about 6 % high
+    assert figures["sense"]["gcm_a_ms"] == pytest.approx(figures["margin"]["gcm_a_ms"], rel=0.10)
+    assert figures["sense"]["cm_ratio"] == pytest.approx(figures["margin"]["cm_ratio"], rel=0.15)
+
+
+def test_sense_corner_stays_below_the_main_gates(design):
+    cand, _ = levers.unit_candidate(design, SENSE)
+    slower, _ = levers.unit_candidate(design, {"class_ab": {**SENSE["class_ab"], "cm_sense_tau": 2.0}})
+    main = units.rppd_resistance(cand["sizes"]["coupling"]["r"])
+    for kind in ("n", "p"):
+        # a sense node of a few hundred fF needs well over the main gates' 120 kohm for their corner
+        resistance = units.rppd_resistance(cand["sizes"]["cm_sense"][kind]["r"])
+        assert resistance > 1.5 * main
+        assert units.rppd_resistance(slower["sizes"]["cm_sense"][kind]["r"]) > 1.6 * resistance
+    assert slower["bias"]["sense"]["time_constant"] == pytest.approx(2 * cand["bias"]["sense"]["time_constant"])

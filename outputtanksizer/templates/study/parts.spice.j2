@@ -32,6 +32,20 @@
 {{ device("XMc4", "outp", q[3], "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
 .ends {{ name }}
 {% endmacro %}
+{% macro load_sense(name, t) %}
+.subckt {{ name }} qnp qnn qpp qpn sn sp outp outn vdd vss
+* inverters on the common-mode sense of the pair
+{{ device("XMi1", "outp", "sn", "vss", "vss", "sg13_lv_nmos", t.inverter_n) }}
+{{ device("XMi2", "outp", "sp", "vdd", "vdd", "sg13_lv_pmos", t.inverter_p) }}
+{{ device("XMi3", "outn", "sn", "vss", "vss", "sg13_lv_nmos", t.inverter_n) }}
+{{ device("XMi4", "outn", "sp", "vdd", "vdd", "sg13_lv_pmos", t.inverter_p) }}
+* cross-coupled on their own gates, for the net differential conductance
+{{ device("XMc1", "outn", "qnp", "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
+{{ device("XMc2", "outn", "qpp", "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
+{{ device("XMc3", "outp", "qnn", "vss", "vss", "sg13_lv_nmos", t.cross_n) }}
+{{ device("XMc4", "outp", "qpn", "vdd", "vdd", "sg13_lv_pmos", t.cross_p) }}
+.ends {{ name }}
+{% endmacro %}
 {% macro enable(sw) %}
 * on = en and not pd, off its complement
 {{ device("XMe1", "enb", "en", "vss", "vss", "sg13_lv_nmos", sw.n) }}
@@ -58,6 +72,7 @@ XR{{ gate }} {{ gate }} {{ line }} vss rppd w={{ c.r.w | um }} l={{ c.r.l | um }
 {% macro unit_ab(name, s, gm="gm_ab", load="load_ab", gm2=none, load_b=none) %}
 {% set split = s.gm2 is defined %}
 {% set q = s.cross_lines if s.cross_lines is defined else none %}
+{% set m = s.cm_sense if s.cm_sense is defined else none %}
 .subckt {{ name }} ap an bp bn vbn vbpa vbpb{{ " vqn vqp" if q else "" }} en pd vdd vss
 {{ enable(s.switch) }}
 * local bias lines, passed when on and pulled to the rails when off
@@ -73,7 +88,9 @@ XR{{ gate }} {{ gate }} {{ line }} vss rppd w={{ c.r.w | um }} l={{ c.r.l | um }
 {% for side in ("p", "n") %}
 {{ coupled("xa_n" ~ side, "a" ~ side, "ln", s.coupling) }}
 {{ coupled("xa_p" ~ side, "a" ~ side, "lpb", s.coupling) }}
+{% if not m %}
 {{ coupled("xa_l" ~ side, "a" ~ side, "lpa", s.coupling) }}
+{% endif %}
 {% if q %}
 {{ coupled("xa_qn" ~ side, "a" ~ side, "lqn", q.n) }}
 {{ coupled("xa_qp" ~ side, "a" ~ side, "lqp", q.p) }}
@@ -83,18 +100,34 @@ XR{{ gate }} {{ gate }} {{ line }} vss rppd w={{ c.r.w | um }} l={{ c.r.l | um }
 {% for side in ("p", "n") %}
 {{ coupled("xb_n" ~ side, "b" ~ side, "ln", s.coupling) }}
 {{ coupled("xb_p" ~ side, "b" ~ side, "lpa", s.coupling) }}
+{% if not m %}
 {{ coupled("xb_l" ~ side, "b" ~ side, "lpb", s.coupling) }}
+{% endif %}
 {% if q %}
 {{ coupled("xb_qn" ~ side, "b" ~ side, "lqn", q.n) }}
 {{ coupled("xb_qp" ~ side, "b" ~ side, "lqp", q.p) }}
 {% endif %}
 {% endfor %}
+{% if m and load %}
+* common-mode sense of each pair, NMOS gates from ln and PMOS gates from the node's own PMOS line
+{% for node, line in (("a", "lpa"), ("b", "lpb")) %}
+{% for kind, bias in (("n", "ln"), ("p", line)) %}
+{% set sense = "x" ~ node ~ "_s" ~ kind %}
+XC{{ sense }}p {{ sense }} {{ node }}p cap_cmim w={{ m[kind].w | um }} l={{ m[kind].l | um }}
+XC{{ sense }}n {{ sense }} {{ node }}n cap_cmim w={{ m[kind].w | um }} l={{ m[kind].l | um }}
+XR{{ sense }} {{ sense }} {{ bias }} vss rppd w={{ m[kind].r.w | um }} l={{ m[kind].r.l | um }} b={{ m[kind].r.b }}
+{% endfor %}
+{% endfor %}
+{% endif %}
 * G_m1 from A to B, outputs crossed; G_m2 from B to A, outputs straight
 Xg1 xa_np xa_nn xa_pp xa_pn bn bp vdd vss {{ gm }}
 Xg2 xb_np xb_nn xb_pp xb_pn ap an vdd vss {{ gm2 or gm }}
 {% if load %}
 * load cells at A and at B
-{% if q %}
+{% if m %}
+Xla xa_qnp xa_qnn xa_qpp xa_qpn xa_sn xa_sp ap an vdd vss {{ load }}
+Xlb xb_qnp xb_qnn xb_qpp xb_qpn xb_sn xb_sp bp bn vdd vss {{ load }}
+{% elif q %}
 Xla xa_np xa_nn xa_lp xa_ln xa_qnp xa_qnn xa_qpp xa_qpn ap an vdd vss {{ load }}
 Xlb xb_np xb_nn xb_lp xb_ln xb_qnp xb_qnn xb_qpp xb_qpn bp bn vdd vss {{ load }}
 {% else %}
@@ -109,9 +142,11 @@ Xlb xb_np xb_nn xb_lp xb_ln bp bn vdd vss {{ load_b or load }}
 {% for node in ("xa_pp", "xa_pn", "xb_pp", "xb_pn") %}
 {{ device("XMz" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", (s.dummy_b if split and node.startswith("xb") else s.dummy).on_p) }}
 {% endfor %}
+{% if not m %}
 {% for node in ("xa_lp", "xa_ln", "xb_lp", "xb_ln") %}
 {{ device("XMw" ~ loop.index, "on", node, "on", "vss", "sg13_lv_nmos", (s.dummy_b if split and node.startswith("xb") else s.dummy).on_load_p) }}
 {% endfor %}
+{% endif %}
 {% if q %}
 {% for node in ("xa_qnp", "xa_qnn", "xb_qnp", "xb_qnn") %}
 {{ device("XMv" ~ loop.index, "off", node, "off", "vdd", "sg13_lv_pmos", s.dummy.on_cross_n) }}
