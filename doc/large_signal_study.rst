@@ -1000,14 +1000,58 @@ main gates. On ``lines`` the first estimate gave 0.9024 against 0.9123 for the N
 0.9125. A first run of ``lines``, sized from gate capacitance alone (0.878 on its cross-coupled NMOS gates), lost
 2.3 dB of band-7 gain at ss_hot against the baseline. That run is not in the table.
 
+Load inverters on a common-mode sense
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``cm_sense = true`` the load cells lose their diode-connected part, and the cross-coupled part shrinks to a small
+pair on its own lines (``vqn``, ``vqp`` and the ``iqn``, ``iqp`` ports of ``bpamp``, as with ``cross_lines``) that only
+sets the net differential conductance. The common-mode conductance comes from a pair of inverters at each node pair.
+Their NMOS gates sit on one sense node and their PMOS gates on another, and each sense node takes a ``cap_cmim`` from
+both nodes of the pair and an ``rppd`` from the unit line (``ln`` for the NMOS, ``lpa`` or ``lpb`` for the PMOS of A or
+B). In differential mode the sense nodes stay quiet, so each node carries the whole sense capacitance as tank
+capacitance and the inverters add only their output conductance.
+
+The keys are listed below. The sizing solves x for the margin of ``load_cm``, with the cross pair's own share of the
+common mode counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - ``cm_sense_cap``
+     - sense capacitance a node, split between the NMOS and PMOS sense so that both divide alike (default 0.3 pF)
+   * - ``cm_size``
+     - inverter size x over the main transconductor, instead of the size that ``load_cm`` asks for
+   * - ``cm_cross``
+     - gm of the cross pair over the unit's G_m, instead of the baseline's diode-minus-cross net plus the output
+       conductance that the inverters add
+   * - ``cm_sense_tau``
+     - factor on the sense's time constant over the main coupled gates' (default 1)
+
+An inverter x times the main size gives a common-mode conductance of x G_m (C_s + x C_gd) / (C_s + x C_gg), so the
+inverters' own C_gd, which joins the node to the sense node, works as part of the sense capacitor. Without that term
+``sense_m115`` would need inverters of 2.5 rather than 1.8 times the main size (with the 120 kohm bias). The sense's
+``rppd`` is lengthened until its corner is no higher than the main coupled gates' (a time constant of 133 ns), which
+takes 418 and 227 kohm for the NMOS and PMOS sense of ``sense_m115``. The cross pair keeps the main 120 kohm, because a
+longer resistor loads its node through its own capacitance. The sense nodes carry no dummy gates, and the option cannot
+be combined with ``split``, ``cross_lines`` or ``cross_p_ratio``.
+
+The external C_A and C_B are re-sized from the unit's ``ca_on`` and ``cb_on``, which the capacitance bench takes with
+the nodes driven differentially, so they include the sense capacitors. The sensed unit's common-mode conductance is
+compared with the ``margin_115`` unit on the capacitance bench at tt by a test of the lever suite, and it lies 6 % above
+it (6.68 against 6.33 mS at A on 2026-12-23).
+
 Lever table
 ~~~~~~~~~~~
 
 The table is from ``outputtanksizer levers --workers 3`` on 2026-12-23, run on the schematic core. The first run
 took every lever of that time, and later runs with ``--lever NAME`` added levers and replaced ``lines``,
 ``lines_vgs060`` and ``lines_coupling050`` after the coupling trim was in place. Each cell gives ss_hot / tt /
-ff_cold. A ">" would mark a last step still within 1 dB, and none occurs. ``build/levers/table.txt`` holds the same
-figures with the trimmed unit current and the worst corners.
+ff_cold. A ">" would mark a last step still within 1 dB, and none occurs. The rows ``sense_m115`` and ``sense_m150``
+are from ``outputtanksizer levers --lever sense_m115 --lever sense_m150 --workers 4`` on 2026-12-23, against the
+same baseline. ``build/levers/table.txt`` holds the same figures with the trimmed unit current and the worst
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -1237,6 +1281,24 @@ figures with the trimmed unit current and the worst corners.
      - 1.54
      - 1.42 / 1.56 / 1.69
      - 0.0028 / 0.0064
+   * - ``sense_m115``
+     - 53.3 / 47.3 / 29.8
+     - 12.75 / 15.71 / 17.68
+     - 25.55 / 19.84 / 15.37
+     - 63.9 / 63.0 / 57.0
+     - 60.7
+     - 1.95
+     - 2.00 / 1.75 / 1.56
+     - 0.034 / 0.0066
+   * - ``sense_m150``
+     - 50.4 / 38.4 / 16.7
+     - 12.26 / 17.06 / 20.75
+     - 41.56 / 32.12 / 24.71
+     - 63.8 / 64.4 / 60.7
+     - 52.7
+     - 1.47
+     - 3.71 / 3.12 / 2.74
+     - 0.024 / 0.0074
 
 The baseline gives 13.9 dB, 31.3 mV and 20.1 mA in band 7 at ss_hot, as in the core's own ``tran`` run. In every
 lever with all three corners, the least P1dB_12 and the highest band-7 current both fall at ss_hot. The raw band-7
@@ -1275,13 +1337,71 @@ ratio at which ``margin_090`` failed, so a margin of 1.0 is not yet safe. Its ba
 **Combinations without own lines.** A margin of 1.15 with the cross-coupled PMOS at 4 gives 1.22 at 17.5 mA, with
 nodes at 0.54 V 1.26, with the PMOS at 5 1.22, and with the split 1.54 at 17.7 mA.
 
-The following were not measured. Cross-coupled devices on their own lines at 0.45 V overdrive or 0.5 um with the
-margin at 1.5, on their own lines with the PMOS at 3 and the margin at 1.5, at 0.45 V with the margin at 1.15, and at
-0.47 V with the PMOS at 3 and the margin at 1.15 were refused, because seven units overrun the external C_B. The split
-is not combined with own lines (the sizing refuses it). The common-mode-only load inverters on a capacitive sense of
-the pair were not built. No lever was calibrated for I_Q, so their gains differ, and no lever ran on the extracted
-unit or through the unit's describing-function bench. The loop ratio was taken with untrimmed lines and the kick only
-in band 7.
+**Common-mode sense.** ``sense_m115`` (0.2 pF of sense a node, margin 1.15) needs inverters of 1.89 times the main size
+and a cross pair of 0.09 of G_m (1.4 um NMOS against 12.3 um in the baseline). Its share is 1.95, about that of
+``lines_m115_vgs047``, but the band-7 current at ss_hot is 25.6 mA against 20.1 mA for the baseline and 17.0 mA for
+``lines_m115_vgs047``. The unit draws 4.38 mA at tt on the capacitance bench, against 3.70 mA for the baseline and 3.17
+mA for ``margin_115``, because the sense divides the inverters' gm by about two. Its unit carries 511.7 fF a side (31 fF
+more than the baseline), which leaves 0.15 pF of the external C_B. The loop ratio is 1.56 to 2.00 and both kicks decay.
+``sense_m150`` (0.12 pF, margin 1.5) needs inverters of 3.78 times the main size and draws 41.6 mA in band 7 at ss_hot
+for a share of 1.47. Both variants spread the band-7 gain more over the corners than the baseline (4.9 and 8.5 dB
+against 4.1 dB), presumably because the inverters' output conductance follows I_D while the small cross pair alone
+compensates it. A run of ``--lever sense_m150_c200`` on the same day refused the margin of 1.5 on 0.2 pF of sense. Its
+unit carries 539.7 fF a side, so seven units add 414 fF against the 371 fF of the external C_B. Its loop ratio was 2.57
+to 3.38, and its unit drew 5.75 mA at tt on the capacitance bench.
+
+The unit's describing-function bench ran on ``sense_m115`` and the baseline in their own tanks
+(``outputtanksizer levers --unitdf`` on 2026-12-23). The table gives the rise of the in-phase conductance a side
+from 10 to 200 mV at A in band 7, for the whole unit and for the unit without its load cells (bare).
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit, corner
+     - whole A (mS)
+     - whole B (mS)
+     - bare A (mS)
+     - bare B (mS)
+   * - ``baseline``, tt
+     - 0.084
+     - 0.099
+     - 0.027
+     - 0.022
+   * - ``sense_m115``, tt
+     - 0.027
+     - 0.021
+     - 0.028
+     - 0.022
+   * - ``baseline``, ff_cold
+     - 0.087
+     - 0.096
+     - 0.034
+     - 0.025
+   * - ``sense_m115``, ff_cold
+     - 0.019
+     - 0.007
+     - 0.035
+     - 0.026
+
+With the sense, the load cells no longer add to the amplitude dependence, and what is left is about that of the bare
+unit. The core ``tran`` shows less of this, a share of 1.95 at ss_hot, and the bare unit's own rise is left in both. At
+ss_hot the bench's operating point did not converge on ``sense_m115`` (transient op failed after gmin and source
+stepping), so its row is missing. A hand run of the same deck with the four sense resistors set back to the main gates'
+120 kohm converged, so the long ``rppd`` of the sense is the suspect.
+
+A first run of ``sense_m115`` on the same day biased its sense through the main gates' 120 kohm, so the sense's time
+constant was 32 ns (NMOS) and 69 ns (PMOS) against their 133 ns. Its loop ratio at 20 MHz was 1.45 to 1.84, but its
+common-mode kick did not decay at ss_hot (0.70) and grew at ff_cold (3.12). This points to the band between the two
+corners, where the inverters let go of the common mode while the transconductors still act. The kicks decay once the
+corner rule is in place. That run is not in the table.
+
+The following were not measured. Cross-coupled devices on their own lines at 0.45 V overdrive or 0.5 um with the margin
+at 1.5, on their own lines with the PMOS at 3 and the margin at 1.5, at 0.45 V with the margin at 1.15, and at 0.47 V
+with the PMOS at 3 and the margin at 1.15 were refused, because seven units overrun the external C_B. The split is not
+combined with own lines (the sizing refuses it), and neither the split nor the PMOS share is combined with the
+common-mode sense. No lever was calibrated for I_Q, so their gains differ, and no lever ran on the extracted unit. Of
+the levers, only ``sense_m115`` went through the unit's describing-function bench, at tt and ff_cold. The loop ratio was
+taken with untrimmed lines and the kick only in band 7.
 
 
 Running the study
