@@ -1481,8 +1481,8 @@ Unit conductance of the levers
 ``outputtanksizer levers --unitdf`` runs the ``unit_df`` bench on the unit of a lever in that lever's own tank. Every
 buildable lever of the table but the two with a common-mode sense ran on 2026-12-23, in two runs. The rise of g at A
 from 10 to 200 mV at ss_hot lies between 0.110 and 0.285 mS for every lever without own lines at a low overdrive
-(0.156 mS for the baseline), and at 0.049, 0.050 and 0.015 mS for own lines at 0.46 V (margin 1.15 and 1.0) and
-0.44 V. ``build/levers/results.json`` holds every record. The table gives the whole unit's g at A at 10 mV at ss_hot and its rise from 10 to 200 mV
+(0.156 mS for the baseline). With own lines it is 0.067 mS at 0.47 V, 0.049 and 0.050 mS at 0.46 V (margin 1.15
+and 1.0) and 0.015 mS at 0.44 V. ``build/levers/results.json`` holds every record. The table gives the whole unit's g at A at 10 mV at ss_hot and its rise from 10 to 200 mV
 per side at A and at B, and the lever's band-7 gain at 10 mV and compression at ss_hot from the core ``tran`` beside
 the compression model's, with the offset and kappa of the baseline's calibration at ss_hot (-0.276 mS and 1.066 from the first
 ``unit_df`` records of that day, section "Against the core") and R_IN of the baseline's tran run.
