@@ -249,7 +249,7 @@ same day ("Large-signal study of the unit").
        (67.6 mV at 12.9 dB, 15.4 mA), and at 0.47 V with a margin of 1.15 a share of 1.89. The margin alone gives
        1.10, the PMOS share 1.19 at most, the split 1.12 and the common-mode level 1.05. No lever is in the design
        yet, because the I_Q lines, the margin at ff_cold and the extracted unit are open.
-     - The ``unit_df`` bench at tt, ss_hot and ff_cold (signoff stretch rows ``unit_df_*``), the core's ``tran``
+     - The ``unit_df`` bench at tt, ss_hot and ff_cold (``outputtanksizer unitdf``; on the extracted unit it is the miss ``unit_df_extracted``), the core's ``tran``
        bench (item input_compression/schematic, row ``bpamp:spec:input_compression/schematic``) and the lever table.
    * - DR19
      - A fixed loss compensation cannot hold the band-7 gain over the corners, because the losses follow I_D and the

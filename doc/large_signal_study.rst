@@ -824,8 +824,12 @@ and 250 mV in one .tran. Each step holds three periods and is measured over the 
 fundamental currents per side give g and b at A and at B, each over its own node's swing. A second unit without its
 load cells (``bare``) takes the same drive, and a third is driven at A alone with B held at its DC level (``pair``),
 which is the probe of the earlier study. ``outputtanksizer unitdf`` runs it at tt, ss_hot and ff_cold and writes
-``build/unitdf/results.json``, the record that the compression model reads. Signoff runs the same deck on the
-extracted unit and prints ``ga0_ms``, ``gb0_ms`` and their changes from 10 to 200 mV as stretch rows.
+``build/unitdf/results.json``, the record that the compression model reads.
+
+The deck is not a signoff bench yet. On the extracted unit in CI (2026-12-23) its operating point with the units under test on did not converge at ss_hot, and tt and ff_cold took 3.3
+and 3.8 minutes of one core. Those two gave 0.067 and -0.007 mS at A at 10 mV and a rise of 0.126 and 0.087 mS to
+200 mV, against -0.030 and -0.071 mS and 0.083 and 0.087 mS on the schematic. The row
+``outputtanksizer:miss:unit_df_extracted`` holds this.
 
 The table gives g per side in mS from ``outputtanksizer unitdf`` on the schematic, 2026-12-23, as whole unit, unit
 without load cells and one pair driven, each at A / B.
