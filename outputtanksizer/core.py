@@ -195,8 +195,13 @@ def built_unit(path=sizing.DESIGN):
     """The unit that the build draws: the sized design's, in the design's own tank."""
     design = sizing.load(path)
     cand = unit(design)
-    core = design["core"]
     cand["c_a"] = design["unit"]["c_a"]
+    return in_tank(design, cand)
+
+
+def in_tank(design, cand):
+    """A unit in the tank of a design: its external capacitors, R_L and R_IN."""
+    core = design["core"]
     cand["tank"] = {**cand["tank"], "c_a": core["c_a"]["w"], "c_b": core["c_b"]["w"], "r_load": core["r_load"],
                     "r_in": design["target_r_in"]}
     return cand

@@ -385,8 +385,14 @@ def wants_kick(name, lever):
     return lever.get("kick", name == BASELINE or "load_cm" in lever.get("class_ab", {}))
 
 
-def prepare(names, levers, design, work, workers, report):
-    """Cross gates trimmed to the main gates' coupling, and the capacitance and loop ratio of every variant unit."""
+def prepare(names, work, workers, path, report):
+    """The design and the levers, the cross gates trimmed to the main gates' coupling, and the capacitance and loop
+    ratio of every variant unit."""
+    design = sizing.load()
+    levers = read_levers(path)
+    names = list(names or levers)
+    for name in names:
+        lever_of(levers, name)
     wanted = [BASELINE] + [name for name in names if name != BASELINE]
 
     # cross gates matched to the main gates' measured coupling ratio, then measured again
@@ -418,18 +424,13 @@ def prepare(names, levers, design, work, workers, report):
         if "error" in figures:
             raise LeverError(f"the capacitance bench of {name} failed: {figures['error']}")
         unit_caps[name] = {key: figures[key] for key in ("ca_on", "cb_on", "ca_off", "cb_off")}
-    return levers, probes, caps, failed, unit_caps
+    return design, names, levers, probes, caps, failed, unit_caps
 
 
 def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, report=print):
     """Unit capacitance and loop ratio, kicks and the core tran of each lever; results merge into results.json."""
-    design = sizing.load()
-    levers = read_levers(path)
-    names = list(names or levers)
-    for name in names:
-        lever_of(levers, name)
     work = Path(work)
-    levers, probes, caps, failed, unit_caps = prepare(names, levers, design, work, workers, report)
+    design, names, levers, probes, caps, failed, unit_caps = prepare(names, work, workers, path, report)
 
     # variants, their kicks in the study's tank and their core tran
     results = load_results(work)
@@ -494,24 +495,10 @@ def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
     return results
 
 
-def tank_unit(variant_design, cand):
-    """The variant unit in the variant core's tank, as the unit_df bench takes it."""
-    core_values = variant_design["core"]
-    cand = copy.deepcopy(cand)
-    cand["tank"] = {**cand["tank"], "c_a": core_values["c_a"]["w"], "c_b": core_values["c_b"]["w"],
-                    "r_load": core_values["r_load"], "r_in": variant_design["target_r_in"]}
-    return cand
-
-
 def describe(names, corners=CORNERS, workers=None, work=WORK, path=LEVERS, report=print):
     """The unit_df bench on each lever's unit in its own tank; the records merge into results.json."""
-    design = sizing.load()
-    levers = read_levers(path)
-    names = list(names or levers)
-    for name in names:
-        lever_of(levers, name)
     work = Path(work)
-    levers, _, _, _, unit_caps = prepare(names, levers, design, work, workers, report)
+    design, names, levers, _, _, _, unit_caps = prepare(names, work, workers, path, report)
     results = load_results(work)
     for name in names:
         try:
@@ -522,7 +509,8 @@ def describe(names, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
         cand["name"] = name
         try:
             records = describing.run(list(corners), workers=workers, work=work / "unitdf" / name,
-                                     cand=tank_unit(variant_design, cand), report=report)
+                                     cand=core.in_tank(variant_design, copy.deepcopy(cand)),
+                                     report=report)
         except describing.DescribingError as error:
             raise LeverError(f"unit_df of {name}: {error}") from None
         results.setdefault(name, {})["unitdf"] = records
