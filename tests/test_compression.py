@@ -89,11 +89,13 @@ def test_swing_solves_the_drive_equation():
         assert swing * conductance == pytest.approx(math.sqrt(2) * v_in / R_IN, rel=1e-9)
 
 
+def floored_record():
+    """A record with a floor of 0.1 mV, where the small-signal conductance is that of v = 0 within 1e-6."""
+    return make_record(np.concatenate(([1e-4], AMPLITUDES))), hand_conductance()[0]
+
+
 def test_p1db_scales_as_conductance_to_the_power_one_and_a_half():
-    # a floor of 0.1 mV makes the small-signal conductance that of v = 0 within 1e-6
-    amplitudes = np.concatenate(([1e-4], AMPLITUDES))
-    record = make_record(amplitudes)
-    g0, _ = hand_conductance()
+    record, g0 = floored_record()
     single = compression.p1db(record, make_tank(g_small=g0))
     double = compression.p1db(record, make_tank(g_small=2 * g0))
     print(f"P1dB {single.p1db_mv:.3f} mV at {g0 * 1e3:.3f} mS, {double.p1db_mv:.3f} mV at twice that")
@@ -348,9 +350,7 @@ def test_normalised_p1db_against_the_hand_figure():
 
 def test_normalised_p1db_follows_the_model():
     # two tanks of one record at different gains give one normalised P1dB
-    amplitudes = np.concatenate(([1e-4], AMPLITUDES))
-    record = make_record(amplitudes)
-    g0, _ = hand_conductance()
+    record, g0 = floored_record()
     low = compression.p1db(record, make_tank(g_small=g0))
     high = compression.p1db(record, make_tank(g_small=1.5 * g0))
     assert compression.normalised_p1db(low.gain_db, low.p1db_mv) == pytest.approx(

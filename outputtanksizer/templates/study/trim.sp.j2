@@ -62,7 +62,16 @@ let trim_err_pct = (ftrim / {{ f_trim }} - 1) * 100
 echo "trim_err_pct = $&trim_err_pct"
 {% endif %}
 
-{% if band is defined %}
+{% if band_vector is defined %}
+* back to the band of the run, which a parameter of the deck names
+let bit_1 = {{ band_vector }} - 2 * floor({{ band_vector }} / 2)
+let bit_2 = floor({{ band_vector }} / 2) - 2 * floor({{ band_vector }} / 4)
+let bit_4 = floor({{ band_vector }} / 4)
+{% for bit in (1, 2, 4) %}
+let en_{{ bit }} = vsup * bit_{{ bit }}
+alter ven{{ bit }} dc = $&en_{{ bit }}
+{% endfor %}
+{% elif band is defined %}
 * band {{ band }}
 {% for bit, enable in ((1, "en1"), (2, "en2"), (4, "en4")) %}
 alter v{{ enable }} dc = {{ "$&vsup" if band // bit % 2 else 0 }}

@@ -1,0 +1,30 @@
+{% set b = design.bias %}
+{% set q = design.core.bias.cross if design.core.bias.cross is defined else none %}
+.csparam bandnum = {band}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Ven1 en1 0 {vdd * (band - 2 * floor(band / 2))}
+Ven2 en2 0 {vdd * (floor(band / 2) - 2 * floor(band / 4))}
+Ven4 en4 0 {vdd * floor(band / 4)}
+
+* bias from the bench until the bias block exists
+{% if q %}
+* I_Q of the cross-coupled lines as fixed shares of the unit current, so they follow its trim
+Iibu vdd ibus {{ b.ibu }}
+Vibu ibus ibu 0
+Fiqn vdd iqn Vibu {{ q.iqn / b.ibu }}
+Fiqp iqp 0 Vibu {{ q.iqp / b.ibu }}
+{% else %}
+Iibu vdd ibu {{ b.ibu }}
+{% endif %}
+Iibc vdd ibc {{ b.ibc }}
+Vvcg vcg 0 {{ b.vcg }}
+Vvcm vcm 0 {{ b.vcm }}
+
+* differential drive through the common-gate stage, AC-coupled so that the pins keep their own DC level
+Vinp sp 0 dc 0 ac 0.5{{ " sin(0 0 1e6)" if sine else "" }}
+Vinn sn 0 dc 0 ac -0.5{{ " sin(0 0 1e6)" if sine else "" }}
+Cinp sp inp 1u
+Cinn sn inn 1u
+Xdut inp inn outp outn en1 en2 en4 pd ibu{{ " iqn iqp" if q else "" }} ibc vcg vcm vdd vss bpamp
