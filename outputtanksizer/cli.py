@@ -6,7 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, compression, core, describing, gmid, kit, levers, model, netlist, sizing, spice, study, targets
+from . import (benches, compression, core, describing, gmid, kit, levers, model, netlist, parasitics, sizing, spice,
+               study, targets)
 from .layout import check
 from .layout.check import CheckError
 from .layout.draw import LayoutError
@@ -24,6 +25,8 @@ def cmd_netlist(args):
 def cmd_layout(args):
     from .layout import build
     for path in build.write_all(core.built_unit()["sizes"]):
+        print(f"wrote {path.relative_to(netlist.ROOT)}")
+    for path in parasitics.write_cells():
         print(f"wrote {path.relative_to(netlist.ROOT)}")
 
 
@@ -74,12 +77,37 @@ def report_design(design):
     return "\n".join(lines)
 
 
-def cmd_unitfigures(args):
-    record = sizing.measure_extracted(core.built_unit(), sizing.read_choices(), Path(args.netlist))
-    caps = record["cap_ff"]
-    print(f"one unit adds {caps['schematic']['a']:.1f} / {caps['extracted']['a']:.1f} fF to A and "
-          f"{caps['schematic']['b']:.1f} / {caps['extracted']['b']:.1f} fF to B at 125 MHz (schematic / extracted)")
-    print(f"wrote {sizing.EXTRACTED.relative_to(netlist.ROOT)}")
+def cmd_parasitics(args):
+    if args.step == "fit":
+        parasitics.make_fit()
+        return
+    results = parasitics.held_out(corners=tuple(args.corner or parasitics.CORNERS))
+    missed = report_held_out(results)
+    path = parasitics.WORK / "held_out.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+    print(f"wrote {path.relative_to(netlist.ROOT)}")
+    if missed:
+        raise parasitics.ParasiticError(f"{missed} figures of the sizes left out miss the fit's acceptance")
+
+
+def report_held_out(results):
+    """Print the predicted against the extracted figures; the count of misses."""
+    missed = 0
+    for name, result in results.items():
+        for corner, errors in result["errors"].items():
+            worst = {}
+            for figure, error in errors.items():
+                kind = figure.split("_")[0] if not figure.startswith("c_") else "c"
+                if kind not in worst or abs(error) > abs(worst[kind][1]):
+                    worst[kind] = (figure, error)
+            print(f"{name} {corner:8s} " + "  ".join(f"{figure} {error * 100:+.2f} %"
+                                                      for figure, error in worst.values()))
+        for miss in result["misses"]:
+            print(f"MISS  {name} {miss}")
+        missed += len(result["misses"])
+    print(f"{missed} figures miss the acceptance" if missed else "every figure within the acceptance")
+    return missed
 
 
 def cmd_core(args):
@@ -238,9 +266,10 @@ def main(argv=None):
     sizer.add_argument("--choices", default=str(sizing.CHOICES))
     sizer.add_argument("--output", default=str(sizing.DESIGN))
     sizer.set_defaults(run=cmd_size)
-    unitfigures = commands.add_parser("unitfigures", help="extracted-minus-schematic admittances of the drawn unit")
-    unitfigures.add_argument("--netlist", default="build/extracted/unit_ab.spice")
-    unitfigures.set_defaults(run=cmd_unitfigures)
+    fit = commands.add_parser("parasitics", help="fit the unit's parasitic model, or judge it on the sizes left out")
+    fit.add_argument("step", choices=("fit", "check"))
+    fit.add_argument("--corner", action="append", choices=parasitics.CORNERS)
+    fit.set_defaults(run=cmd_parasitics)
     core_bench = commands.add_parser("core", help="run a core bench (ac, predict or tran) on the schematic")
     core_bench.add_argument("--bench", choices=core.BENCHES, default="ac")
     core_bench.add_argument("--corner", action="append", choices=sizing.CORNERS)
@@ -306,7 +335,7 @@ def main(argv=None):
         args.run(args)
     except (kit.KitError, spice.SimulationError, LayoutError, gmid.TableError, study.StudyError, CheckError,
             sizing.SizingError, targets.TargetError, model.ModelError, describing.DescribingError,
-            levers.LeverError) as error:
+            levers.LeverError, parasitics.ParasiticError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

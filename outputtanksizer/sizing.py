@@ -8,12 +8,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import gmid, kit, model, netlist, spice, study, targets, units
+from . import gmid, kit, model, netlist, parasitics, spice, study, targets, units
 
 ROOT = netlist.ROOT
 CHOICES = ROOT / "design" / "sizing.toml"
 DESIGN = ROOT / "design" / "bpamp.json"
-EXTRACTED = ROOT / "design" / "unit_extracted.json"
 WORK = netlist.BUILD / "size"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 VIEWS = ("schematic", "extracted")
@@ -112,9 +111,9 @@ def probe(choices):
                      "gate": study.rppd(inputs["r_gate"], *GATE_RESISTOR)}}
 
 
-def unit_deck(cand, corner, choices, cells):
+def unit_deck(cand, corner, choices, cells, gates=()):
     text = netlist.render("core/unit_y.sp.j2", cand=cand, v_node=choices["unit"]["v_node"], probe=probe(choices),
-                          vdd_max=corner.vdd, points=POINTS, f_low=F_LOW, f_high=F_HIGH)
+                          vdd_max=corner.vdd, points=POINTS, f_low=F_LOW, f_high=F_HIGH, gates=list(gates))
     return netlist.simulation_deck(f"unit admittances at {corner.name}", corner, cells, text)
 
 
@@ -155,35 +154,6 @@ def measure_units(cand, choices, work, corners=CORNERS, cells=None, tag="schemat
         figures = results[f"{tag}_{name}"]
         measured[name] = {"unit": read_admittances(Path(work) / f"{tag}_{name}", figures), "figures": figures}
     return measured
-
-
-def read_extracted(path=EXTRACTED):
-    """Extracted-minus-schematic admittances of one unit at tt, from outputtanksizer unitfigures."""
-    try:
-        record = json.loads(Path(path).read_text())
-        freq = np.asarray(record["freq"], float)
-        delta = {state: {key: np.asarray(pairs, float) @ np.array([1, 1j]) for key, pairs in record["delta"][state].items()}
-                 for state in ("on", "off")}
-        idd = record["idd_delta"]
-        unit = record["unit"]
-    except FileNotFoundError:
-        raise SizingError(f"no extracted unit figures at {path}; run 'outputtanksizer unitfigures'") from None
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"{path} does not hold the unit's extracted admittances: {error}") from None
-    for state in ("on", "off"):
-        for key in ("aa", "ab", "ba", "bb"):
-            if key not in delta[state] or delta[state][key].shape != freq.shape:
-                raise SizingError(f"{path}: y_{key} {state} does not match its frequencies")
-    return {"freq": freq, "delta": delta, "idd": idd, "unit": unit}
-
-
-def extracted_view(unit, extracted):
-    if extracted["freq"].shape != unit.freq.shape or not np.allclose(extracted["freq"], unit.freq):
-        raise SizingError("the extracted unit figures are not on the sizing's frequencies; measure them again")
-    on = {key: unit.on[key] + extracted["delta"]["on"][key] for key in unit.on}
-    off = {key: unit.off[key] + extracted["delta"]["off"][key] for key in unit.off}
-    return model.UnitAdmittance(unit.freq, on, off, unit.idd_on + extracted["idd"]["on"],
-                                unit.idd_off + extracted["idd"]["off"])
 
 
 # common-gate stage
@@ -279,10 +249,22 @@ def analytic_start(tgt, choices):
     return {"c_a": g_total / (2 * math.pi * tgt.nominal.bandwidth_hz), "width": width, "g_a": g_a}
 
 
-def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
+def predicted_units(cand, choices, work, fit):
+    """Admittances of the unit that the parasitic model predicts after extraction, at each corner."""
+    try:
+        cells = parasitics.predicted_cells(cand, fit)
+    except parasitics.ParasiticError as error:
+        raise SizingError(f"unit {cand['name']}: {error}") from None
+    return measure_units(cand, choices, work, cells=cells, tag="predicted")
+
+
+def size(tgt=None, choices=None, work=WORK, report=print, fit=None):
     tgt = tgt or targets.read()
     choices = choices or read_choices()
-    extracted = extracted if extracted is not None else read_extracted()
+    try:
+        fit = fit if fit is not None else parasitics.read_model()
+    except parasitics.ParasiticError as error:
+        raise SizingError(str(error)) from None
     unit_choice, solve = choices["unit"], choices["solve"]
     start = analytic_start(tgt, choices)
     report(f"C_A {start['c_a'] * 1e12:.3f} pF a side from the gain, bandwidth and R_IN targets")
@@ -292,11 +274,9 @@ def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
            f"{', '.join(CORNERS)}")
     measured = measure_units(cand, choices, Path(work) / "units")
     views = {"schematic": {name: entry["unit"] for name, entry in measured.items()}}
-    views["extracted"] = {name: extracted_view(unit, extracted) for name, unit in views["schematic"].items()}
-    same_unit = extracted["unit"].get("sizes") == json.loads(json.dumps(cand["sizes"]))
-    if not same_unit:
-        report("the extracted unit figures were measured on a unit of other sizes; draw, extract and run "
-               "'outputtanksizer unitfigures' again")
+    report("the extracted view of the unit from the parasitic model (design/unit_parasitics.json)")
+    predicted = predicted_units(cand, choices, Path(work) / "predicted", fit)
+    views["extracted"] = {name: entry["unit"] for name, entry in predicted.items()}
     band, corner = solve["band"], kit.corner(solve["corner"])
     unit = views[solve["view"]][corner.name]
     figures = measured[corner.name]["figures"]
@@ -380,12 +360,12 @@ def size(tgt=None, choices=None, work=WORK, report=print, extracted=None):
     compensation = round(study.mim_side(cmfb["compensation"]) / 5e-9) * 5e-9
     design = {
         "generator": "outputtanksizer size (targets/bpamp.toml, design/sizing.toml, design/study.toml, "
-                     "design/unit_extracted.json, unit admittances from ngspice)",
+                     "design/unit_parasitics.json, unit admittances from ngspice)",
         "target_r_in": tgt.nominal.input_resistance_ohm,
         "unit": {"candidate": cand["name"], "ratio": unit_choice["ratio"], "c_a": start["c_a"],
                  "sizes": json.loads(json.dumps(cand["sizes"])), "bias": study._plain(cand["bias"]),
                  "cap_a_ff": round(c_unit_a * 1e15, 2), "cap_b_ff": round(c_unit_b * 1e15, 2),
-                 "view": solve["view"], "extracted_on_this_unit": same_unit},
+                 "view": solve["view"]},
         "core": {
             **passives,
             "input": {key: sizes[key] for key in ("gate", "sink", "source", "reference", "source_reference",
@@ -465,35 +445,3 @@ def load(path=DESIGN):
         if key not in design:
             raise SizingError(f"{path} has no '{key}' section")
     return design
-
-
-# extracted unit
-
-def measure_extracted(cand, choices, netlist_path, work=WORK / "extracted", path=EXTRACTED):
-    """Admittances of the extracted unit less those of its schematic, at tt, written for the sizing."""
-    try:
-        cells = Path(netlist_path).read_text()
-    except OSError as error:
-        raise SizingError(f"cannot read the extracted unit {netlist_path}: {error}") from None
-    if ".subckt unit_ab " not in cells:
-        raise SizingError(f"{netlist_path} holds no subcircuit unit_ab")
-    schematic = measure_units(cand, choices, work, corners=("tt",), tag="schematic")["tt"]["unit"]
-    extracted = measure_units(cand, choices, work, corners=("tt",), cells=cells, tag="extracted")["tt"]["unit"]
-    delta = {}
-    for state in ("on", "off"):
-        ours, theirs = getattr(schematic, state), getattr(extracted, state)
-        delta[state] = {key: [[float(value.real), float(value.imag)] for value in theirs[key] - ours[key]]
-                        for key in ("aa", "ab", "ba", "bb")}
-    record = {
-        "generator": f"outputtanksizer unitfigures ({Path(netlist_path).name} against the schematic of the same "
-                     "unit, tt)",
-        "unit": {"candidate": cand["name"], "ratio": cand["ratio"], "sizes": json.loads(json.dumps(cand["sizes"]))},
-        "freq": [float(value) for value in schematic.freq],
-        "delta": delta,
-        "idd_delta": {"on": extracted.idd_on - schematic.idd_on, "off": extracted.idd_off - schematic.idd_off},
-        "cap_ff": {view: {node: round(unit.at("on", node + node, 125e6).imag / (2 * math.pi * 125e6) * 1e15, 2)
-                          for node in ("a", "b")} for view, unit in (("schematic", schematic),
-                                                                     ("extracted", extracted))},
-    }
-    Path(path).write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-    return record

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from outputtanksizer import cli, core, model, sizing, targets
+from outputtanksizer import cli, core, model, parasitics, sizing, targets
 
 DEFAULT = sizing.CHOICES.read_text()
 
@@ -66,34 +66,13 @@ def test_room_at_b_just_past_the_margin():
         sizing.check_room(0.249e-12, 0.25e-12, 1.0)
 
 
-# extracted unit figures and measured admittances
+# parasitic model and measured admittances
 
-def test_extracted_figures_read():
-    record = sizing.read_extracted()
-    assert record["freq"].size > 10
-    assert set(record["delta"]) == {"on", "off"}
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "no extracted unit figures"),
-    ("{", "does not hold"),
-    ('{"freq": [1, 2], "delta": {}, "idd_delta": {}, "unit": {}}', "does not hold"),
-])
-def test_garbled_extracted_figures_fail(tmp_path, text, message):
-    path = tmp_path / "unit_extracted.json"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(sizing.SizingError, match=message):
-        sizing.read_extracted(path)
-
-
-def test_extracted_figures_of_other_length_fail(tmp_path):
-    record = json.loads(sizing.EXTRACTED.read_text())
-    record["delta"]["on"]["ab"] = record["delta"]["on"]["ab"][:-1]
-    path = tmp_path / "unit_extracted.json"
-    path.write_text(json.dumps(record))
-    with pytest.raises(sizing.SizingError, match="y_ab on"):
-        sizing.read_extracted(path)
+def test_missing_parasitic_fit_fails_the_sizing(tmp_path, monkeypatch):
+    read = parasitics.read_model
+    monkeypatch.setattr(parasitics, "read_model", lambda: read(tmp_path / "none.json"))
+    with pytest.raises(sizing.SizingError, match="no parasitic fit"):
+        sizing.size(choices=sizing.read_choices(), work=tmp_path, report=lambda text: None)
 
 
 def test_garbled_admittance_file_fails(tmp_path):
@@ -232,7 +211,7 @@ def test_worst_cases_in_both_orders():
         assert picks["greatest_current"]["where"] == "ss_hot band 7"
 
 
-def test_design_says_its_extracted_figures_are_of_its_own_unit():
+def test_design_names_the_parasitic_fit():
     design = sizing.load()
-    assert design["unit"]["extracted_on_this_unit"] is True
-    assert sizing.read_extracted()["unit"]["sizes"] == design["unit"]["sizes"]
+    assert "design/unit_parasitics.json" in design["generator"]
+    assert "extracted_on_this_unit" not in design["unit"]

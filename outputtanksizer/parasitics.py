@@ -1,0 +1,670 @@
+# Parasitic model of the drawn unit
+import copy
+import json
+import math
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist, study
+
+ROOT = netlist.ROOT
+SIZES = ROOT / "design" / "unit_fit.toml"
+FIT = ROOT / "design" / "unit_parasitics.json"
+CONFIG = "signoff/bpamp.toml"
+EXTRACTED = netlist.BUILD / "extracted"
+WORK = netlist.BUILD / "parasitics"
+ROLES = ("fit", "held_out")
+KEYS = {"l": ("class_ab", "l"), "v_gate_n": ("class_ab", "v_gate_n"), "c_a": ("tank", "c_a"),
+        "side": ("coupling", "side")}
+# every channel length of the unit stays within the kit's range for the lv devices
+LENGTH_RANGE = (0.13e-6, 0.5e-6)
+# features of a size, from its drawn unit
+FEATURES = ("width_um", "height_um", "plate_um2")
+# nets that stand for AC ground in every bench of the unit
+GROUND = "gnd"
+RAILS = {"vdd", "vss"}
+# a capacitor line of the extraction: name, two nets and a value in farads
+CAP_LINE = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
+FLOATING_LINE = re.compile(r"^Rfloat\S*\s+(\S+)\s+0\s+\S+\s*$")
+
+
+class ParasiticError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Size:
+    name: str
+    role: str
+    values: dict
+
+
+# drawn sizes
+
+def read_sizes(path=SIZES):
+    """The sizes that the fit draws, with their base candidate."""
+    path = Path(path)
+    try:
+        record = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParasiticError(f"cannot read {path}: {error}") from None
+    base = record.get("base")
+    if not isinstance(base, dict) or not isinstance(base.get("candidate"), str) \
+            or not isinstance(base.get("ratio"), (int, float)):
+        raise ParasiticError(f"{path}: [base] must give a candidate and a ratio")
+    entries = record.get("size")
+    if not isinstance(entries, dict) or not entries:
+        raise ParasiticError(f"{path}: no [size.NAME] entries")
+    sizes = []
+    for name, entry in entries.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise ParasiticError(f"{path}: {name!r} is no cell name")
+        if entry.get("role") not in ROLES:
+            raise ParasiticError(f"{path}: size {name} needs a role of {' or '.join(ROLES)}")
+        values = {key: value for key, value in entry.items() if key != "role"}
+        unknown = sorted(set(values) - set(KEYS))
+        if unknown or set(values) != set(KEYS):
+            missing = sorted(set(KEYS) - set(values))
+            raise ParasiticError(f"{path}: size {name} " + (f"has an unknown key {unknown[0]}" if unknown
+                                                              else f"has no {missing[0]}"))
+        for key, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise ParasiticError(f"{path}: size {name}: {key} must be a positive number")
+        if not LENGTH_RANGE[0] - 1e-12 <= values["l"] <= LENGTH_RANGE[1] + 1e-12:
+            raise ParasiticError(f"{path}: size {name}: l = {values['l']:g} lies outside the lv devices' range")
+        sizes.append(Size(name, entry["role"], values))
+    fits = [size for size in sizes if size.role == "fit"]
+    if len(fits) < len(FEATURES) + 1:
+        raise ParasiticError(f"{path}: {len(fits)} sizes to fit, at least {len(FEATURES) + 1} needed")
+    if not any(size.role == "held_out" for size in sizes):
+        raise ParasiticError(f"{path}: no size is held out of the fit")
+    return {"base": base, "sizes": sizes}
+
+
+def candidate(size, base, inputs=None):
+    """The unit of one drawn size: the base candidate with the size's keys of design/study.toml."""
+    inputs = copy.deepcopy(inputs or study.read_inputs())
+    for key, (section, entry) in KEYS.items():
+        inputs[section][entry] = size.values[key]
+    if base["candidate"] not in inputs["candidate"]:
+        raise ParasiticError(f"design/study.toml has no candidate {base['candidate']!r}")
+    inputs["candidate"][base["candidate"]]["ratio"] = base["ratio"]
+    return study.candidate(base["candidate"], inputs)
+
+
+def cell_netlist(name, sizes):
+    return netlist.render("fit/unit_fit.spice.j2", name=name, sizes=sizes)
+
+
+def draw_unit(sizes, name="unit_ab"):
+    from .layout import cells, draw
+    layout = draw.new_layout()
+    return layout, cells.unit_ab(layout, sizes, name=name)
+
+
+def features(sizes):
+    """Width and height of the drawn unit and the plate area of one coupling capacitor."""
+    from .layout.draw import LayoutError
+    try:
+        layout, drawn = draw_unit(sizes)
+        box = drawn.canvas.cell.bbox()
+    except LayoutError as error:
+        raise ParasiticError(f"the unit of these sizes cannot be drawn: {error}") from None
+    side = sizes["coupling"]["w"] * 1e6
+    return {"width_um": box.width() / 1e3, "height_um": box.height() / 1e3, "plate_um2": side * side}
+
+
+def write_cells(folder_netlist=netlist.BUILD / "netlist", folder_gds=netlist.BUILD / "gds", path=SIZES):
+    """Netlists and layouts of every drawn size, for signoff's DRC, LVS and extraction."""
+    record = read_sizes(path)
+    paths = []
+    for size in record["sizes"]:
+        sizes = candidate(size, record["base"])["sizes"]
+        target = Path(folder_netlist) / f"{size.name}.spice"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(cell_netlist(size.name, sizes))
+        paths.append(target)
+        layout, drawn = draw_unit(sizes, size.name)
+        paths.append(drawn.canvas.write(Path(folder_gds) / f"{size.name}.gds"))
+    return paths
+
+
+# extracted wiring
+
+def read_wiring(path, cell):
+    """Wiring capacitance between the nets of one extracted unit, in F.
+
+    The rails are one AC ground, and a floating net's capacitors are taken to ground, because each is held there by
+    its own capacitance to the substrate.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ParasiticError(f"cannot read the extracted unit {path}: {error}") from None
+    if not any(re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I) for line in lines):
+        raise ParasiticError(f"{path} holds no subcircuit {cell}")
+    floating, caps = set(), []
+    for number, line in enumerate(lines, 1):
+        if line[:1] in "Cc":
+            match = CAP_LINE.match(line)
+            if not match:
+                raise ParasiticError(f"{path}:{number}: cannot read the capacitor line {line!r}")
+            try:
+                value = float(match.group(3))
+            except ValueError:
+                raise ParasiticError(f"{path}:{number}: {match.group(3)!r} is no capacitance") from None
+            if not math.isfinite(value) or value < 0:
+                raise ParasiticError(f"{path}:{number}: {match.group(3)!r} is no capacitance")
+            caps.append((match.group(1), match.group(2), value))
+        elif line.startswith("Rfloat"):
+            match = FLOATING_LINE.match(line)
+            if not match:
+                raise ParasiticError(f"{path}:{number}: cannot read the floating-net line {line!r}")
+            floating.add(match.group(1))
+    if not caps:
+        raise ParasiticError(f"{path} holds no wiring capacitance")
+    wiring = {}
+    for first, second, value in caps:
+        first, second = (GROUND if net in RAILS or net in floating else net for net in (first, second))
+        if first == second:
+            continue
+        key = pair(first, second)
+        wiring[key] = wiring.get(key, 0.0) + value
+    return wiring
+
+
+def pair(first, second):
+    return "|".join(sorted((first, second)))
+
+
+def extract(names, config=CONFIG, folder=EXTRACTED):
+    """signoff extract of the drawn sizes; the netlists that it wrote."""
+    result = subprocess.run(["signoff", "extract", config, *names], cwd=ROOT, capture_output=True, text=True)
+    paths = [Path(folder) / f"{name}.spice" for name in names]
+    missing = [path for path in paths if not path.is_file()]
+    if result.returncode or missing:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
+        raise ParasiticError("signoff extract failed for " + ", ".join(names) + ": " + " / ".join(tail))
+    return paths
+
+
+# fit
+
+BASIS = ("1", "width_um", "plate_um2")
+
+
+def basis(point):
+    return [1.0, point["width_um"], point["plate_um2"]]
+
+
+def junction_basis(defaults, net):
+    """Constant and the diffusion that single fingers give a net, of each device kind (area or perimeter)."""
+    return lambda index: [1.0] + [defaults.get(f"{net}|{kind}", (0.0, 0.0))[index] for kind in "np"]
+
+
+def fit(points):
+    """Least-squares fit of the wiring and the diffusion of every net.
+
+    points maps a size to (features, wiring in F, extracted diffusion, diffusion of single fingers). Each pair's
+    wiring is linear in the drawn unit's features, each net's diffusion linear in the single fingers' diffusion.
+    """
+    if len(points) < len(BASIS) + 1:
+        raise ParasiticError(f"{len(points)} drawn sizes, at least {len(BASIS) + 1} needed for the fit")
+    names = sorted(points)
+    matrix = np.array([basis(points[name][0]) for name in names])
+    if np.linalg.matrix_rank(matrix) < len(BASIS):
+        raise ParasiticError("the drawn sizes do not vary every feature of the fit on its own")
+    pairs = sorted(set().union(*(points[name][1] for name in names)))
+    coefficients, residual = {}, {}
+    for key in pairs:
+        values = np.array([points[name][1].get(key, 0.0) for name in names]) * 1e15
+        solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+        coefficients[key] = [round(float(value), 9) for value in solution]
+        residual[key] = round(float(np.max(np.abs(matrix @ solution - values))), 4)
+
+    # diffusion of the signal nets, the rails being AC ground
+    nets = sorted({key.split("|")[0] for name in names for key in points[name][2]} - RAILS)
+    diffusion = {}
+    for net in nets:
+        for kind in "np":
+            key = f"{net}|{kind}"
+            if not any(key in points[name][3] for name in names):
+                continue
+            entry = {}
+            for index, quantity in enumerate(("area", "perimeter")):
+                rows = np.array([junction_basis(points[name][3], net)(index) for name in names])
+                values = np.array([points[name][2].get(key, (0.0, 0.0))[index] for name in names])
+                solution, *_ = np.linalg.lstsq(rows, values, rcond=None)
+                entry[quantity] = [round(float(value), 9) for value in solution]
+            diffusion[key] = entry
+    ranges = {feature: [min(points[name][0][feature] for name in names),
+                        max(points[name][0][feature] for name in names)] for feature in FEATURES}
+    return {"basis": list(BASIS), "pairs": coefficients, "residual_ff": residual, "diffusion": diffusion,
+            "range": ranges}
+
+
+def lengths(sizes):
+    """Channel lengths of every device of a unit."""
+    found = []
+
+    def walk(entry):
+        if isinstance(entry, dict):
+            if "l" in entry and "w" in entry and "ng" in entry:
+                found.append(entry["l"])
+            for value in entry.values():
+                walk(value)
+    walk({key: value for key, value in sizes.items() if key not in ("coupling", "switch")})
+    return found
+
+
+def check_range(model, point, sizes):
+    """Refuse a unit that the drawn sizes do not bracket."""
+    for feature, (low, high) in model["range"].items():
+        value = point[feature]
+        if not low * (1 - 1e-6) <= value <= high * (1 + 1e-6):
+            raise ParasiticError(f"the unit's {feature} of {value:.1f} lies outside the drawn sizes' {low:.1f} to "
+                                 f"{high:.1f}; the parasitic fit does not extrapolate")
+    low, high = model["length_range"]
+    for length in lengths(sizes):
+        if not low * (1 - 1e-6) <= length <= high * (1 + 1e-6):
+            raise ParasiticError(f"a channel length of {length * 1e6:.3f} um lies outside the drawn sizes' "
+                                 f"{low * 1e6:.2f} to {high * 1e6:.2f} um; the parasitic fit does not extrapolate")
+
+
+def predict(model, sizes, cells, point=None):
+    """Wiring capacitance of every pair in F, and the scale of every signal net's diffusion, for a unit of these
+    sizes and its schematic."""
+    point = point or features(sizes)
+    check_range(model, point, sizes)
+    row = np.array(basis(point))
+    wiring = {key: max(float(row @ np.array(values)), 0.0) * 1e-15 for key, values in model["pairs"].items()}
+    defaults = junctions(fingers_of(flatten(cells)[1]))
+    scale = {}
+    for key, entry in model["diffusion"].items():
+        if key not in defaults:
+            continue
+        net = key.split("|")[0]
+        ratios = []
+        for index, quantity in enumerate(("area", "perimeter")):
+            value = float(np.array(junction_basis(defaults, net)(index)) @ np.array(entry[quantity]))
+            ratios.append(max(value, 0.0) / defaults[key][index])
+        scale[key] = tuple(ratios)
+    return wiring, scale
+
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
+# source and drain extension of one finger drawn alone, as the kit's models take it for ng = 1
+EXTENSION = 0.34e-6
+
+
+def parameters(text):
+    values = {}
+    for word in text.split():
+        key, _, value = word.partition("=")
+        if not value:
+            raise ParasiticError(f"cannot read the device parameter {word!r}")
+        values[key] = value
+    return values
+
+
+def metres(value):
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "f": 1e-15}
+    try:
+        return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+    except (ValueError, IndexError):
+        raise ParasiticError(f"cannot read the value {value!r}") from None
+
+
+def flatten(text, top="unit_ab"):
+    """The lines of one subcircuit with every subcircuit of the same text expanded in place."""
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            cells[current] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            cells[current]["lines"].append(words)
+    if top not in cells:
+        raise ParasiticError(f"the netlist holds no subcircuit {top}")
+    flat = []
+
+    def expand(name, nets, prefix):
+        for words in cells[name]["lines"]:
+            model = next((word for word in reversed(words) if "=" not in word), None)
+            if words[0][0] in "Xx" and model in cells:
+                terminals = [word for word in words[1:] if "=" not in word][:-1]
+                inner = cells[model]
+                if len(terminals) != len(inner["ports"]):
+                    raise ParasiticError(f"{words[0]} in {name} has {len(terminals)} nets for {model}")
+                mapping = {port: nets.get(net, prefix + net) for port, net in zip(inner["ports"], terminals)}
+                expand(model, mapping, f"{prefix}{words[0]}_")
+            else:
+                renamed = [words[0] if not prefix else f"{words[0][0]}{prefix}{words[0]}"]
+                renamed += [nets.get(word, prefix + word) if "=" not in word and index < count_nets(words) else word
+                            for index, word in enumerate(words[1:], 1)]
+                flat.append(renamed)
+    expand(top, {port: port for port in cells[top]["ports"]}, "")
+    return cells[top]["ports"], flat
+
+
+def count_nets(words):
+    """Index of the model name of a primitive line; the words before it are nets."""
+    for index in range(len(words) - 1, 0, -1):
+        if "=" not in words[index]:
+            return index
+    return 1
+
+
+def fingers_of(flat):
+    """Every kit MOSFET as single fingers: (name, d, g, s, b, model, w, l)."""
+    out = []
+    for words in flat:
+        line = " ".join(words)
+        match = MOS.match(line)
+        if not match:
+            if re.search(r"\bsg13_lv_[np]mos\b", line):
+                raise ParasiticError(f"cannot read the device line {line!r}")
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        values = parameters(rest)
+        count = int(values.get("ng", "1"))
+        width, length = metres(values["w"]) / count, metres(values["l"])
+        for index in range(count):
+            out.append((f"{name}_f{index + 1}" if count > 1 else name, drain, gate, source, bulk, model, width, length))
+    return out
+
+
+def junctions(fingers):
+    """Diffusion area (um^2) and perimeter (um) on every net and device kind of single drawn fingers."""
+    totals = {}
+    for _, drain, _, source, _, model, width, _ in fingers:
+        for net in (drain, source):
+            entry = totals.setdefault(junction_key(net, model), [0.0, 0.0])
+            entry[0] += width * EXTENSION * 1e12
+            entry[1] += 2 * (width + EXTENSION) * 1e6
+    return totals
+
+
+def junction_key(net, model):
+    return f"{net}|{model[-4]}"
+
+
+def read_junctions(path, cell):
+    """Diffusion area and perimeter on every net and device kind of an extracted unit."""
+    totals = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ParasiticError(f"cannot read the extracted unit {path}: {error}") from None
+    for line in lines:
+        match = MOS.match(line)
+        if not match:
+            continue
+        _, drain, _, source, _, model, rest = match.groups()
+        values = parameters(rest)
+        try:
+            sides = ((drain, values["ad"], values["pd"]), (source, values["as"], values["ps"]))
+        except KeyError as error:
+            raise ParasiticError(f"{path}: the device line {line!r} has no {error}") from None
+        for net, area, perimeter in sides:
+            entry = totals.setdefault(junction_key(net, model), [0.0, 0.0])
+            entry[0] += metres(area) * 1e12
+            entry[1] += metres(perimeter) * 1e6
+    if not totals:
+        raise ParasiticError(f"{path} holds no MOSFET of the kit")
+    return totals
+
+
+def as_drawn(cells, junction_scale=None, top="unit_ab"):
+    """The unit flat, every kit MOSFET as the extraction gives it: a device a finger, with the kit's post-layout
+    parameters and the diffusion of each signal net scaled to the model's.
+
+    The kit's models add overlap and charge length for the wiring of a schematic (pre_layout=1), which the extracted
+    netlist replaces with its own capacitors.
+    """
+    ports, flat = flatten(cells, top)
+    fingers = fingers_of(flat)
+    scale = junction_scale or {}
+    lines = [f".subckt {top} {' '.join(ports)}"]
+    for words in flat:
+        if not MOS.match(" ".join(words)):
+            lines.append(" ".join(words))
+    for name, drain, gate, source, bulk, model, width, length in fingers:
+        sides = []
+        for net in (drain, source):
+            area_scale, perimeter_scale = scale.get(junction_key(net, model), (1.0, 1.0))
+            sides.append((width * EXTENSION * area_scale, 2 * (width + EXTENSION) * perimeter_scale))
+        (ad, pd), (as_, ps) = sides
+        lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={netlist.um(width)} l={netlist.um(length)} "
+                     f"ng=1 ad={ad * 1e12:.6g}p pd={pd * 1e6:.6g}u as={as_ * 1e12:.6g}p ps={ps * 1e6:.6g}u "
+                     f"pre_layout=0")
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n"
+
+
+def with_wiring(cells, wiring, junction_scale=None, cell="unit_ab"):
+    """A schematic as drawn, with the given wiring capacitors inside the cell."""
+    text = as_drawn(cells, junction_scale, cell)
+    lines = [f"* wiring of the parasitic model, {len(wiring)} capacitors"]
+    for index, (key, value) in enumerate(sorted(wiring.items())):
+        first, second = (("vss" if net == GROUND else net) for net in key.split("|"))
+        lines.append(f"Cw{index} {first} {second} {value:.6g}")
+    end = f".ends {cell}"
+    return text.replace(end, "\n".join(lines) + "\n" + end, 1)
+
+
+def predicted_cells(cand, model):
+    """The unit as the parasitic model predicts it after extraction, as subcircuit unit_ab."""
+    wiring, scale = predict(model, cand["sizes"], study.unit_netlist(cand))
+    return with_wiring(study.unit_netlist(cand), wiring, scale)
+
+
+# model file
+
+def write_model(model, path=FIT):
+    Path(path).write_text(json.dumps(model, indent=1, sort_keys=True) + "\n")
+    return Path(path)
+
+
+def read_model(path=FIT):
+    path = Path(path)
+    try:
+        model = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParasiticError(f"no parasitic fit at {path}; run 'outputtanksizer parasitics fit'") from None
+    except (OSError, json.JSONDecodeError) as error:
+        raise ParasiticError(f"cannot read the parasitic fit {path}: {error}") from None
+    try:
+        if model["basis"] != list(BASIS):
+            raise ParasiticError(f"{path}: the fit's basis {model['basis']} is not {list(BASIS)}")
+        for feature in FEATURES:
+            low, high = model["range"][feature]
+            if not (isinstance(low, (int, float)) and isinstance(high, (int, float)) and 0 < low < high):
+                raise ParasiticError(f"{path}: the range of {feature} is no interval")
+        low, high = model["length_range"]
+        if not 0 < low < high:
+            raise ParasiticError(f"{path}: the length range is no interval")
+        pairs = model["pairs"]
+        if not isinstance(pairs, dict) or not pairs:
+            raise ParasiticError(f"{path}: the fit holds no wiring pairs")
+        for key, values in pairs.items():
+            if len(key.split("|")) != 2 or len(values) != len(BASIS) \
+                    or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+                raise ParasiticError(f"{path}: pair {key!r} has no {len(BASIS)} coefficients")
+    except (KeyError, TypeError, ValueError) as error:
+        raise ParasiticError(f"{path} does not hold a parasitic fit: {error!r}") from None
+    return model
+
+
+# acceptance
+
+GATES = tuple(f"x{node}_{kind}{side}" for node in "ab" for kind in "npl" for side in "pn")
+LIMITS = {"gm": 0.05, "cap": 0.05, "re": 0.10, "ratio": 0.003}
+F_UNIT_CAP = 125e6
+
+
+def read_gates(folder, state, drive):
+    path = Path(folder) / f"g_{state}_{drive}.txt"
+    names = [gate for gate in GATES if gate.startswith("x" + drive)]
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ParasiticError(f"cannot read the gate voltages {path}: {error}") from None
+    if data.shape[1] != 1 + 2 * len(names) or data.shape[0] < 2:
+        raise ParasiticError(f"{path} holds {data.shape[1]} columns, not frequency and {len(names)} complex values")
+    return data[:, 0], {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
+
+
+def figures(unit, gates, f_band7):
+    """G_m, C, Re(y) and the coupled gates' ratios of one unit at one corner."""
+    omega = 2 * math.pi * F_UNIT_CAP
+    result = {}
+    for name, key in (("gm1", "ba"), ("gm2", "ab")):
+        result[f"{name}_b1_ms"] = abs(unit.at("on", key, F_UNIT_CAP)) * 1e3
+        result[f"{name}_b7_ms"] = abs(unit.at("on", key, f_band7)) * 1e3
+    for state in ("on", "off"):
+        for node in "ab":
+            result[f"c_{node}_{state}_ff"] = float(unit.at(state, node + node, F_UNIT_CAP).imag) / omega * 1e15
+    for node in "ab":
+        result[f"re_{node}{node}_ms"] = float(unit.at("on", node + node, f_band7).real) * 1e3
+    freq, voltages = gates
+    for gate, values in voltages.items():
+        # the node of each gate is driven with +0.5 or -0.5
+        drive = 0.5 if gate.endswith("p") else -0.5
+        ratio = np.interp(np.log(f_band7), np.log(freq), np.abs(values / drive))
+        result[f"k_{gate}"] = float(ratio)
+    return result
+
+
+def measure(cells, cand, corners, work, tag):
+    """Acceptance figures of one unit netlist (subcircuit unit_ab) at each corner."""
+    from . import kit, sizing, spice, targets
+    choices = sizing.read_choices()
+    f_band7 = 7 * targets.read().f_bp1_hz
+    jobs = [(f"{tag}_{name}", sizing.unit_deck(cand, kit.corner(name), choices, cells, gates=GATES),
+             sizing.UNIT_FIGURES) for name in corners]
+    results = spice.run_many(jobs, Path(work), min(len(jobs), spice.cores()))
+    measured = {}
+    for name in corners:
+        folder = Path(work) / f"{tag}_{name}"
+        unit = sizing.read_admittances(folder, results[f"{tag}_{name}"])
+        freq, voltages = None, {}
+        for drive in "ab":
+            freq, part = read_gates(folder, "on", drive)
+            voltages.update(part)
+        measured[name] = figures(unit, (freq, voltages), f_band7)
+    return measured
+
+
+def as_unit_ab(text, cell):
+    """An extracted netlist with its subcircuit renamed unit_ab, for the unit benches."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\b", re.I | re.M)
+    if not pattern.search(text):
+        raise ParasiticError(f"the extracted netlist holds no subcircuit {cell}")
+    text = pattern.sub(".subckt unit_ab", text, count=1)
+    return re.sub(rf"^\.ends\s+{re.escape(cell)}\b", ".ends unit_ab", text, count=1, flags=re.I | re.M)
+
+
+def compare(predicted, extracted):
+    """Relative error of every figure, and the figures that miss their limit."""
+    errors, misses = {}, []
+    for corner, figures_extracted in extracted.items():
+        errors[corner] = {}
+        for name, value in figures_extracted.items():
+            guess = predicted[corner][name]
+            error = (guess - value) / abs(value) if value else math.inf
+            errors[corner][name] = error
+            kind = "gm" if name.startswith("gm") else "cap" if name.startswith("c_") else \
+                "re" if name.startswith("re_") else "ratio"
+            if not abs(error) <= LIMITS[kind]:
+                misses.append(f"{corner} {name}: {guess:.4g} predicted against {value:.4g} extracted "
+                              f"({error * 100:+.2f} %, limit {LIMITS[kind] * 100:g} %)")
+    return errors, misses
+
+
+# the fit from the drawn sizes
+
+def point_of(name, cand, netlist_path):
+    cells = study.unit_netlist(cand)
+    defaults = junctions(fingers_of(flatten(cells)[1]))
+    return (features(cand["sizes"]), read_wiring(netlist_path, name), read_junctions(netlist_path, name), defaults)
+
+
+def net_totals(wiring):
+    """Wiring capacitance of every net, in fF."""
+    totals = {}
+    for key, value in wiring.items():
+        for net in key.split("|"):
+            totals[net] = totals.get(net, 0.0) + value * 1e15
+    return {net: round(value, 3) for net, value in sorted(totals.items())}
+
+
+def make_fit(sizes_path=SIZES, out=FIT, report=print, folder=EXTRACTED):
+    """Extract every drawn size, fit the model on the sizes of role fit and write it."""
+    record = read_sizes(sizes_path)
+    cands = {size.name: candidate(size, record["base"]) for size in record["sizes"]}
+    report(f"signoff extract of {len(cands)} drawn sizes")
+    paths = dict(zip(cands, extract(list(cands), folder=folder)))
+    points = {name: point_of(name, cand, paths[name]) for name, cand in cands.items()}
+    fitted = [size.name for size in record["sizes"] if size.role == "fit"]
+    model = fit({name: points[name] for name in fitted})
+    model["length_range"] = [min(size.values["l"] for size in record["sizes"] if size.role == "fit"),
+                             max(size.values["l"] for size in record["sizes"] if size.role == "fit")]
+    model["sizes"] = {size.name: {"role": size.role, "values": size.values,
+                                  "features": {key: round(value, 3) for key, value in points[size.name][0].items()},
+                                  "net_wiring_ff": net_totals(points[size.name][1])}
+                      for size in record["sizes"]}
+    model["generator"] = ("outputtanksizer parasitics fit (design/unit_fit.toml, signoff extract of each drawn size, "
+                          "sizes of role fit only)")
+    write_model(model, out)
+    report(f"fitted {len(model['pairs'])} wiring pairs and {len(model['diffusion'])} diffusions on "
+           f"{len(fitted)} sizes; wrote {Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else out}")
+    return model
+
+
+# held-out check
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def judge(model, name, cand, netlist_path, corners=CORNERS, work=WORK):
+    """Predicted against extracted figures of one drawn size at each corner."""
+    extracted = as_unit_ab(read_text(netlist_path), name)
+    predicted = predicted_cells(cand, model)
+    figures_extracted = measure(extracted, cand, corners, Path(work) / name, "extracted")
+    figures_predicted = measure(predicted, cand, corners, Path(work) / name, "predicted")
+    errors, misses = compare(figures_predicted, figures_extracted)
+    return {"extracted": figures_extracted, "predicted": figures_predicted, "errors": errors, "misses": misses}
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ParasiticError(f"cannot read {path}: {error}") from None
+
+
+def held_out(model=None, sizes_path=SIZES, corners=CORNERS, work=WORK, extract_first=True, folder=EXTRACTED):
+    """The sizes left out of the fit, extracted and judged against the model's prediction."""
+    model = model or read_model()
+    record = read_sizes(sizes_path)
+    names = [size.name for size in record["sizes"] if size.role == "held_out"]
+    if extract_first:
+        extract(names, folder=folder)
+    results = {}
+    for size in record["sizes"]:
+        if size.role == "held_out":
+            cand = candidate(size, record["base"])
+            results[size.name] = judge(model, size.name, cand, Path(folder) / f"{size.name}.spice", corners, work)
+    return results
