@@ -81,6 +81,20 @@ def cmd_parasitics(args):
     if args.step == "fit":
         parasitics.make_fit()
         return
+    if args.step == "split":
+        parasitics.extract(["unit_ab"])
+        result = parasitics.split(core.built_unit(), parasitics.EXTRACTED / "unit_ab.spice")
+        for row in result["steps"]:
+            added = "" if row["added_a_ff"] is None else f"  {row['added_a_ff']:+8.2f} {row['added_b_ff']:+8.2f}"
+            print(f"{row['step']:32s} {row['a_ff']:8.2f} {row['b_ff']:8.2f}{added}")
+        for net, row in result["nets"].items():
+            print(f"{net:8s} wiring {row['wiring_ff']:7.2f} fF, at A {row['share_a_ff']:+7.2f}, at B "
+                  f"{row['share_b_ff']:+7.2f} fF")
+        path = parasitics.WORK / "split.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result, indent=1) + "\n")
+        print(f"wrote {path.relative_to(netlist.ROOT)}")
+        return
     results = parasitics.held_out(corners=tuple(args.corner or parasitics.CORNERS))
     missed = report_held_out(results)
     path = parasitics.WORK / "held_out.json"
@@ -266,8 +280,8 @@ def main(argv=None):
     sizer.add_argument("--choices", default=str(sizing.CHOICES))
     sizer.add_argument("--output", default=str(sizing.DESIGN))
     sizer.set_defaults(run=cmd_size)
-    fit = commands.add_parser("parasitics", help="fit the unit's parasitic model, or judge it on the sizes left out")
-    fit.add_argument("step", choices=("fit", "check"))
+    fit = commands.add_parser("parasitics", help="fit the unit's parasitic model, judge it on the sizes left out, or split the wiring of the design's unit")
+    fit.add_argument("step", choices=("fit", "check", "split"))
     fit.add_argument("--corner", action="append", choices=parasitics.CORNERS)
     fit.set_defaults(run=cmd_parasitics)
     core_bench = commands.add_parser("core", help="run a core bench (ac, predict or tran) on the schematic")

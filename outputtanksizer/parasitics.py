@@ -668,3 +668,68 @@ def held_out(model=None, sizes_path=SIZES, corners=CORNERS, work=WORK, extract_f
             cand = candidate(size, record["base"])
             results[size.name] = judge(model, size.name, cand, Path(folder) / f"{size.name}.spice", corners, work)
     return results
+
+
+# split of the wiring
+
+NODES = ("ap", "an", "bp", "bn")
+LINES = ("ln", "lpa", "lpb")
+# groups of wiring pairs, added in this order; a pair goes to the first group that names one of its nets
+GROUPS = (("control", ("on", "off", "enb", "nor", "en", "pd", "vbn", "vbpa", "vbpb")), ("lines", LINES),
+          ("gates", GATES), ("nodes", NODES + (GROUND,)))
+
+
+def group_of(key):
+    nets = key.split("|")
+    for name, members in GROUPS:
+        if any(net in members for net in nets):
+            return name
+    raise ParasiticError(f"the wiring pair {key} belongs to no group")
+
+
+def unit_caps(cells, cand, work, tag, corner="tt"):
+    """Capacitance that one unit adds to A and B, on, at 125 MHz, in fF."""
+    figures = measure(cells, cand, (corner,), work, tag)[corner]
+    return {"a": figures["c_a_on_ff"], "b": figures["c_b_on_ff"]}
+
+
+def split(cand, netlist_path, cell="unit_ab", work=WORK / "split"):
+    """Capacitance at A and B of the extracted unit, step by step from its schematic, and each net's own share."""
+    from . import spice
+    schematic = study.unit_netlist(cand)
+    wiring = read_wiring(netlist_path, cell)
+    measured, defaults = read_junctions(netlist_path, cell), junctions(fingers_of(flatten(schematic)[1]))
+    scale = {key: (measured[key][0] / value[0], measured[key][1] / value[1])
+             for key, value in defaults.items() if key in measured and value[0] > 0 and value[1] > 0}
+
+    # steps: each adds one kind of parasitic to the one before
+    steps = [("schematic", schematic), ("post-layout devices", as_drawn(schematic)),
+             ("diffusion of the drawn fingers", as_drawn(schematic, scale))]
+    added = {}
+    for name, _ in reversed(GROUPS):
+        added.update({key: value for key, value in wiring.items() if group_of(key) == name})
+        steps.append((f"wiring of the {name}", with_wiring(schematic, dict(added), scale)))
+    steps.append(("extracted", as_unit_ab(read_text(netlist_path), cell)))
+
+    # shares: the full rebuild less one net's wiring
+    nets = NODES + GATES + LINES
+    shares = [(net, with_wiring(schematic, {key: value for key, value in wiring.items() if net not in key.split("|")},
+                                scale)) for net in nets]
+    jobs = [(f"step{index}", cells) for index, (_, cells) in enumerate(steps)]
+    jobs += [(f"without_{net}", cells) for net, cells in shares]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=max(1, spice.cores())) as pool:
+        caps = dict(pool.map(lambda job: (job[0], unit_caps(job[1], cand, work, job[0])), jobs))
+    rows, previous = [], None
+    for index, (name, _) in enumerate(steps):
+        value = caps[f"step{index}"]
+        rows.append({"step": name, "a_ff": round(value["a"], 2), "b_ff": round(value["b"], 2),
+                     "added_a_ff": None if previous is None else round(value["a"] - previous["a"], 2),
+                     "added_b_ff": None if previous is None else round(value["b"] - previous["b"], 2)})
+        previous = value
+    totals = net_totals(wiring)
+    rebuilt = caps[f"step{len(steps) - 2}"]
+    own = {net: {"wiring_ff": totals.get(net, 0.0),
+                 "share_a_ff": round(rebuilt["a"] - caps[f"without_{net}"]["a"], 2),
+                 "share_b_ff": round(rebuilt["b"] - caps[f"without_{net}"]["b"], 2)} for net in nets}
+    return {"steps": rows, "nets": own, "netlist": str(netlist_path)}
