@@ -24,7 +24,7 @@ KEYS = {"l": ("class_ab", "l"), "v_gate_n": ("class_ab", "v_gate_n"), "c_a": ("t
 # every channel length of the unit stays within the kit's range for the lv devices
 LENGTH_RANGE = (0.13e-6, 0.5e-6)
 # features of a size, from its drawn unit
-FEATURES = ("width_um", "height_um", "plate_um2")
+FEATURES = ("width_um", "height_um", "plate_um2", "fingers")
 # nets that stand for AC ground in every bench of the unit
 GROUND = "gnd"
 RAILS = {"vdd", "vss"}
@@ -108,7 +108,7 @@ def draw_unit(sizes, name="unit_ab"):
 
 
 def features(sizes):
-    """Width and height of the drawn unit and the plate area of one coupling capacitor."""
+    """Width and height of the drawn unit, the plate area of one coupling capacitor and the count of fingers."""
     from .layout.draw import LayoutError
     try:
         layout, drawn = draw_unit(sizes)
@@ -116,7 +116,9 @@ def features(sizes):
     except LayoutError as error:
         raise ParasiticError(f"the unit of these sizes cannot be drawn: {error}") from None
     side = sizes["coupling"]["w"] * 1e6
-    return {"width_um": box.width() / 1e3, "height_um": box.height() / 1e3, "plate_um2": side * side}
+    count = len(fingers_of(flatten(study.unit_netlist({"sizes": sizes}))[1]))
+    return {"width_um": box.width() / 1e3, "height_um": box.height() / 1e3, "plate_um2": side * side,
+            "fingers": float(count)}
 
 
 def write_cells(folder_netlist=netlist.BUILD / "netlist", folder_gds=netlist.BUILD / "gds", path=SIZES):
@@ -196,11 +198,11 @@ def extract(names, config=CONFIG, folder=EXTRACTED):
 
 # fit
 
-BASIS = ("1", "width_um", "plate_um2")
+BASIS = ("1", "width_um", "plate_um2", "fingers")
 
 
 def basis(point):
-    return [1.0, point["width_um"], point["plate_um2"]]
+    return [1.0, point["width_um"], point["plate_um2"], point["fingers"]]
 
 
 def junction_basis(defaults, net):
