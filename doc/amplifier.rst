@@ -95,9 +95,10 @@ scaled by probes of the kit's cap_cmim and rppd in the same ngspice run. f_BP is
 gain's phase between 0.45 and 1.8 times n x 125 MHz, and the bandwidth is taken between the first rising and the
 last falling -3 dB crossing of a sweep from 0.25 to 4 times n x 125 MHz, as the benches take them.
 
-The units of the extracted view are the schematic admittances plus the difference that
-``outputtanksizer unitfigures`` measures between the extracted ``unit_ab`` (``signoff extract``) and its schematic
-at tt. That difference is written to ``design/unit_extracted.json`` and used at every corner.
+The units of the extracted view are measured at each corner on the unit that the parasitic model
+(``design/unit_parasitics.json``) predicts after extraction for the unit's sizes. The model, its drawn sizes and its
+check on a size left out of the fit are given in the unit guide, section "Parasitic model". A unit outside the
+fitted sizes stops the sizing.
 
 The sizing
 ----------
@@ -320,7 +321,9 @@ Predicted on the extracted units
 --------------------------------
 
 These are the model's figures for the core as it will be built, untrimmed at the nominal bias
-(``design/bpamp.json``).
+(``design/bpamp.json``, sized on 2026-12-23 with the parasitic model). Each corner now has its own predicted
+extracted unit, where the first sizing added the difference measured at tt to every corner, so f_BP at ss_hot and
+ff_cold moved by 0.8 to 0.9 % against that sizing.
 
 .. list-table::
    :header-rows: 1
@@ -331,26 +334,26 @@ These are the model's figures for the core as it will be built, untrimmed at the
      - band 7
      - band-7 supply
    * - tt
-     - 125.0 MHz, 14.55 dB, 115.4 MHz, 102.8 ohm
+     - 125.0 MHz, 14.55 dB, 115.3 MHz, 102.9 ohm
      - 500.0, 13.50, 130.0, 95.0
      - 873.0, 13.56, 128.8, 88.4
      - 28.16 mA
    * - ss_hot
-     - 107.9, 13.99, 107.4, 111.7
-     - 431.5, 11.98, 135.1, 101.2
-     - 752.3, 11.07, 149.3, 93.8
+     - 107.0, 14.00, 106.1, 111.7
+     - 428.0, 12.01, 133.1, 101.3
+     - 746.2, 11.11, 147.0, 94.0
      - 27.76 mA
    * - ff_cold
-     - 145.9, 14.95, 127.3, 92.6
-     - 582.8, 14.65, 131.6, 87.2
-     - 1017.1, 15.66, 116.7, 81.8
+     - 147.1, 14.95, 128.8, 92.6
+     - 588.1, 14.61, 133.6, 87.0
+     - 1026.4, 15.60, 118.9, 81.4
      - 28.53 mA
 
 The band-7 supply current is over the 25 mA limit at every corner before the bias block is counted. The large-signal
 study estimated 15.1 mA at tt and 21.0 mA at ss_hot for seven schematic units of the unit sized for C_A = 5.4 pF and
 C_B/C_A = 0.5, with the trimmed current and without the common-gate stage. The sized unit carries 1.70 times that
 unit's G_m, because C_A grew to 6.65 pF and C_B/C_A to 1.0, and the common-gate stage adds 2.0 mA. The band-7 gain
-spreads from 11.1 dB at ss_hot to 15.7 dB at ff_cold, because the losses follow I_D while the compensation follows
+spreads from 11.1 dB at ss_hot to 15.6 dB at ff_cold, because the losses follow I_D while the compensation follows
 g_m. Both are the subject of the sizing search and the I_Q trim.
 
 Losses at A

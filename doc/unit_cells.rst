@@ -167,16 +167,11 @@ standard deviation of 10 mismatch samples.
 Over the corners the extracted unit resonates at 102.5 to 133.8 MHz with k1 of 0.834 to 0.865. G_m is 4.011 mS at
 ss_hot and 7.485 mS at ff_cold, because the bench fixes the gate bias.
 
-The sized unit's layout adds 229 fF a side to A and B on top of the schematic's 481 fF. On the study's chosen unit
-(C_A = 5.4 pF, C_B/C_A = 0.5) it added 167 fF to 315 fF, and trial runs of the unit bench on
-copies of the extracted netlist with one kind of wiring capacitance deleted split it into 76 fF from the wiring of
-the twelve coupling gates, which the coupling carries to the node almost whole, and 85 fF from the wiring of the
-nodes themselves, the bottom plates of the three coupling capacitors on each node among it. With every wiring
-capacitance deleted the unit adds 319.5 fF, so the drain areas of the single-finger layout add 4 fF.
-
-Seven such units would bring 3.37 pF to B, more than the study's C_B of 2.7 pF. The sizing therefore takes the
-unit's capacitance from the extracted netlist (``outputtanksizer unitfigures``) and chose C_B/C_A = 1.0, where seven
-extracted units leave 0.37 pF a side at B (the amplifier guide, section "The sizing").
+The sized unit's layout adds 229 fF a side to A and B on top of the schematic's 481 fF. Where it comes from is
+given in section "Parasitic model" below. On the study's earlier chosen unit (C_A = 5.4 pF, C_B/C_A = 0.5) the
+layout added 167 fF, and seven such units would have brought 3.37 pF to B, more than that unit's C_B of 2.7 pF. The
+sizing therefore takes the unit's capacitance from the extracted view and chose C_B/C_A = 1.0 (the amplifier guide,
+section "The sizing").
 
 The study's benches on the extracted units
 ------------------------------------------
@@ -303,8 +298,9 @@ TopVia1 landing in the gap between the columns, and a Metal5 strap drops from it
      - 82 devices and 11 ports match
      - 1251 fF
 
-The extracted unit of the current design (``signoff extract signoff/bpamp.toml unit_ab``, then ``outputtanksizer
-unitfigures``) adds 709.9 fF to A and 710.4 fF to B at 125 MHz, against 480.5 fF on its schematic.
+The extracted unit of the current design (``signoff extract signoff/bpamp.toml unit_ab``, measured by
+``outputtanksizer parasitics split``) adds 709.9 fF to A and 710.4 fF to B at 125 MHz, against 480.5 fF on its
+schematic.
 
 Four placements of the capacitors and lanes were measured on the study's chosen unit with the unit bench on the
 extracted netlist at tt:
@@ -327,6 +323,346 @@ extracted netlist at tt:
    * - as above, and no capacitor row over the channel (drawn)
      - 481.9 fF
      - 24558 um^2
+
+Parasitic model
+---------------
+
+Seven units bring about three quarters of the capacitance at A, so a sizing that tries other device sizes must
+know what the layout adds to each of them. The parasitic model predicts the extracted unit from its sizes. It is
+fitted to extractions of the unit drawn by the same generator at the sizes of ``design/unit_fit.toml``:
+
+.. code-block:: text
+
+   outputtanksizer parasitics fit      # draws nothing: build/gds/unit_fit*.gds come from outputtanksizer layout
+   outputtanksizer parasitics check    # the size left out of the fit, at tt, ss_hot and ff_cold
+   outputtanksizer parasitics sizes    # schematic, extracted and fitted figures of every drawn size at tt
+   outputtanksizer parasitics split    # where the capacitance of the design's own unit comes from
+
+``fit`` runs ``signoff extract`` on every drawn size and writes ``design/unit_parasitics.json`` with its generator,
+the sizes and the figures it was fitted on. ``outputtanksizer size`` reads that file.
+
+The predicted unit is the schematic made to look like the extraction:
+
+- the unit is flattened and every finger becomes a device of its own with the kit's post-layout parameters
+  (``pre_layout=0``), as the extracted netlist gives it. The kit's schematic parameters add overlap and charge
+  length that the extraction replaces with its own capacitors, so they would count the gate wiring twice.
+- the diffusion of each signal net, area and perimeter of each device kind, is scaled to the fit. The extraction
+  gives the diffusion of a node to one device on it, often of the other kind, so the fit takes each kind's total as
+  linear in what single fingers of both kinds give that net.
+- a capacitor is added for every pair of nets that the extraction couples. Each pair's value is linear in four
+  features of the drawn unit: a constant, its width, the plate area of one coupling capacitor and its count of
+  fingers. vdd and vss are one AC ground, and the nets that the extraction leaves floating are taken to ground,
+  since their own capacitance to the substrate holds them there.
+
+A unit whose width, plate area, finger count or any channel length lies outside the fitted sizes is refused with a
+message that names the feature, because the fit does not extrapolate.
+
+.. list-table:: Drawn sizes (``design/unit_fit.toml``), each the design's candidate with these keys of
+   ``design/study.toml`` replaced; DRC, LVS and PEX from ``signoff run signoff/bpamp.toml`` on 2026-12-23
+   :header-rows: 1
+
+   * - cell
+     - role
+     - L
+     - v_gate_n
+     - C_A of the rules
+     - coupling side
+     - drawn width x height
+     - fingers
+     - area
+   * - unit_fit1
+     - fit
+     - 0.13 um
+     - 0.56 V
+     - 4.5 pF
+     - 20 um
+     - 212.2 x 110.3 um
+     - 174
+     - AREA_unit_fit1 um^2
+   * - unit_fit2
+     - fit
+     - 0.5 um
+     - 0.48 V
+     - 8.0 pF
+     - 28 um
+     - 403.1 x 126.3 um
+     - 398
+     - AREA_unit_fit2 um^2
+   * - unit_fit3
+     - fit
+     - 0.13 um
+     - 0.48 V
+     - 8.0 pF
+     - 24 um
+     - 369.4 x 118.3 um
+     - 422
+     - AREA_unit_fit3 um^2
+   * - unit_fit4
+     - fit
+     - 0.5 um
+     - 0.56 V
+     - 4.5 pF
+     - 24 um
+     - 241.8 x 118.3 um
+     - 182
+     - AREA_unit_fit4 um^2
+   * - unit_fit6
+     - fit
+     - 0.2 um
+     - 0.52 V
+     - 6.5 pF
+     - 28 um
+     - 250.9 x 126.3 um
+     - 230
+     - AREA_unit_fit6 um^2
+   * - unit_fit7
+     - fit
+     - 0.35 um
+     - 0.48 V
+     - 4.5 pF
+     - 20 um
+     - 254.3 x 110.3 um
+     - 214
+     - AREA_unit_fit7 um^2
+   * - unit_fit8
+     - fit
+     - 0.28 um
+     - 0.56 V
+     - 8.0 pF
+     - 26 um
+     - 259.3 x 122.3 um
+     - 230
+     - AREA_unit_fit8 um^2
+   * - unit_fit9
+     - fit
+     - 0.5 um
+     - 0.52 V
+     - 6.5 pF
+     - 22 um
+     - 322.5 x 114.3 um
+     - 286
+     - AREA_unit_fit9 um^2
+   * - unit_fit5
+     - held out
+     - 0.35 um
+     - 0.52 V
+     - 6.5 pF
+     - 22 um
+     - 266.5 x 114.3 um
+     - 230
+     - AREA_unit_fit5 um^2
+
+Every drawn size passes DRC and LVS. The fit's range is therefore 212.2 to 403.1 um of width, 400 to 784 um^2 of
+plate, 174 to 422 fingers and channel lengths of 0.13 to 0.5 um. The generator refuses a 30 um coupling capacitor on
+every one of these cells, because its lowest capacitor row would run into the channel. The design's unit (259.2 um, 676 um^2, 230 fingers, 0.28 um) lies inside, and its
+features nearly equal those of unit_fit8, whose widths round to the same fingers. The largest residual of the fit on
+its own sizes is 3.1 fF, on a node's capacitance to ground.
+
+.. list-table:: Every drawn size at tt: schematic / extracted / fitted (``outputtanksizer parasitics sizes``,
+   2026-12-23). G_m1 is abs(y_BA) at 875 MHz, C_A the capacitance one unit adds to A at 125 MHz, k the ratio of
+   gate xa_np over A at 875 MHz
+   :header-rows: 1
+
+   * - cell
+     - G_m1 (mS)
+     - loss of G_m, extracted / fitted
+     - C_A (fF)
+     - k of xa_np
+   * - unit_fit1
+     - 3.537 / 3.429 / 3.432
+     - -3.05 / -2.97 %
+     - 228.5 / 407.9 / 404.1
+     - 0.9051 / 0.8718 / 0.8723
+   * - unit_fit2
+     - 5.186 / 5.028 / 5.029
+     - -3.05 / -3.03 %
+     - 1132.3 / 1496.9 / 1483.5
+     - 0.7438 / 0.7181 / 0.7183
+   * - unit_fit3
+     - 6.083 / 5.874 / 5.873
+     - -3.43 / -3.44 %
+     - 647.8 / 1036.5 / 1022.6
+     - 0.8330 / 0.7972 / 0.7971
+   * - unit_fit4
+     - 3.192 / 3.112 / 3.112
+     - -2.50 / -2.50 %
+     - 552.8 / 750.7 / 742.9
+     - 0.8243 / 0.8006 / 0.8005
+   * - unit_fit6
+     - 5.089 / 4.988 / 4.988
+     - -1.98 / -1.99 %
+     - 401.6 / 636.0 / 631.7
+     - 0.9149 / 0.8924 / 0.8924
+   * - unit_fit7
+     - 3.110 / 3.002 / 3.001
+     - -3.48 / -3.52 %
+     - 462.1 / 666.2 / 662.7
+     - 0.8003 / 0.7677 / 0.7677
+   * - unit_fit8
+     - 5.932 / 5.797 / 5.796
+     - -2.27 / -2.29 %
+     - 499.6 / 729.2 / 726.0
+     - 0.8726 / 0.8487 / 0.8486
+   * - unit_fit9
+     - 4.023 / 3.879 / 3.878
+     - -3.60 / -3.61 %
+     - 773.3 / 1041.2 / 1028.1
+     - 0.7154 / 0.6867 / 0.6864
+   * - unit_fit5 (held out)
+     - 4.470 / 4.336 / 4.335
+     - -2.99 / -3.01 %
+     - 554.1 / 774.2 / 770.9
+     - 0.8017 / 0.7735 / 0.7734
+
+On the design's unit at tt, the post-layout parameters alone raise G_m1 at 875 MHz from 4.878 to 4.919 mS and the wiring
+takes it to 4.765 mS, as the coupled gates' ratios fall (same split run). The fitted view lies 0.4 to
+1.5 % low in C on every size, because the rebuilt extraction itself (every measured capacitor and diffusion put back
+on the schematic) lies 6 fF low on the design's unit, as the split below shows.
+
+Held-out check
+~~~~~~~~~~~~~~
+
+The fit is accepted on the size that it never saw (unit_fit5), at tt, ss_hot and ff_cold with the unit's
+admittance bench: G_m1 and G_m2 at 125 and 875 MHz within 5 %, C at A and B, on and off, at 125 MHz within 5 %,
+Re(y_AA) and Re(y_BB) at 875 MHz (f_BP of band 7) within 10 %, and the ratio of each of the twelve coupled gates over
+its node at 875 MHz within 0.3 % (the design review, DR26).
+
+.. list-table:: unit_fit5, extracted / fitted (``outputtanksizer parasitics check``, 2026-12-23)
+   :header-rows: 1
+
+   * - corner
+     - G_m1 at 875 MHz (mS)
+     - C_A on (fF)
+     - C_B off (fF)
+     - Re(y_AA) (mS)
+     - worst gate ratio
+     - worst error
+   * - tt
+     - 4.336 / 4.335
+     - 774.2 / 770.9
+     - 769.4 / 765.5
+     - 0.2053 / 0.2054
+     - xb_pn 0.7961 / 0.7957
+     - C_B off -0.51 %, k -0.06 %
+   * - ss_hot
+     - 3.822 / 3.821
+     - 794.7 / 790.6
+     - 782.7 / 777.9
+     - 0.2790 / 0.2789
+     - xb_pn 0.8126 / 0.8122
+     - C_B off -0.61 %, k -0.05 %
+   * - ff_cold
+     - 4.970 / 4.969
+     - 758.2 / 755.5
+     - 755.3 / 752.0
+     - 0.1710 / 0.1711
+     - xb_pn 0.7752 / 0.7747
+     - C_B off -0.43 %, k -0.06 %
+
+Every figure lies within its limit at every corner, the G_m within 0.04 % and Re(y) within 0.05 %.
+
+Where the capacitance comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``outputtanksizer parasitics split`` rebuilds the design's extracted unit from its schematic one kind of parasitic
+at a time, each step on top of the one before, so the steps add up to the whole. A wiring capacitor goes to the
+first group that names one of its nets, in the order control, lines, gates, nodes. The last step is the extracted
+netlist itself.
+
+.. list-table:: The design's unit at tt, capacitance one unit adds at 125 MHz (``outputtanksizer parasitics split``,
+   2026-12-23)
+   :header-rows: 1
+
+   * - step
+     - at A (fF)
+     - added at A
+     - added at B
+   * - schematic (kit's pre-layout parameters)
+     - 480.5
+     -
+     -
+   * - a device a finger, post-layout parameters
+     - 468.6
+     - -11.8
+     - -11.8
+   * - diffusion of the drawn fingers
+     - 504.4
+     - +35.8
+     - +35.6
+   * - wiring of the nodes (A and B, to ground and to each other)
+     - 611.2
+     - +106.8
+     - +108.7
+   * - wiring of the twelve coupled gates
+     - 698.4
+     - +87.2
+     - +86.1
+   * - wiring of the bias lines ln, lpa and lpb
+     - 701.1
+     - +2.7
+     - +1.9
+   * - wiring of the enable logic and the bias ports
+     - 703.9
+     - +2.8
+     - +3.3
+   * - extracted netlist
+     - 709.9
+     - +6.0
+     - +6.1
+
+Of the 229 fF that the layout adds at A, 107 fF is the wiring of the nodes, 87 fF that of the coupled gates, which
+the coupling carries to the node almost whole, and 36 fF the diffusion of the single fingers. The bias lines and
+the enable logic add under 3 fF each, and 6 fF are left between the rebuilt and the extracted netlist.
+
+The share of one net is the capacitance lost at A or B when only that net's wiring is taken out of the rebuilt unit.
+Shares overlap where two nets share a capacitor, so they do not add up to the steps.
+
+.. list-table:: Wiring of each net and its share of the unit's capacitance, same run
+   :header-rows: 1
+
+   * - net
+     - wiring on the net (fF)
+     - share at A (fF)
+     - share at B (fF)
+   * - ap / an
+     - 110.5 / 118.1
+     - 78.4 / 85.8
+     - 2.0 / 3.8
+   * - bp / bn
+     - 121.7 / 111.9
+     - 3.7 / 2.2
+     - 85.9 / 81.7
+   * - xa_np / xa_nn (G_m1 NMOS gates)
+     - 60.4 / 67.0
+     - 19.3 / 20.3
+     - 0.7 / 0.5
+   * - xa_pp / xa_pn (G_m1 PMOS gates)
+     - 51.1 / 57.2
+     - 12.1 / 13.2
+     - 1.0 / 1.1
+   * - xa_lp / xa_ln (load cell at A)
+     - 51.5 / 57.6
+     - 13.0 / 17.3
+     - 0.1 / 0.2
+   * - xb_np / xb_nn (G_m2 NMOS gates)
+     - 56.8 / 65.1
+     - 0.6 / 0.4
+     - 17.9 / 21.8
+   * - xb_pp / xb_pn (G_m2 PMOS gates)
+     - 37.7 / 45.9
+     - 0.9 / 1.1
+     - 9.8 / 14.7
+   * - xb_lp / xb_ln (load cell at B)
+     - 49.4 / 56.9
+     - 0.2 / 0.2
+     - 13.9 / 16.4
+   * - ln, lpa, lpb
+     - 29.8, 43.2, 36.5
+     - 0.8, 1.1, 0.8
+     - 0.7, 0.7, 0.5
+
+The first split, taken on the study's earlier unit, put 76 fF in the gate lanes and 85 fF at the nodes
+and left the rest of that unit's layout unassigned; the steps above leave 6 fF.
 
 Layout check and planted faults
 -------------------------------

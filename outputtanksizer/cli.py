@@ -81,12 +81,26 @@ def cmd_parasitics(args):
     if args.step == "fit":
         parasitics.make_fit()
         return
+    if args.step == "sizes":
+        rows = parasitics.size_table()
+        print(f"{'size':10s} {'role':9s} {'G_m1 mS sch/ext/fit':>22s} {'C_A fF sch/ext/fit':>22s} "
+              f"{'k xa_np sch/ext/fit':>22s}")
+        for name, row in rows.items():
+            views = [row[view] for view in ("schematic", "extracted", "fitted")]
+            print(f"{name:10s} {row['role']:9s} " + " ".join(
+                "/".join(f"{view[figure]:.4g}" for view in views).rjust(22)
+                for figure in ("gm1_b7_ms", "c_a_on_ff", "k_xa_np")))
+        path = parasitics.WORK / "sizes.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(rows, indent=1) + "\n")
+        print(f"wrote {path.relative_to(netlist.ROOT)}")
+        return
     if args.step == "split":
         parasitics.extract(["unit_ab"])
         result = parasitics.split(core.built_unit(), parasitics.EXTRACTED / "unit_ab.spice")
         for row in result["steps"]:
             added = "" if row["added_a_ff"] is None else f"  {row['added_a_ff']:+8.2f} {row['added_b_ff']:+8.2f}"
-            print(f"{row['step']:32s} {row['a_ff']:8.2f} {row['b_ff']:8.2f}{added}")
+            print(f"{row['step']:32s} {row['a_ff']:8.2f} {row['b_ff']:8.2f}{added}  G_m1 {row['gm1_ms']:.4f} mS")
         for net, row in result["nets"].items():
             print(f"{net:8s} wiring {row['wiring_ff']:7.2f} fF, at A {row['share_a_ff']:+7.2f}, at B "
                   f"{row['share_b_ff']:+7.2f} fF")
@@ -281,7 +295,7 @@ def main(argv=None):
     sizer.add_argument("--output", default=str(sizing.DESIGN))
     sizer.set_defaults(run=cmd_size)
     fit = commands.add_parser("parasitics", help="fit the unit's parasitic model, judge it on the sizes left out, or split the wiring of the design's unit")
-    fit.add_argument("step", choices=("fit", "check", "split"))
+    fit.add_argument("step", choices=("fit", "check", "sizes", "split"))
     fit.add_argument("--corner", action="append", choices=parasitics.CORNERS)
     fit.set_defaults(run=cmd_parasitics)
     core_bench = commands.add_parser("core", help="run a core bench (ac, predict or tran) on the schematic")

@@ -690,9 +690,9 @@ def group_of(key):
 
 
 def unit_caps(cells, cand, work, tag, corner="tt"):
-    """Capacitance that one unit adds to A and B, on, at 125 MHz, in fF."""
+    """Capacitance that one unit adds to A and B, on, at 125 MHz, in fF, and its G_m1 at f_BP of band 7."""
     figures = measure(cells, cand, (corner,), work, tag)[corner]
-    return {"a": figures["c_a_on_ff"], "b": figures["c_b_on_ff"]}
+    return {"a": figures["c_a_on_ff"], "b": figures["c_b_on_ff"], "gm1": figures["gm1_b7_ms"]}
 
 
 def split(cand, netlist_path, cell="unit_ab", work=WORK / "split"):
@@ -726,6 +726,7 @@ def split(cand, netlist_path, cell="unit_ab", work=WORK / "split"):
     for index, (name, _) in enumerate(steps):
         value = caps[f"step{index}"]
         rows.append({"step": name, "a_ff": round(value["a"], 2), "b_ff": round(value["b"], 2),
+                     "gm1_ms": round(value["gm1"], 4),
                      "added_a_ff": None if previous is None else round(value["a"] - previous["a"], 2),
                      "added_b_ff": None if previous is None else round(value["b"] - previous["b"], 2)})
         previous = value
@@ -735,3 +736,21 @@ def split(cand, netlist_path, cell="unit_ab", work=WORK / "split"):
                  "share_a_ff": round(rebuilt["a"] - caps[f"without_{net}"]["a"], 2),
                  "share_b_ff": round(rebuilt["b"] - caps[f"without_{net}"]["b"], 2)} for net in nets}
     return {"steps": rows, "nets": own, "netlist": str(netlist_path)}
+
+
+def size_table(model=None, sizes_path=SIZES, corner="tt", work=WORK / "sizes", folder=EXTRACTED):
+    """Schematic, extracted and fitted figures of every drawn size at one corner."""
+    model = model or read_model()
+    record = read_sizes(sizes_path)
+    names = [size.name for size in record["sizes"]]
+    extract(names, folder=folder)
+    rows = {}
+    for size in record["sizes"]:
+        cand = candidate(size, record["base"])
+        views = {"schematic": study.unit_netlist(cand),
+                 "extracted": as_unit_ab(read_text(Path(folder) / f"{size.name}.spice"), size.name),
+                 "fitted": predicted_cells(cand, model)}
+        rows[size.name] = {"role": size.role,
+                           **{view: measure(cells, cand, (corner,), Path(work) / size.name, view)[corner]
+                              for view, cells in views.items()}}
+    return rows

@@ -49,12 +49,12 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|
 | `outputtanksizer tables` | sweeps the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every section of cornerMOSlv at -40, 27 and 85 C into `build/gmid/`; `--plot` writes the design charts, `--accuracy N` compares the lookup with ngspice at N points |
 | `outputtanksizer size [TARGETS]` | sizes the amplifier core for a target table (default `targets/bpamp.toml`) with the choices of `design/sizing.toml`, and writes `design/bpamp.json` with every size and the model's figures per band, corner and view |
-| `outputtanksizer unitfigures` | measures the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) against its schematic and writes `design/unit_extracted.json`, which the sizing reads |
+| `outputtanksizer parasitics fit` | extracts the unit drawn at the sizes of `design/unit_fit.toml` (`signoff extract`) and fits its parasitic model into `design/unit_parasitics.json`, which the sizing reads; `parasitics check` judges the fit on the size left out at tt, ss_hot and ff_cold, `parasitics sizes` prints every drawn size's schematic, extracted and fitted figures and `parasitics split` rebuilds the design's extracted unit step by step |
 | `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's; `--bench tran` trims the unit current at band 4 and prints the gain, 1 dB compression and current of each band (`--band N` for some) |
 | `outputtanksizer unitdf` | runs the `unit_df` bench, the unit's large-signal conductance with both node pairs driven as in the gyrator (`--band 1` or 7), at tt, ss_hot and ff_cold into `build/unitdf/` |
 | `outputtanksizer compression` | runs the core's `tran` in band 7 (`--band 1`) at three corners and prints the compression model from the `unit_df` records before and after its calibration there |
 | `outputtanksizer netlist` | renders the netlists of the core `bpamp`, its unit (`unit_ab`, `gm_ab`, `load_ab`), their benches and the study benches from `design/bpamp.json` |
-| `outputtanksizer layout` | draws the GDS of `gm_ab`, `load_ab` and `unit_ab` |
+| `outputtanksizer layout` | draws the GDS of `gm_ab`, `load_ab` and `unit_ab`, and the unit at the sizes of its parasitic fit (`unit_fit1` to `unit_fit9`) with their netlists |
 | `outputtanksizer build` | both of the above |
 | `outputtanksizer check GDS...` | finds in each GDS the contacted p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
 | `outputtanksizer bench NAME` | runs one bench (`gm_ab`, `gm_ab_offset` or `unit_tank`) on the schematic at every corner of the specification |
@@ -70,7 +70,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | document | contents |
 |---|---|
 | doc/gmid_tables.rst | the gm/ID tables, their lookup and its accuracy |
-| doc/unit_cells.rst | the chosen class-AB unit, its transconductor and load cell, their layout and their figures before and after extraction |
+| doc/unit_cells.rst | the chosen class-AB unit, its transconductor and load cell, their layout, their figures before and after extraction and the unit's parasitic model |
 | doc/large_signal_study.rst | the large-signal study that chose the class-AB unit, with its benches and figures |
 | doc/amplifier.rst | the amplifier core, its model and sizing, and the model's acceptance against ngspice |
 | doc/design_review.rst | the findings of the plan's reviews, with the test or run that covers each one |
