@@ -151,7 +151,7 @@ def read_wiring(path, cell):
         raise ParasiticError(f"{path} holds no subcircuit {cell}")
     floating, caps = set(), []
     for number, line in enumerate(lines, 1):
-        if line[:1] in "Cc":
+        if line[:1] in ("C", "c"):
             match = CAP_LINE.match(line)
             if not match:
                 raise ParasiticError(f"{path}:{number}: cannot read the capacitor line {line!r}")
@@ -185,7 +185,8 @@ def pair(first, second):
 
 def extract(names, config=CONFIG, folder=EXTRACTED):
     """signoff extract of the drawn sizes; the netlists that it wrote."""
-    result = subprocess.run(["signoff", "extract", config, *names], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["signoff", "extract", config, *names, "--to", str(Path(folder).resolve())], cwd=ROOT,
+                            capture_output=True, text=True)
     paths = [Path(folder) / f"{name}.spice" for name in names]
     missing = [path for path in paths if not path.is_file()]
     if result.returncode or missing:
@@ -410,6 +411,8 @@ def read_junctions(path, cell):
     for line in lines:
         match = MOS.match(line)
         if not match:
+            if re.search(r"\bsg13_lv_[np]mos\b", line):
+                raise ParasiticError(f"{path}: cannot read the device line {line!r}")
             continue
         _, drain, _, source, _, model, rest = match.groups()
         values = parameters(rest)
@@ -579,6 +582,12 @@ def as_unit_ab(text, cell):
 def compare(predicted, extracted):
     """Relative error of every figure, and the figures that miss their limit."""
     errors, misses = {}, []
+    if set(predicted) != set(extracted):
+        raise ParasiticError(f"figures predicted at {sorted(predicted)} against extracted at {sorted(extracted)}")
+    for corner in extracted:
+        names = set(predicted[corner]) ^ set(extracted[corner])
+        if names:
+            raise ParasiticError(f"{corner}: {', '.join(sorted(names))} not both predicted and extracted")
     for corner, figures_extracted in extracted.items():
         errors[corner] = {}
         for name, value in figures_extracted.items():
