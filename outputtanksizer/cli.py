@@ -26,8 +26,9 @@ def cmd_layout(args):
     from .layout import build
     for path in build.write_all(core.built_unit()["sizes"]):
         print(f"wrote {path.relative_to(netlist.ROOT)}")
-    for path in parasitics.write_cells():
-        print(f"wrote {path.relative_to(netlist.ROOT)}")
+    if getattr(args, "fit", True):
+        for path in parasitics.write_cells():
+            print(f"wrote {path.relative_to(netlist.ROOT)}")
 
 
 def cmd_check(args):
@@ -315,8 +316,11 @@ def main(argv=None):
     calibrate.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     calibrate.set_defaults(run=cmd_compression)
     commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=cmd_netlist)
-    commands.add_parser("layout", help="draw the GDS of every cell").set_defaults(run=cmd_layout)
-    commands.add_parser("build", help="netlists and layouts of every cell").set_defaults(run=cmd_build)
+    for name, text in (("layout", "draw the GDS of every cell"), ("build", "netlists and layouts of every cell")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--no-fit", dest="fit", action="store_false",
+                             help="leave out the unit at the sizes of its parasitic fit")
+        command.set_defaults(run=cmd_layout if name == "layout" else cmd_build)
     layout_check = commands.add_parser("check", help="guard rings, n-well rings, dummies and port labels in GDS files")
     check.arguments(layout_check)
     layout_check.set_defaults(run=cmd_check)

@@ -64,6 +64,8 @@ def read_sizes(path=SIZES):
     for name, entry in entries.items():
         if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
             raise ParasiticError(f"{path}: {name!r} is no cell name")
+        if not isinstance(entry, dict):
+            raise ParasiticError(f"{path}: size {name} is no table")
         if entry.get("role") not in ROLES:
             raise ParasiticError(f"{path}: size {name} needs a role of {' or '.join(ROLES)}")
         values = {key: value for key, value in entry.items() if key != "role"}
@@ -381,8 +383,11 @@ def fingers_of(flat):
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
         values = parameters(rest)
-        count = int(values.get("ng", "1"))
-        width, length = metres(values["w"]) / count, metres(values["l"])
+        try:
+            count = int(values.get("ng", "1"))
+            width, length = metres(values["w"]) / count, metres(values["l"])
+        except (KeyError, ValueError, ZeroDivisionError):
+            raise ParasiticError(f"cannot read the size of the device line {line!r}") from None
         for index in range(count):
             out.append((f"{name}_f{index + 1}" if count > 1 else name, drain, gate, source, bulk, model, width, length))
     return out
@@ -410,6 +415,8 @@ def read_junctions(path, cell):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise ParasiticError(f"cannot read the extracted unit {path}: {error}") from None
+    if not any(re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I) for line in lines):
+        raise ParasiticError(f"{path} holds no subcircuit {cell}")
     for line in lines:
         match = MOS.match(line)
         if not match:
@@ -547,6 +554,8 @@ def figures(unit, gates, f_band7):
     for gate, values in voltages.items():
         # the node of each gate is driven with +0.5 or -0.5
         drive = 0.5 if gate.endswith("p") else -0.5
+        if not freq[0] <= f_band7 <= freq[-1]:
+            raise ParasiticError(f"{f_band7 / 1e6:.1f} MHz lies outside the gate voltages' sweep")
         ratio = np.interp(np.log(f_band7), np.log(freq), np.abs(values / drive))
         result[f"k_{gate}"] = float(ratio)
     return result

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from outputtanksizer import benches, cli, core, kit, parasitics, spice, study
+from outputtanksizer import benches, cli, core, kit, model, parasitics, spice, study
 from outputtanksizer.parasitics import ParasiticError
 
 SIZES_TEXT = parasitics.SIZES.read_text()
@@ -19,14 +19,16 @@ FIT_TEXT = parasitics.FIT.read_text()
 WORKERS = min(2, spice.cores())
 
 
-# synthetic fit: wiring in fF on (1, width_um, plate_um2), diffusion on (1, n fingers, p fingers)
-WIRING_LAW = {"an|ap": (2.0, 0.05, 0.01), "ap|gnd": (10.0, 0.2, -0.004), "ap|xa_lp": (-0.5, 0.0, 0.003)}
+# synthetic fit: wiring in fF on (1, width_um, plate_um2, fingers), diffusion on (1, n fingers, p fingers)
+WIRING_LAW = {"an|ap": (2.0, 0.05, 0.01, 0.02), "ap|gnd": (10.0, 0.2, -0.004, 0.1),
+              "ap|xa_lp": (-0.5, 0.0, 0.003, -0.01)}
 DIFFUSION_LAW = {"ap|n": {"area": (0.5, 1.2, 0.1), "perimeter": (3.0, 0.9, -0.05)},
                  "ap|p": {"area": (-0.2, 0.3, 1.1), "perimeter": (1.0, 0.1, 1.4)}}
-FEATURE_POINTS = {"s1": (200.0, 110.0, 400.0), "s2": (400.0, 126.0, 784.0), "s3": (370.0, 118.0, 576.0),
-                  "s4": (240.0, 118.0, 576.0), "s5": (300.0, 120.0, 700.0)}
+FEATURE_POINTS = {"s1": (200.0, 110.0, 400.0, 180.0), "s2": (400.0, 126.0, 784.0, 390.0),
+                  "s3": (370.0, 118.0, 576.0, 420.0), "s4": (240.0, 118.0, 576.0, 190.0),
+                  "s5": (300.0, 120.0, 700.0, 230.0), "s6": (260.0, 114.0, 484.0, 300.0)}
 FINGER_POINTS = {"s1": ((1.0, 6.0), (2.0, 9.0)), "s2": ((3.0, 12.0), (1.5, 7.0)), "s3": ((2.0, 8.0), (4.0, 15.0)),
-                 "s4": ((5.0, 20.0), (2.5, 11.0)), "s5": ((1.5, 7.5), (3.5, 13.0))}
+                 "s4": ((5.0, 20.0), (2.5, 11.0)), "s5": ((1.5, 7.5), (3.5, 13.0)), "s6": ((2.5, 9.0), (3.0, 12.5))}
 HAND_UNIT = """\
 .subckt unit_ab ap an vdd vss
 XN ap g vss vss sg13_lv_nmos w=4u l=0.2u ng=2
@@ -39,12 +41,12 @@ def law(coefficients, row):
     return float(np.dot(coefficients, row))
 
 
-def features_of(width, height, plate):
-    return {"width_um": width, "height_um": height, "plate_um2": plate}
+def features_of(width, height, plate, fingers):
+    return {"width_um": width, "height_um": height, "plate_um2": plate, "fingers": fingers}
 
 
 def synthetic_point(features, fingers):
-    row = [1.0, features["width_um"], features["plate_um2"]]
+    row = [1.0, features["width_um"], features["plate_um2"], features["fingers"]]
     wiring = {key: law(values, row) * 1e-15 for key, values in WIRING_LAW.items()}
     defaults = {"ap|n": fingers[0], "ap|p": fingers[1], "vss|n": (9.0, 30.0)}
     diffusion = {"vss|n": (11.0, 31.0)}
@@ -77,11 +79,11 @@ def test_fit_finds_a_known_linear_law():
 def test_predict_gives_the_law_at_a_new_size():
     model = parasitics.fit(synthetic_points())
     model["length_range"] = [0.13e-6, 0.5e-6]
-    point = features_of(280.0, 115.0, 500.0)
+    point = features_of(280.0, 115.0, 500.0, 250.0)
     sizes = {"gm": {"n": {"w": 4e-6, "l": 0.2e-6, "ng": 2}}}
     wiring, scale = parasitics.predict(model, sizes, HAND_UNIT, point)
     for key, values in WIRING_LAW.items():
-        assert wiring[key] == pytest.approx(law(values, [1.0, 280.0, 500.0]) * 1e-15, rel=1e-6)
+        assert wiring[key] == pytest.approx(law(values, [1.0, 280.0, 500.0, 250.0]) * 1e-15, rel=1e-6)
 
     # single fingers of the hand unit: two of 2 um (n) and three of 2 um (p) on ap
     defaults = {"ap|n": (2 * 2 * 0.34, 2 * 2 * (2 + 0.34)), "ap|p": (3 * 2 * 0.34, 3 * 2 * (2 + 0.34))}
@@ -91,15 +93,16 @@ def test_predict_gives_the_law_at_a_new_size():
         assert scale[key] == pytest.approx(expected, rel=1e-6)
 
 
-def test_fit_needs_four_sizes():
-    with pytest.raises(ParasiticError, match="3 drawn sizes, at least 4 needed"):
-        parasitics.fit(synthetic_points(["s1", "s2", "s3"]))
+def test_fit_needs_five_sizes():
+    with pytest.raises(ParasiticError, match="4 drawn sizes, at least 5 needed"):
+        parasitics.fit(synthetic_points(["s1", "s2", "s3", "s4"]))
 
 
 @pytest.mark.parametrize("change", [
-    lambda width, height, plate: (width, height, 2.0 * width),
-    lambda width, height, plate: (300.0, height, plate),
-], ids=["plate_follows_width", "width_fixed"])
+    lambda width, height, plate, fingers: (width, height, 2.0 * width, fingers),
+    lambda width, height, plate, fingers: (300.0, height, plate, fingers),
+    lambda width, height, plate, fingers: (width, height, plate, width + 0.5 * plate),
+], ids=["plate_follows_width", "width_fixed", "fingers_follow_width_and_plate"])
 def test_fit_refuses_sizes_that_do_not_vary_each_feature(change):
     points = {name: synthetic_point(features_of(*change(*FEATURE_POINTS[name])), FINGER_POINTS[name])
               for name in FEATURE_POINTS}
@@ -264,6 +267,7 @@ def test_bad_extraction_fails_the_wiring(tmp_path, old, new, message):
     ("ad=1p", "ad=1x", "cannot read the value"),
     ("ad=1p", "ad", "cannot read the device parameter"),
     ("X0 ap g vss vss", "X0 ap g vss", "cannot read the device line"),
+    (".subckt unit_fit5", ".subckt unit_fit6", "holds no subcircuit unit_fit5"),
 ])
 def test_bad_extraction_fails_the_diffusion(tmp_path, old, new, message):
     with pytest.raises(ParasiticError, match=message):
@@ -332,9 +336,9 @@ def test_committed_fit_reads():
     (lambda model: model["range"].update(height_um=[110.0]), "does not hold a parasitic fit"),
     (lambda model: model.update(length_range=[0.5e-6, 0.13e-6]), "length range is no interval"),
     (lambda model: model.update(pairs={}), "no wiring pairs"),
-    (lambda model: model["pairs"].update({"an|ap": [1.0, 0.1]}), "pair 'an|ap' has no 3 coefficients"),
-    (lambda model: model["pairs"].update({"an|ap": [1.0, 0.1, math.nan]}), "pair 'an|ap' has no 3"),
-    (lambda model: model["pairs"].update({"an": [1.0, 0.1, 0.0]}), "pair 'an' has no 3"),
+    (lambda model: model["pairs"].update({"an|ap": [1.0, 0.1]}), "pair 'an|ap' has no 4 coefficients"),
+    (lambda model: model["pairs"].update({"an|ap": [1.0, 0.1, 0.0, math.nan]}), "pair 'an|ap' has no 4"),
+    (lambda model: model["pairs"].update({"an": [1.0, 0.1, 0.0]}), "pair 'an' has no 4"),
     (lambda model: model.pop("range"), "does not hold a parasitic fit"),
 ])
 def test_bad_fit_file_fails(tmp_path, change, message):
@@ -365,12 +369,14 @@ BAD_SIZES = [
     ("l = 0.13e-6", "l = 0.129e-6", 1, "unit_fit1: l = 1.29e-07 lies outside"),
     ("l = 0.5e-6", "l = 0.501e-6", 1, "unit_fit2: l = 5.01e-07 lies outside"),
     ("c_a = 4.5e-12", "c_a = -4.5e-12", 1, "c_a must be a positive number"),
-    ('role = "fit"', 'role = "held_out"', 5, "3 sizes to fit, at least 4 needed"),
+    ('role = "fit"', 'role = "held_out"', 4, "4 sizes to fit, at least 5 needed"),
     ('role = "held_out"', 'role = "fit"', 1, "no size is held out"),
     ('role = "held_out"', 'role = "check"', 1, "unit_fit5 needs a role of fit or held_out"),
     ('candidate = "ab_050_share"', "", 1, "must give a candidate"),
     ("[size.unit_fit1]", "[size.Unit-1]", 1, "is no cell name"),
     ("[base]", "[base", 1, "cannot read"),
+    ("[size.unit_fit1]\nrole = \"fit\"\n", "[size]\nunit_fit1 = 3\n[size.unit_fit1x]\nrole = \"fit\"\n", 1,
+     "size unit_fit1 is no table"),
 ]
 
 
@@ -469,6 +475,8 @@ def test_wiring_is_added_inside_the_cell():
     ("XM1 ap g vss vss", "XM1 ap g vss", "cannot read the device line"),
     ("ng=4", "ng", "cannot read the device parameter"),
     ("w=4u", "w=4x", "cannot read the value"),
+    ("ng=4", "ng=four", "cannot read the size of the device line"),
+    ("ng=4", "ng=0", "cannot read the size of the device line"),
     ("Xhalf an g2 vdd vss half", "Xhalf an g2 vss half", "has 3 nets for half"),
     (".subckt unit_ab", ".subckt unit_cd", "no subcircuit unit_ab"),
 ])
@@ -494,6 +502,15 @@ def test_gate_ratio_agrees_with_the_tank_bench(tmp_path):
     assert measured["k_xa_np"] == pytest.approx(tank["k1"], rel=0.002)
     assert measured["k_xb_np"] == pytest.approx(tank["k2"], rel=0.002)
     assert measured["k_xa_pp"] != pytest.approx(tank["k1"], rel=0.002)
+
+    # C at A and G_m1 against the study's capacitance bench, which biases its lines its own way
+    print("study capacitance bench, schematic, tt")
+    deck = study.study_deck("capacitance", cand, kit.corner("tt"))
+    unit = spice.run(deck, tmp_path / "capacitance", ("ca_on", "y1_on_ms"), "capacitance")
+    print(f"C_A {measured['c_a_on_ff']:.2f} against {unit['ca_on']:.2f} fF, G_m1 {measured['gm1_b1_ms']:.4f} "
+          f"against {unit['y1_on_ms']:.4f} mS")
+    assert measured["c_a_on_ff"] == pytest.approx(unit["ca_on"], rel=0.01)
+    assert measured["gm1_b1_ms"] == pytest.approx(unit["y1_on_ms"], rel=0.02)
 
 
 # a planted one-lane change against the committed fit
@@ -550,3 +567,27 @@ def test_one_lane_change_is_rejected(tmp_path, committed, held_out_size):
     print("\n".join(result["misses"]))
     assert result["misses"]
     assert any(miss.startswith("tt k_xa_lp:") for miss in result["misses"])
+
+
+def test_gate_ratio_outside_the_sweep_fails():
+    freq = np.array([25e6, 4e9])
+    unit = model.UnitAdmittance(freq, {key: np.ones(2, complex) for key in ("aa", "ab", "ba", "bb")},
+                                {key: np.ones(2, complex) for key in ("aa", "ab", "ba", "bb")}, 0.0, 0.0)
+    gates = (np.array([25e6, 1e9]), {"xa_np": np.full(2, 0.4 + 0j)})
+    assert parasitics.figures(unit, gates, 875e6)["k_xa_np"] == pytest.approx(0.8)
+    with pytest.raises(ParasiticError, match="1100.0 MHz lies outside"):
+        parasitics.figures(unit, gates, 1.1e9)
+
+
+@pytest.mark.parametrize("key, group", [
+    ("ap|gnd", "nodes"), ("an|ap", "nodes"), ("ap|xa_np", "gates"), ("gnd|xb_ln", "gates"),
+    ("ln|xa_np", "lines"), ("lpa|lpb", "lines"), ("ap|on", "control"), ("en|ln", "control"),
+])
+def test_wiring_groups_of_the_split(key, group):
+    assert parasitics.group_of(key) == group
+    assert parasitics.group_of("|".join(reversed(key.split("|")))) == group
+
+
+def test_wiring_pair_of_no_group_fails():
+    with pytest.raises(ParasiticError, match="belongs to no group"):
+        parasitics.group_of("net_1|net_2")
