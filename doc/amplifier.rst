@@ -208,8 +208,8 @@ Sign-off on the schematic
 
 ``signoff/bpamp.toml`` declares ``bpamp`` with ``layout = ""`` until the core is drawn, so ``signoff run`` holds its
 schematic to every row in the items ROW/schematic, and each row itself stays open because the core has no layout.
-The items below are from ``signoff run signoff/bpamp.toml`` in the CI run on commit 505f9f2 of 2026-12-23
-(untrimmed, at the nominal bias). The schematic units lack their wiring, about a quarter of the tank, so an item
+The items below are from ``signoff run signoff/bpamp.toml`` on the design sized with the parasitic model, on
+2026-12-23 (untrimmed, at the nominal bias). The schematic units lack their wiring, about a quarter of the tank, so an item
 that passes on the schematic does not meet its row. The last column gives the model's figure for the extracted core
 (``design/bpamp.json``).
 
@@ -226,25 +226,25 @@ that passes on the schematic does not meet its row. The last column gives the mo
      - pass
      - \-
    * - predicted_gain/schematic
-     - 1.25 % (tt, band 7)
+     - 1.27 % (tt, band 7)
      - pass
      - \-
    * - predicted_bandwidth/schematic
-     - -0.65 % (tt, band 7)
+     - -0.84 % (tt, band 7)
      - pass
      - \-
    * - predicted_input_resistance/schematic
-     - -3.15 % (tt, band 7)
+     - -3.10 % (tt, band 7)
      - pass
      - \-
    * - gain/schematic
-     - 12.28 dB (ss_hot, band 5)
+     - 12.27 dB (ss_hot, band 5)
      - pass
-     - 11.07 dB (ss_hot, band 7), under 12 dB
+     - 11.11 dB (ss_hot, band 7), under 12 dB
    * - bandwidth/schematic
-     - 169.8 MHz (ff_cold, band 2), 6 of 21 runs over
+     - 169.2 MHz (ff_cold, band 2), 6 of 21 runs over
      - fail
-     - 149.3 MHz (ss_hot, band 7)
+     - 147.0 MHz (ss_hot, band 7)
    * - input_resistance/schematic
      - 113.7 ohm (ss_hot, band 1), 1 of 21 runs over
      - fail
@@ -254,11 +254,11 @@ that passes on the schematic does not meet its row. The last column gives the mo
      - fail
      - 28.53 mA (ff_cold, band 7)
    * - fbp_error/schematic
-     - 19.4 to 62.6 %, untrimmed (62.6 % at ff_cold, band 3)
+     - 18.8 to 62.0 %, untrimmed (62.0 % at ff_cold, band 3)
      - fail
-     - -14.0 to +16.7 %, untrimmed
+     - -14.7 to +17.8 %, untrimmed
    * - fbp_error_mismatch/schematic
-     - 36.9 to 42.3 % over 30 runs, untrimmed
+     - 36.3 to 41.7 % over 30 runs, untrimmed
      - fail
      - \-
    * - trim_convergence/schematic
@@ -281,8 +281,9 @@ the fundamental of the output and of the input. The run stops after the first st
 below the first step's. The post step (``outputtanksizer post tran``) interpolates the 1 dB point linearly in the
 logarithm of the input. If no step is 1 dB down, it prints the last input as a bound.
 
-The table gives ``outputtanksizer core --bench tran`` on the schematic, run on 2026-12-23. The schematic units lack
-their wiring, so the trim finds a lower current than the drawn core will need.
+The table gives ``outputtanksizer core --bench tran`` on the schematic, run on 2026-12-23 on the design as sized
+before its parasitic model. The schematic units lack their wiring, so the trim finds a lower current than the drawn
+core will need.
 
 .. list-table::
    :header-rows: 1
@@ -311,6 +312,11 @@ their wiring, so the trim finds a lower current than the drawn core will need.
      - 15.81, 35.7
      - 17.99, 22.2
      - 13.44 mA
+
+The design sized with the parasitic model has slightly other C_A, C_B and R_L. On it, ``outputtanksizer core
+--bench tran --band 7 --band 1`` (2026-12-23) gives band 7 at 16.32 dB and 28.2 mV, 13.86 dB and 31.3 mV, and 17.98 dB
+and 22.2 mV at tt, ss_hot and ff_cold, with 16.57, 20.27 and 13.52 mA, and band 1 at 54.0, 53.1 and 49.5 mV. signoff's
+``tran`` bench on the same design gives 22.2 to 54.0 mV over all 21 runs, 18 of them under 50 mV.
 
 Compression falls with the band at every corner, and 18 of the 21 runs are under 50 mV. Band 7 compresses least at
 ff_cold, where its gain is highest. At 12 dB of gain, by the power 1.5 rule of "Large-signal study of the unit", band

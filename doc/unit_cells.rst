@@ -378,7 +378,7 @@ message that names the feature, because the fit does not extrapolate.
      - 20 um
      - 212.2 x 110.3 um
      - 174
-     - AREA_unit_fit1 um^2
+     - 23400 um^2
    * - unit_fit2
      - fit
      - 0.5 um
@@ -387,7 +387,7 @@ message that names the feature, because the fit does not extrapolate.
      - 28 um
      - 403.1 x 126.3 um
      - 398
-     - AREA_unit_fit2 um^2
+     - 50898 um^2
    * - unit_fit3
      - fit
      - 0.13 um
@@ -396,7 +396,7 @@ message that names the feature, because the fit does not extrapolate.
      - 24 um
      - 369.4 x 118.3 um
      - 422
-     - AREA_unit_fit3 um^2
+     - 43690 um^2
    * - unit_fit4
      - fit
      - 0.5 um
@@ -405,7 +405,7 @@ message that names the feature, because the fit does not extrapolate.
      - 24 um
      - 241.8 x 118.3 um
      - 182
-     - AREA_unit_fit4 um^2
+     - 28599 um^2
    * - unit_fit6
      - fit
      - 0.2 um
@@ -414,7 +414,7 @@ message that names the feature, because the fit does not extrapolate.
      - 28 um
      - 250.9 x 126.3 um
      - 230
-     - AREA_unit_fit6 um^2
+     - 31685 um^2
    * - unit_fit7
      - fit
      - 0.35 um
@@ -423,7 +423,7 @@ message that names the feature, because the fit does not extrapolate.
      - 20 um
      - 254.3 x 110.3 um
      - 214
-     - AREA_unit_fit7 um^2
+     - 28041 um^2
    * - unit_fit8
      - fit
      - 0.28 um
@@ -432,7 +432,7 @@ message that names the feature, because the fit does not extrapolate.
      - 26 um
      - 259.3 x 122.3 um
      - 230
-     - AREA_unit_fit8 um^2
+     - 31698 um^2
    * - unit_fit9
      - fit
      - 0.5 um
@@ -441,7 +441,7 @@ message that names the feature, because the fit does not extrapolate.
      - 22 um
      - 322.5 x 114.3 um
      - 286
-     - AREA_unit_fit9 um^2
+     - 36846 um^2
    * - unit_fit5
      - held out
      - 0.35 um
@@ -450,7 +450,7 @@ message that names the feature, because the fit does not extrapolate.
      - 22 um
      - 266.5 x 114.3 um
      - 230
-     - AREA_unit_fit5 um^2
+     - 30456 um^2
 
 Every drawn size passes DRC and LVS. The fit's range is therefore 212.2 to 403.1 um of width, 400 to 784 um^2 of
 plate, 174 to 422 fingers and channel lengths of 0.13 to 0.5 um. The generator refuses a 30 um coupling capacitor on
