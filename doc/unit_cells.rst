@@ -522,8 +522,10 @@ on the schematic) lies 6 fF low on the design's unit, as the split below shows.
 Held-out check
 ~~~~~~~~~~~~~~
 
-The fit is accepted on the size that it never saw (unit_fit5), at tt, ss_hot and ff_cold with the unit's
-admittance bench: G_m1 and G_m2 at 125 and 875 MHz within 5 %, C at A and B, on and off, at 125 MHz within 5 %,
+The fit is accepted on unit_fit5, a size that no fit uses, at tt, ss_hot and ff_cold with the unit's admittance
+bench. Note that the check is not blind. While the features were chosen, the wiring of unit_fit5 was printed beside
+the fit's residuals, and the finger count was added to width and plate area after both had been seen. The limits
+are: G_m1 and G_m2 at 125 and 875 MHz within 5 %, C at A and B, on and off, at 125 MHz within 5 %,
 Re(y_AA) and Re(y_BB) at 875 MHz (f_BP of band 7) within 10 %, and the ratio of each of the twelve coupled gates over
 its node at 875 MHz within 0.3 % (the design review, DR26).
 
@@ -559,7 +561,10 @@ its node at 875 MHz within 0.3 % (the design review, DR26).
      - xb_pn 0.7752 / 0.7747
      - C_B off -0.43 %, k -0.06 %
 
-Every figure lies within its limit at every corner, the G_m within 0.04 % and Re(y) within 0.05 %.
+Every figure lies within its limit at every corner, the G_m within 0.04 % and Re(y) within 0.05 %. A copy of the
+generator with one lane moved (the load cell's gate xa_lp into the empty lane between ap and an,
+``tests/faults/parasitic_one_lane.patch``) draws unit_fit5 with a gate ratio 1.9 % off the fit's prediction at tt, and
+``tests/test_parasitics.py`` asserts that the check rejects it.
 
 Where the capacitance comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

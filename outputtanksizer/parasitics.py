@@ -147,12 +147,7 @@ def read_wiring(path, cell):
     its own capacitance to the substrate.
     """
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ParasiticError(f"cannot read the extracted unit {path}: {error}") from None
-    if not any(re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I) for line in lines):
-        raise ParasiticError(f"{path} holds no subcircuit {cell}")
+    lines = extraction_lines(path, cell)
     floating, caps = set(), []
     for number, line in enumerate(lines, 1):
         if line[:1] in ("C", "c"):
@@ -308,6 +303,25 @@ MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s
 EXTENSION = 0.34e-6
 
 
+def extraction_lines(path, cell):
+    """The lines of an extracted netlist that holds the given cell."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ParasiticError(f"cannot read the extracted unit {path}: {error}") from None
+    if not any(re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I) for line in lines):
+        raise ParasiticError(f"{path} holds no subcircuit {cell}")
+    return lines
+
+
+def device_line(line, where=""):
+    """The match of a kit MOSFET line, None for any other line; a MOSFET line that does not parse fails."""
+    match = MOS.match(line)
+    if not match and re.search(r"\bsg13_lv_[np]mos\b", line):
+        raise ParasiticError(f"{where}cannot read the device line {line!r}")
+    return match
+
+
 def parameters(text):
     values = {}
     for word in text.split():
@@ -376,10 +390,8 @@ def fingers_of(flat):
     out = []
     for words in flat:
         line = " ".join(words)
-        match = MOS.match(line)
+        match = device_line(line)
         if not match:
-            if re.search(r"\bsg13_lv_[np]mos\b", line):
-                raise ParasiticError(f"cannot read the device line {line!r}")
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
         values = parameters(rest)
@@ -411,17 +423,9 @@ def junction_key(net, model):
 def read_junctions(path, cell):
     """Diffusion area and perimeter on every net and device kind of an extracted unit."""
     totals = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ParasiticError(f"cannot read the extracted unit {path}: {error}") from None
-    if not any(re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I) for line in lines):
-        raise ParasiticError(f"{path} holds no subcircuit {cell}")
-    for line in lines:
-        match = MOS.match(line)
+    for line in extraction_lines(path, cell):
+        match = device_line(line, f"{path}: ")
         if not match:
-            if re.search(r"\bsg13_lv_[np]mos\b", line):
-                raise ParasiticError(f"{path}: cannot read the device line {line!r}")
             continue
         _, drain, _, source, _, model, rest = match.groups()
         values = parameters(rest)
