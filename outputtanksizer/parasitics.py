@@ -21,7 +21,7 @@ WORK = netlist.BUILD / "parasitics"
 ROLES = ("fit", "held_out")
 KEYS = {"l": ("class_ab", "l"), "v_gate_n": ("class_ab", "v_gate_n"), "c_a": ("tank", "c_a"),
         "side": ("coupling", "side")}
-# every channel length of the unit stays within the kit's range for the lv devices
+# channel lengths that the sizing may give the unit's devices
 LENGTH_RANGE = (0.13e-6, 0.5e-6)
 # features of a size, from its drawn unit
 FEATURES = ("width_um", "height_um", "plate_um2", "fingers")
@@ -78,7 +78,7 @@ def read_sizes(path=SIZES):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise ParasiticError(f"{path}: size {name}: {key} must be a positive number")
         if not LENGTH_RANGE[0] - 1e-12 <= values["l"] <= LENGTH_RANGE[1] + 1e-12:
-            raise ParasiticError(f"{path}: size {name}: l = {values['l']:g} lies outside the lv devices' range")
+            raise ParasiticError(f"{path}: size {name}: l = {values['l']:g} lies outside the sizing's 0.13 to 0.5 um")
         sizes.append(Size(name, entry["role"], values))
     fits = [size for size in sizes if size.role == "fit"]
     if len(fits) < len(FEATURES) + 1:
@@ -698,7 +698,8 @@ def held_out(model=None, sizes_path=SIZES, corners=CORNERS, work=WORK, extract_f
 
 NODES = ("ap", "an", "bp", "bn")
 LINES = ("ln", "lpa", "lpb")
-# groups of wiring pairs, added in this order; a pair goes to the first group that names one of its nets
+# groups of wiring pairs; a pair goes to the first group that names one of its nets, and the split adds the
+# groups last to first
 GROUPS = (("control", ("on", "off", "enb", "nor", "en", "pd", "vbn", "vbpa", "vbpb")), ("lines", LINES),
           ("gates", GATES), ("nodes", NODES + (GROUND,)))
 
