@@ -515,9 +515,10 @@ its own sizes is 3.1 fF, on a node's capacitance to ground.
      - 0.8017 / 0.7735 / 0.7734
 
 On the design's unit at tt, the post-layout parameters alone raise G_m1 at 875 MHz from 4.878 to 4.919 mS and the wiring
-takes it to 4.765 mS, as the coupled gates' ratios fall (same split run). The fitted view lies 0.4 to
-1.5 % low in C on every size, because the rebuilt extraction itself (every measured capacitor and diffusion put back
-on the schematic) lies 6 fF low on the design's unit, as the split below shows.
+takes it to 4.765 mS, as the coupled gates' ratios fall (same split run). The fitted view lies 0.15 to
+1.54 % low in C at A and B on every size. Part of that is what the model leaves out altogether: on the design's unit,
+every measured capacitor and diffusion put back on the schematic still gives 6 fF less than the extracted netlist, as
+the split below shows.
 
 Held-out check
 ~~~~~~~~~~~~~~
