@@ -555,11 +555,11 @@ def figures(unit, gates, f_band7):
     for node in "ab":
         result[f"re_{node}{node}_ms"] = float(unit.at("on", node + node, f_band7).real) * 1e3
     freq, voltages = gates
+    if not freq[0] <= f_band7 <= freq[-1]:
+        raise ParasiticError(f"{f_band7 / 1e6:.1f} MHz lies outside the gate voltages' sweep")
     for gate, values in voltages.items():
         # the node of each gate is driven with +0.5 or -0.5
         drive = 0.5 if gate.endswith("p") else -0.5
-        if not freq[0] <= f_band7 <= freq[-1]:
-            raise ParasiticError(f"{f_band7 / 1e6:.1f} MHz lies outside the gate voltages' sweep")
         ratio = np.interp(np.log(f_band7), np.log(freq), np.abs(values / drive))
         result[f"k_{gate}"] = float(ratio)
     return result
@@ -567,21 +567,28 @@ def figures(unit, gates, f_band7):
 
 def measure(cells, cand, corners, work, tag):
     """Acceptance figures of one unit netlist (subcircuit unit_ab) at each corner."""
+    return measure_many({tag: cells}, cand, corners, work)[tag]
+
+
+def measure_many(views, cand, corners, work):
+    """Acceptance figures of several unit netlists of one unit, {tag: cells}, at each corner, in one pool."""
     from . import kit, sizing, spice, targets
     choices = sizing.read_choices()
     f_band7 = 7 * targets.read().f_bp1_hz
     jobs = [(f"{tag}_{name}", sizing.unit_deck(cand, kit.corner(name), choices, cells, gates=GATES),
-             sizing.UNIT_FIGURES) for name in corners]
+             sizing.UNIT_FIGURES) for tag, cells in views.items() for name in corners]
     results = spice.run_many(jobs, Path(work), min(len(jobs), spice.cores()))
     measured = {}
-    for name in corners:
-        folder = Path(work) / f"{tag}_{name}"
-        unit = sizing.read_admittances(folder, results[f"{tag}_{name}"])
-        freq, voltages = None, {}
-        for drive in "ab":
-            freq, part = read_gates(folder, "on", drive)
-            voltages.update(part)
-        measured[name] = figures(unit, (freq, voltages), f_band7)
+    for tag in views:
+        measured[tag] = {}
+        for name in corners:
+            folder = Path(work) / f"{tag}_{name}"
+            unit = sizing.read_admittances(folder, results[f"{tag}_{name}"])
+            freq, voltages = None, {}
+            for drive in "ab":
+                freq, part = read_gates(folder, "on", drive)
+                voltages.update(part)
+            measured[tag][name] = figures(unit, (freq, voltages), f_band7)
     return measured
 
 
@@ -666,8 +673,8 @@ def judge(model, name, cand, netlist_path, corners=CORNERS, work=WORK):
     """Predicted against extracted figures of one drawn size at each corner."""
     extracted = as_unit_ab(read_text(netlist_path), name)
     predicted = predicted_cells(cand, model)
-    figures_extracted = measure(extracted, cand, corners, Path(work) / name, "extracted")
-    figures_predicted = measure(predicted, cand, corners, Path(work) / name, "predicted")
+    measured = measure_many({"extracted": extracted, "predicted": predicted}, cand, corners, Path(work) / name)
+    figures_extracted, figures_predicted = measured["extracted"], measured["predicted"]
     errors, misses = compare(figures_predicted, figures_extracted)
     return {"extracted": figures_extracted, "predicted": figures_predicted, "errors": errors, "misses": misses}
 
@@ -712,15 +719,9 @@ def group_of(key):
     raise ParasiticError(f"the wiring pair {key} belongs to no group")
 
 
-def unit_caps(cells, cand, work, tag, corner="tt"):
-    """Capacitance that one unit adds to A and B, on, at 125 MHz, in fF, and its G_m1 at f_BP of band 7."""
-    figures = measure(cells, cand, (corner,), work, tag)[corner]
-    return {"a": figures["c_a_on_ff"], "b": figures["c_b_on_ff"], "gm1": figures["gm1_b7_ms"]}
-
-
 def split(cand, netlist_path, cell="unit_ab", work=WORK / "split"):
-    """Capacitance at A and B of the extracted unit, step by step from its schematic, and each net's own share."""
-    from . import spice
+    """Capacitance at A and B of the extracted unit, step by step from its schematic, and each net's own share,
+    at tt and 125 MHz, with G_m1 at f_BP of band 7."""
     schematic = study.unit_netlist(cand)
     wiring = read_wiring(netlist_path, cell)
     measured, defaults = read_junctions(netlist_path, cell), junctions(fingers_of(flatten(schematic)[1]))
@@ -740,11 +741,11 @@ def split(cand, netlist_path, cell="unit_ab", work=WORK / "split"):
     nets = NODES + GATES + LINES
     shares = [(net, with_wiring(schematic, {key: value for key, value in wiring.items() if net not in key.split("|")},
                                 scale)) for net in nets]
-    jobs = [(f"step{index}", cells) for index, (_, cells) in enumerate(steps)]
-    jobs += [(f"without_{net}", cells) for net, cells in shares]
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=max(1, spice.cores())) as pool:
-        caps = dict(pool.map(lambda job: (job[0], unit_caps(job[1], cand, work, job[0])), jobs))
+    views = {f"step{index}": cells for index, (_, cells) in enumerate(steps)}
+    views.update({f"without_{net}": cells for net, cells in shares})
+    measured = measure_many(views, cand, ("tt",), work)
+    caps = {tag: {"a": entry["tt"]["c_a_on_ff"], "b": entry["tt"]["c_b_on_ff"], "gm1": entry["tt"]["gm1_b7_ms"]}
+            for tag, entry in measured.items()}
     rows, previous = [], None
     for index, (name, _) in enumerate(steps):
         value = caps[f"step{index}"]
@@ -773,7 +774,6 @@ def size_table(model=None, sizes_path=SIZES, corner="tt", work=WORK / "sizes", f
         views = {"schematic": study.unit_netlist(cand),
                  "extracted": as_unit_ab(read_text(Path(folder) / f"{size.name}.spice"), size.name),
                  "fitted": predicted_cells(cand, model)}
-        rows[size.name] = {"role": size.role,
-                           **{view: measure(cells, cand, (corner,), Path(work) / size.name, view)[corner]
-                              for view, cells in views.items()}}
+        measured = measure_many(views, cand, (corner,), Path(work) / size.name)
+        rows[size.name] = {"role": size.role, **{view: measured[view][corner] for view in views}}
     return rows
