@@ -271,57 +271,138 @@ Every item that fails has its own row in ``signoff/pending`` with these figures.
 Compression on the schematic
 ----------------------------
 
-The ``tran`` bench judges the row input_compression. It drives the core through the common-gate stage from ideal
-sources behind 1 uF, so the tank sees the input resistance of its own corner. Before it measures, it trims the unit
-current at the port ``ibu`` by secant search until band 4 sits within 0.02 % of 500 MHz, which stands in for the
-band-4 code search until the trim DAC and the calibration exist. It then finds f_BP of its band from an .ac run and
-drives a sine at f_BP, at 10, 20, 30, 40, 50, 60, 70, 85, 100, 120, 150 and 200 mV rms differential in turn. Each
-step runs 20 ns for the tank to settle, then at least 5 ns of whole periods (two at the least), over which it takes
-the fundamental of the output and of the input. The run stops after the first step whose gain lies 1 dB or more
-below the first step's. The post step (``outputtanksizer post tran``) interpolates the 1 dB point linearly in the
-logarithm of the input. If no step is 1 dB down, it prints the last input as a bound.
+The ``tran`` bench judges the row input_compression. Compression is a steady-state figure, held for an AC-coupled
+input under a continuous signal, so the bench measures every amplitude step in steady state. It drives the pins from
+a 100 ohm differential source (50 ohm a side) through 1 nF a pin, and the input is the differential rms voltage
+between the pins. Before it measures, it trims the unit current at the port ``ibu`` by secant search until band 4
+sits within 0.02 % of 500 MHz, which stands in for the band-4 code search until the trim DAC and the calibration
+exist. An .ac run then gives f_BP of the band, the small-signal gain and the drive's transfer to the pins, and a
+second .ac run from 10 kHz to 30 MHz gives the slow time constants: the high-pass corner of every coupled gate against
+the node that drives it, and that of the pins' coupling. The drive is a sine at f_BP whose amplitude rises over its
+first three periods.
 
-The table gives ``outputtanksizer core --bench tran`` on the schematic, run on 2026-12-23 on the design as sized
-before its parasitic model. The schematic units lack their wiring, so the trim finds a lower current than the drawn
-core will need.
+Steady state takes far longer to reach by simulated time than CI allows. The units' gate coupling (120 kohm with
+about 1.16 pF) has a time constant of 139 ns at tt, and the CMFB, which holds the common mode of A and B by moving
+the units' PMOS lines through those couplings, rings for more than 2 us in band 7 before the gain settles (one run of
+5 us at tt). The bench therefore starts each step from the charge balance of that step instead:
+
+1. A short run from a given state (the coupled gates, the nodes of A and B, the CMFB lines ``vbpa`` and ``vbpb`` and
+   the pins, forced for the first 0.1 ns), with the CMFB lines held, gives the mean voltage of every slow node over
+   whole periods once the tank has settled.
+2. An operating point with every slow node forced at those means gives the circuit's DC currents there; the rest of
+   each node's mean current, which the run measured (zero at A and B, the hold current of each CMFB line and the
+   coupling current of each pin), is what the signal rectifies.
+3. An operating point with those rectified currents injected gives the mean voltages of the steady state.
+4. Each coupled gate is started at its line, plus the offset that its leakage gives it at the operating point,
+   less the charge shift that the swing gives it. The short runs measure that shift as the gate's offset from its
+   line less what its drive's common-mode shift couples in, taken back through the gate's own time constant.
+
+A judged run then starts from that state, holds the CMFB lines while the tank builds up (12 ns after the ramp) and
+takes two windows of whole periods (5 ns, two periods at the least) one slow time constant apart: the largest of the
+gates' and the pins' time constants at that corner, 139.8 ns at tt. Its gain, output phase and pin voltage come from
+the later window.
+
+The first step is the small-signal reference at 2 mV, started from the operating point. Two estimates from short runs
+(at 12 mV and at the point that it predicts) place the next judged step, and judged steps follow until two of them
+bracket the 1 dB point within 1.13 times. Before each judged step the state of the last one is scaled to the new
+amplitude as the square of the swing and refined by two short runs. The post step (``outputtanksizer post tran``)
+then
+
+- fails the run if the reference lies more than 0.02 dB from the .ac gain;
+- fails it if a step has not settled, that is, if its gain moved more than 0.01 dB or any slow node more than 5 mV
+  between its windows;
+- fails it unless the smallest step 1 dB down and the largest below it lie within 1.15 times, and interpolates the
+  1 dB point between them linearly in the logarithm of the input, and the output's phase there.
+
+A run whose steps reach 200 mV without falling 1 dB prints that step as a bound. The gain limit of the settling test
+is what the 1 dB point needs: near the point the gain falls about 2 dB for each unit of the logarithm of the
+input, so 0.01 dB moves the point by 0.1 mV in band 7 and 0.2 mV in band 1.
+The node limit catches a slow node that has not yet moved the gain. In the runs below the worst node moved 2.3 mV
+with 0.004 dB of gain, in band 1 at ss_hot, where the CMFB lines drift most.
+The largest gain drift between windows was 0.009 dB, close to its limit, in band 6 at ff_cold, where the
+nodes moved 0.1 mV.
+
+The table gives ``outputtanksizer core --bench tran`` on the schematic, run on 2026-12-24 on the design of this
+guide (the common-gate gates on 60 kohm, see below): the 1 dB point, the output's phase against the input there, and
+the gain of the 2 mV reference.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - trimmed I_ref
-     - band 1: gain, P1dB
-     - band 4
-     - band 7
-     - band-7 supply
+   * - band
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 1
+     - 46.97 mV, 6.3 deg, 14.84 dB
+     - 46.17, 1.5, 14.24
+     - 41.23, 10.4, 15.27
+   * - 2
+     - 40.73, 8.7, 14.68
+     - 40.60, 2.0, 13.78
+     - 34.85, 13.5, 15.31
+   * - 3
+     - 36.07, 10.0, 14.68
+     - 37.18, 2.2, 13.49
+     - 29.86, 15.2, 15.49
+   * - 4
+     - 32.02, 10.9, 14.83
+     - 34.36, 2.2, 13.36
+     - 25.60, 16.3, 15.82
+   * - 5
+     - 28.18, 11.6, 15.15
+     - 31.65, 2.2, 13.38
+     - 21.70, 17.0, 16.32
+   * - 6
+     - 24.36, 12.1, 15.64
+     - 28.86, 2.1, 13.55
+     - 18.00, 17.6, 17.03
+   * - 7
+     - 20.50, 12.5, 16.34
+     - 25.88, 2.0, 13.89
+     - 14.43, 18.0, 17.99
+
+Every band at every corner compresses below 50 mV. Before the repair the bench took its 10 mV step, already
+0.12 to 0.25 dB compressed in band 7, as the reference, measured 20 ns after each step started and coupled the pins
+through 1 uF from ideal sources. On the design before the common-gate gates moved to 60 kohm it gave 28.2, 31.3 and
+22.2 mV in band 7 and 54.0, 53.1 and 49.5 mV in band 1 at tt, ss_hot and ff_cold (``outputtanksizer core --bench tran
+--band 7 --band 1``, 2026-12-23). In band 7 the tank also detunes under the signal: the output's phase moves from
+-1.6 degrees at 2 mV to 12.5 degrees at the 1 dB point at tt, and to 18.0 degrees at ff_cold.
+
+The bench's method is checked against a second simulation, ``outputtanksizer steady``, which runs the bench at one
+corner and band and then long runs of the same deck from t = 0 (4 us, unforced) at 2 mV and at the bench's 1 dB
+point times 1/1.04, 1 and 1.04, with their gain taken over the last whole periods. It writes the record
+``tests/cases/tran_steady_CORNER_bBAND.json`` and the bench's log beside it, and ``tests/test_core_tran.py`` holds the
+bench's 1 dB point within 0.5 mV of the long runs' and the slow nodes of the bench's step at the point within 1 mV of
+the long run at the same drive.
+
+The records of 2026-12-24 (``outputtanksizer steady --corner tt --band 7`` and ``--band 1``) give:
+
+.. list-table::
+   :header-rows: 1
+
    * - tt
-     - 194.4 uA
-     - 14.83 dB, 54.0 mV
-     - 14.83, 41.8
-     - 16.34, 28.1
-     - 16.45 mA
-   * - ss_hot
-     - 253.4 uA
-     - 14.23, 53.2
-     - 13.36, 41.4
-     - 13.90, 31.3
-     - 20.11 mA
-   * - ff_cold
-     - 147.6 uA
-     - 15.26, 49.4
-     - 15.81, 35.7
-     - 17.99, 22.2
-     - 13.44 mA
+     - bench: 1 dB point, phase
+     - long runs: 1 dB point, phase
+     - step at the point against the long run: gain, worst slow node at the first and last window
+   * - band 7
+     - 20.503 mV, 12.46 deg
+     - 20.460 mV, 12.54 deg
+     - +0.0057 dB; +0.20 mV (node B), +0.13 mV (node A)
+   * - band 1
+     - 46.972 mV, 6.34 deg
+     - 46.889 mV, 6.31 deg
+     - +0.0070 dB; -0.52 mV, -0.62 mV (coupled gates of the units)
 
-The design sized with the parasitic model has slightly other C_A, C_B and R_L. On it, ``outputtanksizer core
---bench tran --band 7 --band 1`` (2026-12-23) gives band 7 at 16.32 dB and 28.2 mV, 13.86 dB and 31.3 mV, and 17.98 dB
-and 22.2 mV at tt, ss_hot and ff_cold, with 16.57, 20.27 and 13.52 mA, and band 1 at 54.0, 53.1 and 49.5 mV. signoff's
-``tran`` bench on the same design gives 22.2 to 54.0 mV over all 21 runs, 18 of them under 50 mV.
+The long runs' last two windows lay within 0.0001 dB and 0.005 mV of each other in band 7. The CMFB lines ended
+within 0.12 mV of the long run in band 7 (vbpa 606.93 against 606.81 mV) and within 0.2 mV in band 1 (vbpa 599.85
+against 599.87 mV, vbpb 586.74 against 586.92 mV), and the pins within 0.01 mV (300.06 and 302.89 mV). The review's
+runs on the design with the gates on 120 kohm gave 20.2 and 46.8 mV with 1.2 us of settling through 2 nF a pin.
 
-Compression falls with the band at every corner, and 18 of the 21 runs are under 50 mV. Band 7 compresses least at
-ff_cold, where its gain is highest. At 12 dB of gain, by the power 1.5 rule of "Large-signal study of the unit", band
-7 would compress at 59.4, 43.4 and 62.4 mV at tt, ss_hot and ff_cold, so ss_hot is the binding corner once the gain is
-calibrated per corner.
+The common-gate stage's gates were coupled through 120 kohm, whose time constant with the gate's 1.7 pF coupling
+capacitor (254 ns at tt) was the slowest of the core and set the window gap. At 60 kohm it is 127 ns, below the units'
+139 ns, and the corner of 1.25 MHz stays two decades below band 1. The model does not carry that resistor, and the
+sized design changed only in its length.
 
 Predicted on the extracted units
 --------------------------------

@@ -132,8 +132,8 @@ All four cases held for the plan.
        78 mV a side at one sigma, more than the headroom.
      - Still open. With the class-AB unit and its AC-coupled load cells, B has no differential DC path either: the
        study's offset bench gives 27.6 mV (band 1) and 14.0 mV (band 7) at one sigma across B for the chosen unit
-       ("Large-signal study of the unit", signoff rows ``study_node_b_offset_b1`` and ``_b7``), and 38.3 and 16.0 mV
-       on the extracted units ("Unit cells"). Listed as ``outputtanksizer:miss:node_b_offset``.
+       ("Large-signal study of the unit"), and 38.3 and 16.0 mV on the extracted units ("Unit cells"; the signoff rows
+       ``study_node_b_offset_b1`` and ``_b7`` last ran on 2026-12-23). Listed as ``outputtanksizer:miss:node_b_offset``.
    * - 2
      - The class-A budget leaves out the current with which G_m1 drives C_B, so band 7 needs about 27 mA at tt.
      - ``outputtanksizer bench gm_unit`` gives 0.947 mA a side at tt, 1.89 mA a transconductor. Band 7 has seven
@@ -178,15 +178,17 @@ The figures name the study run of 2026-12-23 in ``doc/large_signal_study.rst``.
      - The study measured it: 3.5 % at 60 to 82 mV peak, 1.9 to 2.7 mS/mA, and 33 to 40 mA for band 7. The class-AB
        unit holds 3.5 % to 427 mV or more at 5.8 to 9.6 mS/mA and is chosen. Its band-7 compression is 40.1 to
        43.2 mV on the schematic, set by the loss of the load cells rather than by the transconductors.
-     - The study's linearity and tank benches, signoff rows ``study_gm_change_400mv``, ``study_compression_b7`` and
-       ``study_current_b7``; the open compression is ``outputtanksizer:miss:unit_band7_compression``.
+     - The study's linearity and tank benches, signoff row ``study_gm_change_400mv`` and ``outputtanksizer study``
+       (the tank's rows left the sign-off run on 2026-12-24, ``outputtanksizer:miss:study_tank_reads_high``); the open
+       compression is ``outputtanksizer:miss:unit_band7_compression``.
    * - DR12
      - Tail-less transconductors latch in common mode unless g_cmA g_cmB > G_1 G_2.
      - high
      - Load cells of 1.5 times G_m give a loop ratio of 2.5 to 2.6 on the unit bench, and every kick decays. With cells
        of 0.85 times (ratio 0.89) the common-mode kick does not decay (1.31); with 1.05 times (ratio 1.30) it decays.
-     - ``tests/test_study.py`` (the failing and the passing load size), the kick bench, signoff rows
-       ``study_cm_decay_b1`` and ``study_cm_decay_b7``.
+     - ``tests/test_study.py`` (the failing and the passing load size), the kick bench of ``outputtanksizer study``
+       and ``outputtanksizer levers``; the signoff rows ``study_cm_decay_b1`` and ``study_cm_decay_b7`` on the
+       extracted units last ran on 2026-12-23 (``outputtanksizer:miss:study_tank_reads_high``).
    * - DR13
      - Two circuits would set the DC level of A and B.
      - high
@@ -287,6 +289,52 @@ same day ("Large-signal study of the unit").
        ff_cold before calibration, and kappa comes to 0.90, 1.07 and 0.68.
      - The one-pair run of ``unit_df`` beside the joint drive, ``outputtanksizer compression`` at three corners, and
        ``tests/test_compression.py`` with the model's band-7 P1dB against the core's ``tran`` at tt within 15 %.
+
+Fifth round: the core's tran bench in steady state
+--------------------------------------------------
+
+The figures name ``outputtanksizer core --bench tran`` of 2026-12-24 and the records of ``outputtanksizer steady``
+(doc/amplifier.rst, "Compression on the schematic").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR28
+     - A steady state reached by simulated time does not fit CI: four gate time constants at 40 points a period over
+       21 runs of several steps would take 8 to 10 hours on 2 cores.
+     - high
+     - Fixed. Each step starts from the charge balance that short runs and two operating points give: the mean
+       voltages of the coupled gates, the nodes of A and B, the CMFB lines and the pins, with the rectified currents
+       injected, and each gate's charge shift. The CMFB lines are part of the balance, as the 8 us run of the review
+       showed. Three judged steps make a run (the reference and two around the point).
+     - ``tests/test_core_tran.py``: the bench's 1 dB point at tt in band 7 against long runs of 4 us from t = 0
+       within 0.5 mV, and the slow nodes of the bench's step at the point against the long run within 1 mV in bands 1
+       and 7 (records of ``outputtanksizer steady``); the CI time printed by ``.ci/run``.
+   * - DR29
+     - The bench's 1 uF input coupling hides the common-gate stage's rectification behind a 64 us time constant.
+     - high
+     - Fixed. The bench drives the pins from 50 ohm a side through 1 nF, a time constant of about 98 ns at tt, below
+       the units' gates, and a corner of 1.6 MHz; the pins' mean voltage is part of the charge balance. The
+       steady state does not depend on the capacitor. The guide states that the row holds for an AC-coupled input in
+       steady state.
+     - The bench in bands 1 to 7 at three corners (item input_compression/schematic) and the long runs at tt; the
+       pins' time constant against a hand figure in ``tests/test_core_tran.py``.
+   * - DR30
+     - A settle count shown at one corner under-settles another, and two windows 5 ns apart pass a step that still
+       drifts.
+     - medium
+     - Fixed. The windows of a judged step lie one slow time constant apart, the largest of every coupled gate's and
+       the pins' time constants, measured by an .ac run at that corner in the same deck. The post step fails a step
+       whose gain moves more than 0.01 dB or a slow node more than 5 mV between them. The common-gate gates moved
+       from 120 to 60 kohm, so that their 254 ns no longer set the gap.
+     - ``tests/test_core_tran.py``: a step just past each settling limit fails and one just within passes, the gates'
+       time constant against R times C within 15 %.
 
 Found while building the unit
 -----------------------------

@@ -168,6 +168,18 @@ thread a run. Grids and amplitudes are fixed by count.
      - after the same trim, the differential DC at B in band 1 and band 7 with the kit's mismatch models, seeds 1 to 10,
        at tt.
 
+The tank bench's 1 dB point is not a steady-state figure. It takes its 10 mV step as the small-signal reference and
+measures 30 ns after each step starts, while the units' gate couplings settle with 139 ns and the bench's
+common-mode integrators more slowly still. ``outputtanksizer study --tank-check`` runs the design's unit in this tank
+at tt in band 7 on the schematic, once as the bench does and once as long runs of 4 us from t = 0 at a 2 mV
+reference and at 0.62 to 0.86 times the bench's point, and writes ``tests/cases/study_tank_check_tt_b7.json``. On
+2026-12-24 the bench gave 18.02 mV and the long runs 11.65 mV. The bench's 10 mV reference (18.81 dB) lay 0.41 dB
+below the long run at 2 mV (19.22 dB), and at 12.6 mV the gain after 3 us was still 0.19 dB above the gain after
+4 us, so the tank's steady-state point lies below 11.65 mV. The compression figures below and in "After extraction"
+therefore read at least 1.5 times high, and the bench left the sign-off run (``signoff/pending``,
+``outputtanksizer:miss:study_tank_reads_high``). The core's ``tran`` bench, which reaches steady state, judges the row
+input_compression (the amplifier guide, "Compression on the schematic").
+
 Results
 -------
 
@@ -813,6 +825,13 @@ The trim residual at band 4 was at most 0.0017 % before and is at most 0.0025 % 
 the same first three gains after the change (14.7363, 14.0881 and 13.2062 dB) as the run before it, which went on to
 all eight amplitudes.
 
+The tank, kick and offset benches on the extracted units (about 2300 core-seconds of the runs above) left the
+sign-off run on 2026-12-24, when the core's ``tran`` bench moved to steady state and took about 3000 core-seconds in
+place of 780, which left no room for them within the 45 minutes of CI on two cores. The tank's compression figures
+read high, and the core's bench gives the compression, the current and f_BP of the real core. The figures above are
+the last that signoff made of the kick and offset rows (``signoff/pending``, ``outputtanksizer:miss:study_tank_reads_high``);
+``outputtanksizer study`` runs all three benches on the schematic unit.
+
 The unit's large-signal conductance
 ----------------------------------
 
@@ -976,6 +995,12 @@ kappa.
 Against the core
 ~~~~~~~~~~~~~~~~
 
+The calibration below was made against the core's ``tran`` bench before its steady-state repair: its reference was
+the 10 mV step, each step was measured 20 ns after it started, and the pins were coupled through 1 uF. That bench
+read band 7 at 28.1, 31.3 and 22.2 mV at tt, ss_hot and ff_cold where the repaired bench gives 20.5, 25.9 and 14.4 mV,
+and band 1 at 54.0, 53.2 and 49.4 mV against 47.0, 46.2 and 41.2 mV. The calibration stands until the next repair
+makes it again on the repaired bench (``signoff/pending``, ``outputtanksizer:miss:compression_model_short_bench``).
+
 ``outputtanksizer compression`` runs the core's ``tran`` bench in band 7 at tt, ss_hot and ff_cold, builds the tank
 of each corner with ``core_tank`` and calibrates the model there. ``core_tank`` takes C_A and C_B from the record, R_L
 from the design, R_IN from the same tran run, and the rest of the core's conductance at A (the common-gate stage's
@@ -1045,6 +1070,13 @@ unit current. The common-mode loop ratio (``cm_ratio``) comes from the same capa
 lines at their design bias and not trimmed. Where a lever changes the margin, and for the baseline and ``lines``, the
 study's kick bench runs in band 7 at ss_hot and ff_cold on a study tank of the same total capacitance. A kick decays
 when the last of four windows holds less than half the first window's peak.
+
+Every lever figure of this section was measured on the core's ``tran`` bench before its steady-state repair (10 mV
+reference, 20 ns after each step started, 1 uF input coupling), which read the baseline's band 7 about 7 mV high at
+every corner. Runs of 1.2 us recorded in the plan ("Architecture of outputtanksizer", "Linearity against current")
+put the best lever of that bench, the cross-coupled devices on their own lines at 0.44 V with a margin of 1.0, below
+half its figure in band 7 in steady state. The shares below are therefore not known on the repaired bench, and the
+next repair measures the levers again.
 
 Because the 1 dB point scales as the tank conductance to the power 1.5 at one corner, levers are compared by the
 compression moved to 12 dB of gain, P1dB_12 = P1dB 10^(1.5 (G - 12) / 20), with G the band-7 gain in dB. The share of

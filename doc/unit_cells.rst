@@ -176,11 +176,13 @@ section "The sizing").
 The study's benches on the extracted units
 ------------------------------------------
 
-signoff runs the study's tank, kick and offset benches on seven extracted units of the sized design. The tank is the
+signoff ran the study's tank, kick and offset benches on seven extracted units of the sized design. The tank is the
 design's own (C_A and C_B beside the units and R_L of ``design/bpamp.json``), driven by an ideal current of
 v_in / 95 ohm in place of the common-gate stage, with bench-only common-mode integrators and the band-4 trim of the
 reference current. The figures below come from ``signoff sim signoff/bpamp.toml study_tank_b7`` (and ``_b1``) on
-2026-12-23.
+2026-12-23. The three benches left the sign-off run on 2026-12-24 to make room in CI for the core's steady-state
+``tran`` bench, and the tank's 1 dB point, taken against a 10 mV reference 30 ns after each step started, reads high
+("Large-signal study of the unit", "The benches").
 
 .. list-table:: After the band-4 trim, extracted units
    :header-rows: 1

@@ -94,7 +94,7 @@ def cmd_parasitics(args):
         path = parasitics.WORK / "sizes.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(rows, indent=1) + "\n")
-        print(f"wrote {path.relative_to(netlist.ROOT)}")
+        print(f"wrote {path}")
         return
     if args.step == "split":
         parasitics.extract(["unit_ab"])
@@ -108,7 +108,7 @@ def cmd_parasitics(args):
         path = parasitics.WORK / "split.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1) + "\n")
-        print(f"wrote {path.relative_to(netlist.ROOT)}")
+        print(f"wrote {path}")
         return
     results = parasitics.held_out(corners=tuple(args.corner or parasitics.CORNERS))
     missed = report_held_out(results)
@@ -181,6 +181,30 @@ def cmd_core(args):
     print(f"PASS  every figure within {args.limit:g} % of ngspice")
 
 
+def cmd_steady(args):
+    design = sizing.load()
+    output = Path(args.output or core.STEADY_CASES / f"tran_steady_{args.corner}_b{args.band}.json")
+    print(f"tran bench at {args.corner}, band {args.band}, against long runs of {args.duration * 1e6:g} us")
+    record, log = core.steady(design, args.corner, args.band, BUILD / "steady" / f"{args.corner}_b{args.band}",
+                              workers=args.workers, duration=args.duration)
+    differences = core.steady_differences(record)
+    print(f"bench: 1 dB at {record['bench']['p1db_mv']:.3f} mV, output phase {record['bench']['p1db_phase_deg']:.2f} "
+          f"deg, {record['bench']['steps']} judged steps")
+    print(f"long runs: 1 dB at {record['long']['p1db_mv']:.3f} mV, output phase "
+          f"{record['long']['p1db_phase_deg']:.2f} deg")
+    for step in record["long"]["steps"]:
+        print(f"  {step['vin_mv']:8.3f} mV  {step['gain_db']:8.4f} dB  {step['phase_deg']:7.2f} deg  last windows "
+              f"{step['drift_db']:+.4f} dB, {step['drift_mv']:.3f} mV apart")
+    print(f"step at the point against the long run: gain {differences['gain_db']:+.4f} dB, slow nodes "
+          f"{differences['early_mv']:+.3f} mV ({differences['early_node']}) at the first window and "
+          f"{differences['late_mv']:+.3f} mV ({differences['late_node']}) at the last")
+    output.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    print(f"wrote {output}")
+    log_path = output.with_name(f"tran_{args.corner}_b{args.band}.log")
+    log_path.write_text(log)
+    print(f"wrote {log_path}, the bench's log")
+
+
 def cmd_compression(args):
     design = sizing.load()
     records = compression.load_records(Path(args.records))
@@ -236,6 +260,22 @@ def cmd_tables(args):
 
 
 def cmd_study(args):
+    if args.tank_check:
+        result = study.tank_check(benches.class_ab(core.built_unit()), workers=args.workers)
+        print(f"study tank at {result['corner']}, band {result['band']}, on the schematic of the design's unit")
+        print(f"bench, 30 ns of settling and a 10 mV reference: 1 dB at {result['bench_mv']:.2f} mV")
+        print(f"long runs of {result['settle_s'] * 1e6:g} us and a {result['long_steps'][0][0]:g} mV reference: "
+              f"1 dB at {result['long_mv']:.2f} mV")
+        for drive, gain in result["long_steps"]:
+            print(f"  {drive:8.3f} mV  {gain:8.4f} dB")
+        settling = result["settling"]
+        print(f"at {settling['drive_mv']:.3f} mV the gain after three quarters of the settling was "
+              f"{settling['shorter_gain_db'] - settling['gain_db']:+.4f} dB off the long run's")
+        result["generator"] = "outputtanksizer study --tank-check (the design's unit in the study's tank, schematic)"
+        path = Path(args.output or core.STEADY_CASES / f"study_tank_check_{result['corner']}_b{result['band']}.json")
+        path.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+        print(f"wrote {path}")
+        return
     if args.choose and not args.candidate:
         results = json.loads((study.WORK / "results.json").read_text())
     else:
@@ -315,6 +355,14 @@ def main(argv=None):
     calibrate.add_argument("--band", type=int, default=7, choices=model.BANDS)
     calibrate.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     calibrate.set_defaults(run=cmd_compression)
+    steady = commands.add_parser("steady", help="the core's tran bench at one corner and band against long runs "
+                                                 "from t = 0, written as a test record")
+    steady.add_argument("--corner", default="tt", choices=sizing.CORNERS)
+    steady.add_argument("--band", type=int, default=7, choices=model.BANDS)
+    steady.add_argument("--duration", type=float, default=core.STEADY_DURATION, help="length of a long run, s")
+    steady.add_argument("--output", help="the record (default tests/cases/tran_steady_CORNER_bBAND.json)")
+    steady.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
+    steady.set_defaults(run=cmd_steady)
     commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=cmd_netlist)
     for name, text in (("layout", "draw the GDS of every cell"), ("build", "netlists and layouts of every cell")):
         command = commands.add_parser(name, help=text)
@@ -339,6 +387,9 @@ def main(argv=None):
     large.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     large.add_argument("--samples", type=int, default=study.SAMPLES, help="mismatch samples of the node-B offset")
     large.add_argument("--choose", metavar="NAME", help="record NAME as the chosen unit in design/study.json")
+    large.add_argument("--tank-check", action="store_true",
+                       help="the design's unit in the tank bench at tt, band 7, against long runs from t = 0")
+    large.add_argument("--output", help="the tank check's record (default tests/cases/study_tank_check_tt_b7.json)")
     large.set_defaults(run=cmd_study)
     unitdf = commands.add_parser("unitdf", help="large-signal conductance of the unit driven as in the band-1 or band-7 "
                                                "gyrator, at tt, ss_hot and ff_cold")

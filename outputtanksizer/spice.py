@@ -59,8 +59,9 @@ def parse_log(text, expected=()):
     return figures
 
 
-def run(deck, folder, expected=(), name="run"):
-    """Run one deck in its own folder and return its printed figures."""
+def run(deck, folder, expected=(), name="run", timeout=None):
+    """Run one deck in its own folder and return its printed figures; a run past timeout seconds fails."""
+    timeout = timeout or RUN_TIMEOUT_S
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice_path()
@@ -73,10 +74,10 @@ def run(deck, folder, expected=(), name="run"):
     # the kit's start-up file names its models through PDK, which spicelib passes on unchanged
     os.environ["PDK"] = kit.KIT
     try:
-        code = KitNgspice.run(netlist.name, timeout=RUN_TIMEOUT_S, cwd=folder,
+        code = KitNgspice.run(netlist.name, timeout=timeout, cwd=folder,
                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{netlist} did not finish in {RUN_TIMEOUT_S} s") from None
+        raise SimulationError(f"{netlist} did not finish in {timeout} s") from None
     if not log.is_file():
         raise SimulationError(f"ngspice wrote no log for {netlist}")
     text = log.read_text(errors="replace")
@@ -91,7 +92,7 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def run_many(jobs, root, workers=None, keep_errors=False):
+def run_many(jobs, root, workers=None, keep_errors=False, timeout=None):
     """Run (name, deck, expected) jobs, one folder and one thread each.
 
     With keep_errors a failed run gives {"error": message} in place of its figures and the others go on.
@@ -102,7 +103,7 @@ def run_many(jobs, root, workers=None, keep_errors=False):
     def one(job):
         name, deck, expected = job
         try:
-            return name, run(deck, root / name, expected, name)
+            return name, run(deck, root / name, expected, name, timeout)
         except SimulationError as error:
             if not keep_errors:
                 raise

@@ -444,10 +444,12 @@ def unit_netlist(cand):
     return netlist.render("study/unit_ab.spice.j2", sizes=cand["sizes"])
 
 
-def bench_deck(bench, cand, band=TRIM_BAND, detail=False, trim=True, amplitudes=TANK_AMPLITUDES):
-    """A study bench without models: signoff or the study adds them."""
+def bench_deck(bench, cand, band=TRIM_BAND, detail=False, trim=True, amplitudes=TANK_AMPLITUDES, settle=None):
+    """A study bench without models: signoff or the study adds them. settle replaces the tank's 30 ns."""
     values = dict(cand=cand, band=band, trim=trim, trim_band=TRIM_BAND, detail=detail, amplitudes=amplitudes,
                   stop_db=COMPRESSION_DB, linearity_amplitudes=LINEARITY_AMPLITUDES, units=unit_instances(cand))
+    if settle is not None:
+        values["settle"] = settle
     return netlist.render(f"study/{bench}.sp.j2", **values)
 
 
@@ -461,7 +463,7 @@ def unit_instances(cand):
     return lines
 
 
-def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, trim=True, amplitudes=TANK_AMPLITUDES):
+def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, trim=True, amplitudes=TANK_AMPLITUDES, settle=None):
     """A runnable study deck: models of one corner, the unit and the bench."""
     header = kit.header(corner, seed=seed)
     if bench == "linearity":
@@ -474,8 +476,43 @@ def study_deck(bench, cand, corner, band=TRIM_BAND, seed=None, trim=True, amplit
         cells = unit_netlist(cand)
     title = f"{bench} of {cand['name']} at {corner.name}, band {band}"
     return netlist.simulation_deck(title, corner, cells, bench_deck(bench, cand, band, detail=True, trim=trim,
-                                                                       amplitudes=amplitudes),
+                                                                       amplitudes=amplitudes, settle=settle),
                                    header=header)
+
+
+TANK_CHECK_TIMEOUT_S = 7200
+
+
+def tank_check(cand, corner_name="tt", band=7, work=WORK / "tank_check", workers=None, settle=4e-6,
+               fractions=(0.62, 0.7, 0.78, 0.86), reference_mv=2.0):
+    """The tank bench's 1 dB point against long runs of the same tank from t = 0.
+
+    The bench settles 30 ns and takes its 10 mV step as the reference. Each long run settles for settle, at the
+    reference and at the bench's point times each fraction, and the point is interpolated between them.
+    """
+    corner = kit.corner(corner_name)
+    deck = study_deck("tank", cand, corner, band)
+    bench = spice.run(deck, Path(work) / "bench", ("gain_db_1", "gain_db_2"), "bench")
+    amplitudes, gains, _ = tank_steps(bench)
+    point = compression_point(amplitudes, gains)
+    if point is None:
+        raise StudyError("the tank bench does not compress by 1 dB")
+    drives = [reference_mv] + [round(point * fraction, 3) for fraction in fractions]
+    jobs = [(f"long_{drive:.3f}mv", study_deck("tank", cand, corner, band, amplitudes=(drive,), settle=settle),
+             ("gain_db_1", "phase_deg_1")) for drive in drives]
+    # one drive again with three quarters of the settling, to show how far the long runs still move
+    middle = drives[len(drives) // 2]
+    jobs.append((f"shorter_{middle:.3f}mv", study_deck("tank", cand, corner, band, amplitudes=(middle,),
+                                                        settle=0.75 * settle), ("gain_db_1",)))
+    # a long run of 4 us takes about 15 minutes of one core
+    longs = spice.run_many(jobs, Path(work), workers, timeout=TANK_CHECK_TIMEOUT_S)
+    long_gains = [longs[name]["gain_db_1"] for name, _, _ in jobs[:-1]]
+    return {"corner": corner_name, "band": band, "settle_s": settle, "bench_mv": point,
+            "bench_steps": [[amplitude, gain] for amplitude, gain in zip(amplitudes, gains)],
+            "long_steps": [[drive, gain] for drive, gain in zip(drives, long_gains)],
+            "long_mv": compression_point(drives, long_gains),
+            "settling": {"drive_mv": middle, "gain_db": longs[jobs[len(drives) // 2][0]]["gain_db_1"],
+                         "shorter_gain_db": longs[jobs[-1][0]]["gain_db_1"]}}
 
 
 def transconductor_netlist(cand):

@@ -1,5 +1,7 @@
 # Large-signal study: measurement code and one-point checks of its benches
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -400,3 +402,57 @@ def test_weakest_stage_in_both_orders():
 def test_mim_side_inverts_the_capacitance():
     for capacitance in (0.5e-12, 5.4e-12):
         assert units.mim_capacitance(study.mim_side(capacitance)) == pytest.approx(capacitance, rel=1e-9, abs=0)
+
+
+# the tank bench against long runs
+
+def fake_tank(bench_gains, long_gain):
+    """Stand-ins for ngspice: the bench's steps and a long run's gain at each drive."""
+    def run(deck, folder, expected=(), name="run"):
+        figures = {}
+        for index, gain in enumerate(bench_gains, 1):
+            figures[f"gain_db_{index}"], figures[f"phase_deg_{index}"] = gain, 0.0
+        return figures
+
+    def run_many(jobs, root, workers=None, keep_errors=False, timeout=None):
+        results = {}
+        for name, deck, expected in jobs:
+            drive = float(name.split("_")[1][:-2])
+            shorter = name.startswith("shorter")
+            results[name] = {"gain_db_1": long_gain(drive) + (0.01 if shorter else 0.0), "phase_deg_1": 0.0}
+        return results
+    return run, run_many
+
+
+def test_tank_check_interpolates_the_long_runs(monkeypatch, tmp_path):
+    # the bench falls 1 dB between 25 and 40 mV; the long runs fall as 1 dB at 25 mV on a quadratic
+    run, run_many = fake_tank([15.0, 14.5, 13.8], lambda drive: 15.0 - (drive / 25.0) ** 2)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "run_many", run_many)
+    cand = study.candidate("ab_050_share")
+    result = study.tank_check(cand, work=tmp_path)
+    bench = study.compression_point([10, 25, 40], [15.0, 14.5, 13.8])
+    assert result["bench_mv"] == pytest.approx(bench, rel=1e-12)
+    drives = [2.0] + [round(bench * fraction, 3) for fraction in (0.62, 0.7, 0.78, 0.86)]
+    assert [step[0] for step in result["long_steps"]] == drives
+    # the point lies between two drives, interpolated in the log of the drive
+    assert 0.7 * bench < result["long_mv"] < 0.78 * bench
+    assert result["long_mv"] == pytest.approx(25.0, rel=0.02)
+    assert result["settling"]["shorter_gain_db"] - result["settling"]["gain_db"] == pytest.approx(0.01)
+
+
+def test_tank_check_of_a_bench_that_does_not_compress_fails(monkeypatch, tmp_path):
+    run, run_many = fake_tank([15.0] * 8, lambda drive: 15.0)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "run_many", run_many)
+    with pytest.raises(study.StudyError, match="does not compress"):
+        study.tank_check(study.candidate("ab_050_share"), work=tmp_path)
+
+
+@pytest.mark.miss("study_tank_reads_high")
+def test_tank_bench_against_its_long_runs_at_tt_band_7():
+    # the tank bench takes its 10 mV step as the reference and measures 30 ns after each step started
+    record = json.loads((Path(__file__).resolve().parent / "cases" / "study_tank_check_tt_b7.json").read_text())
+    print(f"tank bench {record['bench_mv']:.2f} mV, long runs of {record['settle_s'] * 1e6:g} us "
+          f"{record['long_mv']:.2f} mV")
+    assert record["bench_mv"] == pytest.approx(record["long_mv"], abs=0.5)

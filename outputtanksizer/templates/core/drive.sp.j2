@@ -23,8 +23,24 @@ Vvcg vcg 0 {{ b.vcg }}
 Vvcm vcm 0 {{ b.vcm }}
 
 * differential drive through the common-gate stage, AC-coupled so that the pins keep their own DC level
-Vinp sp 0 dc 0 ac 0.5{{ " sin(0 0 1e6)" if sine else "" }}
-Vinn sn 0 dc 0 ac -0.5{{ " sin(0 0 1e6)" if sine else "" }}
+{% if source is defined %}
+Vinp sr 0 dc 0 ac 0.5
+Vinn snr 0 dc 0 ac -0.5
+* the tran sine rises over its first periods, so that its start kicks no slow node
+* (frequency in GHz and rise time in ns, so that no node sits at a giga-volt)
+Vdrive drive 0 dc 0
+Vfreq freq 0 dc 1
+Vramp ramp 0 dc 1
+Bdrivep sp sr v = v(drive) * sin(2e9 * pi * v(freq) * time) * (time < 1e-9 * v(ramp) ? 0.5 - 0.5 * cos(1e9 * pi * time / v(ramp)) : 1)
+Bdriven sn snr v = -v(drive) * sin(2e9 * pi * v(freq) * time) * (time < 1e-9 * v(ramp) ? 0.5 - 0.5 * cos(1e9 * pi * time / v(ramp)) : 1)
+Rsp sp cp {{ source.ohm }}
+Rsn sn cn {{ source.ohm }}
+Cinp cp inp {{ source.coupling }}
+Cinn cn inn {{ source.coupling }}
+{% else %}
+Vinp sp 0 dc 0 ac 0.5
+Vinn sn 0 dc 0 ac -0.5
 Cinp sp inp 1u
 Cinn sn inn 1u
+{% endif %}
 Xdut inp inn outp outn en1 en2 en4 pd ibu{{ " iqn iqp" if q else "" }} ibc vcg vcm vdd vss bpamp

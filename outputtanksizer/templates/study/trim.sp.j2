@@ -21,7 +21,12 @@ let step = 0
 while step < 8
   alter @{{ trim_source }}[dc] = $&current
   ac lin 121 {{ 0.45 * f_trim }} {{ 1.8 * f_trim }}
+{% if trim_reference is defined %}
+  * against the pins, so that the drive's own coupling does not move the trim
+  let phase = cph((v({{ trim_nodes[0] }}) - v({{ trim_nodes[1] }})) / (v({{ trim_reference[0] }}) - v({{ trim_reference[1] }})))
+{% else %}
   let phase = cph(v({{ trim_nodes[0] }}) - v({{ trim_nodes[1] }}))
+{% endif %}
   meas ac ftrim when phase=0 fall=1
   let error = ln(ftrim / {{ f_trim }})
   let step = step + 1

@@ -50,7 +50,8 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer tables` | sweeps the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every section of cornerMOSlv at -40, 27 and 85 C into `build/gmid/`; `--plot` writes the design charts, `--accuracy N` compares the lookup with ngspice at N points |
 | `outputtanksizer size [TARGETS]` | sizes the amplifier core for a target table (default `targets/bpamp.toml`) with the choices of `design/sizing.toml`, and writes `design/bpamp.json` with every size and the model's figures per band, corner and view |
 | `outputtanksizer parasitics fit` | extracts the unit drawn at the sizes of `design/unit_fit.toml` (`signoff extract`) and fits its parasitic model into `design/unit_parasitics.json`, which the sizing reads; `parasitics check` judges the fit on the size left out at tt, ss_hot and ff_cold, `parasitics sizes` prints every drawn size's schematic, extracted and fitted figures and `parasitics split` rebuilds the design's extracted unit step by step |
-| `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's; `--bench tran` trims the unit current at band 4 and prints the gain, 1 dB compression and current of each band (`--band N` for some) |
+| `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's; `--bench tran` trims the unit current at band 4 and prints the gain, the steady-state 1 dB compression, the output's phase there and the current of each band (`--band N` for some) |
+| `outputtanksizer steady` | runs the `tran` bench at one corner and band (`--corner`, `--band`, default tt and 7) and long runs of the same deck from t = 0 around its 1 dB point, and writes the record `tests/cases/tran_steady_CORNER_bBAND.json` with the bench's log that the tests compare |
 | `outputtanksizer unitdf` | runs the `unit_df` bench, the unit's large-signal conductance with both node pairs driven as in the gyrator (`--band 1` or 7), at tt, ss_hot and ff_cold into `build/unitdf/` |
 | `outputtanksizer compression` | runs the core's `tran` in band 7 (`--band 1`) at three corners and prints the compression model from the `unit_df` records before and after its calibration there |
 | `outputtanksizer netlist` | renders the netlists of the core `bpamp`, its unit (`unit_ab`, `gm_ab`, `load_ab`), their benches and the study benches from `design/bpamp.json` |
@@ -58,7 +59,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer build` | both of the above |
 | `outputtanksizer check GDS...` | finds in each GDS the contacted p+ guard ring of every drawn cell, an n+ ring around every n-well with PMOS devices, a dummy at both ends of every row of fingers and a label for every port of `build/netlist/CELL.spice`; `--netlists FOLDER` names another folder of netlists |
 | `outputtanksizer bench NAME` | runs one bench (`gm_ab`, `gm_ab_offset` or `unit_tank`) on the schematic at every corner of the specification |
-| `outputtanksizer study` | runs the large-signal study of the unit candidates of `design/study.toml` at tt, ss_hot and ff_cold into `build/study/`; `--choose NAME` records the chosen unit in `design/study.json` |
+| `outputtanksizer study` | runs the large-signal study of the unit candidates of `design/study.toml` at tt, ss_hot and ff_cold into `build/study/`; `--choose NAME` records the chosen unit in `design/study.json`; `--tank-check` runs the design's unit in the study's tank bench at tt in band 7 and long runs of the same tank, prints both 1 dB points and writes the record `tests/cases/study_tank_check_tt_b7.json` |
 | `outputtanksizer levers` | builds the band-7 compression levers of `design/levers.toml` as variants of the sized design and runs the core's `tran` bench on each at tt, ss_hot and ff_cold in bands 1 and 7, with the unit's loop ratio and, where the margin changes, the study kick, into `build/levers/`; `--unitdf` runs the `unit_df` bench on each lever's unit instead |
 | `outputtanksizer post tank` | adds the 1 dB compression point to a study tank run under `signoff` (its `post` step); `post tran` does the same for the core's `tran` bench |
 | `outputtanksizer steptime` | times transient steps on the extracted unit (`signoff extract signoff/bpamp.toml unit_ab` first) |
