@@ -826,8 +826,8 @@ the same first three gains after the change (14.7363, 14.0881 and 13.2062 dB) as
 all eight amplitudes.
 
 The tank, kick and offset benches on the extracted units (about 2300 core-seconds of the runs above) left the
-sign-off run on 2026-12-24, when the core's ``tran`` bench moved to steady state and took about 3000 core-seconds in
-place of 780, which left no room for them within the 45 minutes of CI on two cores. The tank's compression figures
+sign-off run on 2026-12-24, when the core's ``tran`` bench moved to steady state and took about 2250 core-seconds in
+place of 780 (its 21 runs in the CI run of 2026-12-24 on 524976f), which left no room for them within the 45 minutes of CI on two cores. The tank's compression figures
 read high, and the core's bench gives the compression, the current and f_BP of the real core. The figures above are
 the last that signoff made of the kick and offset rows (``signoff/pending``, ``outputtanksizer:miss:study_tank_reads_high``);
 ``outputtanksizer study`` runs all three benches on the schematic unit.

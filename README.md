@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## CI
 
-`bash .ci/run` installs, builds and tests (`make test`), prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 2347 s held to 2 cores (`taskset -c 0,1`) on commit c316e15 on 2026-12-23. Installing, building and testing took 455 s of it and the spec group of `bpamp` 1849 s, most of it in the large-signal study's stretch rows on the extracted units (doc/large_signal_study.rst, section "Bench cost in CI").
+`bash .ci/run` installs, builds and tests (`make test`), prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 1690 s held to 2 cores (`taskset -c 0,1`) on commit 524976f on 2026-12-24. Installing, building and testing took 379 s of it and the spec group of `bpamp` 1279 s, most of it in the core's steady-state `tran` bench (about 2250 core-seconds over its 21 runs, doc/amplifier.rst, "Compression on the schematic").
 
 ## Commands
 
