@@ -28,7 +28,7 @@ First review
        both 10 % low, by the hand calculation. The ``ac`` bench looks for f_BP only between 0.45 and 1.8 times
        n x 125 MHz. The model carries the coupling network through the unit's measured admittances and reports its
        share at A: 0.17 mS in band 1 and 0.51 mS in band 7 at tt (doc/amplifier.rst).
-     - ``tests/test_units.py`` (the bias resistor simulated at 120 kohm within 2 %), ``tests/test_model.py`` (the
+     - ``tests/test_passives.py`` (the bias resistor simulated at 120 kohm within 2 %), ``tests/test_model.py`` (the
        coupling term against an .ac run at one point within 3 %, and by hand at resonance), the item
        predicted_bandwidth/schematic (within 0.7 % at tt in the ``signoff run`` of 2026-12-23); the rows
        predicted_bandwidth, gain, bandwidth and fbp_error are pending under ``bpamp:spec:*`` until the core is laid

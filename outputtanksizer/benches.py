@@ -2,11 +2,15 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import gmid, netlist, study
+from . import gmid, netlist, unit_cell
 
 HAND_PROCESS = "tt"
 HAND_TEMP = 27.0
 F_MEASURE = "1e6"
+
+
+class BenchError(Exception):
+    pass
 
 
 @dataclass(frozen=True)
@@ -27,8 +31,8 @@ BENCHES = {
 
 def class_ab(cand):
     if cand.get("kind") != "ab":
-        raise study.StudyError(f"the unit benches need a class-AB unit, and {cand.get('name')} is of kind "
-                               f"{cand.get('kind')!r}")
+        raise BenchError(f"the unit benches need a class-AB unit, and {cand.get('name')} is of kind "
+                         f"{cand.get('kind')!r}")
     return cand
 
 
@@ -36,7 +40,7 @@ def hand_gm(cand, process=HAND_PROCESS, temp=HAND_TEMP):
     """gm_n + gm_p of the drawn gm_ab at its design bias, per-metre values of the gm/ID tables times the widths."""
     class_ab(cand)
     sizes, bias, v_node = cand["sizes"]["gm"], cand["bias"], cand["tank"]["v_node"]
-    vsg_p, vsd_p = study.NOMINAL_VDD - bias["vbp"], study.NOMINAL_VDD - v_node
+    vsg_p, vsd_p = unit_cell.NOMINAL_VDD - bias["vbp"], unit_cell.NOMINAL_VDD - v_node
     nmos = gmid.density("sg13_lv_nmos", process, temp, sizes["n"]["l"], v_node, vgs=bias["vbn"])
     pmos = gmid.density("sg13_lv_pmos", process, temp, sizes["p"]["l"], vsd_p, vgs=vsg_p)
     gm_n, gm_p = nmos["gm"] * sizes["n"]["w"], pmos["gm"] * sizes["p"]["w"]
@@ -48,12 +52,12 @@ def hand_gm(cand, process=HAND_PROCESS, temp=HAND_TEMP):
 def tank_values(cand, inputs=None):
     """Band-1 tank of one unit: C_A and C_B a side and the unit's own capacitance that the bench leaves room for."""
     class_ab(cand)
-    c_a = cand.get("c_a") or (inputs or study.read_inputs())["tank"]["c_a"]
+    c_a = cand.get("c_a") or (inputs or unit_cell.read_inputs())["tank"]["c_a"]
     c_b = c_a * cand["ratio"]
     unit_a, unit_b = cand["tank"]["unit_cap"]
     if unit_a >= c_a or unit_b >= c_b:
-        raise study.StudyError(f"one unit brings {unit_a * 1e15:.1f} and {unit_b * 1e15:.1f} fF, "
-                               f"no less than C_A = {c_a * 1e12:.2f} pF or C_B = {c_b * 1e12:.2f} pF")
+        raise BenchError(f"one unit brings {unit_a * 1e15:.1f} and {unit_b * 1e15:.1f} fF, "
+                         f"no less than C_A = {c_a * 1e12:.2f} pF or C_B = {c_b * 1e12:.2f} pF")
     return {"c_a": c_a, "c_b": c_b, "unit_a": unit_a, "unit_b": unit_b}
 
 
@@ -74,8 +78,8 @@ def deck(name, unit=None):
 def circuit(name, unit):
     """The schematic of a bench's cell with every subcircuit that it instantiates."""
     if BENCHES[name].cell == "gm_ab":
-        return study.transconductor_netlist(unit)
-    return study.unit_netlist(unit)
+        return unit_cell.transconductor_netlist(unit)
+    return unit_cell.unit_netlist(unit)
 
 
 def simulations(name, corners, unit=None):

@@ -6,8 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, compression, core, describing, gmid, kit, levers, model, netlist, parasitics, sizing, spice,
-               study, targets)
+from . import (benches, compression, core, describing, design_file, gmid, kit, levers, model, netlist, parasitics,
+               sizing, spice, study, targets, unit_cell, waveforms)
 from .layout import check
 from .layout.check import CheckError
 from .layout.draw import LayoutError
@@ -17,7 +17,7 @@ BUILD = netlist.BUILD
 
 def cmd_netlist(args):
     cand = benches.class_ab(core.built_unit())
-    paths = study.write_views(cand) + benches.write(cand) + core.write(sizing.load())
+    paths = study.write_views(cand) + benches.write(cand) + core.write(design_file.load())
     for path in paths:
         print(f"wrote {path.relative_to(netlist.ROOT)}")
 
@@ -55,9 +55,9 @@ def cmd_bench(args):
 
 def cmd_size(args):
     target_table = targets.read(Path(args.targets))
-    design = sizing.size(target_table, sizing.read_choices(Path(args.choices)))
+    design = sizing.size(target_table, unit_cell.read_choices(Path(args.choices)))
     print(report_design(design))
-    print(f"wrote {sizing.write(design, Path(args.output))}")
+    print(f"wrote {design_file.write(design, Path(args.output))}")
 
 
 def report_design(design):
@@ -140,22 +140,22 @@ def report_held_out(results):
 
 
 def cmd_core(args):
-    design = sizing.load()
-    bands = tuple(args.band or model.BANDS)
+    design = design_file.load()
+    bands = tuple(args.band or targets.BANDS)
     if args.bench == "tran":
         if args.limit is not None:
             raise sizing.SizingError("--limit compares the model's ac figures and does not apply to tran")
         results = core.run(design, args.corner or list(sizing.CORNERS), workers=args.workers, name="tran",
                            bands=bands)
         for corner in args.corner or sizing.CORNERS:
-            print(f"tran on the schematic of bpamp at {corner}, trimmed at band {study.TRIM_BAND}")
+            print(f"tran on the schematic of bpamp at {corner}, trimmed at band {targets.TRIM_BAND}")
             print(core.tran_table(results, corner, bands))
         failed = [key for key, figures in results.items() if "error" in figures]
         if failed:
             raise spice.SimulationError(f"{len(failed)} runs failed, the first {failed[0]}: "
                                         f"{results[failed[0]]['error']}")
         return
-    if bands != model.BANDS:
+    if bands != targets.BANDS:
         raise sizing.SizingError("--band applies to the tran bench only")
     results = core.run(design, args.corner or list(sizing.CORNERS), workers=args.workers, name=args.bench)
     for corner in args.corner or sizing.CORNERS:
@@ -182,7 +182,7 @@ def cmd_core(args):
 
 
 def cmd_steady(args):
-    design = sizing.load()
+    design = design_file.load()
     output = Path(args.output or core.STEADY_CASES / f"tran_steady_{args.corner}_b{args.band}.json")
     print(f"tran bench at {args.corner}, band {args.band}, against long runs of {args.duration * 1e6:g} us")
     record, log = core.steady(design, args.corner, args.band, BUILD / "steady" / f"{args.corner}_b{args.band}",
@@ -206,7 +206,7 @@ def cmd_steady(args):
 
 
 def cmd_compression(args):
-    design = sizing.load()
+    design = design_file.load()
     records = compression.load_records(Path(args.records))
     corners = args.corner or list(sizing.CORNERS)
     missing = [corner for corner in corners if corner not in records]
@@ -332,8 +332,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     sizer = commands.add_parser("size", help="size the amplifier core for a target table")
     sizer.add_argument("targets", nargs="?", default=str(targets.TARGETS))
-    sizer.add_argument("--choices", default=str(sizing.CHOICES))
-    sizer.add_argument("--output", default=str(sizing.DESIGN))
+    sizer.add_argument("--choices", default=str(unit_cell.CHOICES))
+    sizer.add_argument("--output", default=str(design_file.DESIGN))
     sizer.set_defaults(run=cmd_size)
     fit = commands.add_parser("parasitics", help="fit the unit's parasitic model, judge it on the sizes left out, or split the wiring of the design's unit")
     fit.add_argument("step", choices=("fit", "check", "sizes", "split"))
@@ -342,7 +342,7 @@ def main(argv=None):
     core_bench = commands.add_parser("core", help="run a core bench (ac, predict or tran) on the schematic")
     core_bench.add_argument("--bench", choices=core.BENCHES, default="ac")
     core_bench.add_argument("--corner", action="append", choices=sizing.CORNERS)
-    core_bench.add_argument("--band", action="append", type=int, choices=model.BANDS,
+    core_bench.add_argument("--band", action="append", type=int, choices=targets.BANDS,
                             help="a band of the tran bench (default: all)")
     core_bench.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     core_bench.add_argument("--limit", type=float, metavar="PCT",
@@ -352,13 +352,13 @@ def main(argv=None):
     calibrate.add_argument("--records", default=str(BUILD / "unitdf" / "results.json"),
                            help="the unit_df records of the unit (outputtanksizer unitdf)")
     calibrate.add_argument("--corner", action="append", choices=sizing.CORNERS)
-    calibrate.add_argument("--band", type=int, default=7, choices=model.BANDS)
+    calibrate.add_argument("--band", type=int, default=7, choices=targets.BANDS)
     calibrate.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     calibrate.set_defaults(run=cmd_compression)
     steady = commands.add_parser("steady", help="the core's tran bench at one corner and band against long runs "
                                                  "from t = 0, written as a test record")
     steady.add_argument("--corner", default="tt", choices=sizing.CORNERS)
-    steady.add_argument("--band", type=int, default=7, choices=model.BANDS)
+    steady.add_argument("--band", type=int, default=7, choices=targets.BANDS)
     steady.add_argument("--duration", type=float, default=core.STEADY_DURATION, help="length of a long run, s")
     steady.add_argument("--output", help="the record (default tests/cases/tran_steady_CORNER_bBAND.json)")
     steady.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
@@ -394,7 +394,7 @@ def main(argv=None):
     unitdf = commands.add_parser("unitdf", help="large-signal conductance of the unit driven as in the band-1 or band-7 "
                                                "gyrator, at tt, ss_hot and ff_cold")
     unitdf.add_argument("--corner", action="append", choices=describing.CORNERS)
-    unitdf.add_argument("--band", type=int, default=describing.BAND, choices=study.BANDS,
+    unitdf.add_argument("--band", type=int, default=describing.BAND, choices=describing.BANDS,
                         help="the band whose f_BP drives the unit (default: 7)")
     unitdf.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     unitdf.set_defaults(run=cmd_unitdf)
@@ -418,7 +418,8 @@ def main(argv=None):
         args.run(args)
     except (kit.KitError, spice.SimulationError, LayoutError, gmid.TableError, study.StudyError, CheckError,
             sizing.SizingError, targets.TargetError, model.ModelError, describing.DescribingError,
-            levers.LeverError, parasitics.ParasiticError) as error:
+            levers.LeverError, parasitics.ParasiticError, unit_cell.UnitError, design_file.DesignError,
+            waveforms.WaveformError, core.CoreError, benches.BenchError) as error:
         print(f"outputtanksizer: {error}", file=sys.stderr)
         return 1
     print(f"done in {time.monotonic() - start:.1f} s", file=sys.stderr)

@@ -3,7 +3,7 @@ import hashlib
 import math
 from pathlib import Path
 
-from . import kit, model, netlist, sizing, spice, study
+from . import design_file, kit, model, netlist, spice, targets, unit_cell, waveforms
 
 BENCHES = ("ac", "predict", "tran")
 FIGURES = ("idd_ma", "fbp_mhz", "gain_db", "bw_mhz", "rin_ohm", "fbp_err_pct")
@@ -45,6 +45,10 @@ TRAN_DRIFT_MV = 5.0
 TRAN_REFERENCE_DB = 0.02
 
 
+class CoreError(Exception):
+    pass
+
+
 def subcircuits(text):
     """Ports and element lines of every .subckt of a netlist, in lower case."""
     found, current = {}, None
@@ -54,17 +58,17 @@ def subcircuits(text):
             continue
         if words[0] == ".subckt":
             if current is not None or len(words) < 2:
-                raise sizing.SizingError(f"netlist line {number}: a .subckt inside another or without a name")
+                raise CoreError(f"netlist line {number}: a .subckt inside another or without a name")
             current = words[1]
             found[current] = {"ports": words[2:], "elements": []}
         elif words[0] == ".ends":
             if current is None:
-                raise sizing.SizingError(f"netlist line {number}: .ends without .subckt")
+                raise CoreError(f"netlist line {number}: .ends without .subckt")
             current = None
         elif current is not None:
             found[current]["elements"].append(words)
     if current is not None:
-        raise sizing.SizingError(f"the netlist ends inside .subckt {current}")
+        raise CoreError(f"the netlist ends inside .subckt {current}")
     return found
 
 
@@ -76,7 +80,7 @@ def coupled_gates(text, top="bpamp", instance="xdut"):
     """
     cells = subcircuits(text)
     if top not in cells:
-        raise sizing.SizingError(f"the netlist has no .subckt {top}")
+        raise CoreError(f"the netlist has no .subckt {top}")
     gates = []
 
     def walk(name, path, nets):
@@ -97,35 +101,35 @@ def coupled_gates(text, top="bpamp", instance="xdut"):
             if words[0].startswith("x") and child in cells:
                 ports = cells[child]["ports"]
                 if len(words) - 2 != len(ports):
-                    raise sizing.SizingError(f"{words[0]} in {name} connects {len(words) - 2} nodes to the "
-                                             f"{len(ports)} ports of {child}")
+                    raise CoreError(f"{words[0]} in {name} connects {len(words) - 2} nodes to the "
+                                    f"{len(ports)} ports of {child}")
                 walk(child, f"{path}.{words[0]}", {port: net(node) for port, node in zip(ports, words[1:-1])})
     walk(top, instance, {port: port for port in cells[top]["ports"]})
     if not gates:
-        raise sizing.SizingError(f"{top} has no coupled gate")
+        raise CoreError(f"{top} has no coupled gate")
     return gates
 
 
 def unit(design):
     """The unit of the design with the capacitance a side that its tank leaves room for."""
-    return sizing.design_unit(design, unit_cap=(design["unit"]["cap_a_ff"] * 1e-15,
+    return design_file.design_unit(design, unit_cap=(design["unit"]["cap_a_ff"] * 1e-15,
                                                 design["unit"]["cap_b_ff"] * 1e-15))
 
 
 def cells(design):
     """bpamp with every subcircuit that it instantiates."""
-    return netlist.render("core/bpamp.spice.j2", core=design["core"], unit_cells=study.unit_netlist(unit(design)))
+    return netlist.render("core/bpamp.spice.j2", core=design["core"], unit_cells=unit_cell.unit_netlist(unit(design)))
 
 
 def bench(design, name, f_bp1=125e6):
     if name not in BENCHES:
-        raise sizing.SizingError(f"unknown core bench {name!r}")
+        raise CoreError(f"unknown core bench {name!r}")
     if name == "tran":
         return tran_bench(design, f_bp1)
     prediction = design["prediction"][PREDICT_VIEW]["tt"] if name == "predict" else None
     return netlist.render("core/ac.sp.j2", name=name, design=design, f_bp1=f_bp1, sweep=model.SWEEP,
                           window=model.WINDOW, points=AC_POINTS, prediction=prediction, view=PREDICT_VIEW,
-                          bands=model.BANDS)
+                          bands=targets.BANDS)
 
 
 # vectors of the tran bench's control script that live across its analyses
@@ -133,7 +137,8 @@ TRAN_SCALARS = ("f_bp", "pins_ratio", "tau_gate", "tau_pin", "tau_gate_ns", "tau
                 "omega", "tstep", "tmax", "window_periods", "window_points", "gap_periods", "gap_points",
                 "short_start", "short_end", "relax_time", "judged_start", "judged_end", "steps", "amp", "amp_next",
                 "amp_first", "amp_low", "amp_high", "drop", "drop_first", "drop_low", "drop_high", "power", "share",
-                "ratio", "ramp_time", "ramp_ns", "drive_ghz", "hold_time", "long_end_ns", "gain_reference", "drift_mv", "drift_db", "first", "last") + tuple(
+                "ratio", "ramp_time", "ramp_ns", "drive_ghz", "hold_time", "long_end_ns", "gain_reference",
+                "drift_mv", "drift_db", "first", "last") + tuple(
     f"{run}_{figure}" for run in ("short", "early", "late") for figure in ("gain", "vin", "phase"))
 
 
@@ -148,8 +153,8 @@ def slow_nodes(design):
     gates = []
     for index, (gate, line, drive) in enumerate(coupled_gates(cells(design))):
         if drive not in ids:
-            raise sizing.SizingError(f"the coupled gate {gate} is driven from {drive}, which the tran bench does not "
-                                     f"start from a charge balance")
+            raise CoreError(f"the coupled gate {gate} is driven from {drive}, which the tran bench does not "
+                            f"start from a charge balance")
         gates.append({"id": f"g{index}", "net": gate, "line": line, "drive": drive, "drive_id": ids[drive]})
     return {"gates": gates, "pairs": pairs, "pins": pins, "held": held, "others": others,
             "slow": [{"id": gate["id"], "net": gate["net"]} for gate in gates] + others, "injected": others}
@@ -168,7 +173,7 @@ def tran_bench(design, f_bp1=125e6, fixed=(), report=False, long=None):
     saved.update(f"i(vf{node['id']})" for node in nodes["injected"])
     return netlist.render(
         "core/tran.sp.j2", name="tran", design=design, f_bp1=f_bp1, sweep=model.SWEEP, window=model.WINDOW,
-        points=AC_POINTS, trim=True, trim_band=study.TRIM_BAND, stop_db=study.COMPRESSION_DB,
+        points=AC_POINTS, trim=True, trim_band=targets.TRIM_BAND, stop_db=waveforms.COMPRESSION_DB,
         source={"ohm": TRAN_SOURCE_OHM, "coupling": TRAN_COUPLING_F}, reference_mv=TRAN_REFERENCE_MV,
         first_mv=TRAN_FIRST_MV, largest_mv=TRAN_LARGEST_MV, bracket=TRAN_SEARCH_BRACKET, max_steps=TRAN_MAX_STEPS,
         hold=TRAN_HOLD, release=TRAN_RELEASE, window_time=TRAN_WINDOW, min_periods=TRAN_MIN_PERIODS,
@@ -192,7 +197,7 @@ def write(design, cells_folder=netlist.BUILD / "netlist", benches=netlist.BUILD 
     return paths
 
 
-def simulations(design, corners, bands=model.BANDS, name="ac"):
+def simulations(design, corners, bands=targets.BANDS, name="ac"):
     """(key, runnable deck, figures) of a core bench on the schematic, a job per corner and band."""
     circuit, text = cells(design), bench(design, name)
     expected = {"predict": PREDICT_FIGURES, "tran": TRAN_FIGURES}.get(name, FIGURES)
@@ -205,7 +210,7 @@ def simulations(design, corners, bands=model.BANDS, name="ac"):
     return jobs
 
 
-def run(design, corners, work=netlist.BUILD / "core", workers=None, name="ac", bands=model.BANDS):
+def run(design, corners, work=netlist.BUILD / "core", workers=None, name="ac", bands=targets.BANDS):
     jobs = simulations(design, [kit.corner(corner) for corner in corners], bands=bands, name=name)
     results = spice.run_many(jobs, Path(work), workers, keep_errors=True)
     if name == "tran":
@@ -213,12 +218,12 @@ def run(design, corners, work=netlist.BUILD / "core", workers=None, name="ac", b
             if "error" not in figures:
                 try:
                     figures.update(compression(figures))
-                except sizing.SizingError as error:
+                except CoreError as error:
                     figures["error"] = str(error)
     return results
 
 
-def tran_table(results, corner, bands=model.BANDS):
+def tran_table(results, corner, bands=targets.BANDS):
     """Trimmed current, band, gain, 1 dB compression and the output's phase there, every band at one corner."""
     lines = [f"{'band':>4s} {'I_ref uA':>9s} {'I mA':>7s} {'f_BP MHz':>9s} {'gain dB':>8s} {'P1dB mV':>8s} "
              f"{'phase deg':>9s} {'steps':>5s}"]
@@ -244,13 +249,13 @@ def tran_steps(figures):
         index = len(steps) + 1
         missing = [name for name in STEP_FIGURES if f"{name}_{index}" not in figures]
         if missing:
-            raise sizing.SizingError(f"step {index} of the tran run has no {', '.join(missing)}")
+            raise CoreError(f"step {index} of the tran run has no {', '.join(missing)}")
         steps.append({name: figures[f"{name}_{index}"] for name in STEP_FIGURES})
     if len(steps) < 2:
-        raise sizing.SizingError(f"the tran run gives {len(steps)} judged steps, too few for a 1 dB point")
+        raise CoreError(f"the tran run gives {len(steps)} judged steps, too few for a 1 dB point")
     for index, step in enumerate(steps, 1):
         if step["vin_mv"] <= 0:
-            raise sizing.SizingError(f"step {index} of the tran run drove {step['vin_mv']} mV")
+            raise CoreError(f"step {index} of the tran run drove {step['vin_mv']} mV")
     return steps
 
 
@@ -264,7 +269,7 @@ def unsettled(steps, drift_db=TRAN_DRIFT_DB, drift_mv=TRAN_DRIFT_MV):
     return found
 
 
-def compression(figures, step_db=study.COMPRESSION_DB, bracket=TRAN_BRACKET, reference_db=TRAN_REFERENCE_DB,
+def compression(figures, step_db=waveforms.COMPRESSION_DB, bracket=TRAN_BRACKET, reference_db=TRAN_REFERENCE_DB,
                 largest_mv=TRAN_LARGEST_MV):
     """1 dB compression point of a tran run in mV rms at the pins, and the output's phase there.
 
@@ -275,33 +280,33 @@ def compression(figures, step_db=study.COMPRESSION_DB, bracket=TRAN_BRACKET, ref
     """
     steps = tran_steps(figures)
     if "gain_db" not in figures:
-        raise sizing.SizingError("the tran run has no .ac gain to check its reference step against")
+        raise CoreError("the tran run has no .ac gain to check its reference step against")
     reference = steps[0]
     error = reference["gain_db"] - figures["gain_db"]
     if abs(error) > reference_db:
-        raise sizing.SizingError(f"the reference step at {reference['vin_mv']:.2f} mV lies {error:+.4f} dB off the "
-                                 f".ac gain, more than {reference_db} dB")
+        raise CoreError(f"the reference step at {reference['vin_mv']:.2f} mV lies {error:+.4f} dB off the "
+                        f".ac gain, more than {reference_db} dB")
     moving = unsettled(steps)
     if moving:
-        raise sizing.SizingError("; ".join(moving))
+        raise CoreError("; ".join(moving))
     ordered = sorted(steps[1:], key=lambda step: step["vin_mv"])
     drops = [reference["gain_db"] - step["gain_db"] for step in ordered]
     result = {"reference_err_db": error, "tran_steps": float(len(steps))}
     above = [index for index, drop in enumerate(drops) if drop >= step_db]
     if not above:
         if ordered[-1]["vin_mv"] < largest_mv * 0.9:
-            raise sizing.SizingError(f"no step of the tran run up to {ordered[-1]['vin_mv']:.2f} mV is "
-                                     f"{step_db:g} dB down")
+            raise CoreError(f"no step of the tran run up to {ordered[-1]['vin_mv']:.2f} mV is "
+                            f"{step_db:g} dB down")
         return {**result, "p1db_mv": ordered[-1]["vin_mv"], "p1db_bound": 1.0,
                 "p1db_phase_deg": ordered[-1]["phase_deg"]}
     index = above[0]
     if index == 0:
-        raise sizing.SizingError(f"the smallest step of the tran run, {ordered[0]['vin_mv']:.2f} mV, is already "
-                                 f"{drops[0]:.3f} dB down, so no step brackets the point from below")
+        raise CoreError(f"the smallest step of the tran run, {ordered[0]['vin_mv']:.2f} mV, is already "
+                        f"{drops[0]:.3f} dB down, so no step brackets the point from below")
     low, high = ordered[index - 1], ordered[index]
     if high["vin_mv"] / low["vin_mv"] > bracket:
-        raise sizing.SizingError(f"the steps around the 1 dB point, {low['vin_mv']:.2f} and {high['vin_mv']:.2f} mV, "
-                                 f"lie more than {bracket} times apart")
+        raise CoreError(f"the steps around the 1 dB point, {low['vin_mv']:.2f} and {high['vin_mv']:.2f} mV, "
+                        f"lie more than {bracket} times apart")
     share = (step_db - drops[index - 1]) / (drops[index] - drops[index - 1])
     logs = math.log(low["vin_mv"]), math.log(high["vin_mv"])
     phase = low["phase_deg"] + share * (high["phase_deg"] - low["phase_deg"])
@@ -315,11 +320,11 @@ def post(folder):
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
-        raise sizing.SizingError(f"cannot read {log}: {error}") from None
+        raise CoreError(f"cannot read {log}: {error}") from None
     try:
         return compression(spice.parse_log(text, ("gain_db", "gain_db_1")))
-    except (sizing.SizingError, spice.SimulationError) as error:
-        raise sizing.SizingError(f"{log}: {error}") from None
+    except (CoreError, spice.SimulationError) as error:
+        raise CoreError(f"{log}: {error}") from None
 
 
 # second simulation of the tran bench: long runs from t = 0
@@ -382,13 +387,13 @@ def steady(design, corner_name, band, work, workers=None, duration=STEADY_DURATI
     key = f"tran_{corner_name}_b{band}"
     searched = run(design, [corner_name], work=work / "bench", workers=workers, name="tran", bands=(band,))
     if "error" in searched[key]:
-        raise sizing.SizingError(f"the tran bench at {corner_name}, band {band}: {searched[key]['error']}")
+        raise CoreError(f"the tran bench at {corner_name}, band {band}: {searched[key]['error']}")
     jobs = steady_jobs(design, corner_name, band, searched[key]["p1db_mv"], duration, spread)
     # a long run in band 7 takes about 20 minutes of one core
     results = spice.run_many(jobs, work, workers, keep_errors=True, timeout=STEADY_TIMEOUT_S)
     failed = {name: figures["error"] for name, figures in results.items() if "error" in figures}
     if failed:
-        raise sizing.SizingError("; ".join(f"{name}: {error}" for name, error in failed.items()))
+        raise CoreError("; ".join(f"{name}: {error}" for name, error in failed.items()))
     return steady_record(design, corner_name, band, work, [name for name, _, _ in jobs], duration)
 
 
@@ -402,7 +407,7 @@ def steady_record(design, corner_name, band, work, names, duration=STEADY_DURATI
         try:
             return spice.parse_log(path.read_text(), expected)
         except OSError as error:
-            raise sizing.SizingError(f"cannot read {path}: {error}") from None
+            raise CoreError(f"cannot read {path}: {error}") from None
     log = (work / "bench" / key / f"{key}.log").read_text()
     bench = figures("bench", key, ("gain_db", "gain_db_1"))
     bench_point = compression(bench)
@@ -440,7 +445,7 @@ def steady_differences(record):
     for when in ("early", "late"):
         bench_nodes = record["nodes"][f"bench_{when}"]
         if set(bench_nodes) != set(long_nodes) or not long_nodes:
-            raise sizing.SizingError("the record's bench and long run report other slow nodes")
+            raise CoreError("the record's bench and long run report other slow nodes")
         worst = max(long_nodes, key=lambda node: abs(bench_nodes[node] - long_nodes[node]))
         result[f"{when}_mv"] = bench_nodes[worst] - long_nodes[worst]
         result[f"{when}_node"] = worst
@@ -452,7 +457,7 @@ def errors(predicted, simulated):
     result = {}
     for key in ("fbp_mhz", "gain_db", "bw_mhz", "rin_ohm"):
         if key not in simulated or key not in predicted:
-            raise sizing.SizingError(f"no {key} to compare")
+            raise CoreError(f"no {key} to compare")
         if key == "gain_db":
             result[key] = (10 ** ((predicted[key] - simulated[key]) / 20) - 1) * 100
         else:
@@ -464,11 +469,11 @@ def disagreements(design, results, limit, view=PREDICT_VIEW):
     """Every figure of every run whose model error lies outside +-limit %, as text."""
     outside = []
     if not results:
-        raise sizing.SizingError("no runs to compare")
+        raise CoreError("no runs to compare")
     for key, figures in sorted(results.items()):
         name, corner, band = key.split("_", 1)[0], key.split("_", 1)[1].rsplit("_b", 1)[0], key.rsplit("_b", 1)[1]
         if "error" in figures:
-            raise sizing.SizingError(f"{key}: {figures['error']}")
+            raise CoreError(f"{key}: {figures['error']}")
         predicted = design["prediction"][view][corner][band]
         for figure, error in errors(predicted, figures).items():
             if abs(error) > limit:
@@ -484,7 +489,7 @@ def table(design, results, corner, view=PREDICT_VIEW):
                                          ("f_BP MHz (model/sim/err%)", "gain dB (model/sim/err%)",
                                           "bandwidth MHz (model/sim/err%)", "Re(Z_IN) ohm (model/sim/err%)"))
              + f" {'I mA (model/sim)':>17s}"]
-    for band in model.BANDS:
+    for band in targets.BANDS:
         figures = results.get(f"ac_{corner}_b{band}") or results.get(f"predict_{corner}_b{band}") or {}
         row = predicted[str(band)]
         if "error" in figures or not figures:
@@ -498,9 +503,9 @@ def table(design, results, corner, view=PREDICT_VIEW):
     return "\n".join(lines)
 
 
-def built_unit(path=sizing.DESIGN):
+def built_unit(path=design_file.DESIGN):
     """The unit that the build draws: the sized design's, in the design's own tank."""
-    design = sizing.load(path)
+    design = design_file.load(path)
     cand = unit(design)
     cand["c_a"] = design["unit"]["c_a"]
     return in_tank(design, cand)

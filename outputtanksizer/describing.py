@@ -5,10 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, kit, netlist, spice, study, units
+from . import benches, kit, netlist, passives, spice, targets, unit_cell, waveforms
 
 WORK = netlist.BUILD / "unitdf"
 BAND = 7
+BANDS = (1, 7)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # peak a side at A, V; B swings ratio times as far
 AMPLITUDES = (0.010, 0.025, 0.050, 0.075, 0.100, 0.130, 0.160, 0.200, 0.250)
@@ -31,44 +32,6 @@ class DescribingError(Exception):
 
 # measurement
 
-def fundamental(time, value, frequency, tolerance=1e-3):
-    """In-phase and quadrature parts of the fundamental, against sin and cos of 2 pi f t.
-
-    The samples must be uniform and span whole periods from the first to the last, both ends included.
-    """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise DescribingError("time and value must be vectors of one length")
-    if time.size < 16:
-        raise DescribingError(f"{time.size} samples are too few for a fundamental")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise DescribingError("the waveform holds a value that is not a number")
-    if not (math.isfinite(frequency) and frequency > 0):
-        raise DescribingError(f"the frequency must be positive, not {frequency!r}")
-    steps = np.diff(time)
-    step = (time[-1] - time[0]) / (time.size - 1)
-    if step <= 0 or np.max(np.abs(steps - step)) > tolerance * step:
-        raise DescribingError("the samples are not uniform in time")
-    periods = (time[-1] - time[0]) * frequency
-    if round(periods) < 1 or abs(periods - round(periods)) > tolerance:
-        raise DescribingError(f"the window holds {periods:.4f} periods, not a whole number")
-    if time.size - 1 < 8 * round(periods):
-        raise DescribingError(f"{time.size} samples are too few for {round(periods)} periods")
-
-    # trapezoidal weights, because both ends of the window are samples
-    weight = np.ones(time.size)
-    weight[[0, -1]] = 0.5
-    phase = 2 * np.pi * frequency * time
-    scale = 2 / (time.size - 1)
-    return scale * np.sum(weight * value * np.sin(phase)), scale * np.sum(weight * value * np.cos(phase))
-
-
-def against(in_phase, quadrature, shift_deg):
-    """Parts of a fundamental against sin(w t + shift) and cos(w t + shift) from its parts against sin and cos."""
-    shift = math.radians(shift_deg)
-    return (in_phase * math.cos(shift) + quadrature * math.sin(shift),
-            quadrature * math.cos(shift) - in_phase * math.sin(shift))
-
 
 # tank and drive
 
@@ -76,7 +39,7 @@ def tank_capacitance(cand):
     """C_A and C_B a side of the deck's tank: its capacitors and seven units."""
     tank = cand["tank"]
     unit_a, unit_b = tank["unit_cap"]
-    return (units.mim_capacitance(tank["c_a"]) + 7 * unit_a, units.mim_capacitance(tank["c_b"]) + 7 * unit_b)
+    return (passives.mim_capacitance(tank["c_a"]) + 7 * unit_a, passives.mim_capacitance(tank["c_b"]) + 7 * unit_b)
 
 
 def drive_ratio(cand):
@@ -92,10 +55,10 @@ def bench(cand, amplitudes=AMPLITUDES, band=BAND):
     benches.class_ab(cand)
     if CHANGE_AMPLITUDE not in amplitudes:
         raise DescribingError(f"the amplitudes must hold {CHANGE_AMPLITUDE * 1e3:g} mV for the change figures")
-    if band not in study.BANDS:
-        raise DescribingError(f"unit_df runs in band {' or '.join(map(str, study.BANDS))}, not {band!r}")
-    return netlist.render("study/unit_df.sp.j2", cand=cand, band=band, trim=True, trim_band=study.TRIM_BAND,
-                          units=study.unit_instances(cand), lines=LINES, duts=DUTS, prefixes=PREFIXES,
+    if band not in BANDS:
+        raise DescribingError(f"unit_df runs in band {' or '.join(map(str, BANDS))}, not {band!r}")
+    return netlist.render("study/unit_df.sp.j2", cand=cand, band=band, trim=True, trim_band=targets.TRIM_BAND,
+                          units=unit_cell.unit_instances(cand), lines=LINES, duts=DUTS, prefixes=PREFIXES,
                           ratio=round(drive_ratio(cand), 6), amplitudes=amplitudes,
                           change_amplitude=CHANGE_AMPLITUDE, segment=SEGMENT_PERIODS, settle_periods=SETTLE_PERIODS,
                           window_periods=WINDOW_PERIODS, points=POINTS, ac_points=AC_POINTS)
@@ -104,7 +67,7 @@ def bench(cand, amplitudes=AMPLITUDES, band=BAND):
 def deck(cand, corner, amplitudes=AMPLITUDES, band=BAND):
     """A runnable deck on the schematic: models of one corner, the unit and the bench."""
     title = f"unit_df of {cand['name']} at {corner.name}, band {band}"
-    return netlist.simulation_deck(title, corner, study.unit_netlist(cand), bench(cand, amplitudes, band))
+    return netlist.simulation_deck(title, corner, unit_cell.unit_netlist(cand), bench(cand, amplitudes, band))
 
 
 # figures
@@ -194,9 +157,9 @@ def check_waveforms(folder, figures, amplitudes=AMPLITUDES, tolerance=1e-4):
     for index, (amplitude, (first, last)) in enumerate(zip(amplitudes, spans), 1):
         for column, (name, node) in enumerate(columns):
             window = data[first:last + 1, 2 * column:2 * column + 2]
-            in_phase, quadrature = fundamental(window[:, 0], window[:, 1], frequency)
+            in_phase, quadrature = waveforms.fundamental(window[:, 0], window[:, 1], frequency)
             if node == "b":
-                in_phase, quadrature = against(in_phase, quadrature, shift)
+                in_phase, quadrature = waveforms.against(in_phase, quadrature, shift)
             peak = amplitude * (1 if node == "a" else figures["ratio"])
             label = f"{PREFIXES[name]}{{}}{node}_ms_{index}"
             printed = (figures[label.format("g")], figures[label.format("b")])

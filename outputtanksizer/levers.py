@@ -6,7 +6,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import core, describing, kit, netlist, sizing, spice, study, units
+from . import core, describing, design_file, kit, netlist, passives, spice, study, unit_cell, waveforms
 
 ROOT = netlist.ROOT
 LEVERS = ROOT / "design" / "levers.toml"
@@ -21,7 +21,7 @@ GAIN_FLOOR_DB = 12.0
 CONDUCTANCE_POWER = 1.5
 BASELINE = "baseline"
 LEVER_KEYS = ("note", "class_ab", "v_node", "failing", "kick")
-CLASS_AB_EXTRA = ("cross_p_ratio", "split") + study.CROSS_LINE_KEYS + study.CM_SENSE_KEYS
+CLASS_AB_EXTRA = ("cross_p_ratio", "split") + unit_cell.CROSS_LINE_KEYS + unit_cell.CM_SENSE_KEYS
 FLAGS = ("neutralization", "cross_lines", "cm_sense")
 V_NODE_RANGE = (0.4, 0.8)
 MIN_EXTERNAL = 0.1e-12
@@ -43,7 +43,7 @@ def read_levers(path=LEVERS, inputs=None):
         raise LeverError(f"{path} must hold [lever.NAME] tables and nothing else")
     if BASELINE not in levers:
         raise LeverError(f"{path} has no [lever.{BASELINE}]")
-    known = set((inputs or study.read_inputs())["class_ab"]) | set(CLASS_AB_EXTRA)
+    known = set((inputs or unit_cell.read_inputs())["class_ab"]) | set(CLASS_AB_EXTRA)
     for name, lever in levers.items():
         check_lever(name, lever, known)
     if levers[BASELINE].get("class_ab") or "v_node" in levers[BASELINE]:
@@ -89,13 +89,13 @@ def lever_of(levers, name):
 
 def lever_inputs(design, lever, inputs=None):
     """Study inputs with the lever's overrides on the design's candidate."""
-    inputs = copy.deepcopy(inputs or study.read_inputs())
+    inputs = copy.deepcopy(inputs or unit_cell.read_inputs())
     name = design["unit"]["candidate"]
     if name not in inputs["candidate"]:
         raise LeverError(f"the study inputs have no candidate {name!r}")
     entry = inputs["candidate"][name]
 
-    # put overrides on [class_ab] and on the candidate, whose own keys win in study.candidate
+    # put overrides on [class_ab] and on the candidate, whose own keys win in unit_cell.candidate
     for key, value in lever.get("class_ab", {}).items():
         inputs["class_ab"][key] = value
         if key in entry:
@@ -106,26 +106,26 @@ def lever_inputs(design, lever, inputs=None):
 
 
 def unit_candidate(design, lever, inputs=None, unit_cap=None):
-    """The variant unit as study.unit_netlist renders it, with the study inputs that made it."""
+    """The variant unit as unit_cell.unit_netlist renders it, with the study inputs that made it."""
     inputs = lever_inputs(design, lever, inputs)
     unit = design["unit"]
     cap = unit_cap if unit_cap is not None else (unit["cap_a_ff"] * 1e-15, unit["cap_b_ff"] * 1e-15)
     try:
-        cand = sizing.unit_candidate(unit["candidate"], unit["ratio"], unit["c_a"], cap, inputs=inputs)
-    except (study.StudyError, sizing.SizingError) as error:
+        cand = unit_cell.unit_candidate(unit["candidate"], unit["ratio"], unit["c_a"], cap, inputs=inputs)
+    except unit_cell.UnitError as error:
         raise LeverError(str(error)) from None
     return cand, inputs
 
 
 def external_side(side, unit_before, unit_after, name):
     """Side of the external cap_cmim that keeps a node's total when each of seven units changes."""
-    capacitance = units.mim_capacitance(side) - UNITS * (unit_after - unit_before)
+    capacitance = passives.mim_capacitance(side) - UNITS * (unit_after - unit_before)
     if capacitance < MIN_EXTERNAL:
         raise LeverError(f"lever {name}: seven units add {UNITS * (unit_after - unit_before) * 1e15:.0f} fF, "
                          f"which leaves {capacitance * 1e15:.0f} fF of the "
-                         f"{units.mim_capacitance(side) * 1e15:.0f} fF external capacitor, less than "
+                         f"{passives.mim_capacitance(side) * 1e15:.0f} fF external capacitor, less than "
                          f"{MIN_EXTERNAL * 1e15:.0f} fF")
-    return round(study.mim_side(capacitance) / 5e-9) * 5e-9
+    return round(unit_cell.mim_side(capacitance) / 5e-9) * 5e-9
 
 
 def variant(design, name, levers, caps, inputs=None):
@@ -152,7 +152,7 @@ def variant(design, name, levers, caps, inputs=None):
     # unit, its reference line and the bench bias
     result["study_inputs"] = lever_study
     result["unit"]["sizes"] = json.loads(json.dumps(cand["sizes"]))
-    result["unit"]["bias"] = study._plain(cand["bias"])
+    result["unit"]["bias"] = unit_cell.plain_bias(cand["bias"])
     result_core["bias"] = {"unit_reference": cand["bias"]["reference"]}
     if "cross" in cand["bias"]:
         result_core["bias"]["cross"] = cand["bias"]["cross"]
@@ -168,7 +168,7 @@ def totals(design):
     caps = design.get("unit_caps_ff")
     if caps is None:
         raise LeverError("the design holds no measured unit capacitance")
-    return tuple((units.mim_capacitance(design["core"][key]["w"]) + UNITS * caps[node] * 1e-15) * 1e12
+    return tuple((passives.mim_capacitance(design["core"][key]["w"]) + UNITS * caps[node] * 1e-15) * 1e12
                  for key, node in (("c_a", "ca_on"), ("c_b", "cb_on")))
 
 
@@ -388,7 +388,7 @@ def wants_kick(name, lever):
 def prepare(names, work, workers, path, report):
     """The design and the levers, the cross gates trimmed to the main gates' coupling, and the capacitance and loop
     ratio of every variant unit."""
-    design = sizing.load()
+    design = design_file.load()
     levers = read_levers(path)
     names = list(names or levers)
     for name in names:
@@ -451,7 +451,7 @@ def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
             continue
         variant_design["unit_caps_ff"] = unit_caps[name]
         entry["totals_pf"] = totals(variant_design)
-        entry["external_pf"] = {key: units.mim_capacitance(variant_design["core"][key]["w"]) * 1e12
+        entry["external_pf"] = {key: passives.mim_capacitance(variant_design["core"][key]["w"]) * 1e12
                                 for key in ("c_a", "c_b")}
         entry["bias"] = variant_design["bias"]
         variants[name] = (variant_design, entry)
@@ -472,7 +472,7 @@ def run(names=None, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
                 if "error" not in result:
                     try:
                         result = study.kick_figures(work / "kick" / key)
-                    except study.StudyError as error:
+                    except (study.StudyError, waveforms.WaveformError) as error:
                         result = {"error": str(error)}
                 results[name]["kick"][corner] = result
             if levers[name].get("failing"):
@@ -511,7 +511,7 @@ def describe(names, corners=CORNERS, workers=None, work=WORK, path=LEVERS, repor
             records = describing.run(list(corners), workers=workers, work=work / "unitdf" / name,
                                      cand=core.in_tank(variant_design, copy.deepcopy(cand)),
                                      report=report)
-        except describing.DescribingError as error:
+        except (describing.DescribingError, waveforms.WaveformError) as error:
             raise LeverError(f"unit_df of {name}: {error}") from None
         results.setdefault(name, {})["unitdf"] = records
     write_results(results, work)
@@ -548,11 +548,11 @@ def product_views(design):
     cand = core.unit(design)
     return {"bpamp.spice": core.cells(design), "tran.sp": core.bench(design, "tran"),
             "capacitance.sp": study.bench_deck("capacitance", cand), "kick_b7.sp": study.bench_deck("kick", cand, 7),
-            "load_ab.spice": study.load_netlist(cand)}
+            "load_ab.spice": unit_cell.load_netlist(cand)}
 
 
 def write_product_views(path, design=None):
-    views = product_views(design or sizing.load())
+    views = product_views(design or design_file.load())
     record = {"generator": "outputtanksizer.levers.write_product_views (design/bpamp.json, product templates)",
               "views": views}
     Path(path).write_text(json.dumps(record, indent=1) + "\n")

@@ -7,7 +7,6 @@ import numpy as np
 from . import gmid
 
 UNITS = 7
-BANDS = tuple(range(1, UNITS + 1))
 # the benches sweep 0.25 to 4 times the band centre and look for f_BP between 0.45 and 1.8 times it
 SWEEP = (0.25, 4.0)
 WINDOW = (0.45, 1.8)

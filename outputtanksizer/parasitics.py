@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, study
+from . import kit, netlist, spice, targets, unit_cell
 
 ROOT = netlist.ROOT
 SIZES = ROOT / "design" / "unit_fit.toml"
@@ -90,13 +90,13 @@ def read_sizes(path=SIZES):
 
 def candidate(size, base, inputs=None):
     """The unit of one drawn size: the base candidate with the size's keys of design/study.toml."""
-    inputs = copy.deepcopy(inputs or study.read_inputs())
+    inputs = copy.deepcopy(inputs or unit_cell.read_inputs())
     for key, (section, entry) in KEYS.items():
         inputs[section][entry] = size.values[key]
     if base["candidate"] not in inputs["candidate"]:
         raise ParasiticError(f"design/study.toml has no candidate {base['candidate']!r}")
     inputs["candidate"][base["candidate"]]["ratio"] = base["ratio"]
-    return study.candidate(base["candidate"], inputs)
+    return unit_cell.candidate(base["candidate"], inputs)
 
 
 def cell_netlist(name, sizes):
@@ -118,7 +118,7 @@ def features(sizes):
     except LayoutError as error:
         raise ParasiticError(f"the unit of these sizes cannot be drawn: {error}") from None
     side = sizes["coupling"]["w"] * 1e6
-    count = len(fingers_of(flatten(study.unit_netlist({"sizes": sizes}))[1]))
+    count = len(fingers_of(flatten(unit_cell.unit_netlist({"sizes": sizes}))[1]))
     return {"width_um": box.width() / 1e3, "height_um": box.height() / 1e3, "plate_um2": side * side,
             "fingers": float(count)}
 
@@ -482,8 +482,8 @@ def with_wiring(cells, wiring, junction_scale=None, cell="unit_ab"):
 
 def predicted_cells(cand, model):
     """The unit as the parasitic model predicts it after extraction, as subcircuit unit_ab."""
-    wiring, scale = predict(model, cand["sizes"], study.unit_netlist(cand))
-    return with_wiring(study.unit_netlist(cand), wiring, scale)
+    wiring, scale = predict(model, cand["sizes"], unit_cell.unit_netlist(cand))
+    return with_wiring(unit_cell.unit_netlist(cand), wiring, scale)
 
 
 # model file
@@ -572,18 +572,17 @@ def measure(cells, cand, corners, work, tag):
 
 def measure_many(views, cand, corners, work):
     """Acceptance figures of several unit netlists of one unit, {tag: cells}, at each corner, in one pool."""
-    from . import kit, sizing, spice, targets
-    choices = sizing.read_choices()
+    choices = unit_cell.read_choices()
     f_band7 = 7 * targets.read().f_bp1_hz
-    jobs = [(f"{tag}_{name}", sizing.unit_deck(cand, kit.corner(name), choices, cells, gates=GATES),
-             sizing.UNIT_FIGURES) for tag, cells in views.items() for name in corners]
+    jobs = [(f"{tag}_{name}", unit_cell.unit_deck(cand, kit.corner(name), choices, cells, gates=GATES),
+             unit_cell.UNIT_FIGURES) for tag, cells in views.items() for name in corners]
     results = spice.run_many(jobs, Path(work), min(len(jobs), spice.cores()))
     measured = {}
     for tag in views:
         measured[tag] = {}
         for name in corners:
             folder = Path(work) / f"{tag}_{name}"
-            unit = sizing.read_admittances(folder, results[f"{tag}_{name}"])
+            unit = unit_cell.read_admittances(folder, results[f"{tag}_{name}"])
             freq, voltages = None, {}
             for drive in "ab":
                 freq, part = read_gates(folder, "on", drive)
@@ -627,7 +626,7 @@ def compare(predicted, extracted):
 # the fit from the drawn sizes
 
 def point_of(name, cand, netlist_path):
-    cells = study.unit_netlist(cand)
+    cells = unit_cell.unit_netlist(cand)
     defaults = junctions(fingers_of(flatten(cells)[1]))
     return (features(cand["sizes"]), read_wiring(netlist_path, name), read_junctions(netlist_path, name), defaults)
 
@@ -722,7 +721,7 @@ def group_of(key):
 def split(cand, netlist_path, cell="unit_ab", work=WORK / "split"):
     """Capacitance at A and B of the extracted unit, step by step from its schematic, and each net's own share,
     at tt and 125 MHz, with G_m1 at f_BP of band 7."""
-    schematic = study.unit_netlist(cand)
+    schematic = unit_cell.unit_netlist(cand)
     wiring = read_wiring(netlist_path, cell)
     measured, defaults = read_junctions(netlist_path, cell), junctions(fingers_of(flatten(schematic)[1]))
     scale = {key: (measured[key][0] / value[0], measured[key][1] / value[1])
@@ -771,7 +770,7 @@ def size_table(model=None, sizes_path=SIZES, corner="tt", work=WORK / "sizes", f
     rows = {}
     for size in record["sizes"]:
         cand = candidate(size, record["base"])
-        views = {"schematic": study.unit_netlist(cand),
+        views = {"schematic": unit_cell.unit_netlist(cand),
                  "extracted": as_unit_ab(read_text(Path(folder) / f"{size.name}.spice"), size.name),
                  "fitted": predicted_cells(cand, model)}
         measured = measure_many(views, cand, (corner,), Path(work) / size.name)

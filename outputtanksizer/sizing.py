@@ -1,159 +1,22 @@
 # First sizing of the amplifier core
-import copy
 import json
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import gmid, kit, model, netlist, parasitics, spice, study, targets, units
+from . import gmid, kit, model, netlist, parasitics, passives, targets, unit_cell
 
 ROOT = netlist.ROOT
-CHOICES = ROOT / "design" / "sizing.toml"
-DESIGN = ROOT / "design" / "bpamp.json"
 WORK = netlist.BUILD / "size"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-VIEWS = ("schematic", "extracted")
-# unit admittances from 25 MHz to 4 GHz, which covers 0.25 x band 1 to 4 x band 7
-F_LOW, F_HIGH, POINTS = 25e6, 4e9, 40
-PROBE_MIM = 40e-6
-PROBE_LOAD = 500.0
 # coupled gates a unit hangs on each node: the NMOS and PMOS gates of one transconductor and the load cell's
 GATES_PER_NODE = 3
-GATE_RESISTOR = (0.5e-6, 7)
-SECTIONS = {
-    "unit": ("candidate", "ratio", "margin_b", "v_node"),
-    "input": ("gm_id", "l", "v_source", "coupling_over_gate", "r_gate", "mirror", "sink_gm_id", "sink_l",
-              "source_gm_id", "source_l"),
-    "passives": ("r_load_width", "r_sense", "r_sense_width", "r_sense_bends"),
-    "cmfb": ("pair_w", "pair_l", "load_w", "load_l", "tail_current", "compensation"),
-    "solve": ("band", "corner", "view"),
-}
-WORDS = {("unit", "candidate"), ("solve", "corner"), ("solve", "view")}
-COUNTS = {("passives", "r_sense_bends"), ("solve", "band"), ("input", "mirror")}
 
 
 class SizingError(Exception):
     pass
-
-
-def read_choices(path=CHOICES):
-    path = Path(path)
-    try:
-        choices = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read {path}: {error}") from None
-    unknown = sorted(set(choices) - set(SECTIONS))
-    if unknown:
-        raise SizingError(f"{path}: unknown section [{unknown[0]}]")
-    for section, keys in SECTIONS.items():
-        entries = choices.get(section)
-        if not isinstance(entries, dict):
-            raise SizingError(f"{path}: no [{section}] section")
-        extra = sorted(set(entries) - set(keys))
-        if extra:
-            raise SizingError(f"{path}: unknown entry {section}.{extra[0]}")
-        for key in keys:
-            if key not in entries:
-                raise SizingError(f"{path}: no entry {section}.{key}")
-            value = entries[key]
-            if (section, key) in WORDS:
-                if not isinstance(value, str) or not value:
-                    raise SizingError(f"{path}: {section}.{key} must be a name")
-            elif (section, key) in COUNTS:
-                if isinstance(value, bool) or not isinstance(value, int) or value < (0 if key == "r_sense_bends" else 1):
-                    raise SizingError(f"{path}: {section}.{key} must be a whole number, not {value!r}")
-            elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value <= 0:
-                raise SizingError(f"{path}: {section}.{key} must be a positive number, not {value!r}")
-    if not 0 < choices["unit"]["ratio"] <= 1:
-        raise SizingError(f"{path}: unit.ratio C_B/C_A must lie in (0, 1]")
-    if choices["solve"]["view"] not in VIEWS:
-        raise SizingError(f"{path}: solve.view must be one of {', '.join(VIEWS)}")
-    if choices["solve"]["corner"] not in CORNERS:
-        raise SizingError(f"{path}: solve.corner must be one of {', '.join(CORNERS)}")
-    model.units_on(choices["solve"]["band"])
-    return choices
-
-
-# unit
-
-def unit_candidate(name, ratio, c_a, unit_cap=(0.0, 0.0), inputs=None):
-    """The study's candidate with its C_A and C_B/C_A set by the sizing."""
-    inputs = copy.deepcopy(inputs or study.read_inputs())
-    if name not in inputs["candidate"]:
-        raise SizingError(f"design/study.toml has no candidate {name!r}")
-    inputs["tank"]["c_a"] = c_a
-    inputs["candidate"][name]["ratio"] = ratio
-    return study.candidate(name, inputs, unit_cap=unit_cap)
-
-
-def design_unit(design, unit_cap=None):
-    """The unit of a sized design, rebuilt from its candidate, C_A and ratio.
-
-    A variant design carries its own study inputs under study_inputs, which replace design/study.toml.
-    """
-    unit = design["unit"]
-    cap = unit_cap if unit_cap is not None else (0.0, 0.0)
-    cand = unit_candidate(unit["candidate"], unit["ratio"], unit["c_a"], cap, inputs=design.get("study_inputs"))
-    if json.loads(json.dumps(cand["sizes"])) != unit["sizes"]:
-        raise SizingError("the unit sizes of the design differ from those its candidate gives; size again")
-    return cand
-
-
-def probe(choices):
-    passives, inputs = choices["passives"], choices["input"]
-    return {"mim": PROBE_MIM,
-            "rppd": {"load": study.rppd(PROBE_LOAD, passives["r_load_width"]),
-                     "sense": study.rppd(passives["r_sense"], passives["r_sense_width"], passives["r_sense_bends"]),
-                     "gate": study.rppd(inputs["r_gate"], *GATE_RESISTOR)}}
-
-
-def unit_deck(cand, corner, choices, cells, gates=()):
-    text = netlist.render("core/unit_y.sp.j2", cand=cand, v_node=choices["unit"]["v_node"], probe=probe(choices),
-                          vdd_max=corner.vdd, points=POINTS, f_low=F_LOW, f_high=F_HIGH, gates=list(gates))
-    return netlist.simulation_deck(f"unit admittances at {corner.name}", corner, cells, text)
-
-
-UNIT_FIGURES = ("vbpa", "vbpb", "mim_f", "r_load", "r_sense", "r_gate", "idd_on", "idd_off")
-
-
-def read_admittances(folder, figures):
-    folder = Path(folder)
-    states = {}
-    freq = None
-    for state in ("on", "off"):
-        values = {}
-        for drive, other in (("a", "b"), ("b", "a")):
-            path = folder / f"y_{state}_{drive}.txt"
-            try:
-                data = np.loadtxt(path, skiprows=1, ndmin=2)
-            except (OSError, ValueError) as error:
-                raise SizingError(f"cannot read the unit admittances {path}: {error}") from None
-            if data.shape[1] != 5 or data.shape[0] < 2:
-                raise SizingError(f"{path} holds {data.shape[1]} columns, not frequency and two complex values")
-            if freq is None:
-                freq = data[:, 0]
-            elif data.shape[0] != freq.size or not np.allclose(data[:, 0], freq):
-                raise SizingError(f"{path} is not on the frequencies of the other sweeps")
-            values[drive + drive] = data[:, 1] + 1j * data[:, 2]
-            values[other + drive] = data[:, 3] + 1j * data[:, 4]
-        states[state] = values
-    return model.UnitAdmittance(freq, states["on"], states["off"], figures["idd_on"], figures["idd_off"])
-
-
-def measure_units(cand, choices, work, corners=CORNERS, cells=None, tag="schematic"):
-    """Admittances of one unit at each corner, and the kit's passives there."""
-    cells = cells if cells is not None else study.unit_netlist(cand)
-    jobs = [(f"{tag}_{name}", unit_deck(cand, kit.corner(name), choices, cells), UNIT_FIGURES) for name in corners]
-    results = spice.run_many(jobs, Path(work), min(len(jobs), spice.cores()))
-    measured = {}
-    for name in corners:
-        figures = results[f"{tag}_{name}"]
-        measured[name] = {"unit": read_admittances(Path(work) / f"{tag}_{name}", figures), "figures": figures}
-    return measured
 
 
 # common-gate stage
@@ -171,27 +34,27 @@ def input_sizes(choices, width, drawn=True):
     point = input_density(choices)
     current = point["id"] * width
     sink = gmid.density("sg13_lv_nmos", "tt", 27.0, stage["sink_l"], stage["v_source"], gm_id=stage["sink_gm_id"])
-    source = gmid.density("sg13_lv_pmos", "tt", 27.0, stage["source_l"], study.NOMINAL_VDD - v_node,
+    source = gmid.density("sg13_lv_pmos", "tt", 27.0, stage["source_l"], unit_cell.NOMINAL_VDD - v_node,
                           gm_id=stage["source_gm_id"])
-    device = study.device if drawn else (lambda w, l: {"w": w, "l": l, "ng": 1})
+    device = unit_cell.device if drawn else (lambda w, l: {"w": w, "l": l, "ng": 1})
     gate = device(width, stage["l"])
     sink_device = device(current / sink["id"], stage["sink_l"])
     source_device = device(current / source["id"], stage["source_l"])
     mirror = stage["mirror"]
     c_gate = point["cgg"] * gate["w"]
-    side = study.mim_side(stage["coupling_over_gate"] * c_gate)
+    side = unit_cell.mim_side(stage["coupling_over_gate"] * c_gate)
     if drawn:
         side = round(side / 5e-9) * 5e-9
     return {
         "gate": gate, "sink": sink_device, "source": source_device,
-        "reference": study.device(sink_device["w"] / mirror, stage["sink_l"]),
-        "source_reference": study.device(source_device["w"] / mirror, stage["source_l"]),
-        "coupling": {"w": side, "l": side}, "r_gate": study.rppd(stage["r_gate"], *GATE_RESISTOR),
+        "reference": unit_cell.device(sink_device["w"] / mirror, stage["sink_l"]),
+        "source_reference": unit_cell.device(source_device["w"] / mirror, stage["source_l"]),
+        "coupling": {"w": side, "l": side}, "r_gate": unit_cell.rppd(stage["r_gate"], *unit_cell.GATE_RESISTOR),
     }, {"i_input": current, "ibc": current / mirror, "vcg": stage["v_source"] + point["vgs"]}
 
 
 def stage_at(choices, sizes, bias, corner, mim=1.0):
-    c_c = units.mim_capacitance(sizes["coupling"]["w"]) * mim
+    c_c = passives.mim_capacitance(sizes["coupling"]["w"]) * mim
     return model.input_stage(dict(sizes, c_c=c_c), bias, corner.process, corner.temp, corner.vdd,
                              choices["unit"]["v_node"])
 
@@ -199,13 +62,13 @@ def stage_at(choices, sizes, bias, corner, mim=1.0):
 # tank
 
 def mim_factor(figures):
-    return figures["mim_f"] / units.mim_capacitance(PROBE_MIM)
+    return figures["mim_f"] / passives.mim_capacitance(unit_cell.PROBE_MIM)
 
 
 def tank_at(core, stage, extra, figures):
     """Per-side tank of the core at one corner from the drawn passives and the probe's corner factors."""
     mim = mim_factor(figures)
-    load = figures["r_load"] / PROBE_LOAD
+    load = figures["r_load"] / unit_cell.PROBE_LOAD
     sense = figures["r_sense"] / core["r_sense"]
     c_a = core["c_a_f"] * mim + stage.c_out
     c_b = core["c_b_f"] * mim
@@ -226,10 +89,10 @@ def core_values(c_a, c_b, r_load_side, choices, bias, unit_bias):
 
 def drawn(c_a, c_b, r_load_side, choices):
     """MIM sides and the R_L rppd of the solved values, and the values that they give."""
-    side_a, side_b = round(study.mim_side(c_a) / 5e-9) * 5e-9, round(study.mim_side(c_b) / 5e-9) * 5e-9
-    r_load = study.rppd(2 * r_load_side, choices["passives"]["r_load_width"])
+    side_a, side_b = round(unit_cell.mim_side(c_a) / 5e-9) * 5e-9, round(unit_cell.mim_side(c_b) / 5e-9) * 5e-9
+    r_load = unit_cell.rppd(2 * r_load_side, choices["passives"]["r_load_width"])
     return {"c_a": {"w": side_a, "l": side_a}, "c_b": {"w": side_b, "l": side_b}, "r_load": r_load}, (
-        units.mim_capacitance(side_a), units.mim_capacitance(side_b))
+        passives.mim_capacitance(side_a), passives.mim_capacitance(side_b))
 
 
 # solve
@@ -255,12 +118,12 @@ def predicted_units(cand, choices, work, fit):
         cells = parasitics.predicted_cells(cand, fit)
     except parasitics.ParasiticError as error:
         raise SizingError(f"unit {cand['name']}: {error}") from None
-    return measure_units(cand, choices, work, cells=cells, tag="predicted")
+    return unit_cell.measure_units(cand, choices, work, cells=cells, tag="predicted")
 
 
 def size(tgt=None, choices=None, work=WORK, report=print, fit=None):
     tgt = tgt or targets.read()
-    choices = choices or read_choices()
+    choices = choices or unit_cell.read_choices()
     try:
         fit = fit if fit is not None else parasitics.read_model()
     except parasitics.ParasiticError as error:
@@ -269,10 +132,10 @@ def size(tgt=None, choices=None, work=WORK, report=print, fit=None):
     start = analytic_start(tgt, choices)
     report(f"C_A {start['c_a'] * 1e12:.3f} pF a side from the gain, bandwidth and R_IN targets")
 
-    cand = unit_candidate(unit_choice["candidate"], unit_choice["ratio"], start["c_a"])
+    cand = unit_cell.unit_candidate(unit_choice["candidate"], unit_choice["ratio"], start["c_a"])
     report(f"unit {cand['name']} at C_B/C_A = {unit_choice['ratio']:g}: measuring its admittances at "
            f"{', '.join(CORNERS)}")
-    measured = measure_units(cand, choices, Path(work) / "units")
+    measured = unit_cell.measure_units(cand, choices, Path(work) / "units")
     views = {"schematic": {name: entry["unit"] for name, entry in measured.items()}}
     report("the extracted view of the unit from the parasitic model (design/unit_parasitics.json)")
     predicted = predicted_units(cand, choices, Path(work) / "predicted", fit)
@@ -315,13 +178,13 @@ def size(tgt=None, choices=None, work=WORK, report=print, fit=None):
            f"{c_b * 1e12:.3f} pF beside the units, R_L {r_load_side:.1f} ohm a side, gate {width * 1e6:.1f} um")
 
     # predictions with the drawn values
-    passives, (c_a_drawn, c_b_drawn) = drawn(c_a, c_b, r_load_side, choices)
-    r_load_drawn = units.rppd_resistance(passives["r_load"]) / 2
+    drawn_parts, (c_a_drawn, c_b_drawn) = drawn(c_a, c_b, r_load_side, choices)
+    r_load_drawn = passives.rppd_resistance(drawn_parts["r_load"]) / 2
     sizes, bias = input_sizes(choices, width)
     core = core_values(c_a_drawn, c_b_drawn, r_load_drawn, choices, bias, cand["bias"])
     prediction, operating, breakdown = {}, {}, {}
-    coupling_c = units.mim_capacitance(cand["sizes"]["coupling"]["w"])
-    coupling_r = units.rppd_resistance(cand["sizes"]["coupling"]["r"])
+    coupling_c = passives.mim_capacitance(cand["sizes"]["coupling"]["w"])
+    coupling_r = passives.rppd_resistance(cand["sizes"]["coupling"]["r"])
     for view, per_corner in views.items():
         prediction[view] = {}
         for name in CORNERS:
@@ -330,7 +193,7 @@ def size(tgt=None, choices=None, work=WORK, report=print, fit=None):
             operating[name] = {key: round(value, 6) for key, value in extra.items()}
             tank = tank_at(core, stage, extra, measured[name]["figures"])
             rows = {}
-            for number in model.BANDS:
+            for number in targets.BANDS:
                 row = model.band_figures(tank, per_corner[name], stage, number, tgt.f_bp1_hz)
                 row["idd_ma"] = model.supply_current(tank, per_corner[name], number) * 1e3
                 rows[str(number)] = {key: round(value, 4) for key, value in row.items()}
@@ -341,7 +204,7 @@ def size(tgt=None, choices=None, work=WORK, report=print, fit=None):
                                                        unit_choice["v_node"])
             if name == "tt":
                 breakdown.setdefault(view, {})
-                for number in model.BANDS:
+                for number in targets.BANDS:
                     f_bp = rows[str(number)]["fbp_mhz"] * 1e6
                     parts = model.losses(tank, per_corner[name], stage, number, f_bp)
                     g_unit = abs(per_corner[name].at("on", "ba", f_bp))
@@ -356,25 +219,25 @@ def size(tgt=None, choices=None, work=WORK, report=print, fit=None):
     c_a_total = c_a_drawn + model.UNITS * c_unit_a
     c_b_total = c_b_drawn + model.UNITS * c_unit_b
     cmfb = choices["cmfb"]
-    tail = study.device(sizes["reference"]["w"] * cmfb["tail_current"] / bias["ibc"], choices["input"]["sink_l"])
-    compensation = round(study.mim_side(cmfb["compensation"]) / 5e-9) * 5e-9
+    tail = unit_cell.device(sizes["reference"]["w"] * cmfb["tail_current"] / bias["ibc"], choices["input"]["sink_l"])
+    compensation = round(unit_cell.mim_side(cmfb["compensation"]) / 5e-9) * 5e-9
     design = {
         "generator": "outputtanksizer size (targets/bpamp.toml, design/sizing.toml, design/study.toml, "
                      "design/unit_parasitics.json, unit admittances from ngspice)",
         "target_r_in": tgt.nominal.input_resistance_ohm,
         "unit": {"candidate": cand["name"], "ratio": unit_choice["ratio"], "c_a": start["c_a"],
-                 "sizes": json.loads(json.dumps(cand["sizes"])), "bias": study._plain(cand["bias"]),
+                 "sizes": json.loads(json.dumps(cand["sizes"])), "bias": unit_cell.plain_bias(cand["bias"]),
                  "cap_a_ff": round(c_unit_a * 1e15, 2), "cap_b_ff": round(c_unit_b * 1e15, 2),
                  "view": solve["view"]},
         "core": {
-            **passives,
+            **drawn_parts,
             "input": {key: sizes[key] for key in ("gate", "sink", "source", "reference", "source_reference",
                                                   "coupling", "r_gate")},
             "bias": {"unit_reference": cand["bias"]["reference"]},
-            "cmfb": {"sense": study.rppd(choices["passives"]["r_sense"], choices["passives"]["r_sense_width"],
+            "cmfb": {"sense": unit_cell.rppd(choices["passives"]["r_sense"], choices["passives"]["r_sense_width"],
                                          choices["passives"]["r_sense_bends"]),
-                     "pair": study.device(cmfb["pair_w"], cmfb["pair_l"]),
-                     "load": study.device(cmfb["load_w"], cmfb["load_l"]),
+                     "pair": unit_cell.device(cmfb["pair_w"], cmfb["pair_l"]),
+                     "load": unit_cell.device(cmfb["load_w"], cmfb["load_l"]),
                      "tail": tail, "comp": {"w": compensation, "l": compensation}},
         },
         "values": {"c_a_ext_pf": round(c_a_drawn * 1e12, 4), "c_b_ext_pf": round(c_b_drawn * 1e12, 4),
@@ -407,7 +270,7 @@ def check_headroom(operating, corner="ss_hot"):
              if key.endswith("_v") and value < 0}
     if short:
         raise SizingError(f"at {corner} the band-7 swing leaves " + ", ".join(
-            f"the {key[:-2]} {-value * 1e3:.0f} mV short of saturation" for key, value in short.items()))
+                          f"the {key[:-2]} {-value * 1e3:.0f} mV short of saturation" for key, value in short.items()))
 
 
 def worst_cases(per_corner):
@@ -427,21 +290,3 @@ def check_room(c_b, margin, ratio):
     if c_b < margin:
         raise SizingError(f"C_B/C_A = {ratio:g} leaves {c_b * 1e12:.3f} pF at B beside the units, "
                           f"less than the {margin * 1e12:.2f} pF kept for the core's wiring")
-
-
-def write(design, path=DESIGN):
-    Path(path).write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
-    return Path(path)
-
-
-def load(path=DESIGN):
-    try:
-        design = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise SizingError(f"no sized design at {path}; run 'outputtanksizer size' first") from None
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path} is not valid JSON: {error}") from None
-    for key in ("unit", "core", "bias", "prediction", "values"):
-        if key not in design:
-            raise SizingError(f"{path} has no '{key}' section")
-    return design

@@ -2,7 +2,7 @@
 import re
 from pathlib import Path
 
-from . import benches, core, kit, netlist, spice, study
+from . import benches, core, kit, netlist, spice
 
 STATISTICS = {
     "seconds": re.compile(r"^Transient analysis time\s*=\s*(\S+)", re.M),

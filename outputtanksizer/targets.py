@@ -6,6 +6,8 @@ from pathlib import Path
 
 TARGETS = Path(__file__).resolve().parent.parent / "targets" / "bpamp.toml"
 MAX_BANDS = 7
+BANDS = tuple(range(1, MAX_BANDS + 1))
+TRIM_BAND = 4
 
 
 class TargetError(Exception):

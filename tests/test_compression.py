@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from outputtanksizer import compression, core, sizing, spice, study
+from outputtanksizer import compression, core, design_file, spice, waveforms
 from outputtanksizer.model import ModelError
 
 C_A, C_B = 5.4e-12, 2.7e-12
@@ -471,7 +471,7 @@ def short_bench_point(figures):
     while f"gain_db_{len(gains) + 1}" in figures:
         inputs.append(figures[f"vin_mv_{len(gains) + 1}"])
         gains.append(figures[f"gain_db_{len(gains) + 1}"])
-    return study.compression_point(inputs, gains)
+    return waveforms.compression_point(inputs, gains)
 
 
 def test_model_against_the_core_tran_at_tt():
@@ -483,7 +483,7 @@ def test_model_against_the_core_tran_at_tt():
     figures = spice.parse_log((cases / "tran_short_tt_b7.log").read_text())
     measured = short_bench_point(figures)
     assert measured == pytest.approx(28.14, abs=0.01)
-    tank = compression.core_tank(sizing.load(), record, figures["rin_ohm"])
+    tank = compression.core_tank(design_file.load(), record, figures["rin_ohm"])
     predicted = compression.p1db(record, tank)
     print(f"band 7 at tt: model {predicted.gain_db:.2f} dB, {predicted.p1db_mv:.2f} mV; core "
           f"{figures['gain_db_1']:.2f} dB, {measured:.2f} mV")
@@ -502,7 +502,7 @@ def test_model_against_the_repaired_core_tran_at_tt():
     record = json.loads((cases / "unitdf_tt.json").read_text())["tt"]
     figures = spice.parse_log((cases / "tran_tt_b7.log").read_text())
     measured = core.compression(figures)["p1db_mv"]
-    tank = compression.core_tank(sizing.load(), record, figures["rin_ohm"])
+    tank = compression.core_tank(design_file.load(), record, figures["rin_ohm"])
     predicted = compression.p1db(record, tank)
     print(f"band 7 at tt: model {predicted.p1db_mv:.2f} mV; repaired core bench {measured:.2f} mV")
     assert predicted.p1db_mv == pytest.approx(measured, rel=0.15)

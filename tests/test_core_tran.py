@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from outputtanksizer import core, kit, netlist, sizing, spice, units
+from outputtanksizer import core, design_file, kit, netlist, passives, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURE = CASES / "tran_tt_b7.log"
@@ -13,7 +13,7 @@ FIXTURE = CASES / "tran_tt_b7.log"
 
 @pytest.fixture(scope="module")
 def design():
-    return sizing.load()
+    return design_file.load()
 
 
 def steps(points, ac_gain=14.0):
@@ -60,7 +60,7 @@ def test_drop_just_past_one_db_is_a_point():
 
 
 def test_drop_just_short_of_one_db_is_no_point():
-    with pytest.raises(sizing.SizingError, match="1 dB down"):
+    with pytest.raises(core.CoreError, match="1 dB down"):
         core.compression(steps([(2.0, 14.0), (20.0, 13.2), (22.0, 14.0 - 0.999)]))
 
 
@@ -70,7 +70,7 @@ def test_no_drop_up_to_the_largest_drive_is_a_bound():
 
 
 def test_a_point_below_every_step_is_not_bracketed():
-    with pytest.raises(sizing.SizingError, match="already"):
+    with pytest.raises(core.CoreError, match="already"):
         core.compression(steps([(2.0, 14.0), (20.0, 12.9), (22.0, 12.5)]))
 
 
@@ -78,7 +78,7 @@ def test_bracket_just_within_and_just_past_its_limit():
     low = 20.0
     inside = core.compression(steps([(2.0, 14.0), (low, 13.2), (low * 1.1499, 12.8)]))
     assert low < inside["p1db_mv"] < low * 1.15
-    with pytest.raises(sizing.SizingError, match="more than 1.15 times apart"):
+    with pytest.raises(core.CoreError, match="more than 1.15 times apart"):
         core.compression(steps([(2.0, 14.0), (low, 13.2), (low * 1.1501, 12.8)]))
 
 
@@ -91,7 +91,7 @@ def test_reference_just_within_the_ac_gain_passes(offset):
 
 @pytest.mark.parametrize("offset", [0.0201, -0.0201])
 def test_reference_off_the_ac_gain_fails(offset):
-    with pytest.raises(sizing.SizingError, match="off the .ac gain"):
+    with pytest.raises(core.CoreError, match="off the .ac gain"):
         core.compression(steps([(2.0, 14.0 + offset), (20.0, 13.2 + offset), (22.0, 12.8 + offset)]))
 
 
@@ -106,14 +106,14 @@ def test_settled_just_within_the_limits(figure, value):
 def test_a_step_that_has_not_settled_fails(figure, value):
     figures = steps([(2.0, 14.0), (20.0, 13.2), (22.0, 12.8)])
     figures[figure] = value
-    with pytest.raises(sizing.SizingError, match="has not settled"):
+    with pytest.raises(core.CoreError, match="has not settled"):
         core.compression(figures)
 
 
 # garbled and incomplete runs
 
 def test_a_reference_alone_is_too_few():
-    with pytest.raises(sizing.SizingError, match="too few"):
+    with pytest.raises(core.CoreError, match="too few"):
         core.compression(steps([(2.0, 14.0)]))
 
 
@@ -127,12 +127,12 @@ def test_one_step_at_the_largest_drive_is_a_bound():
 def test_a_missing_figure_fails(missing):
     figures = steps([(2.0, 14.0), (20.0, 13.2), (22.0, 12.8)])
     del figures[missing]
-    with pytest.raises(sizing.SizingError):
+    with pytest.raises(core.CoreError):
         core.compression(figures)
 
 
 def test_a_step_without_drive_fails():
-    with pytest.raises(sizing.SizingError, match="drove 0"):
+    with pytest.raises(core.CoreError, match="drove 0"):
         core.compression(steps([(2.0, 14.0), (0.0, 13.2), (22.0, 12.8)]))
 
 
@@ -164,7 +164,7 @@ def test_post_on_a_folder(tmp_path):
 ])
 def test_post_fails_on_a_garbled_log(tmp_path, change, message):
     (tmp_path / "run.log").write_text(change(FIXTURE.read_text()))
-    with pytest.raises(sizing.SizingError, match=message):
+    with pytest.raises(core.CoreError, match=message):
         core.post(tmp_path)
 
 
@@ -172,12 +172,12 @@ def test_post_fails_on_a_run_that_has_not_settled(tmp_path):
     text = FIXTURE.read_text()
     line = next(line for line in text.splitlines() if line.startswith("drift_db_2 = "))
     (tmp_path / "run.log").write_text(text.replace(line, "drift_db_2 = 0.05"))
-    with pytest.raises(sizing.SizingError, match="step 2 .* has not settled"):
+    with pytest.raises(core.CoreError, match="step 2 .* has not settled"):
         core.post(tmp_path)
 
 
 def test_post_fails_without_a_log(tmp_path):
-    with pytest.raises(sizing.SizingError, match="cannot read"):
+    with pytest.raises(core.CoreError, match="cannot read"):
         core.post(tmp_path)
 
 
@@ -211,7 +211,7 @@ def test_coupled_gates_across_the_hierarchy():
     (lambda text: text.replace("cap_cmim", "cap_other"), "no coupled gate"),
 ])
 def test_coupled_gates_of_a_garbled_netlist_fail(change, message):
-    with pytest.raises(sizing.SizingError, match=message):
+    with pytest.raises(core.CoreError, match=message):
         core.coupled_gates(change(NETLIST), top="top", instance="xd")
 
 
@@ -233,7 +233,7 @@ def test_gate_time_constant_against_its_resistor_and_capacitors(design, tmp_path
     # R of the unit's rppd times its coupling capacitor over the coupling ratio k1 of about 0.85 (row unit_coupling):
     # a factor of 2 in the window gap or a corner taken for a time constant would be far outside 15 %
     sizes = design["unit"]["sizes"]["coupling"]
-    hand = units.rppd_resistance(sizes["r"]) * units.mim_capacitance(sizes["w"]) / 0.85
+    hand = passives.rppd_resistance(sizes["r"]) * passives.mim_capacitance(sizes["w"]) / 0.85
     print(f"running the tran deck at tt, band 7, up to its time constants; by hand {hand * 1e9:.1f} ns")
     text = core.bench(design, "tran")
     text = text[:text.index("* times of the runs")] + ".endc\n.end\n"
@@ -285,5 +285,5 @@ def test_slow_nodes_of_a_step_against_the_long_run(design, band):
 def test_steady_differences_of_a_garbled_record_fail():
     record = {"long": {"steps": [{}, {}, {"gain_db": 15.0}]}, "fixed": {"steps": [{}, {}, {"gain_db": 15.0}]},
               "nodes": {"bench_early": {"g0": 600.0}, "bench_late": {"g0": 600.0}, "long": {"g1": 600.0}}}
-    with pytest.raises(sizing.SizingError, match="other slow nodes"):
+    with pytest.raises(core.CoreError, match="other slow nodes"):
         core.steady_differences(record)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from outputtanksizer import benches, cli, describing, kit, spice, study, units
+from outputtanksizer import benches, cli, describing, kit, passives, spice, study, unit_cell, waveforms
 
 FIXTURE = ROOT / "tests" / "cases" / "unit_df_tt.txt"
 FREQUENCY = 876.3e6
@@ -34,15 +34,15 @@ def current(time, in_phase, quadrature, frequency=FREQUENCY):
 @pytest.mark.parametrize("in_phase, quadrature", [(1.5e-6, -4e-6), (-1.5e-6, 4e-6), (4e-6, 1.5e-6)])
 def test_fundamental_of_a_known_current(in_phase, quadrature):
     time = samples()
-    result = describing.fundamental(time, current(time, in_phase, quadrature), FREQUENCY)
+    result = waveforms.fundamental(time, current(time, in_phase, quadrature), FREQUENCY)
     print(f"in phase {result[0]:.4e} for {in_phase:.4e}, quadrature {result[1]:.4e} for {quadrature:.4e}")
     assert result == pytest.approx((in_phase, quadrature), rel=1e-9, abs=1e-16)
 
 
 def test_fundamental_over_one_and_over_five_periods_agree():
     one, five = samples(periods=1, points=32), samples(periods=5, points=64, start=3.0)
-    assert describing.fundamental(one, current(one, 2e-6, 1e-6), FREQUENCY) == \
-        pytest.approx(describing.fundamental(five, current(five, 2e-6, 1e-6), FREQUENCY), rel=1e-9)
+    assert waveforms.fundamental(one, current(one, 2e-6, 1e-6), FREQUENCY) == \
+        pytest.approx(waveforms.fundamental(five, current(five, 2e-6, 1e-6), FREQUENCY), rel=1e-9)
 
 
 def test_fundamental_window_just_inside_and_just_past_whole_periods():
@@ -50,37 +50,37 @@ def test_fundamental_window_just_inside_and_just_past_whole_periods():
     for factor, fails in ((1 + 0.9e-3 / 2, False), (1 + 1.1e-3 / 2, True), (1 - 1.1e-3 / 2, True)):
         stretched = time[0] + (time - time[0]) * factor
         if fails:
-            with pytest.raises(describing.DescribingError, match="whole number"):
-                describing.fundamental(stretched, current(stretched, 1e-6, 0), FREQUENCY)
+            with pytest.raises(waveforms.WaveformError, match="whole number"):
+                waveforms.fundamental(stretched, current(stretched, 1e-6, 0), FREQUENCY)
         else:
-            describing.fundamental(stretched, current(stretched, 1e-6, 0), FREQUENCY)
+            waveforms.fundamental(stretched, current(stretched, 1e-6, 0), FREQUENCY)
 
 
 def test_fundamental_refuses_short_garbled_or_mismatched_input():
     time = samples()
     value = current(time, 1e-6, 1e-6)
-    with pytest.raises(describing.DescribingError, match="too few"):
-        describing.fundamental(time[:15], value[:15], FREQUENCY)
-    with pytest.raises(describing.DescribingError, match="too few"):
+    with pytest.raises(waveforms.WaveformError, match="too few"):
+        waveforms.fundamental(time[:15], value[:15], FREQUENCY)
+    with pytest.raises(waveforms.WaveformError, match="too few"):
         short = samples(periods=2, points=7)
-        describing.fundamental(short, current(short, 1e-6, 0), FREQUENCY)
-    with pytest.raises(describing.DescribingError, match="one length"):
-        describing.fundamental(time, value[:-1], FREQUENCY)
-    with pytest.raises(describing.DescribingError, match="one length"):
-        describing.fundamental(time, np.column_stack([value, value]), FREQUENCY)
+        waveforms.fundamental(short, current(short, 1e-6, 0), FREQUENCY)
+    with pytest.raises(waveforms.WaveformError, match="one length"):
+        waveforms.fundamental(time, value[:-1], FREQUENCY)
+    with pytest.raises(waveforms.WaveformError, match="one length"):
+        waveforms.fundamental(time, np.column_stack([value, value]), FREQUENCY)
     garbled = value.copy()
     garbled[40] = np.nan
-    with pytest.raises(describing.DescribingError, match="not a number"):
-        describing.fundamental(time, garbled, FREQUENCY)
+    with pytest.raises(waveforms.WaveformError, match="not a number"):
+        waveforms.fundamental(time, garbled, FREQUENCY)
     uneven = time.copy()
     uneven[40] += 0.1 * (time[1] - time[0])
-    with pytest.raises(describing.DescribingError, match="uniform"):
-        describing.fundamental(uneven, value, FREQUENCY)
-    with pytest.raises(describing.DescribingError, match="uniform"):
-        describing.fundamental(time[::-1], value, FREQUENCY)
+    with pytest.raises(waveforms.WaveformError, match="uniform"):
+        waveforms.fundamental(uneven, value, FREQUENCY)
+    with pytest.raises(waveforms.WaveformError, match="uniform"):
+        waveforms.fundamental(time[::-1], value, FREQUENCY)
     for frequency in (0.0, -FREQUENCY, math.nan):
-        with pytest.raises(describing.DescribingError, match="frequency"):
-            describing.fundamental(time, value, frequency)
+        with pytest.raises(waveforms.WaveformError, match="frequency"):
+            waveforms.fundamental(time, value, frequency)
 
 
 def test_against_a_delayed_drive_in_both_senses():
@@ -89,11 +89,11 @@ def test_against_a_delayed_drive_in_both_senses():
         drive = np.sin(2 * np.pi * FREQUENCY * time + math.radians(shift))
         lead = np.cos(2 * np.pi * FREQUENCY * time + math.radians(shift))
         value = 2e-6 * drive - 5e-6 * lead
-        parts = describing.against(*describing.fundamental(time, value, FREQUENCY), shift)
+        parts = waveforms.against(*waveforms.fundamental(time, value, FREQUENCY), shift)
         assert parts == pytest.approx((2e-6, -5e-6), rel=1e-9)
     # a swapped sense turns the conductance over
     drive = np.sin(2 * np.pi * FREQUENCY * time - math.pi / 2)
-    parts = describing.against(*describing.fundamental(time, 2e-6 * drive, FREQUENCY), 90.0)
+    parts = waveforms.against(*waveforms.fundamental(time, 2e-6 * drive, FREQUENCY), 90.0)
     assert parts == pytest.approx((-2e-6, 0), abs=1e-15)
 
 
@@ -129,7 +129,7 @@ def test_bench_holds_the_bare_unit_and_no_library_cell(cand):
 
 
 def test_the_bare_unit_comes_from_the_unit_template(cand):
-    unit = study.unit_netlist(cand)
+    unit = unit_cell.unit_netlist(cand)
     whole = unit.split(".subckt unit_ab ", 1)[1].split(".ends unit_ab", 1)[0]
     bare = describing.bench(cand).split(".subckt unit_ab_bare ", 1)[1].split(".ends unit_ab_bare", 1)[0]
     kept = [line for line in whole.splitlines() if not line.startswith(("Xla ", "Xlb ", "* load cells"))]
@@ -281,8 +281,8 @@ def test_deck_at_tt_against_the_ac_admittance_and_the_tank(cand, tmp_path):
 
     # the tank's swing ratio against the capacitors and the schematic unit's own capacitance
     caps = spice.run(study.study_deck("capacitance", cand, corner), tmp_path / "cap", ("ca_on", "cb_on"))
-    c_a = units.mim_capacitance(cand["tank"]["c_a"]) + 7 * caps["ca_on"] * 1e-15
-    c_b = units.mim_capacitance(cand["tank"]["c_b"]) + 7 * caps["cb_on"] * 1e-15
+    c_a = passives.mim_capacitance(cand["tank"]["c_a"]) + 7 * caps["ca_on"] * 1e-15
+    c_b = passives.mim_capacitance(cand["tank"]["c_b"]) + 7 * caps["cb_on"] * 1e-15
     print(f"B/A {figures['ratio_measured']:.4f} at {figures['phase_measured_deg']:+.3f} deg; "
           f"sqrt(C_A/C_B) {math.sqrt(c_a / c_b):.4f} with the schematic unit, drive {figures['ratio']:.4f}")
     assert figures["ratio_measured"] == pytest.approx(math.sqrt(c_a / c_b), rel=0.02)

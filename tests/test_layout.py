@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from outputtanksizer import core, sizing, study
+from outputtanksizer import core, unit_cell
 from outputtanksizer.layout import build, cells, draw, rows
 from outputtanksizer.layout import check as layout_check
 
@@ -20,8 +20,8 @@ def unit():
 
 def write_netlists(cand, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    views = {"unit_ab": study.unit_netlist(cand), "gm_ab": study.transconductor_netlist(cand),
-             "load_ab": study.load_netlist(cand)}
+    views = {"unit_ab": unit_cell.unit_netlist(cand), "gm_ab": unit_cell.transconductor_netlist(cand),
+             "load_ab": unit_cell.load_netlist(cand)}
     for name, text in views.items():
         (folder / f"{name}.spice").write_text(text)
 
@@ -169,7 +169,7 @@ def test_neutralization_is_split_between_the_ends(unit, count):
 
 @pytest.mark.parametrize("ratio", [0.7, 1.0])
 def test_unit_sizes_of_other_ratios_draw_and_pass_the_check(tmp_path, ratio):
-    cand = sizing.unit_candidate("ab_050_share", ratio, 6.5e-12)
+    cand = unit_cell.unit_candidate("ab_050_share", ratio, 6.5e-12)
     counts = {f"{group}.{key}": size["ng"] for group in ("gm", "load") for key, size in cand["sizes"][group].items()}
     print(f"drawing the unit at C_B/C_A = {ratio} with fingers {counts}")
     paths = build.write_all(cand["sizes"], folder=tmp_path / "gds")

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from outputtanksizer import core, kit, levers, sizing, spice, study, units
+from outputtanksizer import core, design_file, kit, levers, passives, spice, study, unit_cell
 
 from conftest import ROOT
 
@@ -13,7 +13,7 @@ CAPS = {"baseline": {"ca_on": 480.0, "cb_on": 480.0}, "lever": {"ca_on": 500.0, 
 
 @pytest.fixture(scope="module")
 def design():
-    return sizing.load()
+    return design_file.load()
 
 
 def table_of(**entries):
@@ -34,7 +34,7 @@ def test_margin_override_lands_in_the_load_sizes(design):
 
 def test_candidate_key_is_overridden_where_the_candidate_holds_it(design):
     name = design["unit"]["candidate"]
-    held = sorted(set(study.read_inputs()["candidate"][name]) - {"kind", "ratio"})
+    held = sorted(set(unit_cell.read_inputs()["candidate"][name]) - {"kind", "ratio"})
     assert held, "the design's candidate overrides no [class_ab] key"
     key = held[0]
     _, inputs = levers.unit_candidate(design, {"class_ab": {key: 0.49}})
@@ -59,7 +59,7 @@ def test_split_sizes_each_node_for_its_own_drive(design):
     assert sizes["gm"]["n"]["w"] * sizes["gm2"]["n"]["w"] == pytest.approx(base["sizes"]["gm"]["n"]["w"] ** 2,
                                                                             rel=0.02)
     assert sizes["load"]["cross_n"]["w"] / sizes["load_b"]["cross_n"]["w"] == pytest.approx(2.0, rel=0.02)
-    text = study.unit_netlist(cand)
+    text = unit_cell.unit_netlist(cand)
     assert "Xg2 xb_np xb_nn xb_pp xb_pn ap an vdd vss gm_ab2" in text
     assert "Xlb xb_np xb_nn xb_lp xb_ln bp bn vdd vss load_ab_b" in text
     with pytest.raises(levers.LeverError, match="split"):
@@ -80,18 +80,18 @@ def test_variant_keeps_the_total_capacitance(design):
     table = table_of(lever={"class_ab": {"load_cm": 1.15}})
     variant, _ = levers.variant(design, "lever", table, CAPS)
     for key, node in (("c_a", "ca_on"), ("c_b", "cb_on")):
-        before = units.mim_capacitance(design["core"][key]["w"]) + 7 * CAPS["baseline"][node] * 1e-15
-        after = units.mim_capacitance(variant["core"][key]["w"]) + 7 * CAPS["lever"][node] * 1e-15
+        before = passives.mim_capacitance(design["core"][key]["w"]) + 7 * CAPS["baseline"][node] * 1e-15
+        after = passives.mim_capacitance(variant["core"][key]["w"]) + 7 * CAPS["lever"][node] * 1e-15
         # one 5 nm step of a 15 to 35 um side moves a cap_cmim by less than 0.6 fF
         assert after == pytest.approx(before, abs=0.6e-15)
-    assert units.mim_capacitance(variant["core"]["c_a"]["w"]) < units.mim_capacitance(design["core"]["c_a"]["w"])
-    assert units.mim_capacitance(variant["core"]["c_b"]["w"]) > units.mim_capacitance(design["core"]["c_b"]["w"])
+    assert passives.mim_capacitance(variant["core"]["c_a"]["w"]) < passives.mim_capacitance(design["core"]["c_a"]["w"])
+    assert passives.mim_capacitance(variant["core"]["c_b"]["w"]) > passives.mim_capacitance(design["core"]["c_b"]["w"])
 
 
 def test_variant_returns_the_unit_that_renders(design):
     table = table_of(lines={"class_ab": {"cross_lines": True}})
     variant, cand = levers.variant(design, "lines", table, {"baseline": CAPS["baseline"], "lines": CAPS["baseline"]})
-    assert study.unit_netlist(cand) in core.cells(variant)
+    assert unit_cell.unit_netlist(cand) in core.cells(variant)
     assert json.loads(json.dumps(cand["sizes"])) == variant["unit"]["sizes"]
 
 
@@ -337,7 +337,7 @@ def test_sense_overrides_land_in_the_sizes(design):
     sense = cand["bias"]["sense"]
     assert sense["cm_expected"] == pytest.approx(1.15, rel=1e-3)
     sides = cand["sizes"]["cm_sense"]
-    total = units.mim_capacitance(sides["n"]["w"]) + units.mim_capacitance(sides["p"]["w"])
+    total = passives.mim_capacitance(sides["n"]["w"]) + passives.mim_capacitance(sides["p"]["w"])
     assert total == pytest.approx(0.2e-12, abs=2e-15)
 
     # a given size and cross share are taken as they stand
@@ -355,7 +355,7 @@ def test_sense_overrides_land_in_the_sizes(design):
 def test_sense_unit_holds_the_sense_and_no_diode_part(design):
     base, _ = levers.unit_candidate(design, {})
     cand, _ = levers.unit_candidate(design, SENSE)
-    text = study.unit_netlist(cand)
+    text = unit_cell.unit_netlist(cand)
     for node in ("a", "b"):
         for kind in ("n", "p"):
             sense = f"x{node}_s{kind}"
@@ -375,7 +375,7 @@ def test_sense_variant_keeps_the_product_and_takes_the_iq_ports(design):
     table = table_of(sense={"class_ab": SENSE["class_ab"]})
     variant, cand = levers.variant(design, "sense", table, {"baseline": CAPS["baseline"], "sense": CAPS["baseline"]})
     text = core.cells(variant)
-    assert study.unit_netlist(cand) in text
+    assert unit_cell.unit_netlist(cand) in text
     assert ".subckt bpamp inp inn outp outn en1 en2 en4 pd ibu iqn iqp ibc" in text
     assert "xa_sn" not in core.cells(design) and "load_sense" not in core.cells(design)
     record = json.loads((ROOT / "tests" / "cases" / "levers" / "product_views.json").read_text())
@@ -400,14 +400,14 @@ GATE = {"cgg": 100e-15, "cgd": 20e-15, "fixed": 10e-15}
 
 def test_sense_ratio_and_size_by_hand():
     # 200 fF of sense and two sizes of gate: (200 + 40) / (200 + 200 + 10)
-    assert study.sense_ratio(200e-15, 2.0, GATE) == pytest.approx(240 / 410)
-    assert study.sense_size(2.0 * 240 / 410, 200e-15, GATE) == pytest.approx(2.0, rel=1e-9)
+    assert unit_cell.sense_ratio(200e-15, 2.0, GATE) == pytest.approx(240 / 410)
+    assert unit_cell.sense_size(2.0 * 240 / 410, 200e-15, GATE) == pytest.approx(2.0, rel=1e-9)
 
     # the product rises towards (C_s + x C_gd) / C_gg times x; just past the limit's reach it raises
-    reach = 20.0 * study.sense_ratio(200e-15, 20.0, GATE)
-    assert study.sense_size(reach * 0.999, 200e-15, GATE) < 20.0
-    with pytest.raises(study.StudyError, match="cannot reach"):
-        study.sense_size(reach * 1.001, 200e-15, GATE)
+    reach = 20.0 * unit_cell.sense_ratio(200e-15, 20.0, GATE)
+    assert unit_cell.sense_size(reach * 0.999, 200e-15, GATE) < 20.0
+    with pytest.raises(unit_cell.UnitError, match="cannot reach"):
+        unit_cell.sense_size(reach * 1.001, 200e-15, GATE)
 
 
 @pytest.mark.parametrize("need, sense_cap, gate", [
@@ -416,8 +416,8 @@ def test_sense_ratio_and_size_by_hand():
     (1.0, 200e-15, {**GATE, "cgg": -1e-15}), (True, 200e-15, GATE),
 ])
 def test_garbled_sense_inputs_raise(need, sense_cap, gate):
-    with pytest.raises(study.StudyError):
-        study.sense_size(need, sense_cap, gate)
+    with pytest.raises(unit_cell.UnitError):
+        unit_cell.sense_size(need, sense_cap, gate)
 
 
 def test_sense_common_mode_against_the_margin_unit(design, tmp_path):
@@ -438,10 +438,10 @@ def test_sense_common_mode_against_the_margin_unit(design, tmp_path):
 def test_sense_corner_stays_below_the_main_gates(design):
     cand, _ = levers.unit_candidate(design, SENSE)
     slower, _ = levers.unit_candidate(design, {"class_ab": {**SENSE["class_ab"], "cm_sense_tau": 2.0}})
-    main = units.rppd_resistance(cand["sizes"]["coupling"]["r"])
+    main = passives.rppd_resistance(cand["sizes"]["coupling"]["r"])
     for kind in ("n", "p"):
         # a sense node of a few hundred fF needs well over the main gates' 120 kohm for their corner
-        resistance = units.rppd_resistance(cand["sizes"]["cm_sense"][kind]["r"])
+        resistance = passives.rppd_resistance(cand["sizes"]["cm_sense"][kind]["r"])
         assert resistance > 1.5 * main
-        assert units.rppd_resistance(slower["sizes"]["cm_sense"][kind]["r"]) > 1.6 * resistance
+        assert passives.rppd_resistance(slower["sizes"]["cm_sense"][kind]["r"]) > 1.6 * resistance
     assert slower["bias"]["sense"]["time_constant"] == pytest.approx(2 * cand["bias"]["sense"]["time_constant"])

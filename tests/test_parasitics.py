@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from outputtanksizer import benches, cli, core, kit, model, parasitics, spice, study
+from outputtanksizer import benches, cli, core, kit, model, parasitics, spice, study, unit_cell
 from outputtanksizer.parasitics import ParasiticError
 
 SIZES_TEXT = parasitics.SIZES.read_text()
@@ -491,7 +491,7 @@ def test_unreadable_schematic_fails(old, new, message):
 def test_gate_ratio_agrees_with_the_tank_bench(tmp_path):
     cand = core.built_unit()
     print("unit admittance bench with gate voltages, schematic, tt")
-    measured = parasitics.measure(study.unit_netlist(cand), cand, ("tt",), tmp_path, "schematic")["tt"]
+    measured = parasitics.measure(unit_cell.unit_netlist(cand), cand, ("tt",), tmp_path, "schematic")["tt"]
     print("unit_tank bench, schematic, tt")
     tank = spice.run_many(benches.simulations("unit_tank", [kit.corner("tt")], cand), tmp_path / "tank",
                           WORKERS)["tt"]

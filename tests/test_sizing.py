@@ -1,15 +1,12 @@
 # Sizing, core netlist and core benches
-import json
 import math
 import re
-import shutil
 
-import numpy as np
 import pytest
 
-from outputtanksizer import cli, core, model, parasitics, sizing, targets
+from outputtanksizer import cli, core, design_file, model, parasitics, sizing, targets, unit_cell
 
-DEFAULT = sizing.CHOICES.read_text()
+DEFAULT = unit_cell.CHOICES.read_text()
 
 
 def choices_with(tmp_path, old, new):
@@ -22,7 +19,7 @@ def choices_with(tmp_path, old, new):
 # sizing choices
 
 def test_default_choices_read():
-    choices = sizing.read_choices()
+    choices = unit_cell.read_choices()
     assert choices["solve"]["band"] == 4 and choices["solve"]["view"] == "extracted"
 
 
@@ -43,21 +40,21 @@ def test_default_choices_read():
 ])
 def test_bad_choices_fail(tmp_path, old, new, message):
     path = choices_with(tmp_path, old, new)
-    with pytest.raises((sizing.SizingError, model.ModelError), match=message):
-        sizing.read_choices(path)
+    with pytest.raises((unit_cell.UnitError, model.ModelError), match=message):
+        unit_cell.read_choices(path)
 
 
 def test_ratio_just_past_one_fails(tmp_path):
     text = re.sub(r"^ratio = \S+", "ratio = 1.0001", DEFAULT, flags=re.M)
     path = tmp_path / "sizing.toml"
     path.write_text(text)
-    with pytest.raises(sizing.SizingError, match="ratio"):
-        sizing.read_choices(path)
+    with pytest.raises(unit_cell.UnitError, match="ratio"):
+        unit_cell.read_choices(path)
 
 
 def test_missing_choices_fail(tmp_path):
-    with pytest.raises(sizing.SizingError, match="cannot read"):
-        sizing.read_choices(tmp_path / "none.toml")
+    with pytest.raises(unit_cell.UnitError, match="cannot read"):
+        unit_cell.read_choices(tmp_path / "none.toml")
 
 
 def test_room_at_b_just_past_the_margin():
@@ -72,7 +69,7 @@ def test_missing_parasitic_fit_fails_the_sizing(tmp_path, monkeypatch):
     read = parasitics.read_model
     monkeypatch.setattr(parasitics, "read_model", lambda: read(tmp_path / "none.json"))
     with pytest.raises(sizing.SizingError, match="no parasitic fit"):
-        sizing.size(choices=sizing.read_choices(), work=tmp_path, report=lambda text: None)
+        sizing.size(choices=unit_cell.read_choices(), work=tmp_path, report=lambda text: None)
 
 
 def test_garbled_admittance_file_fails(tmp_path):
@@ -80,13 +77,13 @@ def test_garbled_admittance_file_fails(tmp_path):
         for drive in ("a", "b"):
             (tmp_path / f"y_{state}_{drive}.txt").write_text("frequency a a b b\n1e8 1 2 3 4\n2e8 1 2 3 4\n")
     figures = {"idd_on": 1e-3, "idd_off": 0.0}
-    sizing.read_admittances(tmp_path, figures)
+    unit_cell.read_admittances(tmp_path, figures)
     (tmp_path / "y_off_b.txt").write_text("frequency a a b b\n1e8 1 2 3\n2e8 1 2 3\n")
-    with pytest.raises(sizing.SizingError, match="y_off_b"):
-        sizing.read_admittances(tmp_path, figures)
+    with pytest.raises(unit_cell.UnitError, match="y_off_b"):
+        unit_cell.read_admittances(tmp_path, figures)
     (tmp_path / "y_off_b.txt").unlink()
-    with pytest.raises(sizing.SizingError, match="cannot read"):
-        sizing.read_admittances(tmp_path, figures)
+    with pytest.raises(unit_cell.UnitError, match="cannot read"):
+        unit_cell.read_admittances(tmp_path, figures)
 
 
 # the sized design
@@ -94,8 +91,8 @@ def test_garbled_admittance_file_fails(tmp_path):
 def test_size_gives_the_committed_design(tmp_path):
     print("sizing the default target table")
     design = sizing.size(work=tmp_path, report=print)
-    written = sizing.write(design, tmp_path / "bpamp.json")
-    assert written.read_text() == sizing.DESIGN.read_text()
+    written = design_file.write(design, tmp_path / "bpamp.json")
+    assert written.read_text() == design_file.DESIGN.read_text()
 
 
 def test_size_writes_nothing_for_a_bad_target_table(tmp_path):
@@ -107,16 +104,16 @@ def test_size_writes_nothing_for_a_bad_target_table(tmp_path):
 
 
 def test_design_records_its_generator_and_every_band():
-    design = sizing.load()
+    design = design_file.load()
     assert design["generator"].startswith("outputtanksizer size")
-    for view in sizing.VIEWS:
+    for view in unit_cell.VIEWS:
         for corner in sizing.CORNERS:
-            assert sorted(design["prediction"][view][corner]) == [str(band) for band in model.BANDS]
+            assert sorted(design["prediction"][view][corner]) == [str(band) for band in targets.BANDS]
 
 
 def test_design_prediction_meets_the_targets_in_the_solved_band():
-    design = sizing.load()
-    choices = sizing.read_choices()
+    design = design_file.load()
+    choices = unit_cell.read_choices()
     row = design["prediction"][choices["solve"]["view"]][choices["solve"]["corner"]][str(choices["solve"]["band"])]
     nominal = targets.read().nominal
     assert row["gain_db"] == pytest.approx(nominal.gain_db, abs=0.1)
@@ -128,16 +125,16 @@ def test_design_prediction_meets_the_targets_in_the_solved_band():
 # core netlist and benches
 
 def test_core_holds_seven_units_in_cells_of_one_two_and_four():
-    text = core.cells(sizing.load())
+    text = core.cells(design_file.load())
     units = re.findall(r"^Xu\d+ .* (en\d) pd vdd vss unit_ab$", text, re.M)
     assert units == ["en1", "en2", "en2", "en4", "en4", "en4", "en4"]
     assert ".subckt bpamp inp inn outp outn en1 en2 en4 pd ibu ibc vcg vcm vdd vss" in text
     assert " m=" not in text
 
 
-@pytest.mark.parametrize("band", list(model.BANDS))
+@pytest.mark.parametrize("band", list(targets.BANDS))
 def test_enables_follow_the_bits_of_the_band(band):
-    deck = core.bench(sizing.load(), "ac")
+    deck = core.bench(design_file.load(), "ac")
     expressions = dict(re.findall(r"^Ven(\d) en\d 0 \{vdd \* (.+)\}$", deck, re.M))
     assert sorted(expressions) == ["1", "2", "4"]
     for bit, expression in expressions.items():
@@ -146,17 +143,17 @@ def test_enables_follow_the_bits_of_the_band(band):
 
 
 def test_predict_deck_holds_the_model_in_band_order():
-    design = sizing.load()
+    design = design_file.load()
     deck = core.bench(design, "predict")
     values = re.search(r"^compose model_gain_db values (.+)$", deck, re.M).group(1).split()
-    expected = [design["prediction"][core.PREDICT_VIEW]["tt"][str(band)]["gain_db"] for band in model.BANDS]
+    expected = [design["prediction"][core.PREDICT_VIEW]["tt"][str(band)]["gain_db"] for band in targets.BANDS]
     assert [float(value) for value in values] == expected
     for figure in core.PREDICT_FIGURES:
         assert f'echo "{figure} = ' in deck
 
 
 def test_ac_deck_searches_only_near_the_band():
-    deck = core.bench(sizing.load(), "ac")
+    deck = core.bench(design_file.load(), "ac")
     assert f"let f_from = {model.WINDOW[0]} * f_centre" in deck
     assert f"let f_to = {model.WINDOW[1]} * f_centre" in deck
     assert "meas ac fbp when phase=0 fall=1 from=$&f_from to=$&f_to" in deck
@@ -165,12 +162,12 @@ def test_ac_deck_searches_only_near_the_band():
 # the model against ngspice
 
 def test_model_agrees_with_the_schematic_at_tt(tmp_path):
-    design = sizing.load()
+    design = design_file.load()
     print("running the predict bench in seven bands at tt")
     results = core.run(design, ["tt"], work=tmp_path, name="predict")
     print(core.table(design, results, "tt"))
     assert core.disagreements(design, results, 15) == []
-    for band in model.BANDS:
+    for band in targets.BANDS:
         figures = results[f"predict_tt_b{band}"]
         for key in ("fbp_err_pct", "gain_err_pct", "bw_err_pct", "rin_err_pct"):
             assert abs(figures[key]) <= 15, (band, key)
@@ -191,11 +188,11 @@ def test_disagreements_just_past_the_limit():
 def test_disagreements_fail_on_a_missing_or_failed_run():
     design = {"prediction": {core.PREDICT_VIEW: {"tt": {"1": {"fbp_mhz": 1.0, "gain_db": 1.0, "bw_mhz": 1.0,
                                                              "rin_ohm": 1.0}}}}}
-    with pytest.raises(sizing.SizingError, match="no runs"):
+    with pytest.raises(core.CoreError, match="no runs"):
         core.disagreements(design, {}, 15.0)
-    with pytest.raises(sizing.SizingError, match="no bw_mhz"):
+    with pytest.raises(core.CoreError, match="no bw_mhz"):
         core.disagreements(design, {"ac_tt_b1": {"fbp_mhz": 1.0, "gain_db": 1.0, "rin_ohm": 1.0}}, 15.0)
-    with pytest.raises(sizing.SizingError, match="did not run"):
+    with pytest.raises(core.CoreError, match="did not run"):
         core.disagreements(design, {"ac_tt_b1": {"error": "did not run"}}, 15.0)
 
 
@@ -212,6 +209,6 @@ def test_worst_cases_in_both_orders():
 
 
 def test_design_names_the_parasitic_fit():
-    design = sizing.load()
+    design = design_file.load()
     assert "design/unit_parasitics.json" in design["generator"]
     assert "extracted_on_this_unit" not in design["unit"]

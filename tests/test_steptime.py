@@ -1,6 +1,6 @@
 import pytest
 
-from outputtanksizer import core, spice, steptime, study
+from outputtanksizer import core, spice, steptime, unit_cell
 
 LOG = """Initial Transient Solution
 Transient analysis time = 2.5
@@ -39,7 +39,7 @@ def test_netlist_without_the_cell_fails(tmp_path):
 def test_step_cost_on_the_schematic(tmp_path):
     """A short run on the schematic netlist: 40 points a period, and the cost is seconds over points."""
     schematic = tmp_path / "unit_ab.spice"
-    schematic.write_text(study.unit_netlist(core.built_unit()))
+    schematic.write_text(unit_cell.unit_netlist(core.built_unit()))
     result = steptime.measure(schematic, tmp_path / "run", cycles=2)
     print(result)
     assert result["points_per_period"] == pytest.approx(steptime.POINTS_PER_PERIOD, rel=0.2)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from outputtanksizer import core, kit, spice, study, units
+from outputtanksizer import core, kit, passives, spice, study, unit_cell, waveforms
 
 
 # describing function
@@ -21,7 +21,7 @@ def test_describing_gm_of_a_cubic_is_exact():
     # i = g1 v - g3 v^3 has the fundamental g1 - 3/4 g3 V^2
     g1, g3 = 4e-3, 2e-3
     voltage = np.linspace(-1.0, 1.0, 20001)
-    gm = study.describing_gm(voltage, g1 * voltage - g3 * voltage ** 3, [0.1, 0.5])
+    gm = waveforms.describing_gm(voltage, g1 * voltage - g3 * voltage ** 3, [0.1, 0.5])
     assert gm == pytest.approx([g1 - 0.75 * g3 * 0.01, g1 - 0.75 * g3 * 0.25], rel=1e-5, abs=0)
 
 
@@ -29,17 +29,17 @@ def test_cubic_deviation_point_in_closed_form():
     g1, g3 = 4e-3, 2e-3
     voltage = np.linspace(-1.0, 1.0, 20001)
     amplitudes = np.linspace(0.01, 1.0, 400)
-    gm = study.describing_gm(voltage, g1 * voltage - g3 * voltage ** 3, amplitudes)
-    swing, sense = study.deviation_point(amplitudes, gm)
+    gm = waveforms.describing_gm(voltage, g1 * voltage - g3 * voltage ** 3, amplitudes)
+    swing, sense = waveforms.deviation_point(amplitudes, gm)
     assert sense == "drop"
-    assert swing == pytest.approx(math.sqrt(4 * study.GM_LIMIT * g1 / (3 * g3)), rel=2e-3, abs=0)
+    assert swing == pytest.approx(math.sqrt(4 * waveforms.GM_LIMIT * g1 / (3 * g3)), rel=2e-3, abs=0)
 
 
 def test_tanh_deviation_point_against_quadrature():
     limit = 0.4
     voltage, current = tanh_transfer(limit)
     amplitudes = np.linspace(0.01, 0.9, 300)
-    swing, sense = study.deviation_point(amplitudes, study.describing_gm(voltage, current, amplitudes))
+    swing, sense = waveforms.deviation_point(amplitudes, waveforms.describing_gm(voltage, current, amplitudes))
 
     # the same fundamental by quadrature of the closed-form transfer
     def fundamental(amplitude):
@@ -49,20 +49,20 @@ def test_tanh_deviation_point_against_quadrature():
 
     small = 1e-3 / limit
     assert sense == "drop"
-    assert fundamental(swing) / small - 1 == pytest.approx(-study.GM_LIMIT, abs=5e-4)
+    assert fundamental(swing) / small - 1 == pytest.approx(-waveforms.GM_LIMIT, abs=5e-4)
     # and the small-signal series V = 2 V0 sqrt(limit) within its own error
-    assert swing == pytest.approx(2 * limit * math.sqrt(study.GM_LIMIT), rel=0.05, abs=0)
+    assert swing == pytest.approx(2 * limit * math.sqrt(waveforms.GM_LIMIT), rel=0.05, abs=0)
 
 
 def test_deviation_point_finds_a_rise_and_a_curve_that_stays_inside():
     amplitudes = [0.1, 0.2, 0.3, 0.4]
-    assert study.deviation_point(amplitudes, [1.0, 1.01, 1.03, 1.05]) == (pytest.approx(0.325), "rise")
-    assert study.deviation_point(amplitudes, [1.0, 0.99, 0.975, 0.966]) == (None, None)
+    assert waveforms.deviation_point(amplitudes, [1.0, 1.01, 1.03, 1.05]) == (pytest.approx(0.325), "rise")
+    assert waveforms.deviation_point(amplitudes, [1.0, 0.99, 0.975, 0.966]) == (None, None)
 
 
 def test_deviation_point_just_past_and_just_short_of_the_limit():
-    past = study.deviation_point([0.1, 0.2], [1.0, 1 - study.GM_LIMIT - 1e-6])
-    short = study.deviation_point([0.1, 0.2], [1.0, 1 - study.GM_LIMIT + 1e-6])
+    past = waveforms.deviation_point([0.1, 0.2], [1.0, 1 - waveforms.GM_LIMIT - 1e-6])
+    short = waveforms.deviation_point([0.1, 0.2], [1.0, 1 - waveforms.GM_LIMIT + 1e-6])
     assert past[0] == pytest.approx(0.2, abs=1e-3) and short == (None, None)
 
 
@@ -73,14 +73,14 @@ def test_deviation_point_just_past_and_just_short_of_the_limit():
     ([0.0, 0.1, 0.2], [0.0, 1.0]),
 ])
 def test_describing_gm_refuses_a_garbled_transfer(voltage, current):
-    with pytest.raises(study.StudyError):
-        study.describing_gm(voltage, current, [0.05])
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.describing_gm(voltage, current, [0.05])
 
 
 def test_describing_gm_refuses_an_amplitude_outside_the_transfer():
     voltage, current = tanh_transfer()
-    with pytest.raises(study.StudyError, match="outside"):
-        study.describing_gm(voltage, current, [1.2])
+    with pytest.raises(waveforms.WaveformError, match="outside"):
+        waveforms.describing_gm(voltage, current, [1.2])
 
 
 # compression
@@ -94,26 +94,26 @@ def test_compression_point_of_a_known_curve():
     # 10 log10(1 + (A/A0)^2) = 1 dB at A = A0 sqrt(10^0.1 - 1)
     amplitudes = np.geomspace(1, 200, 200)
     known = 60.0 * math.sqrt(10 ** 0.1 - 1)
-    assert study.compression_point(amplitudes, soft_gain(amplitudes)) == pytest.approx(known, rel=2e-3, abs=0)
+    assert waveforms.compression_point(amplitudes, soft_gain(amplitudes)) == pytest.approx(known, rel=2e-3, abs=0)
 
 
 def test_compression_point_on_the_bench_grid():
     amplitudes = study.TANK_AMPLITUDES
-    found = study.compression_point(amplitudes, soft_gain(amplitudes))
+    found = waveforms.compression_point(amplitudes, soft_gain(amplitudes))
     assert found == pytest.approx(60.0 * math.sqrt(10 ** 0.1 - 1), rel=0.03, abs=0)
 
 
 def test_compression_point_just_short_and_just_past_one_db():
-    assert study.compression_point([10, 20], [12.0, 11.0 + 1e-6]) is None
-    assert study.compression_point([10, 20], [12.0, 11.0 - 1e-6]) == pytest.approx(20, rel=1e-4)
+    assert waveforms.compression_point([10, 20], [12.0, 11.0 + 1e-6]) is None
+    assert waveforms.compression_point([10, 20], [12.0, 11.0 - 1e-6]) == pytest.approx(20, rel=1e-4)
 
 
 def test_compression_point_ignores_expansion_and_refuses_garbled_curves():
-    assert study.compression_point([10, 20, 40], [12.0, 13.0, 14.0]) is None
+    assert waveforms.compression_point([10, 20, 40], [12.0, 13.0, 14.0]) is None
     for amplitudes, gains in (([10], [12.0]), ([20, 10], [12.0, 11.0]), ([0, 10], [12.0, 11.0]),
                               ([10, 20], [12.0, float("inf")]), ([10, 20, 30], [12.0, 11.0])):
-        with pytest.raises(study.StudyError):
-            study.compression_point(amplitudes, gains)
+        with pytest.raises(waveforms.WaveformError):
+            waveforms.compression_point(amplitudes, gains)
 
 
 # kick response
@@ -126,9 +126,9 @@ def ringing(rate, frequency=125e6, stop=80e-9, start=2e-9):
 
 
 def test_decay_classifier_on_a_decaying_and_a_growing_sinusoid():
-    decaying = study.decay(*ringing(-2e8), start=2e-9)
-    growing = study.decay(*ringing(+0.5e8), start=2e-9)
-    sustained = study.decay(*ringing(0.0), start=2e-9)
+    decaying = waveforms.decay(*ringing(-2e8), start=2e-9)
+    growing = waveforms.decay(*ringing(+0.5e8), start=2e-9)
+    sustained = waveforms.decay(*ringing(0.0), start=2e-9)
     assert decaying["verdict"] == "decays" and decaying["ratio"] < 1e-3
     assert growing["verdict"] == "grows" and growing["ratio"] > 10
     assert sustained["verdict"] == "sustained"
@@ -136,7 +136,7 @@ def test_decay_classifier_on_a_decaying_and_a_growing_sinusoid():
 
 def test_decay_classifier_ratio_follows_the_rate():
     # four windows of 19.5 ns: the last over the first is about exp(rate * 58.5 ns)
-    result = study.decay(*ringing(-2e7), start=2e-9)
+    result = waveforms.decay(*ringing(-2e7), start=2e-9)
     assert result["ratio"] == pytest.approx(math.exp(-2e7 * 58.5e-9), rel=0.1, abs=0)
 
 
@@ -144,40 +144,40 @@ def test_decay_classifier_refuses_garbled_records():
     time, value = ringing(-2e8)
     for args in ((time[:10], value[:10]), (time, value[:-1]), (time[::-1], value),
                  (time, np.where(time > 4e-8, np.nan, value))):
-        with pytest.raises(study.StudyError):
-            study.decay(*args, start=2e-9)
-    with pytest.raises(study.StudyError, match="before the kick"):
-        study.decay(time, value, start=0.0)
-    with pytest.raises(study.StudyError, match="moved nothing"):
-        study.decay(time, np.full_like(time, 0.6), start=2e-9)
+        with pytest.raises(waveforms.WaveformError):
+            waveforms.decay(*args, start=2e-9)
+    with pytest.raises(waveforms.WaveformError, match="before the kick"):
+        waveforms.decay(time, value, start=0.0)
+    with pytest.raises(waveforms.WaveformError, match="moved nothing"):
+        waveforms.decay(time, np.full_like(time, 0.6), start=2e-9)
 
 
 # inputs
 
 def test_inputs_refuse_a_wrong_kind_and_ratio(tmp_path):
-    text = study.INPUTS.read_text()
+    text = unit_cell.INPUTS.read_text()
     wrong = tmp_path / "kind.toml"
     wrong.write_text(text.replace('kind = "ab"\nratio = 0.35', 'kind = "nokit"\nratio = 0.35'))
-    with pytest.raises(study.StudyError, match="kind must be 'ab', not 'nokit'"):
-        study.read_inputs(wrong)
+    with pytest.raises(unit_cell.UnitError, match="kind must be 'ab', not 'nokit'"):
+        unit_cell.read_inputs(wrong)
     wrong.write_text(text.replace("ratio = 0.35", "ratio = 1.5"))
-    with pytest.raises(study.StudyError, match="ratio"):
-        study.read_inputs(wrong)
-    with pytest.raises(study.StudyError, match="cannot read"):
-        study.read_inputs(tmp_path / "missing.toml")
+    with pytest.raises(unit_cell.UnitError, match="ratio"):
+        unit_cell.read_inputs(wrong)
+    with pytest.raises(unit_cell.UnitError, match="cannot read"):
+        unit_cell.read_inputs(tmp_path / "missing.toml")
 
 
 @pytest.mark.parametrize("kind, unit", [("a", "class-A"), ("mixed", "mixed")])
 def test_inputs_refuse_a_retired_kind(tmp_path, kind, unit):
     path = tmp_path / "retired.toml"
-    path.write_text(study.INPUTS.read_text() + f'\n[candidate.old]\nkind = "{kind}"\nratio = 0.5\n')
-    with pytest.raises(study.StudyError, match=f"candidate old: the {unit} unit .* is retired"):
-        study.read_inputs(path)
+    path.write_text(unit_cell.INPUTS.read_text() + f'\n[candidate.old]\nkind = "{kind}"\nratio = 0.5\n')
+    with pytest.raises(unit_cell.UnitError, match=f"candidate old: the {unit} unit .* is retired"):
+        unit_cell.read_inputs(path)
 
 
 def test_a_candidate_whose_units_outweigh_c_b_is_refused():
-    with pytest.raises(study.StudyError, match="more than C_B"):
-        study.candidate("ab_050", unit_cap=(0.2e-12, 0.4e-12))
+    with pytest.raises(unit_cell.UnitError, match="more than C_B"):
+        unit_cell.candidate("ab_050", unit_cap=(0.2e-12, 0.4e-12))
 
 
 # device sizes
@@ -196,9 +196,9 @@ def sized_devices(node):
 
 
 def test_every_finger_of_every_candidate_is_on_the_grid():
-    inputs = study.read_inputs()
+    inputs = unit_cell.read_inputs()
     for name in inputs["candidate"]:
-        devices = list(sized_devices(study.candidate(name, inputs)["sizes"]))
+        devices = list(sized_devices(unit_cell.candidate(name, inputs)["sizes"]))
         print(f"{name}: {len(devices)} devices")
         for size in devices:
             assert size["w"] * 1e9 == pytest.approx(nanometres(size), abs=1e-6)
@@ -209,14 +209,14 @@ def test_every_finger_of_every_candidate_is_on_the_grid():
 def test_a_width_on_the_grid_is_kept():
     # 18.30 um in four fingers of 4.575 um, 12 um in four of 3 um
     for width in (18.30e-6, 12e-6):
-        size = study.device(width, 0.28e-6)
+        size = unit_cell.device(width, 0.28e-6)
         assert size["ng"] == 4 and nanometres(size) == round(width * 1e9)
 
 
 def test_a_tie_rounds_up_whatever_the_float_noise():
     # 18.35 um lies halfway between 18.34 and 18.36 um, the multiples of four fingers of 5 nm
     for width in (18.35e-6, 18.35e-6 * (1 - 1e-12), 18.35e-6 * (1 + 1e-12)):
-        size = study.device(width, 0.28e-6)
+        size = unit_cell.device(width, 0.28e-6)
         assert (size["ng"], nanometres(size)) == (4, 18360)
 
 
@@ -224,14 +224,14 @@ def test_widths_either_side_of_a_tie_go_to_the_nearer_multiple():
     # eight fingers: the multiples of 40 nm round 36.10 um up as a tie, 36.05 um down and 36.15 um up
     expected = {36.05e-6: 36040, 36.10e-6: 36120, 36.15e-6: 36160}
     for width, result in expected.items():
-        size = study.device(width, 0.28e-6)
+        size = unit_cell.device(width, 0.28e-6)
         assert (size["ng"], nanometres(size)) == (8, result)
 
 
 # one-point checks against ngspice
 
 def test_class_ab_quasi_static_gm_against_its_operating_point(tmp_path):
-    cand = study.candidate("ab_050")
+    cand = unit_cell.candidate("ab_050")
     figures = spice.run(study.study_deck("linearity", cand, kit.corner("tt")), tmp_path, ("gm_ms_1", "gm_op_ms"))
     assert figures["gm_ms_1"] == pytest.approx(figures["gm_op_ms"], rel=0.01)
     assert figures["gm_ms_1"] == pytest.approx(cand["bias"]["g_target"] * 1e3, rel=0.01)
@@ -245,9 +245,9 @@ def unit_figures(cand, folder):
 def test_tank_resonance_against_the_gyrator_equation(tmp_path):
     # one unit on at its design bias: f = sqrt(G1 G2 / (C_A C_B)) / 2 pi with G the unit's measured
     # transadmittance (G_m times the coupling ratio) and C the tank's capacitors plus seven units
-    cand = study.candidate("ab_050")
+    cand = unit_cell.candidate("ab_050")
     unit = unit_figures(cand, tmp_path / "unit")
-    cand = study.candidate("ab_050", unit_cap=(unit["ca_on"] * 1e-15, unit["cb_on"] * 1e-15))
+    cand = unit_cell.candidate("ab_050", unit_cap=(unit["ca_on"] * 1e-15, unit["cb_on"] * 1e-15))
     deck = study.study_deck("tank", cand, kit.corner("tt"), band=1, trim=False, amplitudes=())
     tank = spice.run(deck, tmp_path / "tank", ("fbp_mhz",))
     c_a = 5.4e-12 + 6 * (unit["ca_off"] - unit["ca_on"]) * 1e-15
@@ -260,10 +260,10 @@ def test_tank_resonance_against_the_gyrator_equation(tmp_path):
 def test_kick_fails_below_the_common_mode_condition_and_passes_above(tmp_path):
     jobs, ratios = [], {}
     for load in (0.85, 1.05):
-        cand = study.candidate("ab_050", load_cm=load)
+        cand = unit_cell.candidate("ab_050", load_cm=load)
         unit = unit_figures(cand, tmp_path / f"unit{load}")
         ratios[load] = unit["cm_ratio"]
-        cand = study.candidate("ab_050", unit_cap=(unit["ca_on"] * 1e-15, unit["cb_on"] * 1e-15), load_cm=load)
+        cand = unit_cell.candidate("ab_050", unit_cap=(unit["ca_on"] * 1e-15, unit["cb_on"] * 1e-15), load_cm=load)
         jobs.append((f"kick{load}", study.study_deck("kick", cand, kit.corner("tt"), 7), ()))
     spice.run_many(jobs, tmp_path)
     figures = {name: study.kick_figures(tmp_path / name) for name, _, _ in jobs}
@@ -314,14 +314,16 @@ def tank_log(folder, gains, skip=()):
 def test_post_gives_the_compression_point_of_a_run(tmp_path):
     gains = soft_gain(study.TANK_AMPLITUDES)
     tank_log(tmp_path, gains)
-    assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(study.compression_point(study.TANK_AMPLITUDES, gains))
+    expected = waveforms.compression_point(study.TANK_AMPLITUDES, gains)
+    assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(expected)
 
 
 def test_post_of_a_run_that_stopped_at_the_first_step_past_one_db(tmp_path):
     # soft_gain falls by 1 dB at 30.5 mV, so the run stops after 40 mV, its third step
     gains = soft_gain(study.TANK_AMPLITUDES)
     tank_log(tmp_path, gains[:3])
-    assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(study.compression_point(study.TANK_AMPLITUDES, gains))
+    expected = waveforms.compression_point(study.TANK_AMPLITUDES, gains)
+    assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(expected)
     assert study.post("tank", tmp_path)["p1db_mv"] == pytest.approx(60.0 * math.sqrt(10 ** 0.1 - 1), rel=0.03)
 
 
@@ -330,10 +332,10 @@ def test_tank_steps_stop_just_past_one_db_and_not_just_short():
         return {name: value for index, gain in enumerate(gains, 1)
                 for name, value in ((f"gain_db_{index}", gain), (f"phase_deg_{index}", 0.0))}
 
-    amplitudes, gains, _ = study.tank_steps(figures([12.0, 11.0 - 1e-6]))
+    amplitudes, gains, _ = waveforms.tank_steps(figures([12.0, 11.0 - 1e-6]), study.TANK_AMPLITUDES)
     assert amplitudes == [10, 25] and len(gains) == 2
-    with pytest.raises(study.StudyError, match="gain_db_3"):
-        study.tank_steps(figures([12.0, 11.0 + 1e-6]))
+    with pytest.raises(waveforms.WaveformError, match="gain_db_3"):
+        waveforms.tank_steps(figures([12.0, 11.0 + 1e-6]), study.TANK_AMPLITUDES)
 
 
 def test_post_fails_on_a_missing_figure_a_flat_curve_or_no_log(tmp_path):
@@ -401,7 +403,7 @@ def test_weakest_stage_in_both_orders():
 
 def test_mim_side_inverts_the_capacitance():
     for capacitance in (0.5e-12, 5.4e-12):
-        assert units.mim_capacitance(study.mim_side(capacitance)) == pytest.approx(capacitance, rel=1e-9, abs=0)
+        assert passives.mim_capacitance(unit_cell.mim_side(capacitance)) == pytest.approx(capacitance, rel=1e-9, abs=0)
 
 
 # the tank bench against long runs
@@ -429,9 +431,9 @@ def test_tank_check_interpolates_the_long_runs(monkeypatch, tmp_path):
     run, run_many = fake_tank([15.0, 14.5, 13.8], lambda drive: 15.0 - (drive / 25.0) ** 2)
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "run_many", run_many)
-    cand = study.candidate("ab_050_share")
+    cand = unit_cell.candidate("ab_050_share")
     result = study.tank_check(cand, work=tmp_path)
-    bench = study.compression_point([10, 25, 40], [15.0, 14.5, 13.8])
+    bench = waveforms.compression_point([10, 25, 40], [15.0, 14.5, 13.8])
     assert result["bench_mv"] == pytest.approx(bench, rel=1e-12)
     drives = [2.0] + [round(bench * fraction, 3) for fraction in (0.62, 0.7, 0.78, 0.86)]
     assert [step[0] for step in result["long_steps"]] == drives
@@ -446,7 +448,7 @@ def test_tank_check_of_a_bench_that_does_not_compress_fails(monkeypatch, tmp_pat
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "run_many", run_many)
     with pytest.raises(study.StudyError, match="does not compress"):
-        study.tank_check(study.candidate("ab_050_share"), work=tmp_path)
+        study.tank_check(unit_cell.candidate("ab_050_share"), work=tmp_path)
 
 
 @pytest.mark.miss("study_tank_reads_high")

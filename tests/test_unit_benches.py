@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from outputtanksizer import benches, cli, core, gmid, kit, netlist, spice, study
+from outputtanksizer import benches, cli, core, gmid, kit, netlist, spice, study, unit_cell
 
 NEW = ("gm_ab", "gm_ab_offset", "unit_tank")
 
@@ -87,12 +87,12 @@ def test_tank_refuses_a_unit_just_past_c_b(cand):
     assert benches.tank_values(just_short)["unit_b"] < c_b
     just_past = copy.deepcopy(cand)
     just_past["tank"]["unit_cap"] = (0.3e-12, c_b)
-    with pytest.raises(study.StudyError, match="no less than"):
+    with pytest.raises(benches.BenchError, match="no less than"):
         benches.tank_values(just_past)
 
 
 def test_benches_refuse_a_unit_that_is_not_class_ab(cand):
-    with pytest.raises(study.StudyError, match="class-AB"):
+    with pytest.raises(benches.BenchError, match="class-AB"):
         benches.deck("gm_ab", dict(cand, kind="nokit"))
 
 
@@ -197,7 +197,8 @@ def load_deck(cand):
     bench += ["ac lin 1 1e6 1e6", "let g_dm = real(i(von) - i(vop))", 'echo "g_dm = $&g_dm"',
               "alter @von[acmag] = 0.5", "ac lin 1 1e6 1e6", "let g_cm = real(-i(vop) - i(von))",
               'echo "g_cm = $&g_cm"', ".endc", ".end"]
-    return netlist.simulation_deck("load_ab at tt", kit.corner("tt"), study.load_netlist(cand), "\n".join(bench) + "\n")
+    return netlist.simulation_deck("load_ab at tt", kit.corner("tt"), unit_cell.load_netlist(cand),
+                                   "\n".join(bench) + "\n")
 
 
 def test_load_cell_conductances_against_its_operating_point(cand, tmp_path):

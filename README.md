@@ -66,6 +66,36 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 `outputtanksizer check build/gds/*.gds` checks every drawn cell. It prints a FAIL line for each fault, then a PASS or FAIL line for each file, or an ERROR line for a file that cannot be checked, such as a GDS that cannot be read or a cell without its netlist. The exit status is non-zero if any file failed or could not be checked. `python -m outputtanksizer.layout.check` takes the same arguments.
 
+## Code
+
+The package is layered. Each module imports only modules of a lower rank, at the top of its file or inside a function, so the package has no import circle. `tests/test_imports.py` reads this table, builds the import graph from the source and fails on a circle or on an import of the same or a higher rank. `layout` is a package of its own (`draw`, `rows`, `cells`, `build`, `check`), and `__main__` may import anything. A rank without a module is kept for a module of the plan that is not written yet.
+
+| rank | module | role |
+|---|---|---|
+| 1 | `kit` | the IHP facts: model sections, corner mapping, the kit's .spiceinit and PDK variable |
+| 2 | `targets` | the target table, the bands and the trim band |
+| 3 | `passives` | drawn sizes of rppd and cap_cmim |
+| 4 | `spice` | ngspice runs, one thread a run, one folder a worker |
+| 5 | `netlist` | Jinja2 rendering of cells and benches |
+| 6 | `gmid` | gm/ID sweeps and lookups |
+| 7 | `layout` | PCell placement, rows with dummies, guard rings, the own layout check |
+| 8 | `model` | the small-signal half-circuit model, the unit admittance type and the count of units a band |
+| 9 | `unit_cell` | the unit's sizing rules, sizes and netlists, the sizing choices and the measurement of its admittances |
+| 10 | `design_file` | reading and writing `design/bpamp.json`, and the unit of a design |
+| 11 | `parasitics` | the parasitic fit and the predicted extracted unit |
+| 12 | `waveforms` | measurements on waveforms: fundamental, compression point, tank steps, decay, describing-function G_m |
+| 13 | `compression` | the large-signal compression model |
+| 14 | `core` | the core's netlist and benches |
+| 15 | `benches` | the unit benches |
+| 16 | `describing` | the unit_df bench |
+| 17 | `sizing` | the first sizing |
+| 18 | `calibrate` | the trim searches on the core (not written yet) |
+| 19 | `study` | the large-signal study of the unit candidates |
+| 20 | `levers` | the lever variants of the design |
+| 21 | `steptime` | the cost of a transient step |
+| 22 | `handover` | the symbol, LEF, Verilog-A model and datasheet (not written yet) |
+| 23 | `cli` | the command line, which also chains steps |
+
 ## Documents
 
 | document | contents |
