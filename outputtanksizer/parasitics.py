@@ -2,6 +2,7 @@
 import copy
 import json
 import math
+import os
 import re
 import subprocess
 import tomllib
@@ -31,6 +32,10 @@ RAILS = {"vdd", "vss"}
 # a capacitor line of the extraction: name, two nets and a value in farads
 CAP_LINE = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
 FLOATING_LINE = re.compile(r"^Rfloat\S*\s+(\S+)\s+0\s+\S+\s*$")
+# figures of a drawn unit that its layout on disk must repeat
+DRAWN = {"width_um": "width (um)", "height_um": "height (um)", "gates": "gate finger count",
+         "mim_um2": "MIM area (um2)"}
+MIM = (36, 0)          # layer, datatype
 
 
 class ParasiticError(Exception):
@@ -182,8 +187,74 @@ def pair(first, second):
     return "|".join(sorted((first, second)))
 
 
+def shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+
+
+# signoff's cells
+
+def config_parts(config, depth=0):
+    """A signoff configuration and every file that it includes, in order."""
+    path = ROOT / config
+    try:
+        record = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParasiticError(f"cannot read the signoff configuration {shown(path)}: {error}") from None
+    includes = record.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    # stop at a depth of 8, which only an include loop reaches
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes) or depth > 8:
+        raise ParasiticError(f"{shown(path)}: cannot follow its include")
+    parts = [(path, record)]
+    for name in includes:
+        parts += config_parts(name, depth + 1)
+    return parts
+
+
+def signoff_cells(config=CONFIG):
+    """Every cell of a signoff configuration with the path of its layout, None where it has none."""
+    parts = config_parts(config)
+    library, entries = {}, []
+    for path, record in parts:
+        section = record.get("library", {})
+        cells = record.get("cell", [])
+        if not isinstance(section, dict) or not isinstance(cells, list) \
+                or not all(isinstance(entry, dict) and isinstance(entry.get("name"), str) for entry in cells):
+            raise ParasiticError(f"{shown(path)}: cannot read its [library] and [[cell]] entries")
+        for key, value in section.items():
+            library.setdefault(key, value)
+        entries += cells
+    names, default = library.get("cells", []), library.get("layout", "")
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names) \
+            or not isinstance(default, str):
+        raise ParasiticError(f"{config}: library.cells must be a list of names and library.layout a path")
+    patterns = {name: default for name in names}
+    for entry in entries:
+        patterns[entry["name"]] = entry.get("layout", patterns.get(entry["name"], default))
+    layouts = {}
+    for name, pattern in patterns.items():
+        if not isinstance(pattern, str):
+            raise ParasiticError(f"{config}: the layout of cell {name} is no path")
+        layouts[name] = ROOT / os.path.expandvars(pattern.replace("{cell}", name)) if pattern else None
+    return layouts
+
+
+def listed(names, config=CONFIG):
+    """Layouts of the named cells; a cell that signoff cannot extract fails before any run."""
+    layouts = signoff_cells(config)
+    for name in names:
+        if name not in layouts:
+            raise ParasiticError(f"{config} does not list the cell {name}, so signoff cannot extract it; "
+                                 f"add {name} to library.cells there")
+        if layouts[name] is None:
+            raise ParasiticError(f"{config} gives the cell {name} no layout, so signoff cannot extract it")
+    return {name: layouts[name] for name in names}
+
+
 def extract(names, config=CONFIG, folder=EXTRACTED):
     """signoff extract of the drawn sizes; the netlists that it wrote."""
+    listed(names, config)
     result = subprocess.run(["signoff", "extract", config, *names, "--to", str(Path(folder).resolve())], cwd=ROOT,
                             capture_output=True, text=True)
     paths = [Path(folder) / f"{name}.spice" for name in names]
@@ -685,19 +756,84 @@ def read_text(path):
         raise ParasiticError(f"cannot read {path}: {error}") from None
 
 
-def held_out(model=None, sizes_path=SIZES, corners=CORNERS, work=WORK, extract_first=True, folder=EXTRACTED):
+def held_out(model=None, sizes_path=SIZES, corners=CORNERS, work=WORK, extract_first=True, folder=EXTRACTED,
+             fit_path=FIT, config=CONFIG):
     """The sizes left out of the fit, extracted and judged against the model's prediction."""
-    model = model or read_model()
+    model = model or read_model(fit_path)
     record = read_sizes(sizes_path)
-    names = [size.name for size in record["sizes"] if size.role == "held_out"]
+    check_roles(model, record, sizes_path, fit_path)
+    chosen = [size for size in record["sizes"] if size.role == "held_out"]
+    layouts = listed([size.name for size in chosen], config)
+
+    # refuse a layout that its entry no longer draws
+    cands = {size.name: candidate(size, record["base"]) for size in chosen}
+    for name, cand in cands.items():
+        check_drawn(name, cand["sizes"], layouts[name], sizes_path)
+
     if extract_first:
-        extract(names, folder=folder)
-    results = {}
+        extract(list(cands), config=config, folder=folder)
+    return {name: judge(model, name, cand, Path(folder) / f"{name}.spice", corners, work)
+            for name, cand in cands.items()}
+
+
+def check_roles(model, record, sizes_path=SIZES, fit_path=FIT):
+    """Refuse sizes whose role differs from the one that the stored fit was made with."""
+    stored = model.get("sizes")
+    if not isinstance(stored, dict) or not stored \
+            or not all(isinstance(entry, dict) and entry.get("role") in ROLES for entry in stored.values()):
+        raise ParasiticError(f"{shown(fit_path)} records no role of the sizes it was fitted on; fit it again "
+                             "with 'outputtanksizer parasitics fit'")
     for size in record["sizes"]:
-        if size.role == "held_out":
-            cand = candidate(size, record["base"])
-            results[size.name] = judge(model, size.name, cand, Path(folder) / f"{size.name}.spice", corners, work)
-    return results
+        role = stored.get(size.name, {}).get("role")
+        if size.role == "held_out" and role == "fit":
+            raise ParasiticError(f"size {size.name} is held out in {shown(sizes_path)}, but the fit in "
+                                 f"{shown(fit_path)} was made on it")
+        if size.role == "fit" and role != "fit":
+            raise ParasiticError(f"size {size.name} has the role fit in {shown(sizes_path)}, but the fit in "
+                                 f"{shown(fit_path)} was not made on it ({'held out' if role else 'not listed'} there)")
+
+
+def drawn_figures(layout, cell):
+    """Width, height, gate fingers (dummies included) and MIM area of a drawn cell."""
+    import klayout.db as db
+    from .layout import draw
+
+    def region(spec):
+        index = layout.find_layer(*spec)
+        return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    box = cell.bbox()
+    return {"width_um": box.width() * layout.dbu, "height_um": box.height() * layout.dbu,
+            "gates": float((region(draw.ACTIV) & region(draw.GATPOLY)).merged().count()),
+            "mim_um2": region(MIM).merged().area() * layout.dbu ** 2}
+
+
+def check_drawn(name, sizes, path, sizes_path=SIZES):
+    """Refuse a size whose layout on disk differs from the unit that its entry draws."""
+    import klayout.db as db
+    from .layout.draw import LayoutError
+    path = Path(path)
+    if not path.is_file():
+        raise ParasiticError(f"size {name} has no layout {shown(path)}; draw it with 'outputtanksizer layout'")
+    stored = db.Layout()
+    try:
+        stored.read(str(path))
+    except RuntimeError as error:
+        raise ParasiticError(f"cannot read the layout of size {name}, {shown(path)}: {error}") from None
+    if not stored.has_cell(name):
+        raise ParasiticError(f"{shown(path)} holds no cell {name}")
+    found = drawn_figures(stored, stored.cell(name))
+    try:
+        layout, drawn = draw_unit(sizes, name)
+    except LayoutError as error:
+        raise ParasiticError(f"size {name} cannot be drawn: {error}") from None
+    expected = drawn_figures(layout, drawn.canvas.cell)
+    for figure, label in DRAWN.items():
+        if not math.isclose(found[figure], expected[figure], rel_tol=1e-9, abs_tol=1e-6):
+            raise ParasiticError(f"size {name}: the {label} of {shown(path)} is {found[figure]:.6g}, but its entry "
+                                 f"in {shown(sizes_path)} draws {expected[figure]:.6g}; draw it again with "
+                                 "'outputtanksizer layout'")
+    return found
 
 
 # split of the wiring

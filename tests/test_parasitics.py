@@ -591,3 +591,233 @@ def test_wiring_groups_of_the_split(key, group):
 def test_wiring_pair_of_no_group_fails():
     with pytest.raises(ParasiticError, match="belongs to no group"):
         parasitics.group_of("net_1|net_2")
+
+
+# pre-checks of the held-out check
+
+UNIT_FIT5 = '[size.unit_fit5]\nrole = "held_out"\nl = 0.35e-6\nv_gate_n = 0.52\nc_a = 6.5e-12\nside = 22e-6\n'
+UNIT_FIT10 = '\n[size.unit_fit10]\nrole = "{role}"\nl = 0.3e-6\nv_gate_n = 0.5\nc_a = 6e-12\nside = 22e-6\n'
+
+
+class Refused(Exception):
+    pass
+
+
+def refuse_extraction(monkeypatch):
+    """Make any extraction fail loudly, so that a check must refuse before it."""
+    called = []
+
+    def extract(names, config=parasitics.CONFIG, folder=parasitics.EXTRACTED):
+        called.append(list(names))
+        raise Refused(names)
+    monkeypatch.setattr(parasitics, "extract", extract)
+    return called
+
+
+def test_committed_inputs_pass_every_check_before_extraction(monkeypatch, committed):
+    called = refuse_extraction(monkeypatch)
+    with pytest.raises(Refused):
+        parasitics.held_out(model=committed)
+    print("extracted after the checks:", called)
+    assert called == [["unit_fit5"]]
+
+
+# drawn layout against its entry
+
+def size_sizes(name, path=parasitics.SIZES):
+    record = parasitics.read_sizes(path)
+    size = next(size for size in record["sizes"] if size.name == name)
+    return parasitics.candidate(size, record["base"])["sizes"]
+
+
+def drawn_as(tmp_path, cell, sizes):
+    layout, drawn = parasitics.draw_unit(sizes, cell)
+    return drawn.canvas.write(tmp_path / f"{cell}.gds")
+
+
+def edited_layout(tmp_path, spec, box):
+    """build/gds/unit_fit5.gds with one box added to its top cell, on the layers given."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "gds" / "unit_fit5.gds"))
+    cell = layout.cell("unit_fit5")
+    bounds = cell.bbox()
+    for layer in spec:
+        cell.shapes(layout.layer(*layer)).insert(box(bounds))
+    path = tmp_path / "unit_fit5.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_matching_layout_passes(committed, held_out_size):
+    size, cand = held_out_size
+    found = parasitics.check_drawn(size.name, cand["sizes"], ROOT / "build" / "gds" / "unit_fit5.gds")
+    print("drawn unit_fit5:", found)
+    recorded = committed["sizes"]["unit_fit5"]["features"]
+    assert found["width_um"] == pytest.approx(recorded["width_um"], abs=1e-3)
+    assert found["height_um"] == pytest.approx(recorded["height_um"], abs=1e-3)
+    assert found["gates"] > recorded["fingers"]
+
+
+def test_layout_of_another_size_is_refused(tmp_path, held_out_size):
+    size, cand = held_out_size
+    path = drawn_as(tmp_path, "unit_fit5", size_sizes("unit_fit6"))
+    with pytest.raises(ParasiticError, match=r"size unit_fit5: the width \(um\) of .* is 250\.93, but its entry "
+                                             r"in design/unit_fit\.toml draws 266\.53"):
+        parasitics.check_drawn(size.name, cand["sizes"], path)
+
+
+def test_size_edited_after_drawing_is_refused(monkeypatch, tmp_path, committed):
+    path = sizes_with(tmp_path, UNIT_FIT5, UNIT_FIT5.replace("side = 22e-6", "side = 23e-6"), 1)
+    called = refuse_extraction(monkeypatch)
+    with pytest.raises(ParasiticError, match=r"size unit_fit5: the .* of build/gds/unit_fit5\.gds is .*, but its "
+                                             r"entry in .*unit_fit\.toml draws"):
+        parasitics.held_out(model=committed, sizes_path=path)
+    assert called == []
+
+
+@pytest.mark.parametrize("step, refused", [(0, False), (5, True)])
+def test_layout_one_grid_step_wider_is_refused(tmp_path, held_out_size, step, refused):
+    import klayout.db as db
+    size, cand = held_out_size
+    path = edited_layout(tmp_path, [(8, 0)],
+                         lambda bounds: db.Box(bounds.right - 500, bounds.top - 500, bounds.right + step, bounds.top))
+    if not refused:
+        parasitics.check_drawn(size.name, cand["sizes"], path)
+        return
+    with pytest.raises(ParasiticError, match=r"the width \(um\) of .* is 266\.535, but .* draws 266\.53"):
+        parasitics.check_drawn(size.name, cand["sizes"], path)
+
+
+def test_layout_with_one_more_gate_is_refused(tmp_path, held_out_size):
+    import klayout.db as db
+    size, cand = held_out_size
+    path = edited_layout(tmp_path, [(1, 0), (5, 0)],
+                         lambda bounds: db.Box(bounds.left + 2000, bounds.bottom + 2000, bounds.left + 2130,
+                                               bounds.bottom + 2500))
+    with pytest.raises(ParasiticError, match=r"the gate finger count of .* is 259, but .* draws 258"):
+        parasitics.check_drawn(size.name, cand["sizes"], path)
+
+
+def test_missing_or_garbled_layout_fails(tmp_path, held_out_size):
+    size, cand = held_out_size
+    with pytest.raises(ParasiticError, match="size unit_fit5 has no layout"):
+        parasitics.check_drawn(size.name, cand["sizes"], tmp_path / "unit_fit5.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"no stream data\n" * 10)
+    with pytest.raises(ParasiticError, match="cannot read the layout of size unit_fit5"):
+        parasitics.check_drawn(size.name, cand["sizes"], garbled)
+    other = drawn_as(tmp_path, "unit_fit6", size_sizes("unit_fit6"))
+    with pytest.raises(ParasiticError, match="holds no cell unit_fit5"):
+        parasitics.check_drawn(size.name, cand["sizes"], other)
+
+
+# roles against the stored fit
+
+def model_with_role(committed, name, role):
+    model = copy.deepcopy(committed)
+    if role is None:
+        del model["sizes"][name]
+    else:
+        model["sizes"][name]["role"] = role
+    return model
+
+
+def test_committed_roles_agree(committed):
+    parasitics.check_roles(committed, parasitics.read_sizes())
+
+
+def test_held_out_size_that_was_fitted_is_refused(monkeypatch, tmp_path, committed):
+    print("the fit records unit_fit5 as fitted")
+    called = refuse_extraction(monkeypatch)
+    with pytest.raises(ParasiticError, match="size unit_fit5 is held out in design/unit_fit.toml, but the fit in "
+                                             "design/unit_parasitics.json was made on it"):
+        parasitics.held_out(model=model_with_role(committed, "unit_fit5", "fit"))
+    print("unit_fit.toml holds unit_fit1 out")
+    path = sizes_with(tmp_path, 'role = "fit"', 'role = "held_out"', 1)
+    with pytest.raises(ParasiticError, match="size unit_fit1 is held out in .*, but the fit in .* was made on it"):
+        parasitics.held_out(model=committed, sizes_path=path)
+    assert called == []
+
+
+def test_fitted_size_that_the_fit_held_out_is_refused(monkeypatch, tmp_path, committed):
+    print("the fit records unit_fit1 as held out")
+    called = refuse_extraction(monkeypatch)
+    with pytest.raises(ParasiticError, match=r"size unit_fit1 has the role fit in .*, but the fit in .* was not "
+                                             r"made on it \(held out there\)"):
+        parasitics.held_out(model=model_with_role(committed, "unit_fit1", "held_out"))
+    print("unit_fit.toml adds unit_fit10 to the fit")
+    path = sizes_with(tmp_path, SIZES_TEXT, SIZES_TEXT + UNIT_FIT10.format(role="fit"), 1)
+    with pytest.raises(ParasiticError, match=r"size unit_fit10 has the role fit .* \(not listed there\)"):
+        parasitics.held_out(model=committed, sizes_path=path)
+    assert called == []
+
+
+def test_new_held_out_size_agrees_with_the_fit(tmp_path, committed):
+    path = sizes_with(tmp_path, SIZES_TEXT, SIZES_TEXT + UNIT_FIT10.format(role="held_out"), 1)
+    parasitics.check_roles(committed, parasitics.read_sizes(path))
+
+
+@pytest.mark.parametrize("change", [
+    lambda model: model.pop("sizes"),
+    lambda model: model.update(sizes={}),
+    lambda model: model["sizes"]["unit_fit3"].pop("role"),
+    lambda model: model["sizes"]["unit_fit3"].update(role="check"),
+    lambda model: model["sizes"].update(unit_fit3="fit"),
+], ids=["no_sizes", "empty_sizes", "no_role", "unknown_role", "size_no_table"])
+def test_fit_file_without_roles_fails(monkeypatch, tmp_path, change):
+    path = fit_with(tmp_path, change)
+    called = refuse_extraction(monkeypatch)
+    with pytest.raises(ParasiticError, match="fit.json records no role of the sizes it was fitted on"):
+        parasitics.held_out(fit_path=path)
+    assert called == []
+
+
+# cells that signoff can extract
+
+def signoff_config(tmp_path, text):
+    path = tmp_path / "signoff.toml"
+    path.write_text(text)
+    return str(path)
+
+
+def test_every_drawn_size_is_listed_for_signoff():
+    names = [size.name for size in parasitics.read_sizes()["sizes"]]
+    layouts = parasitics.listed(names)
+    assert layouts["unit_fit5"] == ROOT / "build" / "gds" / "unit_fit5.gds"
+
+
+def test_held_out_size_that_signoff_does_not_list_fails(monkeypatch, tmp_path, committed):
+    path = sizes_with(tmp_path, SIZES_TEXT, SIZES_TEXT + UNIT_FIT10.format(role="held_out"), 1)
+    fake_signoff(monkeypatch, tmp_path, f"touch {tmp_path}/called")
+    with pytest.raises(ParasiticError, match="signoff/bpamp.toml does not list the cell unit_fit10, so signoff "
+                                             "cannot extract it"):
+        parasitics.held_out(model=committed, sizes_path=path)
+    with pytest.raises(ParasiticError, match="does not list the cell unit_fit10"):
+        parasitics.extract(["unit_fit5", "unit_fit10"], folder=tmp_path / "out")
+    assert not (tmp_path / "called").exists()
+
+
+def test_cell_entries_and_includes_are_listed(tmp_path):
+    config = signoff_config(tmp_path, 'include = "signoff/bpamp.toml"\n[[cell]]\nname = "unit_fit10"\n'
+                                      f'layout = "{tmp_path}/{{cell}}.gds"\n')
+    layouts = parasitics.listed(["unit_fit5", "unit_fit10"], config)
+    assert layouts == {"unit_fit5": ROOT / "build" / "gds" / "unit_fit5.gds",
+                       "unit_fit10": tmp_path / "unit_fit10.gds"}
+    with pytest.raises(ParasiticError, match="gives the cell bpamp no layout"):
+        parasitics.listed(["bpamp"], config)
+    with pytest.raises(ParasiticError, match="does not list the cell unit_fit11"):
+        parasitics.listed(["unit_fit11"], config)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the signoff configuration"),
+    ("[library\ncells = []\n", "cannot read the signoff configuration"),
+    ('[library]\ncells = "unit_fit5"\n', "library.cells must be a list"),
+    ('[library]\ncells = ["unit_fit5"]\n[[cell]]\nlayout = "x.gds"\n', r"cannot read its \[library\]"),
+    ('include = 3\n', "cannot follow its include"),
+], ids=["missing", "garbled", "cells_no_list", "cell_no_name", "include_no_path"])
+def test_unreadable_signoff_configuration_fails(tmp_path, text, message):
+    config = str(tmp_path / "none.toml") if text is None else signoff_config(tmp_path, text)
+    with pytest.raises(ParasiticError, match=message):
+        parasitics.listed(["unit_fit5"], config)
