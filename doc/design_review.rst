@@ -336,6 +336,40 @@ The figures name ``outputtanksizer core --bench tran`` of 2026-12-24 and the rec
      - ``tests/test_core_tran.py``: a step just past each settling limit fails and one just within passes, the gates'
        time constant against R times C within 15 %.
 
+Fifth round: the order of the package
+-------------------------------------
+
+The module order is the table of the README, section "Code", and ``tests/test_imports.py`` reads it from there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR31
+     - The search and the calibration must run the core, benches and describing, but sizing sat below core, which
+       read the design through sizing, so sizing, describing, benches, core and sizing formed a circle.
+     - medium
+     - Fixed. ``design_file`` (rank 10) holds the design file's reader and writer and the unit of a design, and core
+       (rank 14) renders and runs the core without sizing. sizing (17) and calibrate (18) rank above core, benches
+       and describing.
+     - ``tests/test_imports.py``: the package's import graph, with imports inside functions, has no circle and no
+       import of the same or a higher rank.
+   * - DR32
+     - A layer table with rows of several modules cannot be tested: a test that forbids imports inside a row fails
+       at once, and one that allows them passes the study and describing circle.
+     - medium
+     - Fixed. Every module has its own rank in a total order. The unit admittance type and the count of units a band
+       stay in model (8) below ``unit_cell`` (9), which takes the choices reader, the unit's rules and netlists and
+       the admittance measurement from sizing and study. The bands and the trim band moved to targets (2), and the
+       waveform measurements to ``waveforms`` (12).
+     - ``tests/test_imports.py``: made-up packages with a circle, with an upward import and with an import of the
+       same rank fail and name the pair, one in order passes, and a file that does not parse fails.
+
 Found while building the unit
 -----------------------------
 
