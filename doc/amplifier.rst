@@ -63,8 +63,83 @@ The core
 
 The bias block, the trim DACs and their codes do not exist yet, so the benches feed ``ibu``, ``ibc``, ``vcg`` and
 ``vcm`` from ideal sources at the design's nominal values. The reference currents are drawn from vdd, so the
-supply current includes them. The CMFB loop settles after a 50 mV common-mode step at the input within 4 us in
-bands 1 and 7 at tt, ss_hot and ff_cold (a transient run of the schematic, not a bench of the project).
+supply current includes them.
+
+Start-up
+--------
+
+The core must come to its operating point after a power-up, after a band change and after a common-mode step at its
+input. The CMFB of each node pair sets its common mode through the units' PMOS lines, and each unit passes its three
+bias lines through transmission gates while it is on (see "Unit cells"). The ``startup`` bench trims ``ibu`` at band 4
+as the ``tran`` bench does, drives the pins from 50 ohm through 1 nF each and leaves the outputs unloaded. It takes the
+operating point of the run's band and then judges three events by the worst distance from that point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - conditions
+     - judged
+   * - power-up
+     - supply, ``ibu``, ``ibc``, ``vcg``, ``vcm`` and the enables rise together from zero in 20 ns (bands 1 and 7)
+       and in 20 us (band 7), with no operating point (uic)
+     - 8 us after the ramp ends, the common modes of A and B and the CMFB outputs ``vbpa`` and ``vbpb``
+   * - band change
+     - band 1 at its operating point, then ``en2`` and ``en4`` rise in 1 ns
+     - 8 us after, the same four
+   * - common-mode step
+     - 50 mV at the source
+     - 4 us after, the common modes of A and B
+
+Every signoff row ``startup_*`` allows 1 mV. The rows run at tt, ss_hot and ff_cold, and the power-up and band change
+also at ss, 1.08 V and -40 C, the crossing of the slow corner with the cold end of the range.
+``outputtanksizer core --bench startup`` runs the bench on the schematic core, with the schematic units or, with
+``--units extracted``, with the ``unit_ab`` that ``signoff extract`` gives, and ``--temp -40`` with ``--corner ss_hot``
+gives the crossing.
+
+.. list-table:: Worst distance from the operating point in mV, bands 1 and 7 (``outputtanksizer core --bench startup``,
+   2026-12-24)
+   :header-rows: 1
+
+   * - corner
+     - units
+     - trimmed ibu
+     - power-up, 20 ns
+     - power-up, 20 us
+     - band change
+     - common-mode step
+   * - tt
+     - schematic / extracted
+     - 194.8 / 372.1 uA
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.001
+     - 0.000 / 0.000
+   * - ss_hot
+     - schematic / extracted
+     - 253.9 / 513.4 uA
+     - 0.001 / 0.000
+     - 0.000 / 0.000
+     - 0.002 / 0.002
+     - 0.000 / 0.001
+   * - ff_cold
+     - schematic / extracted
+     - 147.8 / 275.1 uA
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.001
+     - 0.000 / 0.000
+   * - ss, 1.08 V, -40 C
+     - schematic / extracted
+     - 167.9 / 320.3 uA
+     - 0.008 / 0.001
+     - 0.001 / 0.000
+     - 0.027 / 0.009
+     - 0.004 / 0.001
+
+Every case lies within 0.03 mV of its operating point, so the settling times of the rows leave a wide margin. The
+figures with extracted units come from the schematic core with the ``unit_ab`` of ``signoff extract``, which signoff
+does not judge until the core is laid out.
 
 The model
 ---------
@@ -256,7 +331,7 @@ that passes on the schematic does not meet its row. The last column gives the mo
    * - fbp_error/schematic
      - 18.8 to 62.0 %, untrimmed (62.0 % at ff_cold, band 3)
      - fail
-     - -14.7 to +17.8 %, untrimmed
+     - -14.7 to +17.7 %, untrimmed
    * - fbp_error_mismatch/schematic
      - 36.3 to 41.7 % over 30 runs, untrimmed
      - fail
@@ -317,13 +392,13 @@ then
 A run whose steps reach 200 mV without falling 1 dB prints that step as a bound. The gain limit of the settling test
 is what the 1 dB point needs: near the point the gain falls about 2 dB for each unit of the logarithm of the
 input, so 0.01 dB moves the point by 0.1 mV in band 7 and 0.2 mV in band 1.
-The node limit catches a slow node that has not yet moved the gain. In the runs below the worst node moved 2.3 mV
-with 0.004 dB of gain, in band 1 at ss_hot, where the CMFB lines drift most.
+The node limit catches a slow node that has not yet moved the gain. In the runs below the worst node moved 1.0 mV
+with 0.001 dB of gain, in band 1 at ff_cold.
 The largest gain drift between windows was 0.009 dB, close to its limit, in band 6 at ff_cold, where the
 nodes moved 0.1 mV.
 
 The table gives ``outputtanksizer core --bench tran`` on the schematic, run on 2026-12-24 on the design of this
-guide (the common-gate gates on 60 kohm, see below): the 1 dB point, the output's phase against the input there, and
+guide (the common-gate gates on 60 kohm, see below, and the units' lines on transmission gates): the 1 dB point, the output's phase against the input there, and
 the gain of the 2 mV reference.
 
 .. list-table::
@@ -334,40 +409,40 @@ the gain of the 2 mV reference.
      - ss_hot
      - ff_cold
    * - 1
-     - 46.97 mV, 6.3 deg, 14.84 dB
-     - 46.17, 1.5, 14.24
-     - 41.23, 10.4, 15.27
+     - 46.90 mV, 6.4 deg, 14.84 dB
+     - 46.13, 1.6, 14.24
+     - 41.15, 10.4, 15.27
    * - 2
-     - 40.73, 8.7, 14.68
-     - 40.60, 2.0, 13.78
-     - 34.85, 13.5, 15.31
+     - 40.66, 8.8, 14.68
+     - 40.53, 2.1, 13.78
+     - 34.78, 13.5, 15.31
    * - 3
-     - 36.07, 10.0, 14.68
-     - 37.18, 2.2, 13.49
-     - 29.86, 15.2, 15.49
+     - 36.00, 10.1, 14.68
+     - 37.10, 2.3, 13.49
+     - 29.80, 15.2, 15.49
    * - 4
-     - 32.02, 10.9, 14.83
-     - 34.36, 2.2, 13.36
-     - 25.60, 16.3, 15.82
+     - 31.95, 11.0, 14.83
+     - 34.26, 2.4, 13.36
+     - 25.54, 16.3, 15.82
    * - 5
-     - 28.18, 11.6, 15.15
-     - 31.65, 2.2, 13.38
-     - 21.70, 17.0, 16.32
+     - 28.10, 11.7, 15.15
+     - 31.55, 2.4, 13.39
+     - 21.64, 17.1, 16.33
    * - 6
-     - 24.36, 12.1, 15.64
-     - 28.86, 2.1, 13.55
-     - 18.00, 17.6, 17.03
+     - 24.27, 12.2, 15.64
+     - 28.74, 2.3, 13.56
+     - 17.94, 17.6, 17.03
    * - 7
-     - 20.50, 12.5, 16.34
-     - 25.88, 2.0, 13.89
-     - 14.43, 18.0, 17.99
+     - 20.42, 12.5, 16.34
+     - 25.75, 2.2, 13.90
+     - 14.38, 18.1, 18.00
 
 Every band at every corner compresses below 50 mV. Before the repair the bench took its 10 mV step, already
 0.12 to 0.25 dB compressed in band 7, as the reference, measured 20 ns after each step started and coupled the pins
 through 1 uF from ideal sources. On the design before the common-gate gates moved to 60 kohm it gave 28.2, 31.3 and
 22.2 mV in band 7 and 54.0, 53.1 and 49.5 mV in band 1 at tt, ss_hot and ff_cold (``outputtanksizer core --bench tran
 --band 7 --band 1``, 2026-12-23). In band 7 the tank also detunes under the signal: the output's phase moves from
--1.6 degrees at 2 mV to 12.5 degrees at the 1 dB point at tt, and to 18.0 degrees at ff_cold.
+-1.6 degrees at 2 mV to 12.5 degrees at the 1 dB point at tt, and to 18.1 degrees at ff_cold.
 
 The bench's method is checked against a second simulation, ``outputtanksizer steady``, which runs the bench at one
 corner and band and then long runs of the same deck from t = 0 (4 us, unforced) at 2 mV and at the bench's 1 dB
@@ -386,17 +461,17 @@ The records of 2026-12-24 (``outputtanksizer steady --corner tt --band 7`` and `
      - long runs: 1 dB point, phase
      - step at the point against the long run: gain, worst slow node at the first and last window
    * - band 7
-     - 20.503 mV, 12.46 deg
-     - 20.460 mV, 12.54 deg
-     - +0.0057 dB; +0.20 mV (node B), +0.13 mV (node A)
+     - 20.420 mV, 12.53 deg
+     - 20.377 mV, 12.61 deg
+     - +0.0057 dB; +0.19 mV (node B), +0.13 mV (node A)
    * - band 1
-     - 46.972 mV, 6.34 deg
-     - 46.889 mV, 6.31 deg
-     - +0.0070 dB; -0.52 mV, -0.62 mV (coupled gates of the units)
+     - 46.905 mV, 6.38 deg
+     - 46.831 mV, 6.35 deg
+     - +0.0067 dB; -0.51 mV, -0.57 mV (coupled gates of the units)
 
-The long runs' last two windows lay within 0.0001 dB and 0.005 mV of each other in band 7. The CMFB lines ended
-within 0.12 mV of the long run in band 7 (vbpa 606.93 against 606.81 mV) and within 0.2 mV in band 1 (vbpa 599.85
-against 599.87 mV, vbpb 586.74 against 586.92 mV), and the pins within 0.01 mV (300.06 and 302.89 mV). The review's
+The long runs' last two windows lay within 0.0001 dB and 0.011 mV of each other in band 7. The CMFB lines ended
+within 0.12 mV of the long run in band 7 (vbpa 607.66 against 607.55 mV) and within 0.23 mV in band 1 (vbpa 600.61
+against 600.61 mV, vbpb 587.40 against 587.62 mV), and the pins within 0.02 mV (300.05 and 302.89 mV). The review's
 runs on the design with the gates on 120 kohm gave 20.2 and 46.8 mV with 1.2 us of settling through 2 nF a pin.
 
 The common-gate stage's gates were coupled through 120 kohm, whose time constant with the gate's 1.7 pF coupling
@@ -408,7 +483,7 @@ Predicted on the extracted units
 --------------------------------
 
 These are the model's figures for the core as it will be built, untrimmed at the nominal bias
-(``design/bpamp.json``, sized on 2026-12-23 with the parasitic model). Each corner now has its own predicted
+(``design/bpamp.json``, sized on 2026-12-24 with the parasitic model). Each corner now has its own predicted
 extracted unit, where the first sizing added the difference measured at tt to every corner, so f_BP at ss_hot and
 ff_cold moved by 0.8 to 0.9 % against that sizing.
 
@@ -423,17 +498,17 @@ ff_cold moved by 0.8 to 0.9 % against that sizing.
    * - tt
      - 125.0 MHz, 14.55 dB, 115.3 MHz, 102.9 ohm
      - 500.0, 13.50, 130.0, 95.0
-     - 873.0, 13.56, 128.8, 88.4
+     - 873.0, 13.55, 128.8, 88.4
      - 28.16 mA
    * - ss_hot
-     - 107.0, 14.00, 106.1, 111.7
-     - 428.0, 12.01, 133.1, 101.3
-     - 746.2, 11.11, 147.0, 94.0
+     - 107.1, 14.00, 106.1, 111.7
+     - 428.1, 12.01, 133.2, 101.3
+     - 746.4, 11.11, 147.0, 94.0
      - 27.76 mA
    * - ff_cold
      - 147.1, 14.95, 128.8, 92.6
-     - 588.1, 14.61, 133.6, 87.0
-     - 1026.4, 15.60, 118.9, 81.4
+     - 587.9, 14.61, 133.7, 87.0
+     - 1026.1, 15.59, 119.0, 81.4
      - 28.53 mA
 
 The band-7 supply current is over the 25 mA limit at every corner before the bias block is counted. The large-signal
@@ -473,7 +548,7 @@ The model keeps each loss at A apart (tt, extracted units, at f_BP, mS a side).
      - 2.70
      - 0.97
      - 1.37
-     - 0.05
+     - 0.06
      - 0.51
 
 The coupling column is the loss that the coupling capacitors and bias resistors of the units' gates put on A,

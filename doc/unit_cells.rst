@@ -54,6 +54,12 @@ and an off PMOS of half width from each PMOS gate to the opposite output.
    * - vdd, vss
      - supply and ground
 
+While the unit is on, a transmission gate passes each of ``vbn``, ``vbpa`` and ``vbpb`` to its line ``ln``, ``lpa`` or
+``lpb``. While it is off, ``ln`` is held at vss and ``lpa`` and ``lpb`` at vdd. A single switch device is not enough. At
+ss_hot and at ss, 1.08 V and -40 C, after the band-4 trim, a PMOS switch stops conducting near the PMOS lines' level
+and an NMOS switch near the NMOS line's, so a line that starts away from its level after a power-up or an enable
+would move toward it only by sub-threshold current ("Amplifier core and its model", section "Start-up").
+
 The devices, at L = 0.28 um, are sized by ``outputtanksizer study`` from ``design/study.toml`` and the gm/ID tables.
 
 .. list-table:: Device sizes of the chosen unit
@@ -128,7 +134,9 @@ Schematic against extracted
 The schematic figures come from ``signoff sim signoff/bpamp.toml BENCH --schematic``, the extracted ones from
 ``signoff run signoff/bpamp.toml`` on the layout drawn by the committed generator, both on 2026-12-23 and both on the
 unit of ``design/bpamp.json`` (the rules of ``ab_050_share`` at C_A = 6.50 pF and C_B/C_A = 1.0). The offsets are the
-standard deviation of 10 mismatch samples.
+standard deviation of 10 mismatch samples. These runs predate the transmission gates of the unit's lines, which add
+three switch devices and take the capacitance that the extracted unit adds to A from 709.9 to 712.1 fF
+(``outputtanksizer parasitics split``, 2026-12-24).
 
 .. list-table:: At tt
    :header-rows: 1
@@ -276,7 +284,7 @@ the cells below the channel and the other two over the resistors above it, so no
 plates of a column are joined on Metal5 along its outer edge and drop onto the node's lane. Each top plate reaches a
 TopVia1 landing in the gap between the columns, and a Metal5 strap drops from it to its gate's lane.
 
-.. list-table:: ``signoff run signoff/bpamp.toml --only drc,lvs,pex`` on the current design, 2026-12-23
+.. list-table:: ``signoff run signoff/bpamp.toml --only drc,lvs,pex`` on the current design, 2026-12-24
    :header-rows: 1
 
    * - cell
@@ -295,13 +303,13 @@ TopVia1 landing in the gap between the columns, and a Metal5 strap drops from it
      - 8 devices and 8 ports match
      - 80 fF
    * - unit_ab
-     - 31698 um^2
+     - 32953 um^2
      - no violation
-     - 82 devices and 11 ports match
-     - 1251 fF
+     - 85 devices and 11 ports match
+     - 1291 fF
 
 The extracted unit of the current design (``signoff extract signoff/bpamp.toml unit_ab``, measured by
-``outputtanksizer parasitics split``) adds 709.9 fF to A and 710.4 fF to B at 125 MHz, against 480.5 fF on its
+``outputtanksizer parasitics split``) adds 712.1 fF to A and 712.6 fF to B at 125 MHz, against 480.5 fF on its
 schematic.
 
 Four placements of the capacitors and lanes were measured on the study's chosen unit with the unit bench on the
@@ -360,7 +368,8 @@ A unit whose width, plate area, finger count or any channel length lies outside 
 message that names the feature, because the fit does not extrapolate.
 
 .. list-table:: Drawn sizes (``design/unit_fit.toml``), each the design's candidate with these keys of
-   ``design/study.toml`` replaced; DRC, LVS and PEX from ``signoff run signoff/bpamp.toml`` on 2026-12-23
+   ``design/study.toml`` replaced; DRC, LVS and PEX from ``signoff run signoff/bpamp.toml --only drc,lvs,pex`` on
+   2026-12-24
    :header-rows: 1
 
    * - cell
@@ -378,90 +387,90 @@ message that names the feature, because the fit does not extrapolate.
      - 0.56 V
      - 4.5 pF
      - 20 um
-     - 212.2 x 110.3 um
-     - 174
-     - 23400 um^2
+     - 213.5 x 114.5 um
+     - 177
+     - 24442 um^2
    * - unit_fit2
      - fit
      - 0.5 um
      - 0.48 V
      - 8.0 pF
      - 28 um
-     - 403.1 x 126.3 um
-     - 398
-     - 50898 um^2
+     - 404.4 x 130.5 um
+     - 401
+     - 52762 um^2
    * - unit_fit3
      - fit
      - 0.13 um
      - 0.48 V
      - 8.0 pF
      - 24 um
-     - 369.4 x 118.3 um
-     - 422
-     - 43690 um^2
+     - 370.7 x 122.5 um
+     - 425
+     - 45402 um^2
    * - unit_fit4
      - fit
      - 0.5 um
      - 0.56 V
      - 4.5 pF
      - 24 um
-     - 241.8 x 118.3 um
-     - 182
-     - 28599 um^2
+     - 243.1 x 122.5 um
+     - 185
+     - 29775 um^2
    * - unit_fit6
      - fit
      - 0.2 um
      - 0.52 V
      - 6.5 pF
      - 28 um
-     - 250.9 x 126.3 um
-     - 230
-     - 31685 um^2
+     - 252.2 x 130.5 um
+     - 233
+     - 32910 um^2
    * - unit_fit7
      - fit
      - 0.35 um
      - 0.48 V
      - 4.5 pF
      - 20 um
-     - 254.3 x 110.3 um
-     - 214
-     - 28041 um^2
+     - 255.6 x 114.5 um
+     - 217
+     - 29259 um^2
    * - unit_fit8
      - fit
      - 0.28 um
      - 0.56 V
      - 8.0 pF
      - 26 um
-     - 259.3 x 122.3 um
-     - 230
-     - 31698 um^2
+     - 260.6 x 126.5 um
+     - 233
+     - 32953 um^2
    * - unit_fit9
      - fit
      - 0.5 um
      - 0.52 V
      - 6.5 pF
      - 22 um
-     - 322.5 x 114.3 um
-     - 286
-     - 36846 um^2
+     - 323.8 x 118.5 um
+     - 289
+     - 38356 um^2
    * - unit_fit5
      - held out
      - 0.35 um
      - 0.52 V
      - 6.5 pF
      - 22 um
-     - 266.5 x 114.3 um
-     - 230
-     - 30456 um^2
+     - 267.8 x 118.5 um
+     - 233
+     - 31731 um^2
 
-Every drawn size passes DRC and LVS. The fit's range is therefore 212.2 to 403.1 um of width, 400 to 784 um^2 of
-plate, 174 to 422 fingers and channel lengths of 0.13 to 0.5 um. The generator refuses a 30 um coupling capacitor on
-every one of these cells, because its lowest capacitor row would run into the channel. The design's unit (259.2 um, 676 um^2, 230 fingers, 0.28 um) lies inside, and its
+Every drawn size passes DRC and LVS. The fit's range is therefore 213.5 to 404.4 um of width, 400 to 784 um^2 of
+plate, 177 to 425 fingers and channel lengths of 0.13 to 0.5 um. The generator refuses a 30 um coupling capacitor on
+every one of these cells, because its lowest capacitor row would run into the channel. The design's unit (260.6 um, 676 um^2, 233 fingers, 0.28 um) lies inside, and its
 features nearly equal those of unit_fit8, whose widths round to the same fingers. The largest residual of the fit on
 its own sizes is 3.1 fF, on a node's capacitance to ground.
 
 .. list-table:: Every drawn size at tt: schematic / extracted / fitted (``outputtanksizer parasitics sizes``,
-   2026-12-23). G_m1 is abs(y_BA) at 875 MHz, C_A the capacitance one unit adds to A at 125 MHz, k the ratio of
+   2026-12-24). G_m1 is abs(y_BA) at 875 MHz, C_A the capacitance one unit adds to A at 125 MHz, k the ratio of
    gate xa_np over A at 875 MHz
    :header-rows: 1
 
@@ -471,54 +480,54 @@ its own sizes is 3.1 fF, on a node's capacitance to ground.
      - C_A (fF)
      - k of xa_np
    * - unit_fit1
-     - 3.537 / 3.429 / 3.432
-     - -3.05 / -2.97 %
-     - 228.5 / 407.9 / 404.1
-     - 0.9051 / 0.8718 / 0.8723
+     - 3.537 / 3.427 / 3.430
+     - -3.09 / -3.00 %
+     - 228.5 / 410.4 / 405.2
+     - 0.9051 / 0.8713 / 0.8719
    * - unit_fit2
-     - 5.186 / 5.028 / 5.029
-     - -3.05 / -3.03 %
-     - 1132.3 / 1496.9 / 1483.5
-     - 0.7438 / 0.7181 / 0.7183
+     - 5.186 / 5.027 / 5.028
+     - -3.06 / -3.04 %
+     - 1132.3 / 1499.0 / 1486.8
+     - 0.7438 / 0.7180 / 0.7182
    * - unit_fit3
-     - 6.083 / 5.874 / 5.873
-     - -3.43 / -3.44 %
-     - 647.8 / 1036.5 / 1022.6
-     - 0.8330 / 0.7972 / 0.7971
+     - 6.083 / 5.873 / 5.872
+     - -3.45 / -3.46 %
+     - 647.8 / 1038.9 / 1022.2
+     - 0.8330 / 0.7970 / 0.7969
    * - unit_fit4
-     - 3.192 / 3.112 / 3.112
-     - -2.50 / -2.50 %
-     - 552.8 / 750.7 / 742.9
-     - 0.8243 / 0.8006 / 0.8005
+     - 3.192 / 3.111 / 3.111
+     - -2.52 / -2.53 %
+     - 552.8 / 752.8 / 743.5
+     - 0.8243 / 0.8004 / 0.8003
    * - unit_fit6
-     - 5.089 / 4.988 / 4.988
-     - -1.98 / -1.99 %
-     - 401.6 / 636.0 / 631.7
-     - 0.9149 / 0.8924 / 0.8924
+     - 5.089 / 4.987 / 4.987
+     - -2.00 / -2.00 %
+     - 401.6 / 638.2 / 633.1
+     - 0.9149 / 0.8923 / 0.8922
    * - unit_fit7
-     - 3.110 / 3.002 / 3.001
-     - -3.48 / -3.52 %
-     - 462.1 / 666.2 / 662.7
-     - 0.8003 / 0.7677 / 0.7677
+     - 3.110 / 3.001 / 3.000
+     - -3.51 / -3.55 %
+     - 462.1 / 668.1 / 665.9
+     - 0.8003 / 0.7675 / 0.7674
    * - unit_fit8
-     - 5.932 / 5.797 / 5.796
-     - -2.27 / -2.29 %
-     - 499.6 / 729.2 / 726.0
-     - 0.8726 / 0.8487 / 0.8486
+     - 5.932 / 5.796 / 5.795
+     - -2.29 / -2.31 %
+     - 499.6 / 731.4 / 729.2
+     - 0.8726 / 0.8486 / 0.8484
    * - unit_fit9
-     - 4.023 / 3.879 / 3.878
-     - -3.60 / -3.61 %
-     - 773.3 / 1041.2 / 1028.1
-     - 0.7154 / 0.6867 / 0.6864
+     - 4.023 / 3.878 / 3.877
+     - -3.62 / -3.63 %
+     - 773.3 / 1043.1 / 1032.2
+     - 0.7154 / 0.6865 / 0.6862
    * - unit_fit5 (held out)
-     - 4.470 / 4.336 / 4.335
-     - -2.99 / -3.01 %
-     - 554.1 / 774.2 / 770.9
-     - 0.8017 / 0.7735 / 0.7734
+     - 4.470 / 4.335 / 4.334
+     - -3.01 / -3.04 %
+     - 554.1 / 776.3 / 772.7
+     - 0.8017 / 0.7733 / 0.7732
 
 On the design's unit at tt, the post-layout parameters alone raise G_m1 at 875 MHz from 4.878 to 4.919 mS and the wiring
-takes it to 4.765 mS, as the coupled gates' ratios fall (same split run). The fitted view lies 0.15 to
-1.54 % low in C at A and B on every size. Part of that is what the model leaves out altogether: on the design's unit,
+takes it to 4.764 mS, as the coupled gates' ratios fall (same split run). The fitted view lies 0.15 to
+1.61 % low in C at A and B on every size. Part of that is what the model leaves out altogether: on the design's unit,
 every measured capacitor and diffusion put back on the schematic still gives 6 fF less than the extracted netlist, as
 the split below shows.
 
@@ -532,7 +541,7 @@ are: G_m1 and G_m2 at 125 and 875 MHz within 5 %, C at A and B, on and off, at 1
 Re(y_AA) and Re(y_BB) at 875 MHz (f_BP of band 7) within 10 %, and the ratio of each of the twelve coupled gates over
 its node at 875 MHz within 0.3 % (the design review, DR26).
 
-.. list-table:: unit_fit5, extracted / fitted (``outputtanksizer parasitics check``, 2026-12-23)
+.. list-table:: unit_fit5, extracted / fitted (``outputtanksizer parasitics check``, 2026-12-24)
    :header-rows: 1
 
    * - corner
@@ -543,28 +552,28 @@ its node at 875 MHz within 0.3 % (the design review, DR26).
      - worst gate ratio
      - worst error
    * - tt
-     - 4.336 / 4.335
-     - 774.2 / 770.9
-     - 769.4 / 765.5
-     - 0.2053 / 0.2054
-     - xb_pn 0.7961 / 0.7957
-     - C_B off -0.51 %, k -0.06 %
+     - 4.335 / 4.334
+     - 776.3 / 772.7
+     - 771.5 / 767.7
+     - 0.2054 / 0.2055
+     - xb_pn 0.7960 / 0.7955
+     - C_B off -0.50 %, k -0.06 %
    * - ss_hot
-     - 3.822 / 3.821
-     - 794.7 / 790.6
-     - 782.7 / 777.9
-     - 0.2790 / 0.2789
-     - xb_pn 0.8126 / 0.8122
-     - C_B off -0.61 %, k -0.05 %
+     - 3.821 / 3.820
+     - 796.5 / 792.3
+     - 784.9 / 780.2
+     - 0.2789 / 0.2790
+     - xb_pn 0.8125 / 0.8121
+     - C_B off -0.60 %, k -0.05 %
    * - ff_cold
-     - 4.970 / 4.969
-     - 758.2 / 755.5
-     - 755.3 / 752.0
-     - 0.1710 / 0.1711
-     - xb_pn 0.7752 / 0.7747
-     - C_B off -0.43 %, k -0.06 %
+     - 4.969 / 4.967
+     - 760.4 / 757.3
+     - 757.4 / 754.2
+     - 0.1711 / 0.1712
+     - xb_pn 0.7750 / 0.7746
+     - C_B off -0.42 %, k -0.06 %
 
-Every figure lies within its limit at every corner, the G_m within 0.04 % and Re(y) within 0.05 %. A copy of the
+Every figure lies within its limit at every corner, the G_m within 0.03 % and Re(y) within 0.06 %. A copy of the
 generator with one lane moved (the load cell's gate xa_lp into the empty lane between ap and an,
 ``tests/faults/parasitic_one_lane.patch``) draws unit_fit5 with a gate ratio 1.9 % off the fit's prediction at tt, and
 ``tests/test_parasitics.py`` asserts that the check rejects it.
@@ -578,7 +587,7 @@ first group that names one of its nets, in the order control, lines, gates, node
 netlist itself.
 
 .. list-table:: The design's unit at tt, capacitance one unit adds at 125 MHz (``outputtanksizer parasitics split``,
-   2026-12-23)
+   2026-12-24)
    :header-rows: 1
 
    * - step
@@ -598,27 +607,27 @@ netlist itself.
      - +35.8
      - +35.6
    * - wiring of the nodes (A and B, to ground and to each other)
-     - 611.2
-     - +106.8
-     - +108.7
+     - 612.8
+     - +108.3
+     - +110.3
    * - wiring of the twelve coupled gates
-     - 698.4
-     - +87.2
-     - +86.1
+     - 700.6
+     - +87.9
+     - +86.8
    * - wiring of the bias lines ln, lpa and lpb
-     - 701.1
+     - 703.4
      - +2.7
      - +1.9
    * - wiring of the enable logic and the bias ports
-     - 703.9
+     - 706.1
      - +2.8
      - +3.3
    * - extracted netlist
-     - 709.9
+     - 712.1
      - +6.0
-     - +6.1
+     - +6.0
 
-Of the 229 fF that the layout adds at A, 107 fF is the wiring of the nodes, 87 fF that of the coupled gates, which
+Of the 232 fF that the layout adds at A, 108 fF is the wiring of the nodes, 88 fF that of the coupled gates, which
 the coupling carries to the node almost whole, and 36 fF the diffusion of the single fingers. The bias lines and
 the enable logic add under 3 fF each, and 6 fF are left between the rebuilt and the extracted netlist.
 
@@ -633,39 +642,39 @@ Shares overlap where two nets share a capacitor, so they do not add up to the st
      - share at A (fF)
      - share at B (fF)
    * - ap / an
-     - 110.5 / 118.1
-     - 78.4 / 85.8
+     - 112.0 / 119.1
+     - 79.6 / 86.7
      - 2.0 / 3.8
    * - bp / bn
-     - 121.7 / 111.9
-     - 3.7 / 2.2
-     - 85.9 / 81.7
+     - 122.9 / 113.2
+     - 3.8 / 2.1
+     - 87.0 / 82.8
    * - xa_np / xa_nn (G_m1 NMOS gates)
-     - 60.4 / 67.0
-     - 19.3 / 20.3
+     - 61.4 / 68.1
+     - 19.3 / 20.4
      - 0.7 / 0.5
    * - xa_pp / xa_pn (G_m1 PMOS gates)
-     - 51.1 / 57.2
+     - 51.8 / 57.8
      - 12.1 / 13.2
      - 1.0 / 1.1
    * - xa_lp / xa_ln (load cell at A)
-     - 51.5 / 57.6
-     - 13.0 / 17.3
+     - 52.4 / 58.5
+     - 13.2 / 17.5
      - 0.1 / 0.2
    * - xb_np / xb_nn (G_m2 NMOS gates)
-     - 56.8 / 65.1
-     - 0.6 / 0.4
-     - 17.9 / 21.8
+     - 57.8 / 66.2
+     - 0.7 / 0.4
+     - 18.1 / 21.9
    * - xb_pp / xb_pn (G_m2 PMOS gates)
-     - 37.7 / 45.9
+     - 38.4 / 46.5
      - 0.9 / 1.1
      - 9.8 / 14.7
    * - xb_lp / xb_ln (load cell at B)
-     - 49.4 / 56.9
-     - 0.2 / 0.2
-     - 13.9 / 16.4
+     - 50.3 / 57.8
+     - 0.1 / 0.2
+     - 14.2 / 16.6
    * - ln, lpa, lpb
-     - 29.8, 43.2, 36.5
+     - 37.2, 50.7, 42.6
      - 0.8, 1.1, 0.8
      - 0.7, 0.7, 0.5
 

@@ -142,6 +142,23 @@ def report_held_out(results):
 def cmd_core(args):
     design = design_file.load()
     bands = tuple(args.band or targets.BANDS)
+    if (args.temp is not None or args.units != "schematic") and args.bench != "startup":
+        raise sizing.SizingError("--temp and --units apply to the startup bench only")
+    if args.bench == "startup":
+        corners = args.corner or list(sizing.CORNERS)
+        work = BUILD / ("core" if args.temp is None else f"core_{args.temp:g}C") / args.units
+        results = core.run(design, corners, work=work, workers=args.workers, name="startup", bands=bands,
+                           temp=args.temp, units=args.units)
+        for corner in corners:
+            shown = corner if args.temp is None else f"{corner} at {args.temp:g} C"
+            print(f"startup on the schematic of bpamp with {args.units} units at {shown}, trimmed at band "
+                  f"{targets.TRIM_BAND}")
+            print(core.startup_table(results, corner, bands))
+        failed = [key for key, figures in results.items() if "error" in figures]
+        if failed:
+            raise spice.SimulationError(f"{len(failed)} runs failed, the first {failed[0]}: "
+                                        f"{results[failed[0]]['error']}")
+        return
     if args.bench == "tran":
         if args.limit is not None:
             raise sizing.SizingError("--limit compares the model's ac figures and does not apply to tran")
@@ -339,11 +356,15 @@ def main(argv=None):
     fit.add_argument("step", choices=("fit", "check", "sizes", "split"))
     fit.add_argument("--corner", action="append", choices=parasitics.CORNERS)
     fit.set_defaults(run=cmd_parasitics)
-    core_bench = commands.add_parser("core", help="run a core bench (ac, predict or tran) on the schematic")
+    core_bench = commands.add_parser("core", help="run a core bench (ac, predict, tran or startup) on the schematic")
     core_bench.add_argument("--bench", choices=core.BENCHES, default="ac")
     core_bench.add_argument("--corner", action="append", choices=sizing.CORNERS)
     core_bench.add_argument("--band", action="append", type=int, choices=targets.BANDS,
-                            help="a band of the tran bench (default: all)")
+                            help="a band of the tran or startup bench (default: all)")
+    core_bench.add_argument("--temp", type=float, help="the startup bench at this temperature in C, the corner's "
+                                                       "process and supply kept (a crossing of the corners)")
+    core_bench.add_argument("--units", choices=("schematic", "extracted"), default="schematic",
+                            help="the startup bench with the schematic unit or with unit_ab from signoff extract")
     core_bench.add_argument("--workers", type=int, help="simultaneous ngspice runs (default: one a core)")
     core_bench.add_argument("--limit", type=float, metavar="PCT",
                             help="fail when a model figure is further than PCT %% from ngspice")

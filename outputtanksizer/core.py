@@ -1,11 +1,12 @@
 # Netlist and benches of the amplifier core
+import dataclasses
 import hashlib
 import math
 from pathlib import Path
 
-from . import design_file, kit, model, netlist, spice, targets, unit_cell, waveforms
+from . import design_file, kit, model, netlist, parasitics, spice, targets, unit_cell, waveforms
 
-BENCHES = ("ac", "predict", "tran")
+BENCHES = ("ac", "predict", "tran", "startup")
 FIGURES = ("idd_ma", "fbp_mhz", "gain_db", "bw_mhz", "rin_ohm", "fbp_err_pct")
 TRAN_FIGURES = ("iref_ua", "trim_runs", "trim_err_pct", "idd_ma", "fbp_mhz", "gain_db", "rin_ohm", "gain_db_1",
                 "gain_db_2")
@@ -43,6 +44,20 @@ TRAN_CORNER_SWEEP = (1e4, 3e7)
 TRAN_DRIFT_DB = 0.01
 TRAN_DRIFT_MV = 5.0
 TRAN_REFERENCE_DB = 0.02
+
+# start-up bench: power-up ramps, a band change from band 1 and a common-mode step at the source
+STARTUP_RAMPS = ({"time": 20e-9, "label": "20 ns", "figure": "powerup_mv", "band7_only": False},
+                 {"time": 20e-6, "label": "20 us", "figure": "powerup_slow_mv", "band7_only": True})
+STARTUP_SETTLE = 8e-6
+STARTUP_CM_SETTLE = 4e-6
+STARTUP_CM_STEP = 0.05
+STARTUP_EVENT = 0.1e-6
+STARTUP_RISE = 1e-9
+STARTUP_MARGIN = 0.1e-6
+STARTUP_FIGURES = ("powerup_mv", "powerup_slow_mv", "band_switch_mv", "cm_step_mv")
+# what every band prints; the slow ramp and the band change run in band 7 alone
+STARTUP_EXPECTED = ("iref_ua", "trim_err_pct", "idd_ma", "op_a_mv", "op_b_mv", "op_la_mv", "powerup_mv",
+                    "cm_step_mv")
 
 
 class CoreError(Exception):
@@ -116,9 +131,16 @@ def unit(design):
                                                 design["unit"]["cap_b_ff"] * 1e-15))
 
 
-def cells(design):
-    """bpamp with every subcircuit that it instantiates."""
-    return netlist.render("core/bpamp.spice.j2", core=design["core"], unit_cells=unit_cell.unit_netlist(unit(design)))
+def cells(design, units="schematic"):
+    """bpamp with every subcircuit that it instantiates; units "extracted" takes unit_ab from signoff extract."""
+    if units == "schematic":
+        unit_cells = unit_cell.unit_netlist(unit(design))
+    elif units == "extracted":
+        path = parasitics.extract(["unit_ab"])[0]
+        unit_cells = parasitics.as_unit_ab(parasitics.read_text(path), "unit_ab")
+    else:
+        raise CoreError(f"unknown view of the units {units!r}")
+    return netlist.render("core/bpamp.spice.j2", core=design["core"], unit_cells=unit_cells)
 
 
 def bench(design, name, f_bp1=125e6):
@@ -126,6 +148,8 @@ def bench(design, name, f_bp1=125e6):
         raise CoreError(f"unknown core bench {name!r}")
     if name == "tran":
         return tran_bench(design, f_bp1)
+    if name == "startup":
+        return startup_bench(design, f_bp1)
     prediction = design["prediction"][PREDICT_VIEW]["tt"] if name == "predict" else None
     return netlist.render("core/ac.sp.j2", name=name, design=design, f_bp1=f_bp1, sweep=model.SWEEP,
                           window=model.WINDOW, points=AC_POINTS, prediction=prediction, view=PREDICT_VIEW,
@@ -197,10 +221,10 @@ def write(design, cells_folder=netlist.BUILD / "netlist", benches=netlist.BUILD 
     return paths
 
 
-def simulations(design, corners, bands=targets.BANDS, name="ac"):
+def simulations(design, corners, bands=targets.BANDS, name="ac", units="schematic"):
     """(key, runnable deck, figures) of a core bench on the schematic, a job per corner and band."""
-    circuit, text = cells(design), bench(design, name)
-    expected = {"predict": PREDICT_FIGURES, "tran": TRAN_FIGURES}.get(name, FIGURES)
+    circuit, text = cells(design, units), bench(design, name)
+    expected = {"predict": PREDICT_FIGURES, "tran": TRAN_FIGURES, "startup": STARTUP_EXPECTED}.get(name, FIGURES)
     jobs = []
     for corner in corners:
         for band in bands:
@@ -210,8 +234,13 @@ def simulations(design, corners, bands=targets.BANDS, name="ac"):
     return jobs
 
 
-def run(design, corners, work=netlist.BUILD / "core", workers=None, name="ac", bands=targets.BANDS):
-    jobs = simulations(design, [kit.corner(corner) for corner in corners], bands=bands, name=name)
+def run(design, corners, work=netlist.BUILD / "core", workers=None, name="ac", bands=targets.BANDS, temp=None,
+        units="schematic"):
+    """Runs of a core bench by corner and band; temp replaces every corner's temperature."""
+    chosen = [kit.corner(corner) for corner in corners]
+    if temp is not None:
+        chosen = [dataclasses.replace(corner, temp=temp) for corner in chosen]
+    jobs = simulations(design, chosen, bands=bands, name=name, units=units)
     results = spice.run_many(jobs, Path(work), workers, keep_errors=True)
     if name == "tran":
         for figures in results.values():
@@ -236,6 +265,23 @@ def tran_table(results, corner, bands=targets.BANDS):
         lines.append(f"{band:4d} {figures['iref_ua']:9.2f} {figures['idd_ma']:7.2f} {figures['fbp_mhz']:9.1f} "
                      f"{figures['gain_db']:8.2f} {bound}{figures['p1db_mv']:7.2f} {figures['p1db_phase_deg']:9.2f} "
                      f"{figures['tran_steps']:5.0f}")
+    return "\n".join(lines)
+
+
+def startup_table(results, corner, bands=targets.BANDS):
+    """Trimmed current and the worst distance from the operating point after each event, every band at one corner."""
+    lines = [f"{'band':>4s} {'I_ref uA':>9s} {'I mA':>7s} {'A mV':>7s} {'B mV':>7s} {'vbpa mV':>8s} "
+             f"{'power-up mV':>11s} {'slow ramp mV':>12s} {'band change mV':>14s} {'cm step mV':>10s}"]
+    for band in bands:
+        figures = results.get(f"startup_{corner}_b{band}") or {"error": "no result"}
+        if "error" in figures:
+            lines.append(f"{band:4d} simulation failed: {figures['error']}")
+            continue
+        optional = [f"{figures[name]:{width}.3f}" if name in figures else f"{'-':>{width}s}"
+                    for name, width in (("powerup_slow_mv", 12), ("band_switch_mv", 14))]
+        lines.append(f"{band:4d} {figures['iref_ua']:9.2f} {figures['idd_ma']:7.2f} {figures['op_a_mv']:7.1f} "
+                     f"{figures['op_b_mv']:7.1f} {figures['op_la_mv']:8.1f} {figures['powerup_mv']:11.3f} "
+                     f"{optional[0]} {optional[1]} {figures['cm_step_mv']:10.3f}")
     return "\n".join(lines)
 
 
@@ -517,3 +563,20 @@ def in_tank(design, cand):
     cand["tank"] = {**cand["tank"], "c_a": core["c_a"]["w"], "c_b": core["c_b"]["w"], "r_load": core["r_load"],
                     "r_in": design["target_r_in"]}
     return cand
+
+
+def startup_bench(design, f_bp1=125e6):
+    nodes = [{"id": "a", "expression": "(v(outp) + v(outn)) / 2"},
+             {"id": "b", "expression": "(v(xdut.bp) + v(xdut.bn)) / 2"},
+             {"id": "la", "expression": "v(xdut.vbpa)"},
+             {"id": "lb", "expression": "v(xdut.vbpb)"}]
+    levels = [("vdd", "vdd_level"), ("iibu", "ibu_level"), ("iibc", "ibc_level"), ("vvcg", "vcg_level"),
+              ("vvcm", "vcm_level"), ("ven1", "en1_level"), ("ven2", "en2_level"), ("ven4", "en4_level")]
+    saved = ["v(outp)", "v(outn)", "v(xdut.bp)", "v(xdut.bn)", "v(xdut.vbpa)", "v(xdut.vbpb)", "v(inp)", "v(inn)",
+             "i(vdd)"]
+    return netlist.render(
+        "core/startup.sp.j2", name="startup", design=design, f_bp1=f_bp1, trim=True, trim_band=targets.TRIM_BAND,
+        source={"ohm": TRAN_SOURCE_OHM, "coupling": TRAN_COUPLING_F}, judged=nodes, judged_nodes=nodes[:2],
+        levels=levels, saved=saved, figures=STARTUP_FIGURES, ramps=STARTUP_RAMPS, settle=STARTUP_SETTLE,
+        cm_settle=STARTUP_CM_SETTLE, cm_step=STARTUP_CM_STEP, event=STARTUP_EVENT, rise=STARTUP_RISE,
+        margin=STARTUP_MARGIN, tstep=1e-9, tmax=10e-9)

@@ -662,8 +662,8 @@ def test_matching_layout_passes(committed, held_out_size):
 def test_layout_of_another_size_is_refused(tmp_path, held_out_size):
     size, cand = held_out_size
     path = drawn_as(tmp_path, "unit_fit5", size_sizes("unit_fit6"))
-    with pytest.raises(ParasiticError, match=r"size unit_fit5: the width \(um\) of .* is 250\.93, but its entry "
-                                             r"in design/unit_fit\.toml draws 266\.53"):
+    with pytest.raises(ParasiticError, match=r"size unit_fit5: the width \(um\) of .* is 252\.24, but its entry "
+                                             r"in design/unit_fit\.toml draws 267\.84"):
         parasitics.check_drawn(size.name, cand["sizes"], path)
 
 
@@ -685,7 +685,7 @@ def test_layout_one_grid_step_wider_is_refused(tmp_path, held_out_size, step, re
     if not refused:
         parasitics.check_drawn(size.name, cand["sizes"], path)
         return
-    with pytest.raises(ParasiticError, match=r"the width \(um\) of .* is 266\.535, but .* draws 266\.53"):
+    with pytest.raises(ParasiticError, match=r"the width \(um\) of .* is 267\.845, but .* draws 267\.84"):
         parasitics.check_drawn(size.name, cand["sizes"], path)
 
 
@@ -695,7 +695,7 @@ def test_layout_with_one_more_gate_is_refused(tmp_path, held_out_size):
     path = edited_layout(tmp_path, [(1, 0), (5, 0)],
                          lambda bounds: db.Box(bounds.left + 2000, bounds.bottom + 2000, bounds.left + 2130,
                                                bounds.bottom + 2500))
-    with pytest.raises(ParasiticError, match=r"the gate finger count of .* is 259, but .* draws 258"):
+    with pytest.raises(ParasiticError, match=r"the gate finger count of .* is 262, but .* draws 261"):
         parasitics.check_drawn(size.name, cand["sizes"], path)
 
 

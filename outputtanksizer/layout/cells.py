@@ -177,14 +177,16 @@ def control(layout, sizes, name="unit_control"):
     def pmos(d, g, s):
         return whole("pmos", p, {"d": d, "g": g, "s": s})
 
+    # each line's transmission gate has its NMOS in the lower row and its PMOS in the upper
     lower = [nmos("enb", "en", "vss"), nmos("on", "enb", "vss"), nmos("on", "pd", "vss"), nmos("off", "on", "vss"),
-             nmos("ln", "on", "vbn"), nmos("ln", "off", "vss")]
+             nmos("ln", "on", "vbn"), nmos("ln", "off", "vss"), nmos("lpa", "on", "vbpa"), nmos("lpb", "on", "vbpb")]
     upper = [pmos("enb", "en", "vdd"), pmos("on", "enb", "nor"), pmos("nor", "pd", "vdd"), pmos("off", "on", "vdd"),
-             pmos("lpa", "off", "vbpa"), pmos("lpa", "on", "vdd"), pmos("lpb", "off", "vbpb"), pmos("lpb", "on", "vdd")]
-    rows = [Row("nmos", end_dummies("nmos", lower, "vss"), up=["enb", "on", "off", "ln"],
-                down=["en", "enb", "pd", "on", "off", "vbn", "vss"]),
-            Row("pmos", end_dummies("pmos", upper, "vdd"), up=["enb", "on", "nor", "off", "lpa", "lpb"],
-                down=["en", "enb", "pd", "on", "off", "nor", "vbpa", "vbpb", "vdd"], well="vdd")]
+             pmos("ln", "off", "vbn"), pmos("lpa", "off", "vbpa"), pmos("lpa", "on", "vdd"), pmos("lpb", "off", "vbpb"),
+             pmos("lpb", "on", "vdd")]
+    rows = [Row("nmos", end_dummies("nmos", lower, "vss"), up=["enb", "on", "off", "ln", "lpa", "lpb"],
+                down=["en", "enb", "pd", "on", "off", "vbn", "vbpa", "vbpb", "vss"]),
+            Row("pmos", end_dummies("pmos", upper, "vdd"), up=["enb", "on", "nor", "off", "ln", "lpa", "lpb"],
+                down=["en", "enb", "pd", "on", "off", "nor", "vbn", "vbpa", "vbpb", "vdd"], well="vdd")]
     nets = ("en", "enb", "pd", "nor", "on", "off", "vbn", "vbpa", "vbpb", "ln", "lpa", "lpb", "vdd", "vss")
     return block(layout, name, rows, nets, CONTROL_PORTS)
 

@@ -59,10 +59,12 @@
 {%- endmacro %}
 {% macro line_n(line, source, sw) -%}
 {{ device("XM" ~ line ~ "1", line, "on", source, "vss", "sg13_lv_nmos", sw.n) }}
+{{ device("XM" ~ line ~ "3", line, "off", source, "vdd", "sg13_lv_pmos", sw.p) }}
 {{ device("XM" ~ line ~ "2", line, "off", "vss", "vss", "sg13_lv_nmos", sw.n) }}
 {%- endmacro %}
 {% macro line_p(line, source, sw) -%}
 {{ device("XM" ~ line ~ "1", line, "off", source, "vdd", "sg13_lv_pmos", sw.p) }}
+{{ device("XM" ~ line ~ "3", line, "on", source, "vss", "sg13_lv_nmos", sw.n) }}
 {{ device("XM" ~ line ~ "2", line, "on", "vdd", "vdd", "sg13_lv_pmos", sw.p) }}
 {%- endmacro %}
 {% macro coupled(gate, node, line, c) -%}
@@ -75,7 +77,9 @@ XR{{ gate }} {{ gate }} {{ line }} vss rppd w={{ c.r.w | um }} l={{ c.r.l | um }
 {% set m = s.cm_sense if s.cm_sense is defined else none %}
 .subckt {{ name }} ap an bp bn vbn vbpa vbpb{{ " vqn vqp" if q else "" }} en pd vdd vss
 {{ enable(s.switch) }}
-* local bias lines, passed when on and pulled to the rails when off
+* local bias lines, passed when on and pulled to the rails when off. Each passes through a transmission gate,
+* because at the slow corners one device alone stops conducting near the line's level and leaves a line that
+* starts away from it (power-up, an enable) out of its loop.
 {{ line_n("ln", "vbn", s.switch) }}
 {{ line_p("lpa", "vbpa", s.switch) }}
 {{ line_p("lpb", "vbpb", s.switch) }}

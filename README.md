@@ -50,7 +50,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `outputtanksizer tables` | sweeps the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every section of cornerMOSlv at -40, 27 and 85 C into `build/gmid/`; `--plot` writes the design charts, `--accuracy N` compares the lookup with ngspice at N points |
 | `outputtanksizer size [TARGETS]` | sizes the amplifier core for a target table (default `targets/bpamp.toml`) with the choices of `design/sizing.toml`, and writes `design/bpamp.json` with every size and the model's figures per band, corner and view |
 | `outputtanksizer parasitics fit` | extracts the unit drawn at the sizes of `design/unit_fit.toml` (`signoff extract`) and fits its parasitic model into `design/unit_parasitics.json`, which the sizing reads; `parasitics check` judges the fit on the size left out at tt, ss_hot and ff_cold, `parasitics sizes` prints every drawn size's schematic, extracted and fitted figures and `parasitics split` rebuilds the design's extracted unit step by step |
-| `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's; `--bench tran` trims the unit current at band 4 and prints the gain, the steady-state 1 dB compression, the output's phase there and the current of each band (`--band N` for some) |
+| `outputtanksizer core` | runs the core's `ac` bench (or `--bench predict`) on the schematic in every band at tt, ss_hot and ff_cold, and prints the model's figures beside ngspice's; `--bench tran` trims the unit current at band 4 and prints the gain, the steady-state 1 dB compression, the output's phase there and the current of each band (`--band N` for some); `--bench startup` trims the same way and prints how far the common modes and CMFB lines stand from the operating point after a power-up, a band change and a common-mode step, with `--units extracted` for the unit_ab of `signoff extract` and `--temp` for a crossing of the corners |
 | `outputtanksizer steady` | runs the `tran` bench at one corner and band (`--corner`, `--band`, default tt and 7) and long runs of the same deck from t = 0 around its 1 dB point, and writes the record `tests/cases/tran_steady_CORNER_bBAND.json` with the bench's log that the tests compare |
 | `outputtanksizer unitdf` | runs the `unit_df` bench, the unit's large-signal conductance with both node pairs driven as in the gyrator (`--band 1` or 7), at tt, ss_hot and ff_cold into `build/unitdf/` |
 | `outputtanksizer compression` | runs the core's `tran` in band 7 (`--band 1`) at three corners and prints the compression model from the `unit_df` records before and after its calibration there |
