@@ -44,7 +44,8 @@ The core
      - differential input, DC set by the common-gate stage
    * - outp, outn
      - analog output
-     - the tank nodes A
+     - the tank nodes A. The rows hold with outp and outn unloaded. A resistance across A adds to R_L and lowers
+       the gain.
    * - en1, en2, en4
      - digital input
      - enables of the cells of 1, 2 and 4 units
@@ -315,11 +316,11 @@ that passes on the schematic does not meet its row. The last column gives the mo
    * - gain/schematic
      - 12.27 dB (ss_hot, band 5)
      - pass
-     - 11.11 dB (ss_hot, band 7), under 12 dB
+     - 11.11 dB (ss_hot, band 7), under 12 dB untrimmed, and after the trim at ss_hot under 12 dB in bands 3 to 7
    * - bandwidth/schematic
      - 169.2 MHz (ff_cold, band 2), 6 of 21 runs over
      - fail
-     - 147.0 MHz (ss_hot, band 7)
+     - 147.0 MHz (ss_hot, band 7) untrimmed, and after the trim at ss_hot over 160 MHz in bands 5 to 7
    * - input_resistance/schematic
      - 113.7 ohm (ss_hot, band 1), 1 of 21 runs over
      - fail
@@ -327,7 +328,7 @@ that passes on the schematic does not meet its row. The last column gives the mo
    * - supply_current/schematic
      - 28.54 mA (ff_cold, band 7)
      - fail
-     - 28.53 mA (ff_cold, band 7)
+     - 28.53 mA (ff_cold, band 7) untrimmed, and 37.31 mA after the trim at ss_hot
    * - fbp_error/schematic
      - 18.8 to 62.0 %, untrimmed (62.0 % at ff_cold, band 3)
      - fail
@@ -486,6 +487,14 @@ These are the model's figures for the core as it will be built, untrimmed at the
 (``design/bpamp.json``, sized on 2026-12-24 with the parasitic model). Each corner now has its own predicted
 extracted unit, where the first sizing added the difference measured at tt to every corner, so f_BP at ss_hot and
 ff_cold moved by 0.8 to 0.9 % against that sizing.
+
+The binding rows are judged after the band-4 trim of the same run, and at ss_hot the trim makes the misses larger.
+With the extracted units it raises ``ibu`` from 366 to 513 uA there, and the core then draws 37.31 mA in band 7
+(``outputtanksizer core --bench startup --units extracted``, 2026-12-24). After that trim at ss_hot the core with the
+extracted units fails the gain row in bands 3 to 7 and the bandwidth row in bands 5 to 7, so the bandwidths of the
+table below hold untrimmed only. These two come from a trimmed .ac of the startup bench's deck, run outside the
+project's commands on 2026-12-24, because no bench of the project measures gain and bandwidth after the trim with
+the extracted units yet.
 
 .. list-table::
    :header-rows: 1
