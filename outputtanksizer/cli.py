@@ -139,6 +139,13 @@ def report_held_out(results):
     return missed
 
 
+def fail_on_errors(results):
+    failed = [key for key, figures in results.items() if "error" in figures]
+    if failed:
+        raise spice.SimulationError(f"{len(failed)} runs failed, the first {failed[0]}: "
+                                    f"{results[failed[0]]['error']}")
+
+
 def cmd_core(args):
     design = design_file.load()
     bands = tuple(args.band or targets.BANDS)
@@ -154,10 +161,7 @@ def cmd_core(args):
             print(f"startup on the schematic of bpamp with {args.units} units at {shown}, trimmed at band "
                   f"{targets.TRIM_BAND}")
             print(core.startup_table(results, corner, bands))
-        failed = [key for key, figures in results.items() if "error" in figures]
-        if failed:
-            raise spice.SimulationError(f"{len(failed)} runs failed, the first {failed[0]}: "
-                                        f"{results[failed[0]]['error']}")
+        fail_on_errors(results)
         return
     if args.bench == "tran":
         if args.limit is not None:
@@ -167,23 +171,18 @@ def cmd_core(args):
         for corner in args.corner or sizing.CORNERS:
             print(f"tran on the schematic of bpamp at {corner}, trimmed at band {targets.TRIM_BAND}")
             print(core.tran_table(results, corner, bands))
-        failed = [key for key, figures in results.items() if "error" in figures]
-        if failed:
-            raise spice.SimulationError(f"{len(failed)} runs failed, the first {failed[0]}: "
-                                        f"{results[failed[0]]['error']}")
+        fail_on_errors(results)
         return
     if bands != targets.BANDS:
-        raise sizing.SizingError("--band applies to the tran bench only")
+        raise sizing.SizingError("--band applies to the tran and startup benches only")
     results = core.run(design, args.corner or list(sizing.CORNERS), workers=args.workers, name=args.bench)
     for corner in args.corner or sizing.CORNERS:
         print(f"{args.bench} on the schematic of bpamp at {corner}, model on the {core.PREDICT_VIEW} units")
         print(core.table(design, results, corner))
-    failed = [key for key, figures in results.items() if "error" in figures]
     if args.limit is None:
-        if failed:
-            raise spice.SimulationError(f"{len(failed)} runs failed, the first {failed[0]}: "
-                                        f"{results[failed[0]]['error']}")
+        fail_on_errors(results)
         return
+    failed = [key for key, figures in results.items() if "error" in figures]
 
     # a run that gives no figure counts against the model as well
     outside = [f"{key}: {results[key]['error']}" for key in failed]
