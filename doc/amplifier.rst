@@ -284,8 +284,8 @@ Sign-off on the schematic
 
 ``signoff/bpamp.toml`` declares ``bpamp`` with ``layout = ""`` until the core is drawn, so ``signoff run`` holds its
 schematic to every row in the items ROW/schematic, and each row itself stays open because the core has no layout.
-The items below are from ``signoff run signoff/bpamp.toml`` on the design sized with the parasitic model, on
-2026-12-23 (untrimmed, at the nominal bias). The schematic units lack their wiring, about a quarter of the tank, so an item
+The items below are from ``signoff run signoff/bpamp.toml`` in the CI run of commit 4bba4f5 on 2026-12-24
+(untrimmed, at the nominal bias). The schematic units lack their wiring, about a quarter of the tank, so an item
 that passes on the schematic does not meet its row. The last column gives the model's figure for the extracted core
 (``design/bpamp.json``).
 
@@ -298,31 +298,31 @@ that passes on the schematic does not meet its row. The last column gives the mo
      - verdict
      - model, extracted core
    * - predicted_fbp/schematic
-     - 1.04 % (tt, band 1)
+     - 1.00 % (tt, band 1)
      - pass
      - \-
    * - predicted_gain/schematic
-     - 1.27 % (tt, band 7)
+     - 1.12 % (tt, band 7)
      - pass
      - \-
    * - predicted_bandwidth/schematic
-     - -0.84 % (tt, band 7)
+     - -0.62 % (tt, band 7)
      - pass
      - \-
    * - predicted_input_resistance/schematic
-     - -3.10 % (tt, band 7)
+     - -3.16 % (tt, band 7)
      - pass
      - \-
    * - gain/schematic
-     - 12.27 dB (ss_hot, band 5)
+     - 12.28 dB (ss_hot, band 5)
      - pass
      - 11.11 dB (ss_hot, band 7), under 12 dB untrimmed, and after the trim at ss_hot under 12 dB in bands 3 to 7
    * - bandwidth/schematic
-     - 169.2 MHz (ff_cold, band 2), 6 of 21 runs over
+     - 169.6 MHz (ff_cold, band 2), 6 of 21 runs over
      - fail
      - 147.0 MHz (ss_hot, band 7) untrimmed, and after the trim at ss_hot over 160 MHz in bands 5 to 7
    * - input_resistance/schematic
-     - 113.7 ohm (ss_hot, band 1), 1 of 21 runs over
+     - 113.6 ohm (ss_hot, band 1), 1 of 21 runs over
      - fail
      - 111.7 ohm (ss_hot, band 1)
    * - supply_current/schematic
@@ -330,11 +330,11 @@ that passes on the schematic does not meet its row. The last column gives the mo
      - fail
      - 28.53 mA (ff_cold, band 7) untrimmed, and 37.31 mA after the trim at ss_hot
    * - fbp_error/schematic
-     - 18.8 to 62.0 %, untrimmed (62.0 % at ff_cold, band 3)
+     - 19.3 to 62.5 %, untrimmed (62.5 % at ff_cold, band 3)
      - fail
      - -14.7 to +17.7 %, untrimmed
    * - fbp_error_mismatch/schematic
-     - 36.3 to 41.7 % over 30 runs, untrimmed
+     - 36.8 to 42.5 % over 30 runs, untrimmed
      - fail
      - \-
    * - trim_convergence/schematic
@@ -578,7 +578,7 @@ corner on the schematic and prints the table above.
 Two faults check that the acceptance sees a broken core. ``gml3_one_unit`` builds the cell of four units from one
 unit and ``load_halved`` puts a second R_L in parallel with the first. Each is a patch of the core's template, and
 signoff plants it in a copy, renders the netlist again and runs one item on the schematic. In the ``signoff run`` of
-2026-12-23, ``gml3_one_unit`` failed ``predicted_fbp/schematic`` (bands 1 to 3 found no f_BP in their window, and bands 4
+the CI run of 4bba4f5 (2026-12-24), ``gml3_one_unit`` failed ``predicted_fbp/schematic`` (bands 1 to 3 found no f_BP in their window, and bands 4
 to 7 gave errors of 17 to 169 %) and ``load_halved`` failed
-``predicted_gain/schematic`` (the model 49.6 to 61.4 % above the simulated gain). Once the core is laid out, the
+``predicted_gain/schematic`` (the model 49.4 to 61.3 % above the simulated gain). Once the core is laid out, the
 rows themselves take over.

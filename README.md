@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## CI
 
-`bash .ci/run` installs, builds and tests (`make test`), prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 1690 s held to 2 cores (`taskset -c 0,1`) on commit 524976f on 2026-12-24. Installing, building and testing took 379 s of it and the spec group of `bpamp` 1279 s, most of it in the core's steady-state `tran` bench (about 2250 core-seconds over its 21 runs, doc/amplifier.rst, "Compression on the schematic").
+`bash .ci/run` installs, builds and tests (`make test`), prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 2327 s held to 2 cores (`taskset -c 0,1`) on commit 4bba4f5 on 2026-12-24, while a second CI run held the machine's next two cores. Installing, building and testing took 488 s of it and the spec group of `bpamp` 1799 s, most of it in the core's steady-state `tran` bench ("Amplifier core and its model", section "Compression on the schematic").
 
 ## Commands
 
