@@ -576,6 +576,7 @@ def startup_bench(design, f_bp1=125e6):
              "i(vdd)"]
     return netlist.render(
         "core/startup.sp.j2", name="startup", design=design, f_bp1=f_bp1, trim=True, trim_band=targets.TRIM_BAND,
+        waves=True,
         source={"ohm": TRAN_SOURCE_OHM, "coupling": TRAN_COUPLING_F}, judged=nodes, judged_nodes=nodes[:2],
         levels=levels, saved=saved, figures=STARTUP_FIGURES, ramps=STARTUP_RAMPS, settle=STARTUP_SETTLE,
         cm_settle=STARTUP_CM_SETTLE, cm_step=STARTUP_CM_STEP, event=STARTUP_EVENT, rise=STARTUP_RISE,
