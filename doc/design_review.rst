@@ -370,11 +370,11 @@ The module order is the table of the README, section "Code", and ``tests/test_im
      - ``tests/test_imports.py``: made-up packages with a circle, with an upward import and with an import of the
        same rank fail and name the pair, one in order passes, and a file that does not parse fails.
    * - DR33
-     - Each line switch was one device, which stops conducting near its trimmed line at ss_hot and at ss, 1.08 V,
-       -40 C, so the lines stayed off their levels after a power-up or band change.
+     - One-device line switches stopped conducting near the trimmed lines at ss_hot and at ss, 1.08 V, -40 C,
+       leaving lines off level after a power-up or band change.
      - high
-     - Fixed. A transmission gate passes each line.
-     - the rows ``startup_*`` and ``tests/test_startup.py``
+     - Fixed: transmission gates.
+     - rows ``startup_*``, ``tests/test_startup.py``
 
 Found while building the unit
 -----------------------------
