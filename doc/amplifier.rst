@@ -63,8 +63,9 @@ The core
      - 1.2 V nominal
 
 The bias block, the trim DACs and their codes do not exist yet, so the benches feed ``ibu``, ``ibc``, ``vcg`` and
-``vcm`` from ideal sources at the design's nominal values. The reference currents are drawn from vdd, so the
-supply current includes them.
+``vcm`` from ideal sources at the design's nominal values. The sizing writes ``ibc`` to 1 nA and ``vcg`` to
+1 uV, so that the design does not hang on the last bits of its solver. The reference currents are drawn from vdd,
+so the supply current includes them.
 
 Start-up
 --------
@@ -398,7 +399,7 @@ with 0.001 dB of gain, in band 1 at ff_cold.
 The largest gain drift between windows was 0.009 dB, close to its limit, in band 6 at ff_cold, where the
 nodes moved 0.1 mV.
 
-The table gives ``outputtanksizer core --bench tran`` on the schematic, run on 2026-12-24 on the design of this
+The table gives ``outputtanksizer core --bench tran`` on the schematic, run on 2026-12-25 on the design of this
 guide (the common-gate gates on 60 kohm, see below, and the units' lines on transmission gates): the 1 dB point, the output's phase against the input there, and
 the gain of the 2 mV reference.
 
@@ -410,7 +411,7 @@ the gain of the 2 mV reference.
      - ss_hot
      - ff_cold
    * - 1
-     - 46.90 mV, 6.4 deg, 14.84 dB
+     - 46.91 mV, 6.4 deg, 14.84 dB
      - 46.13, 1.6, 14.24
      - 41.15, 10.4, 15.27
    * - 2
@@ -452,7 +453,7 @@ point times 1/1.04, 1 and 1.04, with their gain taken over the last whole period
 bench's 1 dB point within 0.5 mV of the long runs' and the slow nodes of the bench's step at the point within 1 mV of
 the long run at the same drive.
 
-The records of 2026-12-24 (``outputtanksizer steady --corner tt --band 7`` and ``--band 1``) give:
+The records of 2026-12-25 (``outputtanksizer steady --corner tt --band 7`` and ``--band 1``) give:
 
 .. list-table::
    :header-rows: 1
@@ -464,15 +465,15 @@ The records of 2026-12-24 (``outputtanksizer steady --corner tt --band 7`` and `
    * - band 7
      - 20.420 mV, 12.53 deg
      - 20.377 mV, 12.61 deg
-     - +0.0057 dB; +0.19 mV (node B), +0.13 mV (node A)
+     - +0.0058 dB; +0.19 mV (node B), +0.13 mV (node A)
    * - band 1
-     - 46.905 mV, 6.38 deg
-     - 46.831 mV, 6.35 deg
+     - 46.906 mV, 6.38 deg
+     - 46.830 mV, 6.35 deg
      - +0.0067 dB; -0.51 mV, -0.57 mV (coupled gates of the units)
 
 The long runs' last two windows lay within 0.0001 dB and 0.011 mV of each other in band 7. The CMFB lines ended
 within 0.12 mV of the long run in band 7 (vbpa 607.66 against 607.55 mV) and within 0.23 mV in band 1 (vbpa 600.61
-against 600.61 mV, vbpb 587.40 against 587.62 mV), and the pins within 0.02 mV (300.05 and 302.89 mV). The review's
+against 600.61 mV, vbpb 587.39 against 587.62 mV), and the pins within 0.02 mV (300.05 and 302.89 mV). The review's
 runs on the design with the gates on 120 kohm gave 20.2 and 46.8 mV with 1.2 us of settling through 2 nF a pin.
 
 The common-gate stage's gates were coupled through 120 kohm, whose time constant with the gate's 1.7 pF coupling
@@ -484,7 +485,7 @@ Predicted on the extracted units
 --------------------------------
 
 These are the model's figures for the core as it will be built, untrimmed at the nominal bias
-(``design/bpamp.json``, sized on 2026-12-24 with the parasitic model). Each corner now has its own predicted
+(``design/bpamp.json``, sized on 2026-12-25 with the parasitic model). Each corner now has its own predicted
 extracted unit, where the first sizing added the difference measured at tt to every corner, so f_BP at ss_hot and
 ff_cold moved by 0.8 to 0.9 % against that sizing.
 

@@ -459,7 +459,8 @@ class Table:
             # neighbours are read at the same overdrive, because L, VDS and VSB move mainly the threshold
             self._bracket(self.vgs, vgs, "VGS", "V")
             thresholds = [float(np.interp(vgs, self.vgs, curve["vth"])) for curve in curves]
-            threshold = float(np.dot(weights, thresholds))
+            # math.fsum and not np.dot, whose BLAS kernel, chosen by the processor, moves the last bits
+            threshold = math.fsum(weight * own for weight, own in zip(weights, thresholds))
             gates = [float(np.clip(vgs + own - threshold, self.vgs[0], self.vgs[-1])) for own in thresholds]
         corners = [self._at_gate(curve, gate) for curve, gate in zip(curves, gates)]
         result = {name: _blend(name, [corner[name] for corner in corners], weights) for name in corners[0]}

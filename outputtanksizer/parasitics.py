@@ -348,13 +348,21 @@ def check_range(model, point, sizes):
                                  f"{low * 1e6:.2f} to {high * 1e6:.2f} um; the parasitic fit does not extrapolate")
 
 
+def dot(first, second):
+    """The sum of the products, rounded once by math.fsum, so that it does not hang on the BLAS kernel that numpy
+    picks for the machine's processor; the sizing reads it and must give the same design on every machine."""
+    if len(first) != len(second):
+        raise ParasiticError(f"{len(first)} terms against {len(second)} coefficients")
+    return math.fsum(float(a) * float(b) for a, b in zip(first, second))
+
+
 def predict(model, sizes, cells, point=None):
     """Wiring capacitance of every pair in F, and the scale of every signal net's diffusion, for a unit of these
     sizes and its schematic."""
     point = point or features(sizes)
     check_range(model, point, sizes)
-    row = np.array(basis(point))
-    wiring = {key: max(float(row @ np.array(values)), 0.0) * 1e-15 for key, values in model["pairs"].items()}
+    row = basis(point)
+    wiring = {key: max(dot(row, values), 0.0) * 1e-15 for key, values in model["pairs"].items()}
     defaults = junctions(fingers_of(flatten(cells)[1]))
     scale = {}
     for key, entry in model["diffusion"].items():
@@ -363,7 +371,7 @@ def predict(model, sizes, cells, point=None):
         net = key.split("|")[0]
         ratios = []
         for index, quantity in enumerate(("area", "perimeter")):
-            value = float(np.array(junction_basis(defaults, net)(index)) @ np.array(entry[quantity]))
+            value = dot(junction_basis(defaults, net)(index), entry[quantity])
             ratios.append(max(value, 0.0) / defaults[key][index])
         scale[key] = tuple(ratios)
     return wiring, scale

@@ -43,14 +43,20 @@ def input_sizes(choices, width, drawn=True):
     mirror = stage["mirror"]
     c_gate = point["cgg"] * gate["w"]
     side = unit_cell.mim_side(stage["coupling_over_gate"] * c_gate)
+    reference = current / mirror
     if drawn:
         side = round(side / 5e-9) * 5e-9
+        # the reference current, an input of the block, is written to 1 nA, because the solved gate width carries
+        # the last bits of the least-squares solution, which the BLAS and LAPACK kernels of a processor can move;
+        # the stage takes mirror times it
+        reference = round(reference, 9)
+        current = reference * mirror
     return {
         "gate": gate, "sink": sink_device, "source": source_device,
         "reference": unit_cell.device(sink_device["w"] / mirror, stage["sink_l"]),
         "source_reference": unit_cell.device(source_device["w"] / mirror, stage["source_l"]),
         "coupling": {"w": side, "l": side}, "r_gate": unit_cell.rppd(stage["r_gate"], *unit_cell.GATE_RESISTOR),
-    }, {"i_input": current, "ibc": current / mirror, "vcg": stage["v_source"] + point["vgs"]}
+    }, {"i_input": current, "ibc": reference, "vcg": stage["v_source"] + point["vgs"]}
 
 
 def stage_at(choices, sizes, bias, corner, mim=1.0):

@@ -438,6 +438,14 @@ def device_lines(text):
     return {line.split()[0]: line.split() for line in text.splitlines() if "sg13_lv_" in line}
 
 
+def test_dot_rounds_once_and_refuses_unequal_lengths():
+    # 1e16 + 1 - 1e16 by hand is 1; summed term by term in floating point it is 0
+    assert parasitics.dot([1e16, 1.0, -1e16], [1.0, 1.0, 1.0]) == 1.0
+    assert parasitics.dot([1.0, 2.0, 3.0], [4.0, 5.0, 6.0]) == 32.0
+    with pytest.raises(parasitics.ParasiticError, match="3 terms against 4 coefficients"):
+        parasitics.dot([1.0, 2.0, 3.0], [1.0, 2.0, 3.0, 4.0])
+
+
 def test_as_drawn_splits_fingers_with_post_layout_diffusion():
     text = parasitics.as_drawn(HIERARCHY)
     print(text)

@@ -1,11 +1,17 @@
 # Sizing, core netlist and core benches
+import json
 import math
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from outputtanksizer import cli, core, design_file, model, parasitics, sizing, targets, unit_cell
 
+ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = unit_cell.CHOICES.read_text()
 
 
@@ -88,11 +94,45 @@ def test_garbled_admittance_file_fails(tmp_path):
 
 # the sized design
 
-def test_size_gives_the_committed_design(tmp_path):
-    print("sizing the default target table")
-    design = sizing.size(work=tmp_path, report=print)
-    written = design_file.write(design, tmp_path / "bpamp.json")
-    assert written.read_text() == design_file.DESIGN.read_text()
+# OpenBLAS's kernels for AVX2 processors and for SSE3 ones: numpy takes one of them, or another, by the
+# processor it runs on, and their dot products differ in the last bits
+KERNELS = ("Haswell", "Prescott")
+
+CANARY = """
+import json
+import numpy as np
+rng = np.random.default_rng(1)
+print(json.dumps([float(np.dot(rng.standard_normal(8), rng.standard_normal(8))) for _ in range(50)]))
+"""
+
+SIZE = """
+import sys
+from pathlib import Path
+from outputtanksizer import design_file, sizing
+work = Path(sys.argv[1])
+design_file.write(sizing.size(work=work, report=lambda line: None), work / "bpamp.json")
+"""
+
+
+def under_kernel(kernel, script, *args):
+    env = {**os.environ, "OPENBLAS_CORETYPE": kernel}
+    run = subprocess.run([sys.executable, "-c", script, *map(str, args)], cwd=ROOT, env=env, capture_output=True,
+                         text=True)
+    assert run.returncode == 0, run.stderr[-3000:]
+    return run.stdout
+
+
+def test_size_gives_the_same_design_under_two_blas_kernels(tmp_path):
+    # design/bpamp.json as it stands, committed or written again by the build, against a sizing under each kernel;
+    # the two kernels must differ, or the comparison shows nothing
+    dots = {kernel: json.loads(under_kernel(kernel, CANARY)) for kernel in KERNELS}
+    assert dots[KERNELS[0]] != dots[KERNELS[1]], "OPENBLAS_CORETYPE did not change numpy's BLAS kernel"
+    for kernel in KERNELS:
+        print(f"sizing the default target table with OpenBLAS's {kernel} kernel")
+        work = tmp_path / kernel
+        work.mkdir()
+        under_kernel(kernel, SIZE, work)
+        assert (work / "bpamp.json").read_text() == design_file.DESIGN.read_text(), kernel
 
 
 def test_size_writes_nothing_for_a_bad_target_table(tmp_path):

@@ -15,7 +15,7 @@ make test     # installs, builds and runs the tests
 
 `make install`, which both run first, makes a virtual environment `.venv` in the checkout from the `python3` on your PATH and installs the package and its Python dependencies there, KLayout's `klayout` module among them. Nothing is installed into the machine's own Python, so a distribution's Python that refuses such installs (PEP 668) serves as well. Debian and Ubuntu need their `python3-venv` package for it. Every Make target, `.ci/run` and the scripts in `signoff/*.toml` use `.venv/bin/python`. To call the commands below yourself, run `. .venv/bin/activate` first.
 
-The main job sizes the amplifier for the default target table `targets/bpamp.toml` into `design/bpamp.json`, and writes `build/gmid/`, `build/netlist/`, `build/benches/` and `build/gds/`. The core, its unit and every bench are rendered from `design/bpamp.json`, whose unit follows the rules of the study's chosen candidate in `design/study.toml`. Nothing under build/ is committed. A first build sweeps the gm/ID tables in 30 ngspice runs, which took 113 s with the build held to 2 cores (run of 2026-12-22 in doc/gmid_tables.rst). Later builds skip the tables that are up to date.
+The main job sizes the amplifier for the default target table `targets/bpamp.toml` into `design/bpamp.json`, and writes `build/gmid/`, `build/netlist/`, `build/benches/` and `build/gds/`. The core, its unit and every bench are rendered from `design/bpamp.json`, whose unit follows the rules of the study's chosen candidate in `design/study.toml`. Nothing under build/ is committed. numpy's BLAS kernel, which it picks by the processor, does not change the sizing: on 2026-12-25 OpenBLAS's Haswell, Prescott and SkylakeX kernels each gave the committed `design/bpamp.json` byte for byte, and `tests/test_sizing.py` sizes it again under the first two and compares with the file that the build wrote. A first build sweeps the gm/ID tables in 30 ngspice runs, which took 113 s with the build held to 2 cores (run of 2026-12-22 in doc/gmid_tables.rst). Later builds skip the tables that are up to date.
 
 | tool | used for |
 |---|---|
@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## CI
 
-`bash .ci/run` installs, builds and tests (`make test`), prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 2327 s held to 2 cores (`taskset -c 0,1`) on commit 4bba4f5 on 2026-12-24, while a second CI run held the machine's next two cores. Installing, building and testing took 488 s of it and the spec group of `bpamp` 1799 s, most of it in the core's steady-state `tran` bench ("Amplifier core and its model", section "Compression on the schematic").
+`bash .ci/run` installs, builds and tests (`make test`), fails if the build or the tests changed a committed file, prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 2327 s held to 2 cores (`taskset -c 0,1`) on commit 4bba4f5 on 2026-12-24, while a second CI run held the machine's next two cores. Installing, building and testing took 488 s of it and the spec group of `bpamp` 1799 s, most of it in the core's steady-state `tran` bench ("Amplifier core and its model", section "Compression on the schematic").
 
 ## Commands
 
