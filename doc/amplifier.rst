@@ -100,7 +100,7 @@ also at ss, 1.08 V and -40 C, the crossing of the slow corner with the cold end 
 gives the crossing.
 
 .. list-table:: Worst distance from the operating point in mV, bands 1 and 7 (``outputtanksizer core --bench startup``,
-   2026-12-24)
+   2026-12-25)
    :header-rows: 1
 
    * - corner
@@ -285,7 +285,7 @@ Sign-off on the schematic
 
 ``signoff/bpamp.toml`` declares ``bpamp`` with ``layout = ""`` until the core is drawn, so ``signoff run`` holds its
 schematic to every row in the items ROW/schematic, and each row itself stays open because the core has no layout.
-The items below are from ``signoff run signoff/bpamp.toml`` in the CI run of commit 4bba4f5 on 2026-12-24
+The items below are from ``signoff run signoff/bpamp.toml`` in the CI run of commit 472ec69 on 2026-12-25
 (untrimmed, at the nominal bias). The schematic units lack their wiring, about a quarter of the tank, so an item
 that passes on the schematic does not meet its row. The last column gives the model's figure for the extracted core
 (``design/bpamp.json``).
@@ -491,10 +491,10 @@ ff_cold moved by 0.8 to 0.9 % against that sizing.
 
 The binding rows are judged after the band-4 trim of the same run, and at ss_hot the trim makes the misses larger.
 With the extracted units it raises ``ibu`` from 366 to 513 uA there, and the core then draws 37.31 mA in band 7
-(``outputtanksizer core --bench startup --units extracted``, 2026-12-24). After that trim at ss_hot the core with the
+(``outputtanksizer core --bench startup --units extracted``, 2026-12-25). After that trim at ss_hot the core with the
 extracted units fails the gain row in bands 3 to 7 and the bandwidth row in bands 5 to 7, so the bandwidths of the
 table below hold untrimmed only. These two come from a trimmed .ac of the startup bench's deck, run outside the
-project's commands on 2026-12-24, because no bench of the project measures gain and bandwidth after the trim with
+project's commands on 2026-12-25, because no bench of the project measures gain and bandwidth after the trim with
 the extracted units yet.
 
 .. list-table::
@@ -579,7 +579,7 @@ corner on the schematic and prints the table above.
 Two faults check that the acceptance sees a broken core. ``gml3_one_unit`` builds the cell of four units from one
 unit and ``load_halved`` puts a second R_L in parallel with the first. Each is a patch of the core's template, and
 signoff plants it in a copy, renders the netlist again and runs one item on the schematic. In the ``signoff run`` of
-the CI run of 4bba4f5 (2026-12-24), ``gml3_one_unit`` failed ``predicted_fbp/schematic`` (bands 1 to 3 found no f_BP in their window, and bands 4
+the CI run of 472ec69 (2026-12-25), ``gml3_one_unit`` failed ``predicted_fbp/schematic`` (bands 1 to 3 found no f_BP in their window, and bands 4
 to 7 gave errors of 17 to 169 %) and ``load_halved`` failed
 ``predicted_gain/schematic`` (the model 49.4 to 61.3 % above the simulated gain). Once the core is laid out, the
 rows themselves take over.
