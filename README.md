@@ -41,7 +41,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## CI
 
-`bash .ci/run` installs, builds and tests (`make test`), fails if the build or the tests changed a committed file, prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 2327 s held to 2 cores (`taskset -c 0,1`) on commit 4bba4f5 on 2026-12-24, while a second CI run held the machine's next two cores. Installing, building and testing took 488 s of it and the spec group of `bpamp` 1799 s, most of it in the core's steady-state `tran` bench ("Amplifier core and its model", section "Compression on the schematic").
+`bash .ci/run` installs, builds and tests (`make test`), fails if the build or the tests changed a committed file, prints `signoff/pending` and runs `signoff run` on both blocks. On a clean clone with an empty HOME and CI=true it took 2529 s held to 2 cores (`taskset -c 0,1`) on commit d81de33 on 2026-12-25, with the rest of the machine idle. Installing, building and testing took 496 s of it and the spec group of `bpamp` 1994 s, most of it in the core's steady-state `tran` bench ("Amplifier core and its model", section "Compression on the schematic").
 
 ## Commands
 
