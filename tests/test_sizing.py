@@ -5,13 +5,12 @@ import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
+from conftest import ROOT
 from outputtanksizer import cli, core, design_file, model, parasitics, sizing, targets, unit_cell
 
-ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = unit_cell.CHOICES.read_text()
 
 
